@@ -1,0 +1,344 @@
+"""RF waveform measurements."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Match tokens strictly, since float() also takes forms such as 1_000 and infinity
+_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+
+# Waveform files
+
+def _vector_key(name):
+    key = name.strip().lower()
+    current = re.fullmatch(r"i\((.+)\)", key)
+    if current:
+        return current.group(1) + "#branch"
+    voltage = re.fullmatch(r"v\(([^,]+)\)", key)
+    if voltage:
+        return voltage.group(1)
+    return key
+
+
+def read_waveforms(path, names):
+    path = Path(path)
+    if isinstance(names, str):
+        names = [names]
+
+    # Read the file
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: waveform file is missing") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read waveform file ({error})") from None
+    lines = [(number, line.split())
+             for number, line in enumerate(text.splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: waveform file is empty")
+
+    # Match the header
+    header_number, header = lines[0]
+    keys = [_vector_key(name) for name in header]
+    if keys[0] != "time":
+        raise MeasureError(
+            f"{path} line {header_number}: first column is {header[0]!r}, not time "
+            "(write the file after set wr_vecnames)")
+    if keys.count("time") > 1:
+        raise MeasureError(
+            f"{path}: more than one time column (write the file after set wr_singlescale)")
+    columns = {}
+    for name in names:
+        key = _vector_key(name)
+        found = [index for index, other in enumerate(keys) if other == key]
+        if not found:
+            raise MeasureError(
+                f"{path}: no column for {name!r} (columns are {' '.join(header)})")
+        if len(found) > 1:
+            raise MeasureError(f"{path}: more than one column matches {name!r}")
+        columns[name] = found[0]
+
+    # Check every token
+    width = len(header)
+    tokens = []
+    for number, fields in lines[1:]:
+        if len(fields) != width:
+            raise MeasureError(
+                f"{path} line {number}: {len(fields)} values where the header names {width}")
+        for name, field in zip(header, fields):
+            if not _NUMBER.fullmatch(field):
+                try:
+                    finite = math.isfinite(float(field))
+                except ValueError:
+                    finite = True
+                kind = "nan or inf" if not finite else "non-numeric"
+                raise MeasureError(
+                    f"{path} line {number}: {kind} value {field!r} in column {name}")
+        tokens.extend(fields)
+    rows = len(lines) - 1
+    if rows < 2:
+        raise MeasureError(f"{path}: {rows} data rows, at least 2 are needed")
+
+    # Convert and check values
+    data = np.array(tokens, dtype=float).reshape(rows, width)
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, column = bad[0]
+        raise MeasureError(
+            f"{path} line {lines[row + 1][0]}: value {lines[row + 1][1][column]!r} "
+            f"in column {header[column]} overflows to inf")
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0)) + 1
+        raise MeasureError(
+            f"{path} line {lines[row + 1][0]}: time {time[row]:.9e} does not increase "
+            f"(previous {time[row - 1]:.9e})")
+
+    result = {"time": time}
+    for name, column in columns.items():
+        result[name] = data[:, column].copy()
+    return result
+
+
+# Input checks
+
+def _check_time(time):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError(f"time needs at least 2 samples, got {time.size}")
+    if not np.all(np.isfinite(time)):
+        raise MeasureError("time holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return time
+
+
+def _check_values(time, values, name="values"):
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError(
+            f"{name} has {values.size} samples where time has {time.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds nan or inf")
+    return values
+
+
+def _check_number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+# Cycle averages
+
+def window(time, period, cycles=200):
+    time = _check_time(time)
+    period = _check_number(period, "period")
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, got {cycles}")
+    t1 = float(time[-1])
+    t0 = t1 - cycles * period
+    record = (t1 - time[0]) / period
+
+    # Allow rounding at the record start, so a record of exactly the window passes
+    if t0 < time[0] - 1e-6 * period:
+        raise MeasureError(
+            f"record holds {record:.2f} cycles, the window needs {int(cycles)}")
+    return max(t0, float(time[0])), t1
+
+
+def _integral(time, values, points):
+    # Trapezoid on the linear interpolant, so any point integrates exactly
+    areas = np.diff(time) * (values[1:] + values[:-1]) / 2
+    cumulative = np.concatenate(([0.0], np.cumsum(areas)))
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    at_points = np.interp(points, time, values)
+    return cumulative[index] + (points - time[index]) * (values[index] + at_points) / 2
+
+
+def cycle_mean(time, values, period, cycles=200):
+    time = _check_time(time)
+    values = _check_values(time, values)
+    t0, t1 = window(time, period, cycles)
+    start, end = _integral(time, values, np.array([t0, t1]))
+    return float((end - start) / (t1 - t0))
+
+
+def cycle_means(time, values, period, cycles=200):
+    time = _check_time(time)
+    values = _check_values(time, values)
+    t0, t1 = window(time, period, cycles)
+    edges = np.linspace(t0, t1, int(cycles) + 1)
+    return np.diff(_integral(time, values, edges)) / np.diff(edges)
+
+
+def drift(time, values, period, cycles=200):
+    means = cycle_means(time, values, period, cycles)
+    return float(means.max() - means.min())
+
+
+def check_settled(time, nodes, period, limit=2e-3, cycles=200):
+    if not nodes:
+        raise MeasureError("no nodes given to the settling check")
+    drifts = {}
+    for name, values in nodes.items():
+        try:
+            drifts[name] = drift(time, values, period, cycles)
+        except MeasureError as error:
+            raise MeasureError(f"node {name}: {error}") from None
+    moving = [f"{name} ({drifts[name] * 1e3:.3f} mV)"
+              for name in sorted(drifts) if drifts[name] > limit]
+    if moving:
+        raise MeasureError(
+            f"not settled, drift over the last {int(cycles)} cycles exceeds "
+            f"{limit * 1e3:.3f} mV at: {', '.join(moving)}")
+    return drifts
+
+
+# Power and efficiency
+
+def available_power(dbm):
+    dbm = _check_number(dbm, "source power")
+    return 1e-3 * 10 ** (dbm / 10)
+
+
+def source_amplitude(dbm, resistance=50.0):
+    resistance = _check_number(resistance, "source resistance")
+    if resistance <= 0:
+        raise MeasureError(f"source resistance must be positive, got {resistance}")
+    return math.sqrt(8 * resistance * available_power(dbm))
+
+
+def load_power(time, voltage, current, period, cycles=200):
+    time = _check_time(time)
+    voltage = _check_values(time, voltage, "load voltage")
+    current = _check_values(time, current, "load current")
+    return cycle_mean(time, voltage * current, period, cycles)
+
+
+def pce(time, voltage, current, available, period, cycles=200):
+    available = _check_number(available, "available power")
+    if available <= 0:
+        raise MeasureError(f"available power must be positive, got {available} W")
+    power = load_power(time, voltage, current, period, cycles)
+    if power <= 0:
+        raise MeasureError(
+            f"load power is {power:.6e} W, not positive "
+            "(reversed current sign or a dead rectifier)")
+    return 100 * power / available
+
+
+# Held-rail operating point
+
+def operating_point(rails, core, load):
+    rails = np.asarray(rails, dtype=float)
+    core = np.asarray(core, dtype=float)
+    load = np.asarray(load, dtype=float)
+
+    # Check the held points
+    if not (rails.ndim == core.ndim == load.ndim == 1):
+        raise MeasureError("held rails, core and load currents must be flat lists")
+    if not (rails.size == core.size == load.size):
+        raise MeasureError(
+            f"unequal lengths: {rails.size} rails, {core.size} core currents, "
+            f"{load.size} load currents")
+    if rails.size < 2:
+        raise MeasureError(f"{rails.size} held rail points, at least 2 are needed")
+    for name, values in (("rail", rails), ("core current", core), ("load current", load)):
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"held {name} values hold nan or inf")
+    if np.unique(rails).size != rails.size:
+        raise MeasureError(f"repeated held rail values: {rails.tolist()}")
+
+    # Find the falling crossing
+    order = np.argsort(rails)
+    rails = rails[order]
+    surplus = (core - load)[order]
+    crossings = [i for i in range(rails.size - 1) if surplus[i] > 0 and surplus[i + 1] <= 0]
+    if not crossings:
+        points = ", ".join(f"{rail:.4g} V: {value:.4g} A" for rail, value in zip(rails, surplus))
+        raise MeasureError(
+            f"no crossing, the core surplus does not fall from positive to negative "
+            f"over the held rails ({points})")
+    if len(crossings) > 1:
+        raise MeasureError(
+            f"{len(crossings)} crossings over the held rails, the operating point is ambiguous")
+    i = crossings[0]
+    fraction = surplus[i] / (surplus[i] - surplus[i + 1])
+    return float(rails[i] + fraction * (rails[i + 1] - rails[i]))
+
+
+def confirm(free_rail, crossing, tolerance=0.01):
+    free_rail = _check_number(free_rail, "free-running rail")
+    crossing = _check_number(crossing, "crossing")
+    if crossing <= 0:
+        raise MeasureError(f"crossing must be a positive rail voltage, got {crossing}")
+    error = abs(free_rail - crossing) / crossing
+    if abs(free_rail - crossing) > tolerance * crossing:
+        raise MeasureError(
+            f"free-running rail {free_rail:.6g} V is {100 * error:.3f} % from the "
+            f"crossing {crossing:.6g} V, more than {100 * tolerance:.3f} %")
+    return error
+
+
+# Worst values
+
+def largest(values):
+    if not values:
+        raise MeasureError("no values to pick the largest from")
+    best_name = None
+    best_value = None
+    for name in sorted(values):
+        value = _check_number(values[name], f"value of {name}")
+        if best_name is None or abs(value) > abs(best_value):
+            best_name, best_value = name, value
+    return best_name, best_value
+
+
+def _from(time, values, t0):
+    if t0 is None:
+        return values
+    t0 = _check_number(t0, "start time")
+    if not time[0] <= t0 <= time[-1]:
+        raise MeasureError(
+            f"start time {t0:.6e} lies outside the record {time[0]:.6e} to {time[-1]:.6e}")
+    later = values[time > t0]
+    return np.concatenate(([np.interp(t0, time, values)], later))
+
+
+def peak_abs(time, waveforms, t0=None):
+    time = _check_time(time)
+    if not waveforms:
+        raise MeasureError("no waveforms given for the peak")
+    peaks = {}
+    for name, values in waveforms.items():
+        values = _check_values(time, values, name)
+        peaks[name] = float(np.max(np.abs(_from(time, values, t0))))
+    return peaks
+
+
+def lowest_ratio(time, numerator, denominator, t0):
+    time = _check_time(time)
+    numerator = _from(time, _check_values(time, numerator, "numerator"), t0)
+    denominator = _from(time, _check_values(time, denominator, "denominator"), t0)
+    if np.any(denominator <= 0):
+        raise MeasureError(
+            f"denominator is not positive from t0 = {t0} s on "
+            f"(lowest {denominator.min():.6g})")
+    return float(np.min(numerator / denominator))

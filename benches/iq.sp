@@ -1,0 +1,39 @@
+* Monitor and limiter idle current
+
+* Rail source, 10 kOhm
+Vsrc src 0 PWL(0 0 1m {vdd})
+Rsrc src rail 10k
+
+* Rail neighbours, the reference fed through its own ammeter
+Vmref rail railref 0
+Xref railref vref nbias 0 reference
+Xpg rail vref nbias pgood 0 pgood
+Xlim rail 0 limiter
+Xdec rail 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+Cin pgood 0 100f $ sensor logic input estimate
+
+.control
+set num_threads=1
+save v(rail) v(vref) i(Vsrc) i(Vmref)
+
+* Start from an empty rail and let every node settle
+echo "iq: ramp to the rail and settle for 20 ms"
+tran 10u 20m
+meas tran isupply avg i(Vsrc) from=15m to=20m
+meas tran iref avg i(Vmref) from=15m to=20m
+meas tran vrefend avg v(vref) from=15m to=20m
+let total = -isupply * 1e9
+let core = iref * 1e9
+echo "iq: reference current"
+print core vrefend
+
+* Print the total only for a live reference, 34 nA by design
+if core < 17 or vrefend < 0.6 or vrefend > 0.9
+  echo "iq: reference not alive, so no total is printed"
+else
+  let total_na = total
+  print total_na
+end
+.endc
+
+.end

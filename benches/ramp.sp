@@ -1,0 +1,64 @@
+* Power-good thresholds on a rail ramp
+
+* Rail source, 10 kOhm
+* The slow ramp climbs at 50 V/s, so that comparator delay moves a threshold by under 5 mV.
+.param tup=36m thold=2m tdown=36m vtop=1.8
+Vsrc src 0 PWL(0 0 {tup} {vtop} {tup+thold} {vtop} {tup+thold+tdown} 0)
+Rsrc src rail 10k
+
+* Rail neighbours
+Xref rail vref nbias 0 reference
+Xpg rail vref nbias pgood 0 pgood
+Xlim rail 0 limiter
+Xdec rail 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+Cin pgood 0 100f $ sensor logic input estimate
+
+* Tighten abstol and chgtol, because the regenerative flag edge stalls the default step control
+.options abstol=1e-13 chgtol=1e-16
+
+.control
+set num_threads=1
+save v(rail) v(pgood)
+
+* Run the slow ramp up and down
+echo "ramp: slow ramp at 50 V/s"
+tran 20u 76m
+let tr = -1
+let tf = -1
+let t1 = -1
+meas tran tr when v(pgood)=0.6 rise=1
+meas tran tf when v(pgood)=0.6 fall=1
+meas tran t1 when v(rail)=1.0 rise=1
+if tr < 0 or tf < 0 or t1 < 0
+  echo "ramp: the flag did not switch both ways, or the rail never reached 1.0 V"
+  quit 1
+end
+meas tran vrise find v(rail) at=tr
+meas tran vfall find v(rail) at=tf
+meas tran early_slow max v(pgood) from=0 to=t1
+set vrise = $&vrise
+set vfall = $&vfall
+set early_slow = $&early_slow
+
+* Run the 2 V/ms ramp from an empty rail
+echo "ramp: 2 V/ms charge from an empty rail"
+alterparam tup=0.9m
+alterparam thold=0.2m
+alterparam tdown=0.1m
+reset
+tran 1u 1m
+let t2 = -1
+meas tran t2 when v(rail)=1.0 rise=1
+if t2 < 0
+  echo "ramp: the fast rail never reached 1.0 V"
+  quit 1
+end
+meas tran early_fast max v(pgood) from=0 to=t2
+
+let rise_v = $vrise
+let hyst_v = $vrise - $vfall
+let early_max_v = max($early_slow, early_fast)
+print rise_v hyst_v early_max_v
+.endc
+
+.end

@@ -1,0 +1,343 @@
+"""RF waveform measurement tests."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bairn.measure import (
+    MeasureError,
+    available_power,
+    check_settled,
+    confirm,
+    cycle_mean,
+    cycle_means,
+    drift,
+    largest,
+    load_power,
+    lowest_ratio,
+    operating_point,
+    pce,
+    peak_abs,
+    read_waveforms,
+    source_amplitude,
+    window,
+)
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = 2.45e9
+PERIOD = 1 / FREQUENCY
+
+
+def uniform_time(cycles, points_per_cycle=40, start=0.0):
+    count = int(round(cycles * points_per_cycle))
+    return start + np.arange(count + 1) * (cycles * PERIOD / count)
+
+
+def jittered_time(cycles, points_per_cycle=40, seed=7):
+    # Uneven steps, as ngspice takes them, so window edges fall between samples
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, int(cycles * points_per_cycle))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time * (cycles * PERIOD / time[-1])
+
+
+def write_wrdata(path, time, columns):
+    names = ["time", *columns]
+    data = np.column_stack([time, *columns.values()])
+    lines = [" ".join(f"{name:<24}" for name in names)]
+    lines += [" ".join(f"{value: .9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Waveform files
+
+def test_read_waveforms_matches_names_and_current_forms():
+    waves = read_waveforms(CASES / "wrdata_good.txt", ["v(xdut.rail)", "i(vx)", "vy#branch"])
+    assert set(waves) == {"time", "v(xdut.rail)", "i(vx)", "vy#branch"}
+    assert waves["time"] == pytest.approx([0.0, 1e-12, 2e-12, 3e-12])
+    assert waves["v(xdut.rail)"] == pytest.approx([1.2, 1.201, 1.202, 1.203])
+    assert waves["i(vx)"] == pytest.approx([-2.4e-5, -2.402e-5, -2.404e-5, -2.406e-5])
+    assert waves["vy#branch"] == pytest.approx([1e-6, 2e-6, 3e-6, 4e-6])
+
+
+def test_read_waveforms_missing_file_fails(tmp_path):
+    missing = tmp_path / "pce_m10_free.txt"
+    with pytest.raises(MeasureError, match=r"pce_m10_free\.txt.*missing"):
+        read_waveforms(missing, ["v(rail)"])
+
+
+def test_read_waveforms_empty_file_fails():
+    with pytest.raises(MeasureError, match=r"wrdata_empty\.txt.*empty"):
+        read_waveforms(CASES / "wrdata_empty.txt", ["v(rail)"])
+
+
+def test_read_waveforms_missing_column_fails():
+    with pytest.raises(MeasureError, match=r"wrdata_good\.txt.*no column for 'v\(out\)'"):
+        read_waveforms(CASES / "wrdata_good.txt", ["v(out)"])
+
+
+def test_read_waveforms_without_header_fails():
+    with pytest.raises(MeasureError, match=r"wrdata_no_header\.txt line 1.*not time"):
+        read_waveforms(CASES / "wrdata_no_header.txt", ["v(rail)"])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wrdata_text_token.txt", r"line 4: non-numeric value '1\.20200O000e\+00' in column v\(rail\)"),
+    ("wrdata_short_row.txt", r"line 4: 2 values where the header names 3"),
+    ("wrdata_nan.txt", r"line 3: nan or inf value 'nan' in column v\(rail\)"),
+    ("wrdata_inf.txt", r"line 4: nan or inf value '-inf' in column vx#branch"),
+    ("wrdata_one_row.txt", r"1 data rows, at least 2"),
+    ("wrdata_time_repeats.txt", r"line 4: time .* does not increase"),
+], ids=["text_token", "short_row", "nan", "inf", "one_row", "time_repeats"])
+def test_read_waveforms_garbled_file_fails(case, message):
+    with pytest.raises(MeasureError, match=re.escape(case) + r".*" + message):
+        read_waveforms(CASES / case, ["v(rail)", "i(vx)"])
+
+
+# Window and cycle averages
+
+def test_window_is_last_200_cycles():
+    time = uniform_time(250)
+    t0, t1 = window(time, PERIOD)
+    assert t1 == time[-1]
+    assert t0 == pytest.approx(50 * PERIOD, rel=1e-9)
+
+
+def test_window_of_exactly_200_cycles_passes():
+    time = uniform_time(200)
+    t0, t1 = window(time, PERIOD)
+    assert (t1 - t0) == pytest.approx(200 * PERIOD, rel=1e-9)
+
+
+def test_short_record_fails_window_and_cycle_mean():
+    time = uniform_time(199.5)
+    values = np.ones_like(time)
+    with pytest.raises(MeasureError, match=r"199\.50 cycles.*needs 200"):
+        window(time, PERIOD)
+    with pytest.raises(MeasureError, match=r"needs 200"):
+        cycle_mean(time, values, PERIOD)
+
+
+def test_cycle_mean_of_dc_plus_sine_is_exact():
+    time = uniform_time(230)
+    values = 0.7 + 0.3 * np.sin(2 * math.pi * FREQUENCY * time + 0.4)
+    assert cycle_mean(time, values, PERIOD) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_cycle_mean_of_ramp_uses_last_cycles_and_interpolated_start():
+    time = jittered_time(260.37)
+    slope = 1e6
+    values = 0.2 + slope * time
+    t1 = time[-1]
+    t0 = t1 - 200 * PERIOD
+    assert cycle_mean(time, values, PERIOD) == pytest.approx(0.2 + slope * (t0 + t1) / 2, rel=1e-12)
+
+
+def test_cycle_means_give_one_mean_per_cycle():
+    time = jittered_time(230.6)
+    slope = 2e5
+    values = 0.5 + slope * time + 0.05 * np.sin(2 * math.pi * FREQUENCY * time)
+    means = cycle_means(time, values, PERIOD)
+    t0 = time[-1] - 200 * PERIOD
+    centres = t0 + (np.arange(200) + 0.5) * PERIOD
+    assert means.shape == (200,)
+    assert means == pytest.approx(0.5 + slope * centres, abs=2e-5)
+
+
+# Settling
+
+def test_drift_of_ramp_is_its_span_over_the_window():
+    time = uniform_time(240)
+    t0 = time[-1] - 200 * PERIOD
+    values = 0.45 + 5e-3 * np.clip((time - t0) / (200 * PERIOD), 0, None)
+    assert drift(time, values, PERIOD) == pytest.approx(5e-3 * 199 / 200, rel=1e-6)
+
+
+def test_drifting_compensation_node_fails_check_settled():
+    time = jittered_time(240)
+    t0 = time[-1] - 200 * PERIOD
+    ripple = 0.02 * np.sin(2 * math.pi * FREQUENCY * time)
+    settled = 0.45 + ripple
+    drifting = 0.45 + 5e-3 * (time - t0) / (200 * PERIOD) + ripple
+    with pytest.raises(MeasureError, match=r"not settled") as failure:
+        check_settled(time, {"xdut.vc1": settled, "xdut.vc2": drifting}, PERIOD)
+    assert "xdut.vc2" in str(failure.value)
+    assert "xdut.vc1" not in str(failure.value)
+
+
+def test_check_settled_names_every_drifting_node():
+    time = uniform_time(220)
+    t0 = time[-1] - 200 * PERIOD
+    rising = 0.45 + 5e-3 * (time - t0) / (200 * PERIOD)
+    falling = 0.45 - 3e-3 * (time - t0) / (200 * PERIOD)
+    with pytest.raises(MeasureError) as failure:
+        check_settled(time, {"xdut.vc2": rising, "xdut.vc1": falling}, PERIOD)
+    assert "xdut.vc1" in str(failure.value)
+    assert "xdut.vc2" in str(failure.value)
+
+
+def test_settled_node_with_rf_ripple_passes():
+    time = jittered_time(240)
+    values = 0.45 + 0.05 * np.sin(2 * math.pi * FREQUENCY * time + 1.0)
+    drifts = check_settled(time, {"xdut.vc1": values}, PERIOD)
+    assert set(drifts) == {"xdut.vc1"}
+    assert drifts["xdut.vc1"] < 2e-4
+
+
+def test_check_settled_with_no_nodes_fails():
+    with pytest.raises(MeasureError, match="no nodes"):
+        check_settled(uniform_time(220), {}, PERIOD)
+
+
+# Power and efficiency
+
+def test_available_power_and_source_amplitude():
+    assert available_power(-10) == pytest.approx(1e-4, rel=1e-12)
+    assert available_power(0) == pytest.approx(1e-3, rel=1e-12)
+    assert source_amplitude(-10) == pytest.approx(0.2, rel=1e-12)
+    assert source_amplitude(0, resistance=50.0) == pytest.approx(math.sqrt(0.4), rel=1e-12)
+
+
+def test_resistive_load_pce_is_28_8_percent(tmp_path):
+    time = jittered_time(240)
+    voltage = 1.2 + 0.01 * np.sin(2 * math.pi * FREQUENCY * time)
+    current = voltage / 50e3
+    path = tmp_path / "pce_m10_free.txt"
+    write_wrdata(path, time, {"v(xdut.rail)": voltage, "vload#branch": current})
+    waves = read_waveforms(path, ["v(xdut.rail)", "i(vload)"])
+    power = load_power(waves["time"], waves["v(xdut.rail)"], waves["i(vload)"], PERIOD)
+    assert power == pytest.approx(28.8e-6, rel=1e-3)
+    efficiency = pce(waves["time"], waves["v(xdut.rail)"], waves["i(vload)"],
+                     available_power(-10), PERIOD)
+    assert efficiency == pytest.approx(28.8, rel=1e-3)
+
+
+def test_swapped_current_sign_fails_pce():
+    time = jittered_time(240)
+    voltage = 1.2 + 0.01 * np.sin(2 * math.pi * FREQUENCY * time)
+    with pytest.raises(MeasureError, match=r"not positive.*reversed"):
+        pce(time, voltage, -voltage / 50e3, available_power(-10), PERIOD)
+
+
+def test_dead_rectifier_fails_pce():
+    time = uniform_time(220)
+    voltage = np.full_like(time, 1.05)
+    with pytest.raises(MeasureError, match=r"not positive"):
+        pce(time, voltage, np.zeros_like(time), available_power(-10), PERIOD)
+
+
+def test_pce_without_available_power_fails():
+    time = uniform_time(220)
+    voltage = np.full_like(time, 1.2)
+    with pytest.raises(MeasureError, match=r"available power"):
+        pce(time, voltage, voltage / 50e3, 0.0, PERIOD)
+
+
+# Operating point
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]], ids=["rising", "falling"])
+def test_operating_point_two_points_in_both_orders(order):
+    rails = np.array([1.1, 1.3])[order]
+    core = np.array([60e-6, 20e-6])[order]
+    load = np.array([30e-6, 40e-6])[order]
+    assert operating_point(rails, core, load) == pytest.approx(1.22, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]],
+                         ids=["rising", "falling", "mixed"])
+def test_operating_point_three_points_in_any_order(order):
+    rails = np.array([1.0, 1.2, 1.4])[order]
+    core = np.array([80e-6, 50e-6, 20e-6])[order]
+    load = np.array([20e-6, 24e-6, 28e-6])[order]
+    assert operating_point(rails, core, load) == pytest.approx(1.2 + 0.2 * 26 / 34, rel=1e-12)
+
+
+@pytest.mark.parametrize("core, load", [
+    ([60e-6, 50e-6, 45e-6], [20e-6, 24e-6, 28e-6]),
+    ([10e-6, 8e-6, 5e-6], [20e-6, 24e-6, 28e-6]),
+    ([10e-6, 30e-6, 50e-6], [20e-6, 24e-6, 28e-6]),
+], ids=["all_positive", "all_negative", "wrong_direction"])
+def test_operating_point_without_crossing_fails(core, load):
+    with pytest.raises(MeasureError, match="no crossing"):
+        operating_point([1.0, 1.2, 1.4], core, load)
+
+
+@pytest.mark.parametrize("rails, core, load, message", [
+    ([1.0, 1.2], [60e-6, 20e-6, 10e-6], [30e-6, 40e-6], "unequal lengths"),
+    ([1.2], [60e-6], [30e-6], "at least 2"),
+    ([1.2, 1.2], [60e-6, 20e-6], [30e-6, 40e-6], "repeated"),
+    ([1.0, 1.2], [60e-6, float("nan")], [30e-6, 40e-6], "nan"),
+], ids=["unequal_lengths", "one_point", "repeated_rail", "nan"])
+def test_operating_point_bad_held_points_fail(rails, core, load, message):
+    with pytest.raises(MeasureError, match=message):
+        operating_point(rails, core, load)
+
+
+def test_operating_point_with_two_crossings_fails():
+    with pytest.raises(MeasureError, match="ambiguous"):
+        operating_point([1.0, 1.2, 1.4, 1.6], [30e-6, 10e-6, 30e-6, 10e-6], [20e-6] * 4)
+
+
+def test_confirm_fails_at_two_percent_and_passes_at_half_percent():
+    crossing = 1.22
+    with pytest.raises(MeasureError, match=r"2\.000 %"):
+        confirm(crossing * 1.02, crossing)
+    with pytest.raises(MeasureError, match=r"2\.000 %"):
+        confirm(crossing * 0.98, crossing)
+    assert confirm(crossing * 1.005, crossing) == pytest.approx(0.005, rel=1e-9)
+    assert confirm(crossing * 0.995, crossing) == pytest.approx(0.005, rel=1e-9)
+
+
+# Worst values
+
+@pytest.mark.parametrize("values, expected", [
+    ({"m1": -1.9, "m2": 0.4}, ("m1", -1.9)),
+    ({"m1": 0.4, "m2": -1.9}, ("m2", -1.9)),
+    ({"m2": 0.4, "m1": 1.9}, ("m1", 1.9)),
+    ({"m2": 1.9, "m1": 0.4}, ("m2", 1.9)),
+    ({"m2": 1.5, "m1": -1.5}, ("m1", -1.5)),
+], ids=["larger_first", "larger_last", "larger_first_sorted_last_inserted",
+        "larger_last_sorted_first_inserted", "tie_takes_first_name"])
+def test_largest_picks_largest_magnitude(values, expected):
+    assert largest(values) == expected
+
+
+def test_largest_of_nothing_or_nan_fails():
+    with pytest.raises(MeasureError):
+        largest({})
+    with pytest.raises(MeasureError, match="m2"):
+        largest({"m1": 1.0, "m2": float("nan")})
+
+
+def test_peak_abs_from_t0_in_both_orders():
+    time = uniform_time(10)
+    spike = np.zeros_like(time)
+    spike[5] = 3.0
+    late = np.zeros_like(time)
+    late[-5] = -1.5
+    waves = {"early": spike + late, "late": -spike[::-1] + 0.5 * late[::-1]}
+    whole = peak_abs(time, waves)
+    assert whole == pytest.approx({"early": 3.0, "late": 3.0})
+    after = peak_abs(time, waves, t0=time[20])
+    assert after == pytest.approx({"early": 1.5, "late": 3.0})
+
+
+def test_lowest_ratio_finds_dip_in_both_orders():
+    time = uniform_time(10)
+    rail = np.full_like(time, 1.5)
+    flag = np.full_like(time, 1.5)
+    flag[-10] = 1.2
+    assert lowest_ratio(time, flag, rail, time[1]) == pytest.approx(0.8)
+    assert lowest_ratio(time, flag[::-1], rail, time[1]) == pytest.approx(0.8)
+    assert lowest_ratio(time, flag[::-1], rail, time[20]) == pytest.approx(1.0)
+
+
+def test_lowest_ratio_with_non_positive_denominator_fails():
+    time = uniform_time(10)
+    rail = np.full_like(time, 1.5)
+    rail[-3] = 0.0
+    with pytest.raises(MeasureError, match="denominator is not positive"):
+        lowest_ratio(time, np.ones_like(time), rail, time[1])
