@@ -22,7 +22,7 @@ xlow rail_low 0 limiter
 set num_threads=1
 save i(vhold) v(rail_high) v(rail_low)
 
-* cap the step at 2 us, because longer steps after the ramp stopped some mismatch samples
+* cap the step at 2 us so that ringing near the 10 to 15 kHz loop crossover is resolved
 tran 1u 4m 0 2u
 
 * resample on a 1 us grid so that an index is a time in microseconds
