@@ -1,8 +1,10 @@
 * L-match
 
-.subckt lmatch rf_in rf vss
+* The coil sits off the drawn core and the kit has no inductor model, so it is
+* given here as inductance with the series resistance that sets Q 20 at 2.45 GHz.
+.subckt lmatch rf_in rf vss l=12n
 Cpad rf_in vss 150f $ pad and ESD estimate
-Xcoil rf_in rf coil_q20 l=20n              $ resonates the 0.2 pF at rf
+Lcoil rf_in coil {l}                      $ resonates the core's capacitance at rf
+Rcoil coil rf {2*3.14159265*2.45g*l/20}    $ Q 20 at 2.45 GHz
 Ccoil rf vss 30f $ coil end and wire estimate
-Xtrim rf vss cap_cmim w=8u l=8u            $ 97 fF trim, sets the real part to 50 ohm
 .ends lmatch

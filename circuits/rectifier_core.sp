@@ -2,44 +2,56 @@
 
 * Offset unit: offset generator, offset calibrator and dummy load
 * The unit holds gate below ref by the compensation voltage, and follow
-* carries the drain's RF swing onto the gate. ref must be a DC node at the
-* mean of the main device's drain. No DC current flows into ref, so a plain
-* RC filter can make it. The n-well of every device sits on ref.
-.subckt offset_unit ref pump gate follow vss
-* generator, two stages
-Xgp1 x1 pump cap_cmim w=6u l=6u            $ 54 fF pump, current for the 3 Mohm bleed
-Xgd1 ref ref x1 ref sg13_lv_pmos w=4u l=0.13u ng=2  $ low drop at 0.2 uA, thin oxide sees 2Vp
-Xgd2 x1 x1 y1 ref sg13_lv_pmos w=4u l=0.13u ng=2
-Xgs1 ref y1 cap_cmim w=5u l=5u             $ 38 fF stage store
-Xgp2 x2 pump cap_cmim w=6u l=6u
-Xgd3 y1 y1 x2 ref sg13_lv_pmos w=4u l=0.13u ng=2
-Xgd4 x2 x2 gate ref sg13_lv_pmos w=4u l=0.13u ng=2
+* carries the drain's RF swing onto the gate. ref is a DC node at the mean
+* of the main device's drain, and the n-well of every device sits on it.
+* The pumps return their charge into supply, a stage store, because an RC
+* mean can't take the pump current without a large ripple. Only the bleed
+* current flows in ref.
+.subckt offset_unit ref supply pump gate follow vss gp=6u gw=4u gng=2 cg=6.3u
+* generator, two stages into a stored tune node
+Xgp1 x1 pump cap_cmim w={gp} l={gp}         $ pump, sized by the charge that the gate store needs
+Xgd1 supply supply x1 ref sg13_lv_pmos w={gw} l=0.13u ng={gng}  $ low drop at 0.3 uA
+Xgd2 x1 x1 y1 ref sg13_lv_pmos w={gw} l=0.13u ng={gng}
+Xgs1 supply y1 cap_cmim w=5u l=5u             $ 38 fF stage store
+Xgp2 x2 pump cap_cmim w={gp} l={gp}
+Xgd3 y1 y1 x2 ref sg13_lv_pmos w={gw} l=0.13u ng={gng}
+Xgd4 x2 x2 tune ref sg13_lv_pmos w={gw} l=0.13u ng={gng}
+Xgs2 supply tune cap_cmim w=3.6u l=3.6u       $ 20 fF, holds tune still while the gate swings
+
+* tune bleed
+* A diode of the main device's length is used in place of a resistor,
+* because a megohm of rhigh adds about 80 fF and settles in 0.5 us. It also
+* holds tune near the main device's threshold at every corner.
+Xtb tune tune ref ref sg13_lv_pmos w=6u l=0.13u     $ 0.25 V at 0.2 uA, fast enough to settle in 0.3 us
 
 * calibrator, two stages, driving the dummy load gates only
 Xcp1 z1 pump cap_cmim w=2u l=2u            $ 6 fF pump, light load
-Xcd1 ref ref z1 ref sg13_lv_pmos w=0.5u l=0.5u
+Xcd1 supply supply z1 ref sg13_lv_pmos w=0.5u l=0.5u
 Xcd2 z1 z1 w1 ref sg13_lv_pmos w=0.5u l=0.5u
-Xcs1 ref w1 cap_cmim w=5u l=5u
+Xcs1 supply w1 cap_cmim w=3.5u l=3.5u         $ 18 fF stage store
 Xcp2 z2 pump cap_cmim w=2u l=2u
 Xcd3 w1 w1 z2 ref sg13_lv_pmos w=0.5u l=0.5u
 Xcd4 z2 z2 cal ref sg13_lv_pmos w=0.5u l=0.5u
-Xcs2 ref cal cap_cmim w=5u l=5u
+Xcs2 supply cal cap_cmim w=3.5u l=3.5u
+
+* calibrator bleed, two diodes, which also keep cal within the thin-oxide rating
+Xcb1 cb cb ref ref sg13_lv_pmos w=0.3u l=1u
+Xcb2 cal cal cb ref sg13_lv_pmos w=0.3u l=1u
 
 * dummy load, two series branches
-* Thick-oxide devices are used here because cal reaches about 1.6 V below
-* ref at 0 dBm, beyond the thin-oxide rating.
 Xdl1 m1 cal ref ref sg13_hv_pmos w=2u l=1u          $ main pull-back above -10 dBm
-Xdl2 gate cal m1 ref sg13_hv_pmos w=2u l=1u
+Xdl2 tune cal m1 ref sg13_hv_pmos w=2u l=1u
 Xdl3 m2 cal ref ref sg13_hv_pmos w=0.15u l=10u      $ weak branch, shapes the onset
-Xdl4 gate cal m2 ref sg13_hv_pmos w=0.15u l=10u
+Xdl4 tune cal m2 ref sg13_hv_pmos w=0.15u l=10u
 
-* bleed and gate store
-XRb ref gate vss rhigh w=0.5u l=920u b=0   $ 2.5 Mohm, R*C of 0.2 us with the gate
-Xcg follow gate cap_cmim w=6.5u l=6.5u     $ 63 fF, four times the main gate
+* gate path
+XRg tune gate vss rhigh w=0.5u l=51u b=0   $ 150 kohm, short so that its own capacitance stays small
+Xcg follow gate cap_cmim w={cg} l={cg}     $ gate store, R*C of 30 ns or less
 
 Cw1 x1 vss 1f $ wire estimate
 Cw2 x2 vss 1f $ wire estimate
-Cw3 gate vss 2f $ wire estimate
+Cw3 tune vss 1f $ wire estimate
+Cw4 gate vss 2f $ wire estimate
 .ends offset_unit
 
 * One Dickson stage
@@ -53,12 +65,12 @@ Xmr upper gate_rect node upper sg13_lv_pmos w=12u l=0.13u ng=6
 Xcs upper vss cap_cmim w=30u l=30u         $ 1.4 pF store, 10 mV ripple at 24 uA
 
 * drain mean of the clamp device
-XRf node node_mean vss rhigh w=0.5u l=367u b=0  $ 1 Mohm, 0.1 uW of RF loss
-Xcf node_mean lower cap_cmim w=6u l=6u          $ 54 fF, 50 ns and 1 mV ripple
+XRf node node_mean vss rhigh w=0.5u l=75u b=0   $ 220 kohm, 0.5 uW of RF loss, small drop from charging currents
+Xcf node_mean lower cap_cmim w=6u l=6u          $ 54 fF, 15 ns with the resistor
 
 * offsets, each referenced to its own device's drain
-Xoc node_mean rf gate_clamp node vss offset_unit
-Xor upper rf gate_rect upper vss offset_unit
+Xoc node_mean lower rf gate_clamp node vss offset_unit gp=9u gw=8u gng=4 cg=10u  $ 150 fF gate store, the gate follows 80 % of the node swing
+Xor upper upper rf gate_rect upper vss offset_unit
 
 Cw1 node vss 5f $ wire estimate
 Cw2 upper vss 3f $ wire estimate

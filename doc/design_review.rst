@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan of the Bairn front end was reviewed against the specification
+before design work started, by working concrete cases through it by hand.
+A second reading of the plan added three cases (C1 to C3). The table keeps
+each finding with its fix and the test or run that covers it. "Exists" in
+the last column means that the bench or test is in the repository and runs
+in CI now; "later" means that it is listed in ``signoff/pending`` as not
+built yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - With ``vref`` at 0.6 V, process spread and the residual temperature
+       coefficient put the fast and hot rising threshold at 1.06 V after
+       3 sigma of mismatch, below the 1.1 V limit.
+     - ``vref`` sits at 0.75 to 0.8 V on a long-channel hv NMOS, with an
+       asymmetric budget (-9 % fast and hot, +8 % slow and cold).
+     - ``ramp`` (``pg_rise``), exists at every corner with 20 mismatch
+       samples.
+   * - R2
+     - serious
+     - A trip made of three stacked hv gate-source voltages spreads about
+       520 mV over the corners, more than the 400 mV window between 1.55 V
+       and 1.95 V.
+     - Two long-channel hv NMOS diodes drive a gain stage and a wide hv
+       shunt. The window is set by 10 uA or less at 1.55 V fast and hot and
+       300 uA at 1.97 V slow and cold.
+     - ``limiter_iv`` (own I-V bench) and ``clamp_0dbm`` exist. The trip
+       also follows the rhigh corner (see ``failures/limiter.rst``).
+   * - R3
+     - serious
+     - The clamp device's drain sits half a stage below the stage output,
+       so a gate bias taken from the stage output leaves it under-compensated
+       by about 150 mV at a 1.2 V rail.
+     - Each main gate is referenced to the mean of its own drain. The clamp
+       device's offset unit works from an RC mean of the pumped node, and
+       the rectifying device's from the stage output.
+     - Every RF bench prints the mean drain-to-gate voltage of each main
+       device (``vdg_*``). Exists.
+   * - R4
+     - serious
+     - Compensation nodes charged by tiny auxiliary diodes settle in
+       microseconds to milliseconds, so a 1 us run would judge the starting
+       guess.
+     - Each compensation node has a designed bleed (a diode-connected lv
+       PMOS of the main device's length on ``tune``) and each gate path has
+       R·C of 30 ns or less. Runs start every compensation node (``tune``,
+       ``cal`` and the gate) at zero offset from its reference node and fail
+       when the offset of ``tune`` or the gate drifts by more than 2 mV over
+       the last 200 cycles.
+     - ``measure.check_settled`` with its unit test on a drifting node, run
+       inside every RF bench. Exists.
+   * - R5
+     - minor
+     - A main device sees about 2V\ :sub:`p` less a drop, up to about
+       1.0 V at the 2.0 V clamp, not one stage voltage.
+     - Corrected in the plan. ``clamp_0dbm`` prints the largest
+       \|V\ :sub:`GS`\| and \|V\ :sub:`DS`\| of the main devices.
+     - ``clamp_0dbm`` (``main_vgs_max_v``, ``main_vds_max_v``). Exists.
+   * - R6
+     - minor
+     - The ``vref`` branch holds the PTAT step as well as a gate-source
+       voltage and needs about 0.93 V at slow and cold.
+     - The headroom is stated. It still fits the 1.0 V rail.
+     - ``refstart`` at slow and cold, later.
+   * - R7
+     - minor
+     - An NMOS-input comparator with no tail current floats its output high
+       through the load's leakage and raises the flag while ``nbias`` is
+       absent.
+     - The flag path has a pull-down that works without ``nbias``.
+     - ``ramp`` (``pg_low_start``). Exists.
+   * - R8
+     - serious
+     - A precharged rail on 100 nF barely moves in a short run, so a dead
+       rectifier passes an end-value check.
+     - The RF rows hold the rail at bracketing voltages, cross the core's
+       current with the load line and confirm with a free run within 1 %.
+       No crossing gives no figure.
+     - ``bairn.rfbench`` and the tests of ``bairn.measure`` (no crossing
+       fails). Exists.
+   * - R9
+     - serious
+     - A start-up path that does not conduct leaves the reference dead, and
+       a baseline taken from ngspice's operating point can be dead too, so
+       the deviation reads 0 %.
+     - The baseline starts live by initial conditions, and a figure is
+       printed only for a live run. ``iq`` has the same check.
+     - ``iq`` exists. ``refstart`` later.
+   * - R10
+     - serious
+     - The limiter's rail pole moves with shunt current, so one clamp point
+       can pass a limiter that rings at another.
+     - The phase margin is judged with 100 nF at 1, 10, 100 and 500 uA.
+     - ``limloop``, later.
+   * - R11
+     - serious
+     - The RF rows, the model fits and the faults add up to about 400 CPU
+       minutes at 5 minutes a run, beyond a 30-minute CI on 8 cores.
+     - RF runs of 0.6 us, faults aimed at short benches and the layout fault
+       caught by LVS.
+     - The closing figures of each CI run (wall time and the longest bench).
+   * - R12
+     - minor
+     - With the limiter biased from ``nbias`` and no storage capacitor, 0 dBm
+       lifts the rail to 2.0 V before the reference starts, and the coil
+       rings ``rf`` beyond the thin-oxide rating.
+     - The limiter is biased from the rail alone. The 100 nF storage
+       capacitor must be on the rail before RF arrives.
+     - ``limiter_iv`` runs the limiter without the monitor. Exists.
+   * - R13
+     - minor
+     - Main devices sized for 0 dBm put more capacitance at ``rf`` than the
+       plan assumed.
+     - The coil is derived from the sized core.
+     - ``pce_m10`` and ``pce_0dbm``. Exist.
+   * - C1
+     - serious
+     - With strong RF on an empty rail (about 2 V/ms at 0 dBm), ``nbias``
+       comes up near 0.9 V while ``vref`` is still near 0 V, so a comparator
+       released by bias alone raises the flag far below the 1.1 V limit.
+       The slow ramp can't show it.
+     - The flag is held low until ``vref`` is near its settled value, not
+       only until bias exists. ``ramp`` adds a 0 to 1.8 V ramp at 2 V/ms,
+       and ``early_max_v`` is the higher of the two ramps.
+     - ``ramp`` (``pg_low_start``). Exists.
+   * - C2
+     - serious
+     - At 0 dBm the offset generator's output can reach 1.7 to 1.9 V below
+       its reference, and a thin-oxide gate across it is overstressed while
+       no row judges any device voltage.
+     - ``tune`` is held near one threshold by its diode bleed and ``cal`` by
+       a two-diode bleed, so the generator and calibrator stay within the
+       thin-oxide rating. ``clamp_0dbm`` prints the largest \|V\ :sub:`GS`\|,
+       \|V\ :sub:`GD`\| and \|V\ :sub:`GB`\| of every core device, and the
+       project's own rows hold them to 1.65 V (thin oxide) and 3.3 V (thick
+       oxide).
+     - ``clamp_0dbm`` (``oxide_0dbm``, ``oxide_thick_0dbm``). Exists.
+   * - C3
+     - serious
+     - The whole-circuit run starts the monitor live with the flag high and
+       is shorter than the comparator's delay, so a flag that should fall is
+       still high at the end and ``pg_min_frac`` passes.
+     - ``frontend`` runs a second phase: the monitor alone at the lowest
+       rail of the RF run, started with the flag low, for 100 us, and
+       ``pg_min_frac`` is the lower of the RF run and the settled flag.
+     - ``frontend`` (``function_tt_flag``, ``function_flag``). Exists.
