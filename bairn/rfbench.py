@@ -20,17 +20,15 @@ THICK_OXIDE_V = 3.3
 # Held rails bracket the expected operating point, and a third extends the
 # bracket once in the direction that the first two point to.
 BENCHES = {
-    "pce_m10": {"dbm": -10, "load": 50e3, "held": (0.9, 1.2), "figure": "pce"},
-    "pce_0dbm": {"dbm": 0, "load": 10e3, "held": (1.3, 1.6), "figure": "pce"},
+    "pce_m10": {"dbm": -10, "load": 50e3, "held": (0.85, 1.0), "figure": "pce"},
+    "pce_0dbm": {"dbm": 0, "load": 10e3, "held": (1.2, 1.5), "figure": "pce"},
     "sens_m16": {"dbm": -16, "load": 1e6, "held": (0.9, 1.3), "figure": "vout"},
-    "clamp_0dbm": {"dbm": 0, "load": None, "held": (1.8, 2.0), "figure": "clamp"},
+    "clamp_0dbm": {"dbm": 0, "load": None, "held": (1.78, 1.9), "figure": "clamp"},
 }
 FRONTEND = {"dbm": -10, "rail": 1.55, "store": "100n", "monitor_stop": 100e-6}
 
-# Monitor state at a 1.55 V rail, live with the flag high
-MONITOR_LIVE = {}
-# Flag low, the rest of the monitor as when live
-MONITOR_FLAG_LOW = {}
+# Flag nets of pgood, from the comparator's gain stage to the output
+FLAG_LOW = {"stage": 0.0, "flagb": None, "pgood": 0.0}
 
 
 class BenchError(Exception):
@@ -115,7 +113,7 @@ def core_start(instances, rail):
         reference = conditions.get(ref)
         if reference is None:
             raise BenchError(f"{unit.path}: no starting value for its reference {ref}")
-        for net in ("gate", "tune", "cal", "x1", "y1", "x2", "z1", "w1", "z2", "cb"):
+        for net in ("gate", "tune", "cal", "x1", "y1", "x2", "z1", "w1", "z2"):
             node = unit.nets.get(net, f"{unit.path}.{net}")
             conditions[node] = reference
     return conditions
@@ -354,17 +352,56 @@ def prefixed(prefix, state):
     return {f"{prefix}.{net}": value for net, value in state.items()}
 
 
+def monitor_nets(setup):
+    nets = {}
+    for block, ports in (("reference", {"rail": "rail", "vref": "vref", "nbias": "nbias", "vss": "0"}),
+                         ("pgood", {"rail": "rail", "vref": "vref", "nbias": "nbias",
+                                    "pgood": "pgood", "vss": "0"})):
+        devices, _ = netlist.walk(setup.subcircuits, block, f"x{block}", ports)
+        for device in devices:
+            for net in (device.drain, device.gate, device.source, device.bulk):
+                if net.startswith(f"x{block}."):
+                    nets.setdefault(block, set()).add(net)
+    return nets
+
+
+def monitor_live(setup, rail):
+    """Settle the monitor from a 1 ms rail ramp and return every net at the end."""
+    nets = monitor_nets(setup)
+    names = sorted(nets["reference"] | nets["pgood"]) + ["vref", "nbias", "pgood"]
+    deck = setup.preamble(f"monitor live state at {rail:.4g} V")
+    deck += (f"Vhold hold 0 pwl(0 0 1m {rail:.6g} 2m {rail:.6g})\n"
+             "Rhold hold rail 10\n"
+             "Xlimiter rail 0 limiter\n"
+             "Xreference rail vref nbias 0 reference\n"
+             "Xpgood rail vref nbias pgood 0 pgood\n"
+             "Cinput pgood 0 100f\n")
+    deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+             "option numdgt=7\ntran 1u 2m\n")
+    waves = run(setup, "monitor_live", deck, [netlist.vector(n) for n in names])
+    state = {name: float(waves[netlist.vector(name)][-1]) for name in names}
+    say(f"monitor live at {rail:.4g} V: vref {state['vref']:.4g} V, flag {state['pgood']:.4g} V")
+    return state
+
+
 def frontend(setup):
     dbm, rail = FRONTEND["dbm"], FRONTEND["rail"]
     say(f"frontend: {dbm} dBm available, rail precharged to {rail} V on "
         f"{FRONTEND['store']}F, monitor started live")
+    live = monitor_live(setup, rail)
+    if live["pgood"] < 0.9 * rail:
+        raise BenchError(f"the monitor does not settle with the flag high at {rail} V "
+                         f"(flag {live['pgood']:.4g} V), so it can't start live")
 
     # Run the whole front end from the precharged rail
-    store = (f"Vstore rail store 0\n"
+    store = ("Vstore rail store 0\n"
              f"Cstore store 0 {FRONTEND['store']}\n")
     conditions = {"store": rail}
-    conditions.update(prefixed("xfrontend.xreference", MONITOR_LIVE.get("reference", {})))
-    conditions.update(prefixed("xfrontend.xpgood", MONITOR_LIVE.get("pgood", {})))
+    for name, value in live.items():
+        if name.startswith("xreference.") or name.startswith("xpgood."):
+            conditions[f"xfrontend.{name}"] = value
+        elif name in ("vref", "nbias"):
+            conditions[f"xfrontend.{name}"] = value
     waves, main, devices = free_run(setup, "frontend", dbm, None, rail, store, conditions,
                                     extra_vectors=["i(vstore)"])
     time = waves["time"]
@@ -378,14 +415,14 @@ def frontend(setup):
         f"{charge * 1e6:.4g} uA into the storage capacitor, flag over rail {rf_flag:.4g}")
 
     # Settle the monitor alone from a low flag at the lowest rail of the RF run
-    settled = monitor_run(setup, lowest_rail)
+    settled = monitor_run(setup, lowest_rail, live)
     figure("charge_ua", charge * 1e6)
     figure("pg_rf_frac", rf_flag)
     figure("pg_settled_frac", settled)
     figure("pg_min_frac", min(rf_flag, settled))
 
 
-def monitor_run(setup, rail):
+def monitor_run(setup, rail, live):
     stop = FRONTEND["monitor_stop"]
     deck = setup.preamble(f"monitor at {rail:.4g} V from a low flag")
     deck += (f"Vhold hold 0 {rail:.6g}\n"
@@ -394,9 +431,15 @@ def monitor_run(setup, rail):
              "Xreference rail vref nbias 0 reference\n"
              "Xpgood rail vref nbias pgood 0 pgood\n"
              "Cinput pgood 0 100f\n")
-    conditions = prefixed("xreference", MONITOR_LIVE.get("reference", {}))
-    conditions.update(prefixed("xpgood", MONITOR_FLAG_LOW))
-    conditions["pgood"] = 0.0
+
+    # Start from the live state with the flag nets turned low
+    conditions = {name: value for name, value in live.items() if name.startswith("xreference.")
+                  or name in ("vref", "nbias")}
+    for net, value in FLAG_LOW.items():
+        name = net if net == "pgood" else f"xpgood.{net}"
+        if net != "pgood" and name not in live:
+            raise BenchError(f"pgood has no net {net}, so the flag can't be started low")
+        conditions[name] = rail if value is None else value
     deck += ic_line(conditions)
     deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              f"option numdgt=7\ntran 100n {stop:.6g}\n")

@@ -58,4 +58,23 @@ XBN1 flagb stage vss vss sg13_hv_nmos w=0.3u l=2u ng=1
 XBP2 pgood flagb rail rail sg13_hv_pmos w=2u l=0.5u ng=1 $ drives 100 fF of logic input
 XBN2 pgood flagb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
+* Hold the flag low on a fast rail rise
+* Below about 0.6 V of rail the buffer devices carry picoamps and can't follow a 2 V/ms rise, so flagb is
+* tied to the rail and stage to vss by MOS capacitors. A cap_cmim is not used here, because its 55 mOhm
+* series resistor makes a femtosecond node that stalls the transient step control.
+XCF rail flagb rail rail sg13_hv_pmos w=4u l=4u ng=1 $ about 35 fF from the rail to flagb
+XCS vss stage vss vss sg13_hv_nmos w=4u l=4u ng=1 $ about 35 fF from stage to vss, slows stage to microseconds
+
+* Wire estimates
+CWTAP tap vss 2f $ wire estimate
+CWHYST hyst vss 2f $ wire estimate
+CWTAIL tail vss 1f $ wire estimate
+CWOUT1 out1 vss 2f $ wire estimate
+CWLOAD load vss 1f $ wire estimate
+CWSTAGE stage vss 2f $ wire estimate
+CWPBIAS pbias vss 1f $ wire estimate
+CWNOTREADY notready vss 2f $ wire estimate
+CWFLAGB flagb vss 2f $ wire estimate
+CWPGOOD pgood vss 5f $ wire estimate, flag route to the pin
+
 .ends pgood

@@ -25,24 +25,26 @@ Xgs2 supply tune cap_cmim w=3.6u l=3.6u       $ 20 fF, holds tune still while th
 Xtb tune tune ref ref sg13_lv_pmos w=6u l=0.13u     $ 0.25 V at 0.2 uA, fast enough to settle in 0.3 us
 
 * calibrator, two stages, driving the dummy load gates only
-Xcp1 z1 pump cap_cmim w=2u l=2u            $ 6 fF pump, light load
-Xcd1 supply supply z1 ref sg13_lv_pmos w=0.5u l=0.5u
-Xcd2 z1 z1 w1 ref sg13_lv_pmos w=0.5u l=0.5u
-Xcs1 supply w1 cap_cmim w=3.5u l=3.5u         $ 18 fF stage store
-Xcp2 z2 pump cap_cmim w=2u l=2u
-Xcd3 w1 w1 z2 ref sg13_lv_pmos w=0.5u l=0.5u
-Xcd4 z2 z2 cal ref sg13_lv_pmos w=0.5u l=0.5u
-Xcs2 supply cal cap_cmim w=3.5u l=3.5u
+Xcp1 z1 pump cap_cmim w=3u l=3u            $ 14 fF pump, a small replica of the generator
+Xcd1 supply supply z1 ref sg13_lv_pmos w=1u l=0.13u
+Xcd2 z1 z1 w1 ref sg13_lv_pmos w=1u l=0.13u
+Xcs1 supply w1 cap_cmim w=2.5u l=2.5u      $ 9 fF stage store, small so that cal settles fast
+Xcp2 z2 pump cap_cmim w=3u l=3u
+Xcd3 w1 w1 z2 ref sg13_lv_pmos w=1u l=0.13u
+Xcd4 z2 z2 cal ref sg13_lv_pmos w=1u l=0.13u
+Xcs2 supply cal cap_cmim w=2.5u l=2.5u
 
-* calibrator bleed, two diodes, which also keep cal within the thin-oxide rating
-Xcb1 cb cb ref ref sg13_lv_pmos w=0.3u l=1u
-Xcb2 cal cal cb ref sg13_lv_pmos w=0.3u l=1u
+* calibrator bleed
+* The bleed diode and the dummy load form a mirror, so the dummy load takes a
+* fixed share of the calibrator's current, which grows faster than the
+* generator's with RF amplitude. cal settles in about 30 ns at -10 dBm.
+Xcb cal cal ref ref sg13_lv_pmos w=1u l=0.13u       $ mirror input
 
 * dummy load, two series branches
-Xdl1 m1 cal ref ref sg13_hv_pmos w=2u l=1u          $ main pull-back above -10 dBm
-Xdl2 tune cal m1 ref sg13_hv_pmos w=2u l=1u
-Xdl3 m2 cal ref ref sg13_hv_pmos w=0.15u l=10u      $ weak branch, shapes the onset
-Xdl4 tune cal m2 ref sg13_hv_pmos w=0.15u l=10u
+Xdl1 m1 cal ref ref sg13_lv_pmos w=0.5u l=0.13u     $ main pull-back, half the bleed
+Xdl2 tune cal m1 ref sg13_lv_pmos w=0.5u l=0.13u
+Xdl3 m2 cal ref ref sg13_lv_pmos w=0.15u l=0.5u     $ weak branch, shapes the onset
+Xdl4 tune cal m2 ref sg13_lv_pmos w=0.15u l=0.5u
 
 * gate path
 XRg tune gate vss rhigh w=0.5u l=51u b=0   $ 150 kohm, short so that its own capacitance stays small

@@ -39,4 +39,12 @@ XSC start gate vss vss sg13_hv_nmos w=1u l=2u ng=1 $ overpowers the PMOS stack o
 XSA pgate start vss vss sg13_hv_nmos w=1u l=2u ng=1 $ pulls the mirror on while the core is dead
 XSD pgate vref nbias vss sg13_hv_nmos w=0.3u l=10u ng=1 $ breaks the state with x and vref floating high, off at 0.2 V of VGS once alive
 
+* Wire estimates
+CWVREF vref vss 10f $ wire estimate, vref runs to the comparator
+CWNBIAS nbias vss 10f $ wire estimate, nbias runs to the comparator
+CWPGATE pgate vss 2f $ wire estimate
+CWX x vss 2f $ wire estimate
+CWGATE gate vss 2f $ wire estimate
+CWSTART start vss 1f $ wire estimate
+
 .ends reference
