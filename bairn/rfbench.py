@@ -27,8 +27,8 @@ BENCHES = {
 }
 FRONTEND = {"dbm": -10, "rail": 1.55, "store": "100n", "monitor_stop": 100e-6}
 
-# Flag nets of pgood, from the comparator's gain stage to the output
-FLAG_LOW = {"stage": 0.0, "flagb": None, "pgood": 0.0}
+# Flag nets of pgood in the low state, None for the rail
+FLAG_LOW = {"out1": None, "stage": 0.0, "flagb": None, "hyst": 0.0, "pgood": 0.0}
 
 
 class BenchError(Exception):
@@ -168,7 +168,7 @@ def held_run(setup, bench, dbm, rail, index):
              "Rhold hold rail 10\n")
     deck += ic_line(conditions)
     deck += control()
-    nets = sorted({n for pair in pairs.values() for n in pair})
+    nets = sorted({n for pair in pairs.values() for n in pair} | set(conditions))
     vectors = ["i(vhold)"] + [netlist.vector(n) for n in nets]
     waves = run(setup, f"held_{index}", deck, vectors)
     time = waves["time"]
@@ -181,7 +181,11 @@ def held_run(setup, bench, dbm, rail, index):
     # The hold source takes the core's output current
     current = measure.cycle_mean(time, waves["i(vhold)"], PERIOD, CYCLES)
     say(f"held {rail:.4g} V: core gives {current * 1e6:.4g} uA")
-    return current
+
+    # Keep the settled state of every started node, for the free run
+    state = {net: measure.cycle_mean(time, waves[netlist.vector(net)], PERIOD, CYCLES)
+             for net in conditions}
+    return current, state
 
 
 # Step 2: rail load of the limiter and monitor
@@ -220,15 +224,29 @@ def load_run(setup, bench, rails):
 
 # Step 3 and 4: crossing and free run
 
+def state_at(rails, states, point):
+    """Interpolate the held runs' settled states to the crossing."""
+    order = sorted(range(len(rails)), key=lambda i: rails[i])
+    for low, high in zip(order, order[1:]):
+        if rails[low] <= point <= rails[high]:
+            fraction = (point - rails[low]) / (rails[high] - rails[low])
+            return {net: states[low][net] + fraction * (states[high][net] - states[low][net])
+                    for net in states[low]}
+    raise BenchError(f"crossing {point} V lies outside the held rails {sorted(rails)}")
+
+
 def crossing(setup, bench, dbm, load, held):
-    rails, core = [], []
+    rails, core, states = [], [], []
     for index, rail in enumerate(held):
+        current, state = held_run(setup, bench, dbm, rail, index)
         rails.append(rail)
-        core.append(held_run(setup, bench, dbm, rail, index))
+        core.append(current)
+        states.append(state)
     loads = load_run(setup, bench, rails)
     line = [c + (r / load if load else 0.0) for r, c in zip(rails, loads)]
     try:
-        return measure.operating_point(rails, core, line), rails, core, line
+        point = measure.operating_point(rails, core, line)
+        return point, state_at(rails, states, point)
     except measure.MeasureError:
         pass
 
@@ -237,18 +255,25 @@ def crossing(setup, bench, dbm, load, held):
     step = rails[1] - rails[0]
     extra = rails[1] + step if surplus[1] > 0 else rails[0] - step
     say(f"no crossing between {rails[0]} and {rails[1]} V, trying {extra:.4g} V")
+    current, state = held_run(setup, bench, dbm, extra, 2)
     rails.append(extra)
-    core.append(held_run(setup, bench, dbm, extra, 2))
+    core.append(current)
+    states.append(state)
     loads = load_run(setup, bench, rails)
     line = [c + (r / load if load else 0.0) for r, c in zip(rails, loads)]
-    return measure.operating_point(rails, core, line), rails, core, line
+    point = measure.operating_point(rails, core, line)
+    return point, state_at(rails, states, point)
 
 
 def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=None,
-             extra_vectors=(), every_device=False):
+             extra_vectors=(), every_device=False, start=None):
     devices, instances = setup.core("xfrontend.xcore", "xfrontend.rf", "rail")
     pairs = compensation_nodes(instances)
-    conditions = core_start(instances, rail)
+    if start is None:
+        conditions = core_start(instances, rail)
+    else:
+        conditions = {net if net == "rail" else f"xfrontend.{net}": value
+                      for net, value in start.items()}
     conditions["rail"] = rail
     conditions.update(extra_conditions or {})
     deck = setup.preamble(f"{bench} free run from {rail:.4g} V")
@@ -295,10 +320,11 @@ def rf_bench(setup, bench):
     settings = BENCHES[bench]
     dbm, load = settings["dbm"], settings["load"]
     say(f"{bench}: {dbm} dBm available, load {load if load else 'limiter and monitor only'}")
-    point, rails, core, line = crossing(setup, bench, dbm, load, settings["held"])
+    point, start = crossing(setup, bench, dbm, load, settings["held"])
     say(f"crossing at {point:.5g} V")
 
-    waves, main, devices = free_run(setup, bench, dbm, load, point,
+    # Start the free run from the held runs' settled state at the crossing
+    waves, main, devices = free_run(setup, bench, dbm, load, point, start=start,
                                     every_device=settings["figure"] == "clamp")
     time = waves["time"]
     rail = measure.cycle_mean(time, waves["v(rail)"], PERIOD, CYCLES)

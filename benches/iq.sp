@@ -17,11 +17,12 @@ set num_threads=1
 save v(rail) v(vref) i(Vsrc) i(Vmref)
 
 * Start from an empty rail and let every node settle
-echo "iq: ramp to the rail and settle for 20 ms"
-tran 10u 20m
-meas tran isupply avg i(Vsrc) from=15m to=20m
-meas tran iref avg i(Vmref) from=15m to=20m
-meas tran vrefend avg v(vref) from=15m to=20m
+* Cap the step at 1 us, because longer steps stopped some start-ups with a timestep too small.
+echo "iq: ramp to the rail and settle for 6 ms"
+tran 1u 6m
+meas tran isupply avg i(Vsrc) from=5m to=6m
+meas tran iref avg i(Vmref) from=5m to=6m
+meas tran vrefend avg v(vref) from=5m to=6m
 let total = -isupply * 1e9
 let core = iref * 1e9
 echo "iq: reference current"

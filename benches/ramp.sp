@@ -2,8 +2,9 @@
 
 * Rail source, 10 kOhm
 * The slow ramp climbs at 50 V/s, so that comparator delay moves a threshold by under 5 mV.
-.param tup=36m thold=2m tdown=36m vtop=1.8
-Vsrc src 0 PWL(0 0 {tup} {vtop} {tup+thold} {vtop} {tup+thold+tdown} 0)
+* It falls at the same rate to 0.8 V only, because nothing below that is measured.
+.param tup=36m thold=1m tdown=20m vtop=1.8 vend=0.8
+Vsrc src 0 PWL(0 0 {tup} {vtop} {tup+thold} {vtop} {tup+thold+tdown} {vend})
 Rsrc src rail 10k
 
 * Rail neighbours
@@ -13,16 +14,14 @@ Xlim rail 0 limiter
 Xdec rail 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
 Cin pgood 0 100f $ sensor logic input estimate
 
-* Tighten abstol and chgtol, because the regenerative flag edge stalls the default step control
-.options abstol=1e-13 chgtol=1e-16
-
 .control
 set num_threads=1
 save v(rail) v(pgood)
 
 * Run the slow ramp up and down
+* Cap the step at 2 us, because longer steps stopped some mismatch samples at the flag edges with a timestep too small
 echo "ramp: slow ramp at 50 V/s"
-tran 20u 76m
+tran 2u 57m
 let tr = -1
 let tf = -1
 let t1 = -1
@@ -54,6 +53,19 @@ if t2 < 0
   quit 1
 end
 meas tran early_fast max v(pgood) from=0 to=t2
+
+* Compare the flag's rise on the fast charge with the slow falling threshold
+let tfast = -1
+meas tran tfast when v(pgood)=0.6 rise=1
+if tfast > 0
+  meas tran vfast find v(rail) at=tfast
+  echo "ramp: on the fast charge the flag rose at a rail of $&vfast V, the slow ramp fell at $vfall V"
+  if vfast < $vfall
+    echo "ramp: the flag rose on the fast charge below the slow falling threshold"
+  end
+else
+  echo "ramp: the flag did not rise on the fast charge"
+end
 
 let rise_v = $vrise
 let hyst_v = $vrise - $vfall

@@ -14,28 +14,30 @@ Cin pgood 0 100f $ sensor logic input estimate
 .control
 set num_threads=1
 save v(vref) i(Vmref)
-let temps = vector(8) * 10
 let vrefs = vector(8)
 let alive = 1
 
-* Start the reference from an empty rail at each temperature
+* Start the reference from an empty rail at 0 to 70 C
+* Cap the step at 1 us, because longer steps stopped some start-ups with a timestep too small.
+* Keep every plot, because destroy would also drop the vectors that collect the results.
 let k = 0
 while k < 8
-  set temp = $&temps[$&k]
-  tran 10u 10m
-  meas tran vnow avg v(vref) from=8m to=10m
-  meas tran inow avg i(Vmref) from=8m to=10m
+  let celsius = k * 10
+  option temp = $&celsius
+  tran 1u 4m
+  meas tran vnow avg v(vref) from=3m to=4m
+  meas tran inow avg i(Vmref) from=3m to=4m
   let vrefs[k] = vnow
-  echo "refdrift: $&temps[$&k] C, vref $&vnow V, core $&inow A"
-  if inow < 17e-9 or vnow < 0.6 or vnow > 0.9
-    echo "refdrift: reference not alive at $&temps[$&k] C"
+  let inow_na = inow * 1e9
+  echo "refdrift: $&celsius C, vref $&vnow V, core $&inow_na nA"
+  if inow_na < 17 or vnow < 0.6 or vnow > 0.9
+    echo "refdrift: reference not alive at $&celsius C"
     let alive = 0
   end
-  destroy all
   let k = k + 1
 end
 
-* Take the box drift
+* Take the box drift against the mean
 if alive = 1
   let ppm_per_c = (vecmax(vrefs) - vecmin(vrefs)) / (mean(vrefs) * 70) * 1e6
   print ppm_per_c

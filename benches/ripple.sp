@@ -1,7 +1,7 @@
 * Power-good flag under rail ripple
 
 * Rail source, 1 Ohm, with square ripple in series
-.param tramp=36m vtop=1.8 ripple=0 tripple=2m
+.param tramp=36m vtop=1.8 ripple=0 tripple=1
 Vsrc src 0 PWL(0 0 {tramp} {vtop})
 Vrip src pin PULSE({-ripple} {ripple} {tripple} 2n 2n 498n 1u)
 Rsrc pin rail 1
@@ -13,16 +13,15 @@ Xlim rail 0 limiter
 Xdec rail 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
 Cin pgood 0 100f $ sensor logic input estimate
 
-* Tighten abstol and chgtol, because the regenerative flag edge stalls the default step control
-.options abstol=1e-13 chgtol=1e-16
-
 .control
 set num_threads=1
 save v(rail) v(pgood)
 
 * Measure the rising threshold on a 50 V/s ramp
+* Hold the ripple off past the end of this run, because its edges would otherwise be breakpoints every 0.5 us.
 echo "ripple: measuring the rising threshold"
-tran 20u 36m
+* Cap the step at 2 us, because longer steps stopped some mismatch samples at the flag edge with a timestep too small
+tran 2u 30m
 let trise = -1
 meas tran trise when v(pgood)=0.6 rise=1
 if trise < 0
@@ -34,17 +33,19 @@ let vhold = vrise + 0.15
 set vhold = $&vhold
 echo "ripple: holding the rail at $vhold V"
 
-* Hold 150 mV above it with 50 mV p-p ripple from 2 ms
+* Hold 150 mV above it and add 50 mV p-p ripple from 2 ms for 50 cycles
+* Cap the step at 200 ns only, because the pulse edges are breakpoints anyway and a 2 ns cap over the whole run costs minutes.
 alterparam tramp=1m
 alterparam vtop=$vhold
 alterparam ripple=25m
+alterparam tripple=2m
 reset
-tran 2n 2.1m 1.9m
+tran 10n 2.05m 1.9m 200n
 let frac = v(pgood)/v(rail)
 meas tran settled find frac at=1.99m
 echo "ripple: flag over rail before the ripple starts"
 print settled
-meas tran pg_min_frac min frac from=2.02m to=2.1m
+meas tran pg_min_frac min frac from=2m to=2.05m
 .endc
 
 .end

@@ -45,3 +45,16 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 def test_unknown_bench_fails():
     assert rfbench.main(["nobench"]) == 2
+
+
+def test_state_is_interpolated_between_the_bracketing_runs():
+    states = [{"a": 1.0, "b": 0.0}, {"a": 2.0, "b": 4.0}, {"a": 0.0, "b": 0.0}]
+    state = rfbench.state_at([1.0, 1.2, 0.8], states, 1.05)
+    assert state == pytest.approx({"a": 1.25, "b": 1.0})
+    state = rfbench.state_at([1.0, 1.2, 0.8], states, 0.9)
+    assert state == pytest.approx({"a": 0.5, "b": 0.0})
+
+
+def test_state_outside_the_held_rails_fails():
+    with pytest.raises(rfbench.BenchError, match="outside the held rails"):
+        rfbench.state_at([1.0, 1.2], [{"a": 1.0}, {"a": 2.0}], 1.3)
