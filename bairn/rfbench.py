@@ -368,6 +368,9 @@ def report_stress(waves, main, devices):
         for device in (d for d in devices if d.oxide == oxide):
             stress[device.path] = max(peak(device, device.gate, other)
                                       for other in (device.source, device.drain, device.bulk))
+        if not stress and oxide == "thick":
+            say("the core has no thick-oxide device")
+            continue
         name, value = measure.largest(stress)
         say(f"largest gate-oxide voltage of a {oxide}-oxide core device: "
             f"{value:.4g} V at {name}, rated {rating} V")
