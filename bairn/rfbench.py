@@ -21,9 +21,9 @@ THICK_OXIDE_V = 3.3
 # bracket once in the direction that the first two point to.
 BENCHES = {
     "pce_m10": {"dbm": -10, "load": 50e3, "held": (0.85, 1.0), "figure": "pce"},
-    "pce_0dbm": {"dbm": 0, "load": 10e3, "held": (1.2, 1.5), "figure": "pce"},
+    "pce_0dbm": {"dbm": 0, "load": 10e3, "held": (0.95, 1.1), "figure": "pce"},
     "sens_m16": {"dbm": -16, "load": 1e6, "held": (0.9, 1.3), "figure": "vout"},
-    "clamp_0dbm": {"dbm": 0, "load": None, "held": (1.78, 1.9), "figure": "clamp"},
+    "clamp_0dbm": {"dbm": 0, "load": None, "held": (1.72, 1.8), "figure": "clamp"},
 }
 FRONTEND = {"dbm": -10, "rail": 1.55, "store": "100n", "monitor_stop": 100e-6}
 

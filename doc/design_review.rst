@@ -56,11 +56,12 @@ Findings
        microseconds to milliseconds, so a 1 us run would judge the starting
        guess.
      - Each compensation node has a designed bleed (a diode-connected lv
-       PMOS of the main device's length on ``tune``) and each gate path has
-       R·C of 30 ns or less. Runs start every compensation node (``tune``,
-       ``cal`` and the gate) at zero offset from its reference node and fail
-       when the offset of ``tune`` or the gate drifts by more than 2 mV over
-       the last 200 cycles.
+       PMOS on ``tune`` and on ``cal``) and each gate path has R·C of 30 ns
+       or less. The held-rail runs start every compensation node (``tune``,
+       ``cal`` and the gate) at zero offset from its reference node. The
+       free run starts from the held runs' settled state at the crossing.
+       Every run fails when the offset of any of these nodes drifts by more
+       than 2 mV over the last 200 cycles.
      - ``measure.check_settled`` with its unit test on a drifting node, run
        inside every RF bench. Exists.
    * - R5
@@ -142,13 +143,13 @@ Findings
      - At 0 dBm the offset generator's output can reach 1.7 to 1.9 V below
        its reference, and a thin-oxide gate across it is overstressed while
        no row judges any device voltage.
-     - ``tune`` is held near one threshold by its diode bleed and ``cal`` by
-       a two-diode bleed, so the generator and calibrator stay within the
-       thin-oxide rating. ``clamp_0dbm`` prints the largest \|V\ :sub:`GS`\|,
-       \|V\ :sub:`GD`\| and \|V\ :sub:`GB`\| of every core device, and the
-       project's own rows hold them to 1.65 V (thin oxide) and 3.3 V (thick
-       oxide).
-     - ``clamp_0dbm`` (``oxide_0dbm``, ``oxide_thick_0dbm``). Exists.
+     - ``tune`` and ``cal`` are each held near one threshold by a diode
+       bleed, so the generator and calibrator stay within the thin-oxide
+       rating. ``clamp_0dbm`` prints the largest of \|V\ :sub:`GS`\|,
+       \|V\ :sub:`GD`\| and \|V\ :sub:`GB`\| over every core device
+       (``oxide_max_v``), and the project's own row ``oxide_0dbm`` holds it
+       to 1.65 V at every corner. Every core device is thin oxide.
+     - ``clamp_0dbm`` (``oxide_0dbm``). Exists.
    * - C3
      - serious
      - The whole-circuit run starts the monitor live with the flag high and

@@ -71,3 +71,43 @@ load's threshold, so a longer run would have pulled the offset back at
 Fix: one diode-connected lv PMOS bleeds ``cal``, and the dummy load is lv
 PMOS on the same gate, so the dummy load mirrors a fixed share of the
 calibrator's current. ``cal`` then settles in about 60 ns.
+
+Offsets that don't settle at -16 dBm
+------------------------------------
+
+At -16 dBm the peak at ``rf`` is about 0.3 V, so the generator and
+calibrator diodes work in deep subthreshold. In the first held run of
+``sens_m16`` (tt, schematic, 0.9 V) every ``tune`` and gate still moved by
+6 to 10 mV, and every ``cal`` by 8 to 13 mV, over the last 200 cycles, so
+the bench gives no figure. This is open. A stronger generator at low
+amplitude (a third stage, or wider diodes with larger pumps) is the next
+attempt.
+
+Clamp offset that grows at 0 dBm
+--------------------------------
+
+The bleed and dummy load of the clamp device's offset unit draw their
+current from the RC mean of the pumped node. At 0 dBm the generator pushes
+about 1 uA into them, which drops about 0.2 V across the 220 kohm of the RC
+mean. In the free run of ``clamp_0dbm`` (tt, schematic, rail 1.787 V) the
+clamp devices' mean drain-to-gate voltage was 0.57 to 0.63 V against 0.33 to
+0.34 V for the rectifying devices, so the clamp devices are
+over-compensated and leak in reverse. This is the first cause to remove for
+``pce_0dbm``. This is open.
+
+Attempts at ``pce_0dbm``
+------------------------
+
+``pce_0dbm`` (20 % or more at 0 dBm into 10 kohm) is missed at the typical
+corner. Each attempt below is a held-rail run of the match and the core at
+1.2 V, 0 dBm, tt, schematic, coil 14 nH, 0.6 us.
+
+1. The design as listed in ``circuits/rectifier_core.sp``: the core gives
+   87.3 uA at 1.2 V (first held run of ``pce_0dbm`` under ``signoff sim``),
+   against the 120 uA that 10 kohm takes there.
+2. The clamp device's reference taken as the stage midpoint, from two
+   100 kohm rhigh from the stage below and the stage output, in place of
+   the RC mean: 109.5 uA at 1.2 V, so the crossing moves up to about
+   1.12 V, or about 12.5 %. The same change lowers the output at -10 dBm
+   and 0.85 V from 18.1 to 17.5 uA, which would leave ``pce_m10`` with less
+   than 0.5 % of margin, so it was not kept.

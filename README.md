@@ -1,0 +1,88 @@
+# Bairn
+
+Bairn is a 2.45 GHz RF energy-harvesting front end on IHP SG13G2 for a
+battery-free wearable patch. It turns the signal at a 50 Ω port into a storage
+rail of 1.0 to 2.0 V and a power-good flag that the patch's sensor logic can
+trust. The rectifier is a four-stage PMOS Dickson chain whose gate bias comes
+from auxiliary rectifiers beside each device (self-calibrated threshold
+compensation). A coil L-match, a shunt limiter, a nanowatt reference and a
+hysteretic power-good comparator complete it.
+
+```
+ 50 Ω port ──pad──┬── coil 14 nH, Q 20 ──┬── rf ──┬── rectifier_core ─────────────┬── rail ──┬── limiter
+                  │                       │        │  4 lv PMOS stages, each main  │  100 nF  ├── reference ── vref, nbias
+               150 fF                   30 fF      │  device with its own offset   │ external ├── pgood ── pgood
+              (pad, ESD)           (coil, wires)   │  generator, calibrator and    │          │   (rhigh divider, hysteresis)
+                                                   │  dummy load                   │          └── 20 pF cap_cmim
+                                                   └───────────────────────────────┘
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), at the
+typical corner (tt, 27 C), from the sign-off run `signoff run
+signoff/bairn.toml` of this revision. The other corners are listed in
+`signoff/pending` where they miss.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | Ports | File |
+|---|---|---|
+| `bairn` | `rf_in rail pgood vss` | `circuits/bairn.sp`, the top with 20 pF of rail decoupling |
+| `lmatch` | `rf_in rf vss` | `circuits/lmatch.sp`, series coil of Q 20 with pad and coil estimates |
+| `rectifier_core` | `rf rail vss` | `circuits/rectifier_core.sp` |
+| `limiter` | `rail vss` | `circuits/limiter.sp` |
+| `reference` | `rail vref nbias vss` | `circuits/reference.sp` |
+| `pgood` | `rail vref nbias pgood vss` | `circuits/pgood.sp` |
+
+The external 100 nF storage capacitor is an application requirement and must
+be on the rail before RF arrives. The limiter and every rail figure here
+assume it.
+
+## Getting started
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`),
+Python 3.10 or later, GNU make, and `signoff`, the sign-off tool that this
+project is judged by. On a fresh machine these two commands set up and run
+everything:
+
+    make sim     # the whole front end at the typical corner (bench frontend)
+    make test    # the Python tests and the whole sign-off run
+
+Both install the Python packages of `requirements.txt` into `build/venv`
+first. CI runs `.ci/run`, which installs the Debian packages it needs, runs
+`make test`, prints `signoff/pending` and fails unless the sign-off ends in
+SIGNOFF PASS or SIGNOFF OPEN.
+
+## Sign-off
+
+`signoff run signoff/bairn.toml` judges every row of the specification at
+the typical, slow and cold (0 C, 1.0 V) and fast and hot (70 C, 2.0 V)
+corners. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which holds each unmet row with its best figure and each
+part that is not built yet. While you work on a block, run one bench at one
+corner:
+
+    signoff sim signoff/bairn.toml pce_m10 --corner tt
+
+The RF rows (`pce_m10`, `pce_0dbm`, `sens_m16`, `clamp_0dbm`) and
+`frontend` are command benches in `bairn/rfbench.py`. Each holds the rail at
+two voltages that bracket the operating point, takes the limiter and monitor
+current from a short run at the same voltages, crosses the core's current
+with the load line, and confirms the crossing within 1 % with a free run of
+the whole front end. Every compensation node starts at zero offset from its
+reference node in the held runs, and a run fails if the offset of any
+`tune`, `cal` or gate node moves by more than 2 mV over the last 200 RF
+cycles. `frontend` also settles the monitor alone for 100 us from a low flag
+at the lowest rail of its RF run, so a flag that should fall can't pass on
+its starting state.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, each finding with its fix
+  and the run that covers it.
+- `doc/failures/`: design failures of each block, with cause, fix and every
+  attempt at a limit that is still missed.
