@@ -190,6 +190,17 @@ def held_run(setup, bench, dbm, rail, index):
 
 # Step 2: rail load of the limiter and monitor
 
+RAIL_NEIGHBOURS = ("Xlimiter rail 0 limiter\n"
+                   "Xreference rail vref nbias 0 reference\n"
+                   "Xpgood rail vref nbias pgood 0 pgood\n"
+                   "Cinput pgood 0 100f\n")
+
+
+def slow_control(step, stop):
+    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"option numdgt=7\ntran {step} {stop:.6g}\n")
+
+
 def load_run(setup, bench, rails):
     ramp = 1e-3
     points = ["0 0"]
@@ -202,13 +213,8 @@ def load_run(setup, bench, rails):
         moment += 2 * ramp
     deck = setup.preamble(f"{bench} limiter and monitor load")
     deck += (f"Vhold hold 0 pwl({' '.join(points)})\n"
-             "Rhold hold rail 10\n"
-             "Xlimiter rail 0 limiter\n"
-             "Xreference rail vref nbias 0 reference\n"
-             "Xpgood rail vref nbias pgood 0 pgood\n"
-             "Cinput pgood 0 100f\n")
-    deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             f"option numdgt=7\ntran 1u {moment:.6g}\n")
+             "Rhold hold rail 10\n" + RAIL_NEIGHBOURS)
+    deck += slow_control("1u", moment)
     waves = run(setup, "load", deck, ["i(vhold)"])
     time = waves["time"]
     loads = []
@@ -324,12 +330,24 @@ def rf_bench(setup, bench):
     say(f"crossing at {point:.5g} V")
 
     # Start the free run from the held runs' settled state at the crossing
-    waves, main, devices = free_run(setup, bench, dbm, load, point, start=start,
-                                    every_device=settings["figure"] == "clamp")
+    # The limiter's loop is far slower than a run, so with the limiter as the
+    # only load the free run carries the storage capacitor that the
+    # application requires, and its net current is printed.
+    clamp = settings["figure"] == "clamp"
+    store, vectors, conditions = "", [], {}
+    if clamp:
+        store = f"Vstore rail store 0\nCstore store 0 {FRONTEND['store']}\n"
+        vectors, conditions = ["i(vstore)"], {"store": point}
+    waves, main, devices = free_run(setup, bench, dbm, load, point, store, conditions,
+                                    extra_vectors=vectors, every_device=clamp, start=start)
     time = waves["time"]
     rail = measure.cycle_mean(time, waves["v(rail)"], PERIOD, CYCLES)
     error = measure.confirm(rail, point)
     say(f"free-running rail {rail:.5g} V, {100 * error:.3f} % from the crossing")
+    if clamp:
+        net = measure.cycle_mean(time, waves["i(vstore)"], PERIOD, CYCLES)
+        say(f"{net * 1e6:.4g} uA flows into the storage capacitor")
+        figure("store_ua", net * 1e6)
     report_main(waves, main)
 
     if settings["figure"] == "pce":
@@ -400,13 +418,8 @@ def monitor_live(setup, rail):
     names = sorted(nets["reference"] | nets["pgood"]) + ["vref", "nbias", "pgood"]
     deck = setup.preamble(f"monitor live state at {rail:.4g} V")
     deck += (f"Vhold hold 0 pwl(0 0 1m {rail:.6g} 2m {rail:.6g})\n"
-             "Rhold hold rail 10\n"
-             "Xlimiter rail 0 limiter\n"
-             "Xreference rail vref nbias 0 reference\n"
-             "Xpgood rail vref nbias pgood 0 pgood\n"
-             "Cinput pgood 0 100f\n")
-    deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             "option numdgt=7\ntran 1u 2m\n")
+             "Rhold hold rail 10\n" + RAIL_NEIGHBOURS)
+    deck += slow_control("1u", 2e-3)
     waves = run(setup, "monitor_live", deck, [netlist.vector(n) for n in names])
     state = {name: float(waves[netlist.vector(name)][-1]) for name in names}
     say(f"monitor live at {rail:.4g} V: vref {state['vref']:.4g} V, flag {state['pgood']:.4g} V")
@@ -455,11 +468,7 @@ def monitor_run(setup, rail, live):
     stop = FRONTEND["monitor_stop"]
     deck = setup.preamble(f"monitor at {rail:.4g} V from a low flag")
     deck += (f"Vhold hold 0 {rail:.6g}\n"
-             "Rhold hold rail 1\n"
-             "Xlimiter rail 0 limiter\n"
-             "Xreference rail vref nbias 0 reference\n"
-             "Xpgood rail vref nbias pgood 0 pgood\n"
-             "Cinput pgood 0 100f\n")
+             "Rhold hold rail 1\n" + RAIL_NEIGHBOURS)
 
     # Start from the live state with the flag nets turned low
     conditions = {name: value for name, value in live.items() if name.startswith("xreference.")
@@ -470,8 +479,7 @@ def monitor_run(setup, rail, live):
             raise BenchError(f"pgood has no net {net}, so the flag can't be started low")
         conditions[name] = rail if value is None else value
     deck += ic_line(conditions)
-    deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             f"option numdgt=7\ntran 100n {stop:.6g}\n")
+    deck += slow_control("100n", stop)
     waves = run(setup, "monitor", deck, ["v(rail)", "v(pgood)"])
     time = waves["time"]
     t0 = stop * 0.9

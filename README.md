@@ -19,12 +19,34 @@ hysteretic power-good comparator complete it.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the
-typical corner (tt, 27 C), from the sign-off run `signoff run
-signoff/bairn.toml` of this revision. The other corners are listed in
-`signoff/pending` where they miss.
+Every figure below comes from the schematic (no block is drawn yet), at the
+typical corner (tt, 27 C).
 
-RESULTS_TABLE
+| Row | Limit | Typical figure | Run | Status |
+|---|---|---|---|---|
+| `pce_m10` | 15 % or more | 15.68 % | sign-off run | met at tt, open at the other corners |
+| `pce_m10_stretch` | 20 % or more | 15.68 % | sign-off run | stretch, missed |
+| `pce_0dbm` | 20 % or more | 10.21 % | sign-off run | missed |
+| `vout_m16` | 1.0 V or more | no figure, the offsets do not settle at -16 dBm | sign-off run | open |
+| `rail_0dbm` | 2.0 V or less | 1.787 V | `signoff sim` of `clamp_0dbm` | met at tt, open at ss_cold |
+| `oxide_0dbm` (own row) | 1.65 V or less | 1.41 V, a main clamp device | `signoff sim` of `clamp_0dbm` | met at tt, open at ss_cold |
+| `function_tt_charge` | 0 uA or more | 10.11 uA | sign-off run | met |
+| `function_tt_flag` | 0.9 or more | 1.00 | sign-off run | met |
+| `iq` | 300 nA or less | 112.3 nA | sign-off run | met |
+| `pg_rise` | 1.1 to 1.5 V | 1.310 V, 3 sigma 21 mV | sign-off run, 20 samples | met at tt, open at ff_hot |
+| `pg_hyst` | 40 to 100 mV | 73.1 mV, 3 sigma 1.1 mV | sign-off run, 20 samples | met at tt, open at ff_hot |
+| `pg_low_start` | 0.2 V or less | 6.3 mV | sign-off run, 20 samples | met at tt, open at ff_hot |
+| `pg_ripple` | 0.9 or more | 0.989 | sign-off run | met at every corner |
+| `ref_drift` | 150 ppm/C or less | 1821 ppm/C | sign-off run | stretch, missed |
+| `ref_startup`, `limiter_stability` | | not built yet | | open |
+| `model_agreement`, `model_charge` | | not built yet | | open |
+
+"Sign-off run" is `signoff run signoff/bairn.toml` of this design, made
+before the `clamp_0dbm` free run gained the storage capacitor. The
+`clamp_0dbm` figures come from `signoff sim signoff/bairn.toml clamp_0dbm
+--corner tt` of the same design, with the free run started from zero
+offsets. `signoff/pending` gives the figures at the other corners and the
+reason for each open row.
 
 ## Blocks
 
