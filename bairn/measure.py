@@ -246,7 +246,12 @@ def pce(time, voltage, current, available, period, cycles=200):
 
 # Held-rail operating point
 
-def operating_point(rails, core, load):
+def operating_point(rails, core, load, log_load=False):
+    """Rail where the core current falls through the load current.
+
+    With log_load the load current is interpolated on a log scale, which
+    suits a clamp whose current grows by decades over the held bracket.
+    """
     rails = np.asarray(rails, dtype=float)
     core = np.asarray(core, dtype=float)
     load = np.asarray(load, dtype=float)
@@ -280,8 +285,29 @@ def operating_point(rails, core, load):
         raise MeasureError(
             f"{len(crossings)} crossings over the held rails, the operating point is ambiguous")
     i = crossings[0]
-    fraction = surplus[i] / (surplus[i] - surplus[i + 1])
-    return float(rails[i] + fraction * (rails[i + 1] - rails[i]))
+    if not log_load:
+        fraction = surplus[i] / (surplus[i] - surplus[i + 1])
+        return float(rails[i] + fraction * (rails[i + 1] - rails[i]))
+
+    # Bisect the surplus with the load taken as exponential in the rail
+    core, load = core[order], load[order]
+    if load[i] <= 0 or load[i + 1] <= 0:
+        raise MeasureError(
+            f"load currents {load[i]:.4g} and {load[i + 1]:.4g} A must be positive "
+            "for a log-scale crossing")
+
+    def left(fraction):
+        current = core[i] + fraction * (core[i + 1] - core[i])
+        return current - load[i] * (load[i + 1] / load[i]) ** fraction
+
+    low, high = 0.0, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if left(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return float(rails[i] + (low + high) / 2 * (rails[i + 1] - rails[i]))
 
 
 def confirm(free_rail, crossing, tolerance=0.01):

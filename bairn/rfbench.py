@@ -250,8 +250,10 @@ def crossing(setup, bench, dbm, load, held):
         states.append(state)
     loads = load_run(setup, bench, rails)
     line = [c + (r / load if load else 0.0) for r, c in zip(rails, loads)]
+    # Interpolate a clamp's current on a log scale, a resistor's on a linear one
+    log_load = load is None
     try:
-        point = measure.operating_point(rails, core, line)
+        point = measure.operating_point(rails, core, line, log_load)
         return point, state_at(rails, states, point)
     except measure.MeasureError:
         pass
@@ -267,7 +269,7 @@ def crossing(setup, bench, dbm, load, held):
     states.append(state)
     loads = load_run(setup, bench, rails)
     line = [c + (r / load if load else 0.0) for r, c in zip(rails, loads)]
-    point = measure.operating_point(rails, core, line)
+    point = measure.operating_point(rails, core, line, log_load)
     return point, state_at(rails, states, point)
 
 

@@ -67,7 +67,7 @@ Xmr upper gate_rect node upper sg13_lv_pmos w=12u l=0.13u ng=6
 Xcs upper vss cap_cmim w=30u l=30u         $ 1.4 pF store, 10 mV ripple at 24 uA
 
 * drain mean of the clamp device
-XRf node node_mean vss rhigh w=0.5u l=75u b=0   $ 220 kohm, 0.5 uW of RF loss, small drop from charging currents
+XRf node node_mean vss rhigh w=0.5u l=75u b=0   $ 220 kohm, 0.5 uW of RF loss at -10 dBm
 Xcf node_mean lower cap_cmim w=6u l=6u          $ 54 fF, 15 ns with the resistor
 
 * offsets, each referenced to its own device's drain

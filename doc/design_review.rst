@@ -90,7 +90,9 @@ Findings
        rectifier passes an end-value check.
      - The RF rows hold the rail at bracketing voltages, cross the core's
        current with the load line and confirm with a free run within 1 %.
-       No crossing gives no figure.
+       No crossing gives no figure. With the limiter as the only load, its
+       loop is far slower than a run, so the ``clamp_0dbm`` free run carries
+       the 100 nF storage capacitor and prints its net current.
      - ``bairn.rfbench`` and the tests of ``bairn.measure`` (no crossing
        fails). Exists.
    * - R9

@@ -276,6 +276,23 @@ def test_operating_point_bad_held_points_fail(rails, core, load, message):
         operating_point(rails, core, load)
 
 
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]], ids=["rising", "falling"])
+def test_operating_point_on_an_exponential_clamp(order):
+    # The clamp takes 1 uA at 1.7 V and grows by e every 20 mV, against a flat 50 uA
+    rails = np.array([1.72, 1.8])
+    load = 1e-6 * np.exp((rails - 1.7) / 0.02)
+    core = np.array([50e-6, 50e-6])
+    exact = 1.7 + 0.02 * np.log(50)
+    point = operating_point(rails[order], core[order], load[order], log_load=True)
+    assert point == pytest.approx(exact, abs=1e-9)
+    assert operating_point(rails, core, load) < exact - 0.02
+
+
+def test_operating_point_log_scale_needs_positive_loads():
+    with pytest.raises(MeasureError, match="must be positive"):
+        operating_point([1.7, 1.8], [50e-6, 40e-6], [-1e-6, 90e-6], log_load=True)
+
+
 def test_operating_point_with_two_crossings_fails():
     with pytest.raises(MeasureError, match="ambiguous"):
         operating_point([1.0, 1.2, 1.4, 1.6], [30e-6, 10e-6, 30e-6, 10e-6], [20e-6] * 4)
