@@ -24,28 +24,26 @@ typical corner (tt, 27 C).
 
 | Row | Limit | Typical figure | Run | Status |
 |---|---|---|---|---|
-| `pce_m10` | 15 % or more | 15.68 % | sign-off run | met at tt, open at the other corners |
-| `pce_m10_stretch` | 20 % or more | 15.68 % | sign-off run | stretch, missed |
-| `pce_0dbm` | 20 % or more | 10.21 % | sign-off run | missed |
-| `vout_m16` | 1.0 V or more | no figure, the offsets do not settle at -16 dBm | sign-off run | open |
-| `rail_0dbm` | 2.0 V or less | 1.787 V | `signoff sim` of `clamp_0dbm` | met at tt, open at ss_cold |
-| `oxide_0dbm` (own row) | 1.65 V or less | 1.41 V, a main clamp device | `signoff sim` of `clamp_0dbm` | met at tt, open at ss_cold |
-| `function_tt_charge` | 0 uA or more | 10.11 uA | sign-off run | met |
-| `function_tt_flag` | 0.9 or more | 1.00 | sign-off run | met |
-| `iq` | 300 nA or less | 112.3 nA | sign-off run | met |
-| `pg_rise` | 1.1 to 1.5 V | 1.310 V, 3 sigma 21 mV | sign-off run, 20 samples | met at tt, open at ff_hot |
-| `pg_hyst` | 40 to 100 mV | 73.1 mV, 3 sigma 1.1 mV | sign-off run, 20 samples | met at tt, open at ff_hot |
-| `pg_low_start` | 0.2 V or less | 6.3 mV | sign-off run, 20 samples | met at tt, open at ff_hot |
-| `pg_ripple` | 0.9 or more | 0.989 | sign-off run | met at every corner |
-| `ref_drift` | 150 ppm/C or less | 1821 ppm/C | sign-off run | stretch, missed |
+| `pce_m10` | 15 % or more | 15.68 % | CI run | met at tt, open at the other corners |
+| `pce_m10_stretch` | 20 % or more | 15.68 % | CI run | stretch, missed |
+| `pce_0dbm` | 20 % or more | 10.21 % | CI run | missed |
+| `vout_m16` | 1.0 V or more | no figure, the offsets do not settle at -16 dBm | CI run | open |
+| `rail_0dbm` | 2.0 V or less | 1.783 V | CI run | met at tt and ff_hot, open at ss_cold |
+| `oxide_0dbm` (own row) | 1.65 V or less | 1.41 V, a main clamp device | CI run | met at tt and ff_hot, open at ss_cold |
+| `function_tt_charge` | 0 uA or more | 10.11 uA | CI run | met |
+| `function_tt_flag` | 0.9 or more | 1.00 | CI run | met |
+| `iq` | 300 nA or less | 112.3 nA | CI run | met |
+| `pg_rise` | 1.1 to 1.5 V | 1.310 V, 3 sigma 21 mV | CI run, 20 samples | met at tt, open at ff_hot |
+| `pg_hyst` | 40 to 100 mV | 73.1 mV, 3 sigma 1.1 mV | CI run, 20 samples | met at tt, open at ff_hot |
+| `pg_low_start` | 0.2 V or less | 6.3 mV | CI run, 20 samples | met at tt, open at ff_hot |
+| `pg_ripple` | 0.9 or more | 0.989 | CI run | met at every corner |
+| `ref_drift` | 150 ppm/C or less | 1821 ppm/C | CI run | stretch, missed |
 | `ref_startup`, `limiter_stability` | | not built yet | | open |
 | `model_agreement`, `model_charge` | | not built yet | | open |
 
-"Sign-off run" is `signoff run signoff/bairn.toml` of this design, made
-before the `clamp_0dbm` free run gained the storage capacitor. The
-`clamp_0dbm` figures come from `signoff sim signoff/bairn.toml clamp_0dbm
---corner tt` of the same design, with the free run started from zero
-offsets. `signoff/pending` gives the figures at the other corners and the
+"CI run" is `.ci/run` on a fresh clone of this design, which runs
+`signoff run signoff/bairn.toml` at every corner (34 minutes of wall time on
+8 cores). `signoff/pending` gives the figures at the other corners and the
 reason for each open row.
 
 ## Blocks
@@ -98,7 +96,10 @@ with the load line, and confirms the crossing within 1 % with a free run of
 the whole front end. Every compensation node starts at zero offset from its
 reference node in the held runs, and a run fails if the offset of any
 `tune`, `cal` or gate node moves by more than 2 mV over the last 200 RF
-cycles. `frontend` also settles the monitor alone for 100 us from a low flag
+cycles. With the limiter and monitor as the only load (`clamp_0dbm`), the
+limiter's current is crossed on a log scale, and the free run carries the
+100 nF storage capacitor, because the limiter's loop is far slower than the
+run. `frontend` also settles the monitor alone for 100 us from a low flag
 at the lowest rail of its RF run, so a flag that should fall can't pass on
 its starting state.
 
