@@ -38,8 +38,10 @@ Findings
      - Two long-channel hv NMOS diodes drive a gain stage and a wide hv
        shunt. The window is set by 10 uA or less at 1.55 V fast and hot and
        300 uA at 1.97 V slow and cold.
-     - ``limiter_iv`` (own I-V bench) and ``clamp_0dbm`` exist. The trip
-       also follows the rhigh corner (see ``failures/limiter.rst``).
+     - ``limiter_iv`` with the project's own rows ``limiter_idle``,
+       ``limiter_leak`` and ``limiter_clamp``, and ``clamp_0dbm``. Exist.
+       The trip also follows the rhigh corner (see
+       ``failures/limiter.rst``).
    * - R3
      - serious
      - The clamp device's drain sits half a stage below the stage output,

@@ -37,6 +37,9 @@ typical corner (tt, 27 C).
 | `pg_hyst` | 40 to 100 mV | 73.1 mV, 3 sigma 1.1 mV | CI run, 20 samples | met at tt, open at ff_hot |
 | `pg_low_start` | 0.2 V or less | 6.3 mV | CI run, 20 samples | met at tt, open at ff_hot |
 | `pg_ripple` | 0.9 or more | 0.989 | CI run | met at every corner |
+| `limiter_idle` (own row) | 20 nA or less at 1.5 V | 6.08 nA | CI run | met |
+| `limiter_leak` (own row) | 10 uA or less at 1.55 V | 0.0081 uA | CI run | met at every corner |
+| `limiter_clamp` (own row) | 1.97 V or less at 300 uA | 1.847 V | CI run | met at every corner |
 | `ref_drift` | 150 ppm/C or less | 1821 ppm/C | CI run | stretch, missed |
 | `ref_startup`, `limiter_stability` | | not built yet | | open |
 | `model_agreement`, `model_charge` | | not built yet | | open |
