@@ -138,14 +138,22 @@ def main_devices(devices):
     return [d for d in devices if d.path.rsplit(".", 1)[-1] in ("xmc", "xmr")]
 
 
+CONTROL_HEAD = (".control\n"
+                "set num_threads=1\n"
+                "set wr_singlescale\n"
+                "set wr_vecnames\n"
+                "option numdgt=7\n")
+
+
 def control(stop=STOP, step=MAX_STEP):
     start = stop - CYCLES * PERIOD - 2 * PERIOD
-    return (".control\n"
-            "set num_threads=1\n"
-            "set wr_singlescale\n"
-            "set wr_vecnames\n"
-            "option numdgt=7\n"
-            f"tran 1p {stop:.6g} {start:.6g} {step}\n")
+    return CONTROL_HEAD + f"tran 1p {stop:.6g} {start:.6g} {step}\n"
+
+
+def check_compensation(waves, pairs):
+    offsets = {name: waves[netlist.vector(ref)] - waves[netlist.vector(node)]
+               for name, (ref, node) in pairs.items()}
+    measure.check_settled(waves["time"], offsets, PERIOD, cycles=CYCLES)
 
 
 def source(dbm):
@@ -174,9 +182,7 @@ def held_run(setup, bench, dbm, rail, index):
     time = waves["time"]
 
     # Fail on a compensation node that still moves
-    offsets = {name: waves[netlist.vector(ref)] - waves[netlist.vector(node)]
-               for name, (ref, node) in pairs.items()}
-    measure.check_settled(time, offsets, PERIOD, cycles=CYCLES)
+    check_compensation(waves, pairs)
 
     # The hold source takes the core's output current
     current = measure.cycle_mean(time, waves["i(vhold)"], PERIOD, CYCLES)
@@ -197,8 +203,7 @@ RAIL_NEIGHBOURS = ("Xlimiter rail 0 limiter\n"
 
 
 def slow_control(step, stop):
-    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"option numdgt=7\ntran {step} {stop:.6g}\n")
+    return CONTROL_HEAD + f"tran {step} {stop:.6g}\n"
 
 
 def load_run(setup, bench, rails):
@@ -243,33 +248,32 @@ def state_at(rails, states, point):
 
 def crossing(setup, bench, dbm, load, held):
     rails, core, states = [], [], []
-    for index, rail in enumerate(held):
-        current, state = held_run(setup, bench, dbm, rail, index)
+
+    def hold(rail):
+        current, state = held_run(setup, bench, dbm, rail, len(rails))
         rails.append(rail)
         core.append(current)
         states.append(state)
-    loads = load_run(setup, bench, rails)
-    line = [c + (r / load if load else 0.0) for r, c in zip(rails, loads)]
+
+    def load_line():
+        loads = load_run(setup, bench, rails)
+        return [c + (r / load if load else 0.0) for r, c in zip(rails, loads)]
+
     # Interpolate a clamp's current on a log scale, a resistor's on a linear one
     log_load = load is None
+    for rail in held:
+        hold(rail)
+    line = load_line()
     try:
         point = measure.operating_point(rails, core, line, log_load)
-        return point, state_at(rails, states, point)
     except measure.MeasureError:
-        pass
-
-    # Extend the bracket once
-    surplus = [c - l for c, l in zip(core, line)]
-    step = rails[1] - rails[0]
-    extra = rails[1] + step if surplus[1] > 0 else rails[0] - step
-    say(f"no crossing between {rails[0]} and {rails[1]} V, trying {extra:.4g} V")
-    current, state = held_run(setup, bench, dbm, extra, 2)
-    rails.append(extra)
-    core.append(current)
-    states.append(state)
-    loads = load_run(setup, bench, rails)
-    line = [c + (r / load if load else 0.0) for r, c in zip(rails, loads)]
-    point = measure.operating_point(rails, core, line, log_load)
+        # Extend the bracket once
+        surplus = [c - l for c, l in zip(core, line)]
+        step = rails[1] - rails[0]
+        extra = rails[1] + step if surplus[1] > 0 else rails[0] - step
+        say(f"no crossing between {rails[0]} and {rails[1]} V, trying {extra:.4g} V")
+        hold(extra)
+        point = measure.operating_point(rails, core, load_line(), log_load)
     return point, state_at(rails, states, point)
 
 
@@ -301,10 +305,7 @@ def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=N
     vectors = ["v(rail)", "v(pgood)"] + list(extra_vectors)
     vectors += [netlist.vector(n) for n in sorted(nets)]
     waves = run(setup, "free", deck, vectors)
-    time = waves["time"]
-    offsets = {name: waves[netlist.vector(ref)] - waves[netlist.vector(node)]
-               for name, (ref, node) in pairs.items()}
-    measure.check_settled(time, offsets, PERIOD, cycles=CYCLES)
+    check_compensation(waves, pairs)
     return waves, main, devices
 
 
@@ -442,9 +443,7 @@ def frontend(setup):
              f"Cstore store 0 {FRONTEND['store']}\n")
     conditions = {"store": rail}
     for name, value in live.items():
-        if name.startswith("xreference.") or name.startswith("xpgood."):
-            conditions[f"xfrontend.{name}"] = value
-        elif name in ("vref", "nbias"):
+        if name.startswith(("xreference.", "xpgood.")) or name in ("vref", "nbias"):
             conditions[f"xfrontend.{name}"] = value
     waves, main, devices = free_run(setup, "frontend", dbm, None, rail, store, conditions,
                                     extra_vectors=["i(vstore)"])
