@@ -52,51 +52,135 @@ Rail at 10 uA      1.795 V      1.740 V     none
 Loop stability
 --------------
 
-The loop was opened at the shunt gate in hand AC runs of the schematic (100 nF
-on the rail, fed by a current source). These are not the ``limloop`` bench.
-Voltage injection at the gate is accurate near these crossovers, because the
-gate node's impedance is far above that of the drive node there. Above about
-300 kHz it reads the capacitive divider between the two nodes instead of the
-loop.
+The ``limloop`` bench opens the loop at the shunt gate in a bench copy of
+the limiter, so the product circuit carries no probe. It reads the limiter
+from the netlist that signoff supplies, brings the gate and drain of
+``xshunt`` out as ports, and closes the gate through a 0 V source. A DC
+sweep of the held rail finds the rail voltage and every inner node at each
+shunt current. Each AC run then feeds the rail from a current source with
+100 nF and starts the operating point from that sweep. One copy is driven
+by voltage injection and a second copy by current injection at the break,
+and the two are combined so that the loading of the gate on the drive node
+is counted. A run fails if the shunt current is more than 2 % from the set
+value or if no unity-gain crossing is found.
 
-======  ===============  ================  =================
-Shunt   tt, 27 C         ss, 0 C, res wcs  ff, 70 C, res bcs
-======  ===============  ================  =================
-1 uA    200 Hz, 90 deg   215 Hz, 90 deg    230 Hz, 90 deg
-10 uA   750 Hz, 90 deg   1.1 kHz, 89 deg   575 Hz, 90 deg
-100 uA  4.5 kHz, 87 deg  6.5 kHz, 83 deg   3.1 kHz, 89 deg
-500 uA  15 kHz, 79 deg   20 kHz, 68 deg    11 kHz, 85 deg
-======  ===============  ================  =================
+Note that a plain operating point of a current-fed rail landed on a dead
+rail (11 mV at 1 uA) in the first trial of this bench. The bench catches
+that case, and the nodeset from the held-rail sweep avoids it.
 
-Each entry gives the unity-gain frequency and the phase margin.
+All figures below come from the schematic, ``signoff sim`` of ``limloop``
+at each locked corner. Each entry gives the unity-gain frequency and the
+phase margin in degrees.
 
-Note that in these hand runs ngspice placed the operating point of a
-current-fed rail at a dead rail for some node sets (0.1 mV at 1 uA, 30 mV at
-300 uA). Check the rail voltage and the low-frequency loop gain of every
-operating point that a loop run rests on. The I-V bench avoids this by
-starting its fed rails at 1.7 V with ``.ic``.
+======  ==============  ==============  ==============
+Shunt   ``tt``          ``ss_cold``     ``ff_hot``
+======  ==============  ==============  ==============
+1 uA    206 Hz, 90.0    218 Hz, 89.8    233 Hz, 90.0
+10 uA   749 Hz, 89.8    1.07 kHz, 88.8  578 Hz, 90.3
+100 uA  4.52 kHz, 86.6  6.55 kHz, 82.2  3.11 kHz, 89.0
+500 uA  15.3 kHz, 77.5  20.7 kHz, 66.3  10.9 kHz, 84.5
+======  ==============  ==============  ==============
 
-Trip follows the rhigh corner (open)
+The low-frequency loop gain is 70 to 154, so the rail pole sits between
+about 2 Hz (1 uA) and 140 Hz (500 uA), well above the 1 mHz start of the
+sweep. The margin falls as the crossover moves up with shunt current. The
+lowest margin is 66.3 degrees at 500 uA, slow and cold, so no change was
+needed.
+
+The bench takes about 3 CPU seconds at one corner, and ``limiter_iv`` about
+4.
+
+Crossings outside the locked corners
 ------------------------------------
 
+Both limiter benches were run once, outside CI, at the crossings of the
+specification's ranges that the locked corners leave out. They used
+``signoff sim`` on a configuration kept outside the project that adds these
+corners to the project's own. The supply has no bearing on either bench,
+because each feeds or holds its rail itself.
+
+================  =======  ======  =============
+Crossing          MOS      Temp    rhigh and MIM
+================  =======  ======  =============
+``ss_hot``        ss       70 C    wcs
+``ff_cold``       ff       0 C     bcs
+``ss_cold_rbcs``  ss       0 C     bcs
+``ff_hot_rwcs``   ff       70 C    wcs
+``ss_hot_rbcs``   ss       70 C    bcs
+``ff_cold_rwcs``  ff       0 C     wcs
+================  =======  ======  =============
+
+These figures come from the schematic. The rail at 10 uA is the figure of
+``limiter_iv`` where its rail settled, and otherwise the held-rail sweep of
+``limloop`` at 10 uA of shunt current.
+
+================  =======  ========  =========  =========  ==========
+Crossing          1.5 V    1.55 V    10 uA      300 uA     Worst PM
+================  =======  ========  =========  =========  ==========
+``ss_hot``        5.9 nA   0.008 uA  1.755 V    1.847 V    73.3 deg
+``ff_cold``       8.6 nA   0.011 uA  1.735 V    1.871 V    82.3 deg
+``ss_cold_rbcs``  1.7 nA   0.003 uA  1.955 V    2.037 V    77.6 deg
+``ff_hot_rwcs``   1.53 uA  13.6 uA   1.540 V    1.676 V    78.8 deg
+``ss_hot_rbcs``   6.1 nA   0.008 uA  1.976 V    2.077 V    81.8 deg
+``ff_cold_rwcs``  8.1 nA   1.24 uA   1.590 V    1.710 V    75.7 deg
+================  =======  ========  =========  =========  ==========
+
+The loop holds at least 73 degrees of margin at every crossing. Three
+crossings miss a limiter budget, each where the rhigh corner works with
+the MOS corner instead of against it.
+
+- ``ss_cold_rbcs``: 2.037 V at 300 uA, against 1.97 V.
+- ``ss_hot_rbcs``: 2.077 V at 300 uA, against 1.97 V. The 10 uA rail of
+  ``limiter_iv`` had not settled within 1 mV after 4 ms, so the bench
+  voided that run, and its other figures there are read from the run log.
+- ``ff_hot_rwcs``: 13.6 uA at 1.55 V, against 10 uA.
+
+These are listed in the section below and are not mended.
+
+Trip follows the resistor corner (open)
+---------------------------------------
+
 What failed
-   Hand DC sweeps of the schematic at crossings of the MOS corner against the
-   resistor corner miss both corner budgets of the limiter. At ss, 0 C with rhigh
-   at bcs the rail is 2.037 V at 300 uA (budget 1.97 V). At ff, 70 C with
-   rhigh at wcs the current at 1.55 V is 14.2 uA (budget 10 uA).
+   At three crossings of the MOS corner against the rhigh corner the
+   limiter misses its clamp or leak budget (see the section above). The
+   locked corners pass only because their resistor corner works against
+   the MOS corner (wcs with ss, bcs with ff).
 
 Cause
-   The trip is a stack current, about 64 mV over ``rdrop``, so it moves by the
-   ratio of the rhigh sheet resistance (1020 to 1700 ohm per square). The
-   stack current rises only about 20 % per 40 mV of rail near the trip, so
-   this ratio moves the trip by 170 to 220 mV. In the locked corners the
-   resistor corner happens to work against the MOS corner (wcs with ss, bcs
-   with ff) and hides the effect.
+   The trip is a stack current, set by about 64 mV over ``rdrop``, so it
+   scales inversely with the sheet resistance. The sense stacks run in
+   strong inversion with a few hundred mV of overdrive, and the rail moves
+   with the square root of the stack current. A sheet resistance change of
+   dR/R therefore moves the trip by about half the summed overdrive times
+   dR/R, which is 170 to 220 mV across the rhigh range of 1020 to 1700 ohm
+   per square. The negative temperature coefficient of rhigh also raises
+   the trip when hot, so slow and hot with bcs is the highest clamp.
 
-Fix
-   None yet. The drop must be made to track the stack, for example by a long
-   hv NMOS in triode biased from ``tap`` in place of ``rdrop``, so that the
-   trip becomes a ratio of device sizes.
+Attempt 1
+   ``rdrop`` was changed to rppd (w = 0.5 um, l = 19.1 mm, 9.7 Mohm like
+   the rhigh resistor), whose corners span only 234 to 286 ohm per square.
+   Run: ``signoff sim`` of ``limiter_iv`` at every locked corner and
+   crossing, schematic. The clamp at ``ss_cold_rbcs`` fell from 2.037 to
+   2.002 V and at ``ss_hot_rbcs`` to 1.959 V, and the current at 1.55 V at
+   ``ff_hot_rwcs`` fell from 13.6 to 10.9 uA. Both the clamp and the leak
+   budgets were still missed, the locked ``ss_cold`` clamp rose from 1.869 to
+   1.915 V, and the resistor would take about 2.5 times the area. The
+   change was not kept.
+
+What a fix needs
+   The trip current must scale with the stack's own transconductance
+   factor, so that the overdrive at the trip stays fixed, or the stack must
+   run near weak inversion so that a current error costs only about
+   90 mV per decade. A drop made by a triode NMOS whose gate sits on the
+   upper stack turns the comparison into a pure device ratio, which never
+   trips, so the drop element must see a gate-source voltage that does not
+   follow the stack. Two stacked weak-inversion devices trip near twice the
+   threshold, below 1.5 V, which breaks the idle budget. None of these was
+   tried yet.
+
+Earlier hand sweeps
+   Hand DC sweeps of the schematic at other crossings gave the figures
+   below (rail held, currents at 1.5 and 1.55 V, rail at 10 and 300 uA fed).
 
 ========================  =======  =======  =======  =======
 Hand DC sweep, schematic  1.5 V    1.55 V   10 uA    300 uA
@@ -105,6 +189,4 @@ tt, 0 C, res typ          4.0 nA   5.7 nA   1.753 V  1.853 V
 tt, 70 C, res typ         10.4 nA  13.0 nA  1.731 V  1.849 V
 sf, 27 C, res typ         4.3 nA   6.0 nA   1.815 V  1.937 V
 fs, 27 C, res typ         8.4 nA   10.9 nA  1.666 V  1.759 V
-ss, 0 C, res bcs          1.7 nA   2.6 nA   1.955 V  2.037 V
-ff, 70 C, res wcs         1.55 uA  14.2 uA  1.540 V  1.676 V
 ========================  =======  =======  =======  =======
