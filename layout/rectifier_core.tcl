@@ -1,0 +1,277 @@
+# Rectifier core layout
+
+set out build/layout
+if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
+file mkdir $out
+set here [file dirname [file normalize [info script]]]
+set python python3
+if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)}
+
+# Drawing helpers
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}
+
+# Generate each kit cell once, before the cell that uses it is opened
+proc generated {gencell args} {
+    global generated_cells
+    set key "$gencell $args"
+    if {![info exists generated_cells($key)]} {
+        set generated_cells($key) [magic::gencell_makecell sg13g2::$gencell {*}$args]
+    }
+    return $generated_cells($key)
+}
+
+# Place a cell with its bounding box at a lower-left corner
+proc place {cell inst x y {orient ""}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {$orient eq ""} {getcell $cell} else {getcell $cell $orient}
+    identify $inst
+    select cell $inst
+    move to ${x}um ${y}um
+    select cell $inst
+    set bounds [box values]
+    select clear
+    return $bounds
+}
+
+proc place_centred {cell inst x y} {
+    box values 0 0 0 0
+    getcell $cell
+    identify $inst
+    select cell $inst
+    set bounds [box values]
+    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    move to [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um
+    select clear
+}
+
+# Find a device terminal by its port label
+proc pin {inst label} {
+    box values -999um -999um -999um -999um
+    goto $inst/$label
+    set where [box values]
+    if {[lindex $where 0] == -999} {
+        error "no terminal $label on $inst"
+    }
+    return [lrange $where 0 1]
+}
+
+# Pad a via landing to the minimum metal area
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+}
+
+# Stack single vias from one metal to another at a point
+set via_count 0
+proc via {bottom top x y} {
+    global via_count
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+    set first [lsearch $metals $bottom]
+    set last [lsearch $metals $top]
+    for {set level $first} {$level < $last} {incr level} {
+        set cell [generated via metalbot [lindex $metals $level] \
+                      metaltop [lindex $metals [expr {$level + 1}]]]
+        place_centred $cell via_[incr via_count] $x $y
+        if {$level > $first && $level < 4} {
+            pad [lindex $metals $level] $x $y
+        }
+    }
+}
+
+proc label_port {name layer x y index} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $index
+}
+
+# Offset unit
+# Devices sit in one n-well row on ref, with every terminal taken down to a
+# metal2 channel below the row. S/D columns drop on metal1 and gates on
+# metal3. The caps stand to the right of the row and drop on metal4, so
+# their via stacks never meet a gate line.
+
+# A single finger takes no gate strap, which would come within 0.18 um of
+# its own S/D contacts
+set pmos_options {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+
+proc offset_unit {name gp gw gng cg} {
+    global pmos_options out here python
+    set finger [expr {$gw / double($gng)}]
+
+    # List the devices: name, finger width, fingers, length, drain, gate, source
+    set devices [list \
+        gd1 $finger $gng 0.13 supply supply x1 \
+        gd2 $finger $gng 0.13 x1 x1 y1 \
+        gd3 $finger $gng 0.13 y1 y1 x2 \
+        gd4 $finger $gng 0.13 x2 x2 tune \
+        tb 6 1 0.13 tune tune ref \
+        cd1 1 1 0.13 supply supply z1 \
+        cd2 1 1 0.13 z1 z1 w1 \
+        cd3 1 1 0.13 w1 w1 z2 \
+        cd4 1 1 0.13 z2 z2 cal \
+        cb 1 1 0.13 cal cal ref \
+        dl1 0.5 1 0.13 m1 cal ref \
+        dl2 0.5 1 0.13 tune cal m1 \
+        dl3 0.15 1 0.5 m2 cal ref \
+        dl4 0.15 1 0.5 tune cal m2]
+
+    # List the caps: name, side, top plate, bottom plate
+    set caps [list \
+        gp1 $gp x1 pump \
+        gs1 5 supply y1 \
+        gp2 $gp x2 pump \
+        gs2 3.6 supply tune \
+        cp1 3 z1 pump \
+        cs1 2.5 supply w1 \
+        cp2 3 z2 pump \
+        cs2 2.5 supply cal \
+        cg $cg follow gate]
+
+    # Generate the kit cells
+    foreach {inst w nf l drain gate source} $devices {
+        set cell($inst) [generated sg13_lv_pmos w $w l $l nf $nf \
+                             conn_gates [expr {$nf > 1}] {*}$pmos_options]
+    }
+    foreach {inst side top bottom} $caps {
+        set cell($inst) [generated cap_cmim w $side l $side]
+    }
+    set resistor [generated rhigh w 0.5 l 51 bar 0]
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+    for {set level 0} {$level < 5} {incr level} {
+        generated via metalbot [lindex $metals $level] metaltop [lindex $metals [expr {$level + 1}]]
+    }
+
+    load $name
+    select top cell
+    delete
+
+    # Lay out the channel tracks, ports first
+    set nets {ref supply pump gate follow vss x1 y1 x2 tune z1 w1 z2 cal m1 m2}
+    set y -1.5
+    foreach net $nets {
+        set track($net) $y
+        set y [expr {$y - 0.8}]
+    }
+    set channel_bottom [expr {$y + 0.4}]
+
+    # Place the devices in a row
+    set x 2.0
+    set row_top 0
+    foreach {inst w nf l drain gate source} $devices {
+        set bounds [place $cell($inst) $inst $x 0]
+        set x [expr {[lindex $bounds 2] + 0.8}]
+        set row_top [expr {max($row_top, [lindex $bounds 3])}]
+    }
+    set row_end [expr {$x - 0.8}]
+
+    # Merge the device wells and tap them to ref along the top
+    set tap [expr {$row_top + 1.0}]
+    rect nwell 0.4 0 [expr {$row_end + 0.4}] [expr {$tap + 0.8}]
+    rect nsc 0.95 [expr {$tap - 0.15}] $row_end [expr {$tap + 0.15}]
+    rect nsd 0.88 [expr {$tap - 0.22}] [expr {$row_end + 0.07}] [expr {$tap + 0.22}]
+    rect metal1 0.9 [expr {$tap - 0.2}] [expr {$row_end + 0.05}] [expr {$tap + 0.2}]
+    vwire metal1 1.1 $track(ref) $tap 0.2
+    via metal1 metal2 1.1 $track(ref)
+
+    # Drop every S/D column on metal1 and every gate on metal3
+    foreach {inst w nf l drain gate source} $devices {
+        if {$nf == 1} {
+            set columns [list [pin $inst D] $drain [pin $inst S] $source]
+        } else {
+            set first [pin $inst D0]
+            set pitch [expr {[lindex [pin $inst S1] 0] - [lindex $first 0]}]
+            set columns {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [expr {$k % 2 ? $source : $drain}]
+                lappend columns [list [expr {[lindex $first 0] + $k * $pitch}] [lindex $first 1]] $net
+            }
+        }
+        foreach {point net} $columns {
+            lassign $point cx cy
+            vwire metal1 $cx $track($net) $cy 0.2
+            via metal1 metal2 $cx $track($net)
+        }
+        lassign [pin $inst G] gx gy
+        rect metal1 [expr {$gx - 0.105}] [expr {$gy - 0.105}] [expr {$gx + 0.105}] [expr {$gy + 0.4}]
+        via metal1 metal3 $gx $gy
+        vwire metal3 $gx $track($gate) $gy 0.2
+        via metal2 metal3 $gx $track($gate)
+    }
+
+    # Place the caps to the right of the row
+    set x [expr {$row_end + 4.0}]
+    set channel_end $x
+    foreach {inst side top bottom} $caps {
+        set bounds [place $cell($inst) $inst [expr {$x + 2.4}] 1.0]
+        lassign $bounds left base right peak
+        set middle [expr {($base + $peak) / 2.0}]
+
+        # Bring the top plate out on TopMetal1 to the left
+        set drop [expr {$left - 1.5}]
+        rect metal6 [expr {$left - 2.4}] [expr {$middle - 0.9}] [expr {($left + $right) / 2.0}] [expr {$middle + 0.9}]
+        via metal4 metal6 $drop $middle
+        vwire metal4 $drop $track($top) $middle 0.3
+        via metal2 metal4 $drop $track($top)
+
+        # Bring the bottom plate out on metal5 to the right
+        set drop [expr {$right + 0.8}]
+        rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
+        via metal4 metal5 $drop $middle
+        vwire metal4 $drop $track($bottom) $middle 0.3
+        via metal2 metal4 $drop $track($bottom)
+        set x [expr {$right + 2.1}]
+        set channel_end [expr {$right + 1.5}]
+    }
+
+    # Place the gate resistor under the channel, lying down, and start from
+    # the metal2 that the kit cell already puts on each end
+    set bounds [place $resistor rg 1.0 [expr {$channel_bottom - 4.0}] 90]
+    foreach {end net} {R2 tune R1 gate} {
+        lassign [pin rg $end] rx ry
+        pad metal2 $rx $ry
+        via metal2 metal3 $rx $ry
+        vwire metal3 $rx $track($net) $ry 0.2
+        via metal2 metal3 $rx $track($net)
+    }
+    lassign [pin rg B] bx by
+    vwire metal1 $bx $track(vss) $by 0.2
+    via metal1 metal2 $bx $track(vss)
+    set channel_end [expr {max($channel_end, [lindex $bounds 2])}]
+
+    # Run the tracks across and label the ports
+    foreach net $nets {
+        hwire metal2 0.3 $channel_end $track($net) 0.3
+    }
+    set index 1
+    foreach net {ref supply pump gate follow vss} {
+        label_port $net metal2 0.5 $track($net) $index
+        incr index
+    }
+
+    # Write the cell, then add the rhigh implants that Magic leaves out
+    select top cell
+    gds write $out/$name.gds
+    puts "rectifier_core: wrote $out/$name.gds"
+    exec $python [file join $here resistor_layers.py] $out/$name.gds >@ stdout
+}
+
+offset_unit offset_unit 6 4 2 6.3
+quit -noprompt
