@@ -102,18 +102,132 @@ proc label_port {name layer x y index} {
     port make $index
 }
 
-# Offset unit
-# Devices sit in one n-well row on ref, with every terminal taken down to a
-# metal2 channel below the row. S/D columns drop on metal1 and gates on
-# metal3. The caps stand to the right of the row and drop on metal4, so
-# their via stacks never meet a gate line.
+# Device row with its channel
+# Devices sit in one n-well row, with every terminal taken down to a metal2
+# channel below the row. S/D columns drop on metal1 and gates on metal3.
+# The caps stand to the right of the row and drop on metal4, so their via
+# stacks never meet a gate line.
 
 # A single finger takes no gate strap, which would come within 0.18 um of
 # its own S/D contacts
 set pmos_options {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 
-proc offset_unit {name gp gw gng cg} {
-    global pmos_options out here python
+proc generate_row {devices caps} {
+    global pmos_options cell
+    foreach {inst w nf l drain gate source} $devices {
+        set cell($inst) [generated sg13_lv_pmos w $w l $l nf $nf \
+                             conn_gates [expr {$nf > 1}] {*}$pmos_options]
+    }
+    foreach {inst side top bottom} $caps {
+        set cell($inst) [generated cap_cmim w $side l $side]
+    }
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+    for {set level 0} {$level < 6} {incr level} {
+        generated via metalbot [lindex $metals $level] metaltop [lindex $metals [expr {$level + 1}]]
+    }
+}
+
+# Draw the row from x0 with its device bottoms at y0, and return the
+# track of each net and the right end of the channel
+proc device_row {devices caps nets well x0 y0} {
+    global cell
+
+    # Lay out the channel tracks
+    set y [expr {$y0 - 1.5}]
+    foreach net $nets {
+        dict set track $net $y
+        set y [expr {$y - 0.8}]
+    }
+
+    # Place the devices in a row
+    set x [expr {$x0 + 2.0}]
+    set row_top $y0
+    foreach {inst w nf l drain gate source} $devices {
+        set bounds [place $cell($inst) $inst $x $y0]
+        set x [expr {[lindex $bounds 2] + 0.8}]
+        set row_top [expr {max($row_top, [lindex $bounds 3])}]
+    }
+    set row_end [expr {$x - 0.8}]
+
+    # Merge the device wells and tap them along the top
+    set tap [expr {$row_top + 1.0}]
+    set left [expr {$x0 + 0.95}]
+    rect nwell [expr {$x0 + 0.4}] $y0 [expr {$row_end + 0.4}] [expr {$tap + 0.8}]
+    rect nsc $left [expr {$tap - 0.15}] $row_end [expr {$tap + 0.15}]
+    rect nsd [expr {$left - 0.07}] [expr {$tap - 0.22}] [expr {$row_end + 0.07}] [expr {$tap + 0.22}]
+    rect metal1 [expr {$left - 0.05}] [expr {$tap - 0.2}] [expr {$row_end + 0.05}] [expr {$tap + 0.2}]
+    vwire metal1 [expr {$x0 + 1.1}] [dict get $track $well] $tap 0.2
+    via metal1 metal2 [expr {$x0 + 1.1}] [dict get $track $well]
+
+    # Drop every S/D column on metal1 and every gate on metal3
+    foreach {inst w nf l drain gate source} $devices {
+        if {$nf == 1} {
+            set columns [list [pin $inst D] $drain [pin $inst S] $source]
+        } else {
+            set first [pin $inst D0]
+            set pitch [expr {[lindex [pin $inst S1] 0] - [lindex $first 0]}]
+            set columns {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [expr {$k % 2 ? $source : $drain}]
+                lappend columns [list [expr {[lindex $first 0] + $k * $pitch}] [lindex $first 1]] $net
+            }
+        }
+        foreach {point net} $columns {
+            lassign $point cx cy
+            vwire metal1 $cx [dict get $track $net] $cy 0.2
+            via metal1 metal2 $cx [dict get $track $net]
+        }
+        lassign [pin $inst G] gx gy
+        rect metal1 [expr {$gx - 0.105}] [expr {$gy - 0.105}] [expr {$gx + 0.105}] [expr {$gy + 0.4}]
+        via metal1 metal3 $gx $gy
+        vwire metal3 $gx [dict get $track $gate] $gy 0.2
+        via metal2 metal3 $gx [dict get $track $gate]
+    }
+
+    # Place the caps to the right of the row
+    set x [expr {$row_end + 4.0}]
+    set channel_end $x
+    foreach {inst side top bottom} $caps {
+        set bounds [place $cell($inst) $inst [expr {$x + 2.4}] [expr {$y0 + 1.0}]]
+        lassign $bounds left base right peak
+        set middle [expr {($base + $peak) / 2.0}]
+
+        # Bring the top plate out on TopMetal1 to the left
+        set drop [expr {$left - 1.5}]
+        rect metal6 [expr {$left - 2.4}] [expr {$middle - 0.9}] [expr {($left + $right) / 2.0}] [expr {$middle + 0.9}]
+        via metal4 metal6 $drop $middle
+        vwire metal4 $drop [dict get $track $top] $middle 0.3
+        via metal2 metal4 $drop [dict get $track $top]
+
+        # Bring the bottom plate out on metal5 to the right
+        set drop [expr {$right + 0.8}]
+        rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
+        via metal4 metal5 $drop $middle
+        vwire metal4 $drop [dict get $track $bottom] $middle 0.3
+        via metal2 metal4 $drop [dict get $track $bottom]
+        set x [expr {$right + 2.1}]
+        set channel_end [expr {$right + 1.5}]
+    }
+    return [list $track $channel_end]
+}
+
+proc run_tracks {track x1 x2} {
+    dict for {net y} $track {
+        hwire metal2 $x1 $x2 $y 0.3
+    }
+}
+
+proc write_cell {name} {
+    global out here python
+    select top cell
+    gds write $out/$name.gds
+    puts "rectifier_core: wrote $out/$name.gds"
+    exec $python [file join $here resistor_layers.py] $out/$name.gds >@ stdout
+}
+
+# Offset unit
+
+proc offset_unit_lists {gp gw gng cg} {
     set finger [expr {$gw / double($gng)}]
 
     # List the devices: name, finger width, fingers, length, drain, gate, source
@@ -144,102 +258,23 @@ proc offset_unit {name gp gw gng cg} {
         cp2 3 z2 pump \
         cs2 2.5 supply cal \
         cg $cg follow gate]
+    return [list $devices $caps]
+}
 
-    # Generate the kit cells
-    foreach {inst w nf l drain gate source} $devices {
-        set cell($inst) [generated sg13_lv_pmos w $w l $l nf $nf \
-                             conn_gates [expr {$nf > 1}] {*}$pmos_options]
-    }
-    foreach {inst side top bottom} $caps {
-        set cell($inst) [generated cap_cmim w $side l $side]
-    }
+# Ports first, in the order of the subcircuit
+set unit_nets {ref supply pump gate follow vss x1 y1 x2 tune z1 w1 z2 cal m1 m2}
+
+proc offset_unit {name gp gw gng cg} {
+    global unit_nets
+    lassign [offset_unit_lists $gp $gw $gng $cg] devices caps
+    generate_row $devices $caps
     set resistor [generated rhigh w 0.5 l 51 bar 0]
-    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
-    for {set level 0} {$level < 5} {incr level} {
-        generated via metalbot [lindex $metals $level] metaltop [lindex $metals [expr {$level + 1}]]
-    }
 
     load $name
     select top cell
     delete
-
-    # Lay out the channel tracks, ports first
-    set nets {ref supply pump gate follow vss x1 y1 x2 tune z1 w1 z2 cal m1 m2}
-    set y -1.5
-    foreach net $nets {
-        set track($net) $y
-        set y [expr {$y - 0.8}]
-    }
-    set channel_bottom [expr {$y + 0.4}]
-
-    # Place the devices in a row
-    set x 2.0
-    set row_top 0
-    foreach {inst w nf l drain gate source} $devices {
-        set bounds [place $cell($inst) $inst $x 0]
-        set x [expr {[lindex $bounds 2] + 0.8}]
-        set row_top [expr {max($row_top, [lindex $bounds 3])}]
-    }
-    set row_end [expr {$x - 0.8}]
-
-    # Merge the device wells and tap them to ref along the top
-    set tap [expr {$row_top + 1.0}]
-    rect nwell 0.4 0 [expr {$row_end + 0.4}] [expr {$tap + 0.8}]
-    rect nsc 0.95 [expr {$tap - 0.15}] $row_end [expr {$tap + 0.15}]
-    rect nsd 0.88 [expr {$tap - 0.22}] [expr {$row_end + 0.07}] [expr {$tap + 0.22}]
-    rect metal1 0.9 [expr {$tap - 0.2}] [expr {$row_end + 0.05}] [expr {$tap + 0.2}]
-    vwire metal1 1.1 $track(ref) $tap 0.2
-    via metal1 metal2 1.1 $track(ref)
-
-    # Drop every S/D column on metal1 and every gate on metal3
-    foreach {inst w nf l drain gate source} $devices {
-        if {$nf == 1} {
-            set columns [list [pin $inst D] $drain [pin $inst S] $source]
-        } else {
-            set first [pin $inst D0]
-            set pitch [expr {[lindex [pin $inst S1] 0] - [lindex $first 0]}]
-            set columns {}
-            for {set k 0} {$k <= $nf} {incr k} {
-                set net [expr {$k % 2 ? $source : $drain}]
-                lappend columns [list [expr {[lindex $first 0] + $k * $pitch}] [lindex $first 1]] $net
-            }
-        }
-        foreach {point net} $columns {
-            lassign $point cx cy
-            vwire metal1 $cx $track($net) $cy 0.2
-            via metal1 metal2 $cx $track($net)
-        }
-        lassign [pin $inst G] gx gy
-        rect metal1 [expr {$gx - 0.105}] [expr {$gy - 0.105}] [expr {$gx + 0.105}] [expr {$gy + 0.4}]
-        via metal1 metal3 $gx $gy
-        vwire metal3 $gx $track($gate) $gy 0.2
-        via metal2 metal3 $gx $track($gate)
-    }
-
-    # Place the caps to the right of the row
-    set x [expr {$row_end + 4.0}]
-    set channel_end $x
-    foreach {inst side top bottom} $caps {
-        set bounds [place $cell($inst) $inst [expr {$x + 2.4}] 1.0]
-        lassign $bounds left base right peak
-        set middle [expr {($base + $peak) / 2.0}]
-
-        # Bring the top plate out on TopMetal1 to the left
-        set drop [expr {$left - 1.5}]
-        rect metal6 [expr {$left - 2.4}] [expr {$middle - 0.9}] [expr {($left + $right) / 2.0}] [expr {$middle + 0.9}]
-        via metal4 metal6 $drop $middle
-        vwire metal4 $drop $track($top) $middle 0.3
-        via metal2 metal4 $drop $track($top)
-
-        # Bring the bottom plate out on metal5 to the right
-        set drop [expr {$right + 0.8}]
-        rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
-        via metal4 metal5 $drop $middle
-        vwire metal4 $drop $track($bottom) $middle 0.3
-        via metal2 metal4 $drop $track($bottom)
-        set x [expr {$right + 2.1}]
-        set channel_end [expr {$right + 1.5}]
-    }
+    lassign [device_row $devices $caps $unit_nets ref 0 0] track channel_end
+    set channel_bottom [expr {[dict get $track m2] - 0.4}]
 
     # Place the gate resistor under the channel, lying down, and start from
     # the metal2 that the kit cell already puts on each end
@@ -248,30 +283,24 @@ proc offset_unit {name gp gw gng cg} {
         lassign [pin rg $end] rx ry
         pad metal2 $rx $ry
         via metal2 metal3 $rx $ry
-        vwire metal3 $rx $track($net) $ry 0.2
-        via metal2 metal3 $rx $track($net)
+        vwire metal3 $rx [dict get $track $net] $ry 0.2
+        via metal2 metal3 $rx [dict get $track $net]
     }
     lassign [pin rg B] bx by
-    vwire metal1 $bx $track(vss) $by 0.2
-    via metal1 metal2 $bx $track(vss)
+    vwire metal1 $bx [dict get $track vss] $by 0.2
+    via metal1 metal2 $bx [dict get $track vss]
     set channel_end [expr {max($channel_end, [lindex $bounds 2])}]
 
     # Run the tracks across and label the ports
-    foreach net $nets {
-        hwire metal2 0.3 $channel_end $track($net) 0.3
-    }
+    run_tracks $track 0.3 $channel_end
     set index 1
-    foreach net {ref supply pump gate follow vss} {
-        label_port $net metal2 0.5 $track($net) $index
+    foreach net [lrange $unit_nets 0 5] {
+        label_port $net metal2 0.5 [dict get $track $net] $index
         incr index
     }
-
-    # Write the cell, then add the rhigh implants that Magic leaves out
-    select top cell
-    gds write $out/$name.gds
-    puts "rectifier_core: wrote $out/$name.gds"
-    exec $python [file join $here resistor_layers.py] $out/$name.gds >@ stdout
+    write_cell $name
 }
 
 offset_unit offset_unit 6 4 2 6.3
+offset_unit offset_unit_clamp 9 8 4 10
 quit -noprompt
