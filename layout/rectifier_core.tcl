@@ -264,7 +264,7 @@ proc offset_unit_lists {gp gw gng cg} {
 # Ports first, in the order of the subcircuit
 set unit_nets {ref supply pump gate follow vss x1 y1 x2 tune z1 w1 z2 cal m1 m2}
 
-proc offset_unit {name gp gw gng cg} {
+proc offset_unit {name gp gw gng cg write} {
     global unit_nets
     lassign [offset_unit_lists $gp $gw $gng $cg] devices caps
     generate_row $devices $caps
@@ -298,9 +298,129 @@ proc offset_unit {name gp gw gng cg} {
         label_port $net metal2 0.5 [dict get $track $net] $index
         incr index
     }
+    if {$write} {write_cell $name}
+}
+
+# Rectifier stage
+# The two offset units stand below the stage's own row, and every net meets
+# a vertical metal3 bus on the left. The drain-mean resistor stands to the
+# left of the bus, and rf leaves on a TopMetal2 trunk along the top.
+
+set stage_nets {rf lower upper vss node node_mean gate_clamp gate_rect}
+
+proc rectifier_stage {name} {
+    global stage_nets
+    set devices {
+        xmc 2 6 0.13 node gate_clamp lower
+        xmr 2 6 0.13 upper gate_rect node}
+    set caps {
+        cf 6 node_mean lower
+        cc 18 node rf
+        cs 30 upper vss}
+    generate_row $devices $caps
+    set resistor [generated rhigh w 0.5 l 75 bar 0]
+
+    load $name
+    select top cell
+    delete
+
+    # Give each net a bus line left of the cells
+    set index 0
+    foreach net $stage_nets {
+        set bus($net) [expr {-1.5 - 0.8 * $index}]
+        set reach($net) {}
+        incr index
+    }
+    set bus_left [expr {$bus(gate_rect) - 0.3}]
+
+    # Stack the units, the rectifying device's first
+    set bounds [place offset_unit xor 0 0]
+    set bounds [place offset_unit_clamp xoc 0 [expr {[lindex $bounds 3] + 3.0}]]
+    set ports {
+        xor {ref upper supply upper pump rf gate gate_rect follow upper vss vss}
+        xoc {ref node_mean supply lower pump rf gate gate_clamp follow node vss vss}}
+    foreach {unit map} $ports {
+        foreach {port net} $map {
+            lassign [pin $unit $port] px py
+            hwire metal2 $bus($net) $px $py 0.3
+            via metal2 metal3 $bus($net) $py
+            lappend reach($net) $py
+        }
+    }
+
+    # Draw the stage's own row above the units
+    set y0 [expr {[lindex $bounds 3] + 9.5}]
+    lassign [device_row $devices $caps $stage_nets upper 0 $y0] track channel_end
+    run_tracks $track $bus_left $channel_end
+    foreach net $stage_nets {
+        set y [dict get $track $net]
+        via metal2 metal3 $bus($net) $y
+        lappend reach($net) $y
+    }
+    select top cell
+    set top [lindex [box values] 3]
+
+    # Stand the drain-mean resistor left of the bus
+    set bounds [place $resistor rf_mean [expr {$bus_left - 5.0}] 0]
+    foreach {end net} {R2 node R1 node_mean} {
+        lassign [pin rf_mean $end] rx ry
+        pad metal2 $rx $ry
+        hwire metal2 $rx $bus($net) $ry 0.3
+        via metal2 metal3 $bus($net) $ry
+        lappend reach($net) $ry
+    }
+    lassign [pin rf_mean B] bx by
+    via metal1 metal2 $bx $by
+    hwire metal2 $bx $bus(vss) $by 0.3
+    via metal2 metal3 $bus(vss) $by
+    lappend reach(vss) $by
+    set top [expr {max($top, [lindex $bounds 3])}]
+
+    # Run rf along the top on TopMetal2, fed from its bus line
+    set trunk [expr {$top + 4.0}]
+    lappend reach(rf) $trunk
+    hwire metal7 [expr {$bus_left - 6.0}] $channel_end $trunk 3.0
+    via metal3 metal7 $bus(rf) $trunk
+
+    # Draw the bus lines
+    foreach net $stage_nets {
+        set ys [lsort -real $reach($net)]
+        vwire metal3 $bus($net) [lindex $ys 0] [lindex $ys end] 0.2
+    }
+
+    # Label the ports
+    label_port rf metal7 [expr {$bus_left - 4.0}] $trunk 1
+    set index 2
+    foreach net {lower upper vss} {
+        label_port $net metal2 [expr {$bus_left + 0.1}] [dict get $track $net] $index
+        incr index
+    }
     write_cell $name
 }
 
-offset_unit offset_unit 6 4 2 6.3
-offset_unit offset_unit_clamp 9 8 4 10
+# Draw each written cell in a Magic of its own
+# A second GDS write of the same rhigh cell in one session gives its pSD a
+# hole over the body, which breaks DRC (EXTB.c) and LVS, so every cell that
+# is written gets a fresh session.
+set written {offset_unit offset_unit_clamp rectifier_stage}
+if {![info exists env(LAYOUT_CELL)]} {
+    set rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    foreach name $written {
+        puts "rectifier_core: drawing $name, log in $out/$name.log"
+        set env(LAYOUT_CELL) $name
+        if {[catch {exec magic -dnull -noconsole -rcfile $rcfile [info script] > $out/$name.log 2>@1}]
+            || ![file exists $out/$name.gds]} {
+            puts stderr "rectifier_core: error: $name was not drawn, see $out/$name.log"
+            exit 1
+        }
+        exec grep "^resistor_layers\\|^rectifier_core" $out/$name.log >@ stdout
+    }
+    quit -noprompt
+}
+
+set target $env(LAYOUT_CELL)
+file delete $out/$target.gds
+offset_unit offset_unit 6 4 2 6.3 [expr {$target eq "offset_unit"}]
+offset_unit offset_unit_clamp 9 8 4 10 [expr {$target eq "offset_unit_clamp"}]
+if {$target eq "rectifier_stage"} {rectifier_stage rectifier_stage}
 quit -noprompt

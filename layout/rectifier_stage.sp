@@ -26,3 +26,14 @@ Xdl4 tune cal m2 ref sg13_lv_pmos w=0.15u l=0.5u
 XRg tune gate vss rhigh w=0.5u l=51u b=0
 Xcg follow gate cap_cmim w={cg} l={cg}
 .ends offset_unit
+
+.subckt rectifier_stage rf lower upper vss
+Xcc node rf cap_cmim w=18u l=18u
+Xmc node gate_clamp lower upper sg13_lv_pmos w=12u l=0.13u ng=6
+Xmr upper gate_rect node upper sg13_lv_pmos w=12u l=0.13u ng=6
+Xcs upper vss cap_cmim w=30u l=30u
+XRf node node_mean vss rhigh w=0.5u l=75u b=0
+Xcf node_mean lower cap_cmim w=6u l=6u
+Xoc node_mean lower rf gate_clamp node vss offset_unit gp=9u gw=8u gng=4 cg=10u
+Xor upper upper rf gate_rect upper vss offset_unit
+.ends rectifier_stage
