@@ -158,6 +158,7 @@ proc device_row {devices caps nets well x0 y0} {
     rect metal1 [expr {$left - 0.05}] [expr {$tap - 0.2}] [expr {$row_end + 0.05}] [expr {$tap + 0.2}]
     vwire metal1 [expr {$x0 + 1.1}] [dict get $track $well] $tap 0.2
     via metal1 metal2 [expr {$x0 + 1.1}] [dict get $track $well]
+    land $well [expr {$x0 + 1.1}]
 
     # Drop every S/D column on metal1 and every gate on metal3
     foreach {inst w nf l drain gate source} $devices {
@@ -176,12 +177,14 @@ proc device_row {devices caps nets well x0 y0} {
             lassign $point cx cy
             vwire metal1 $cx [dict get $track $net] $cy 0.2
             via metal1 metal2 $cx [dict get $track $net]
+            land $net $cx
         }
         lassign [pin $inst G] gx gy
         rect metal1 [expr {$gx - 0.105}] [expr {$gy - 0.105}] [expr {$gx + 0.105}] [expr {$gy + 0.4}]
         via metal1 metal3 $gx $gy
         vwire metal3 $gx [dict get $track $gate] $gy 0.2
         via metal2 metal3 $gx [dict get $track $gate]
+        land $gate $gx
     }
 
     # Place the caps to the right of the row
@@ -198,6 +201,7 @@ proc device_row {devices caps nets well x0 y0} {
         via metal4 metal6 $drop $middle
         vwire metal4 $drop [dict get $track $top] $middle 0.3
         via metal2 metal4 $drop [dict get $track $top]
+        land $top $drop
 
         # Bring the bottom plate out on metal5 to the right
         set drop [expr {$right + 0.8}]
@@ -205,16 +209,27 @@ proc device_row {devices caps nets well x0 y0} {
         via metal4 metal5 $drop $middle
         vwire metal4 $drop [dict get $track $bottom] $middle 0.3
         via metal2 metal4 $drop [dict get $track $bottom]
+        land $bottom $drop
         set x [expr {$right + 2.1}]
         set channel_end [expr {$right + 1.5}]
     }
     return [list $track $channel_end]
 }
 
-proc run_tracks {track x1 x2} {
+# Note where a net lands on its track, and run each track only as far as
+# its landings, to keep wiring capacitance off rf and the stage nodes
+proc land {net x} {
+    global landings
+    lappend landings($net) $x
+}
+
+proc run_tracks {track} {
+    global landings
     dict for {net y} $track {
-        hwire metal2 $x1 $x2 $y 0.3
+        set xs [lsort -real $landings($net)]
+        hwire metal2 [lindex $xs 0] [lindex $xs end] $y 0.3
     }
+    array unset landings
 }
 
 proc write_cell {name} {
@@ -285,14 +300,19 @@ proc offset_unit {name gp gw gng cg write} {
         via metal2 metal3 $rx $ry
         vwire metal3 $rx [dict get $track $net] $ry 0.2
         via metal2 metal3 $rx [dict get $track $net]
+        land $net $rx
     }
     lassign [pin rg B] bx by
     vwire metal1 $bx [dict get $track vss] $by 0.2
     via metal1 metal2 $bx [dict get $track vss]
+    land vss $bx
     set channel_end [expr {max($channel_end, [lindex $bounds 2])}]
 
-    # Run the tracks across and label the ports
-    run_tracks $track 0.3 $channel_end
+    # Run the tracks and label the ports at their left ends
+    foreach net [lrange $unit_nets 0 5] {
+        land $net 0.3
+    }
+    run_tracks $track
     set index 1
     foreach net [lrange $unit_nets 0 5] {
         label_port $net metal2 0.5 [dict get $track $net] $index
@@ -351,12 +371,13 @@ proc rectifier_stage {name} {
     # Draw the stage's own row above the units
     set y0 [expr {[lindex $bounds 3] + 9.5}]
     lassign [device_row $devices $caps $stage_nets upper 0 $y0] track channel_end
-    run_tracks $track $bus_left $channel_end
     foreach net $stage_nets {
         set y [dict get $track $net]
         via metal2 metal3 $bus($net) $y
+        land $net $bus($net)
         lappend reach($net) $y
     }
+    run_tracks $track
     select top cell
     set top [lindex [box values] 3]
 
@@ -392,7 +413,7 @@ proc rectifier_stage {name} {
     label_port rf metal7 [expr {$bus_left - 4.0}] $trunk 1
     set index 2
     foreach net {lower upper vss} {
-        label_port $net metal2 [expr {$bus_left + 0.1}] [dict get $track $net] $index
+        label_port $net metal2 [expr {$bus($net) + 0.4}] [dict get $track $net] $index
         incr index
     }
     write_cell $name
