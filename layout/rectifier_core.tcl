@@ -132,11 +132,11 @@ proc generate_row {devices caps} {
 proc device_row {devices caps nets well x0 y0} {
     global cell
 
-    # Lay out the channel tracks
+    # Lay out the channel tracks, with rf and pump kept apart from the rest
     set y [expr {$y0 - 1.5}]
     foreach net $nets {
         dict set track $net $y
-        set y [expr {$y - 0.8}]
+        set y [expr {$y - ($net in {rf pump} ? 2.4 : 0.8)}]
     }
 
     # Place the devices in a row
@@ -277,10 +277,11 @@ proc offset_unit_lists {gp gw gng cg} {
 }
 
 # Ports first, in the order of the subcircuit
-set unit_nets {ref supply pump gate follow vss x1 y1 x2 tune z1 w1 z2 cal m1 m2}
+set unit_ports {ref supply pump gate follow vss}
+set unit_nets {pump ref supply gate follow vss x1 y1 x2 tune z1 w1 z2 cal m1 m2}
 
 proc offset_unit {name gp gw gng cg write} {
-    global unit_nets
+    global unit_nets unit_ports
     lassign [offset_unit_lists $gp $gw $gng $cg] devices caps
     generate_row $devices $caps
     set resistor [generated rhigh w 0.5 l 51 bar 0]
@@ -309,12 +310,12 @@ proc offset_unit {name gp gw gng cg write} {
     set channel_end [expr {max($channel_end, [lindex $bounds 2])}]
 
     # Run the tracks and label the ports at their left ends
-    foreach net [lrange $unit_nets 0 5] {
+    foreach net $unit_ports {
         land $net 0.3
     }
     run_tracks $track
     set index 1
-    foreach net [lrange $unit_nets 0 5] {
+    foreach net $unit_ports {
         label_port $net metal2 0.5 [dict get $track $net] $index
         incr index
     }
@@ -344,14 +345,15 @@ proc rectifier_stage {name} {
     select top cell
     delete
 
-    # Give each net a bus line left of the cells
-    set index 0
-    foreach net $stage_nets {
-        set bus($net) [expr {-1.5 - 0.8 * $index}]
+    # Give each net a bus line left of the cells, rf outermost and apart
+    set x -1.5
+    foreach net {lower upper vss node node_mean gate_clamp gate_rect rf} {
+        if {$net eq "rf"} {set x [expr {$x - 1.6}]}
+        set bus($net) $x
         set reach($net) {}
-        incr index
+        set x [expr {$x - 0.8}]
     }
-    set bus_left [expr {$bus(gate_rect) - 0.3}]
+    set bus_left [expr {$bus(rf) - 0.3}]
 
     # Stack the units, the rectifying device's first
     set bounds [place offset_unit xor 0 0]

@@ -36,8 +36,8 @@ The figures below come from ``signoff run signoff/rectifier_stage.toml -j 1
 ===================  ========  ====  =====  ==============  ============
 Cell                 Area      DRC   LVS    Wiring          On ``rf``
 ===================  ========  ====  =====  ==============  ============
-``offset_unit``      3330 um²  none  match  184 fF          not a port
-``rectifier_stage``  16617 um² none  match  500 fF          91.5 fF
+``offset_unit``      3534 um²  none  match  188 fF          not a port
+``rectifier_stage``  17293 um² none  match  512 fF          64.6 fF
 ===================  ========  ====  =====  ==============  ============
 
 The LVS schematic is ``layout/rectifier_stage.sp``. It holds the present
@@ -46,14 +46,15 @@ wire estimates, because LVS refuses ideal capacitors. It must follow the
 core's schematic until the core drops its wire estimates for the drawn
 view.
 
-The stage puts 91.5 fF of extracted capacitance on ``rf``, against a whole
+The stage puts 64.6 fF of extracted capacitance on ``rf``, against a whole
 core budget of about 0.27 pF (C_rf times R_in of 0.3 pF·kohm). Of this,
-31.7 fF goes to the substrate and ``vss``, and 49.7 fF couples to
-``lower``, ``upper``, ``gate_clamp`` and ``gate_rect``. Those are the
-neighbours of ``rf`` in the left bus and in each unit's channel, where the
-pump track runs under all four pump caps. Spacing ``rf`` away from other
-lines and placing the pump caps next to the trunk are the first changes to
-make in the final cell.
+42.7 fF goes to the substrate and ``vss``, mostly from the pump tracks,
+which run under all four pump caps of each unit, and from the bus line and
+trunk. The first drawing ran ``rf`` beside ``lower``, ``upper`` and the gate
+nets in the bus and the channels and gave 91.5 fF, of which 49.7 fF was
+coupling to those neighbours. ``rf`` and ``pump`` now have 2.4 um to their
+neighbours, and ``rf`` is the outermost bus line. Placing the pump caps
+next to the trunk is the next change to make in the final cell.
 
 Run times
 ---------
@@ -63,8 +64,8 @@ Each figure is the wall time of one run on one core.
 ===============================================  ======
 Step                                             Time
 ===============================================  ======
-Drawing script, three cells                      2.3 s
-DRC, KLayout deck, both cells                    11 s
+Drawing script, three cells                      2.4 s
+DRC, KLayout deck, both cells                    12 s
 LVS, Magic extraction and netgen, both cells     1.3 s
 Extraction (C only), both cells                  1.3 s
 ===============================================  ======
