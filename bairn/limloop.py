@@ -187,6 +187,13 @@ def phase_margin(frequency, gain):
     return crossings
 
 
+def check_shunt(copy, current, target):
+    """Fail unless the shunt carries the set current within the tolerance."""
+    if not abs(current - target) <= CURRENT_TOLERANCE * target:
+        raise LoopError(f"the shunt carries {current * 1e6:.4g} uA in the {copy} copy, "
+                        f"not {target * 1e6:.4g} uA within {CURRENT_TOLERANCE:.0%}")
+
+
 def operating_point(columns, target):
     """Feed current and node voltages at which the shunt carries target.
 
@@ -338,9 +345,7 @@ def measure_loop(setup, target, feed, voltages):
         voltage = printed(output, f"v(rail_{copy})")
         current = printed(output, f"i(vshunt_{copy})")
         say(f"{label} {copy} copy: rail {voltage:.4f} V, shunt {current * 1e6:.4g} uA")
-        if abs(current - target) > CURRENT_TOLERANCE * target:
-            raise LoopError(f"the shunt carries {current * 1e6:.4g} uA in the {copy} copy, "
-                            f"not {target * 1e6:.4g} uA within {CURRENT_TOLERANCE:.0%}")
+        check_shunt(copy, current, target)
 
     # Combine the two injections
     columns = read_columns(data, ["hertz", "drive_re", "drive_im", "gate_re", "gate_im",

@@ -151,6 +151,17 @@ def test_current_that_folds_back_fails():
         limloop.operating_point(columns, columns["shunt"][120])
 
 
+def test_shunt_current_within_two_percent_passes():
+    limloop.check_shunt("v", 0.99e-6, 1e-6)
+    limloop.check_shunt("i", 505e-6, 500e-6)
+
+
+@pytest.mark.parametrize("current", [0.97e-6, 1.03e-6, -1e-6, 7.8e-13, float("nan")])
+def test_shunt_current_off_the_set_value_fails(current):
+    with pytest.raises(LoopError, match="not 1 uA within 2%"):
+        limloop.check_shunt("v", current, 1e-6)
+
+
 # Bench copy of the limiter
 
 def test_copy_of_the_product_limiter_breaks_only_the_shunt_gate():
