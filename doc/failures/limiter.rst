@@ -152,8 +152,9 @@ Cause
    strong inversion with a few hundred mV of overdrive, and the rail moves
    with the square root of the stack current. A sheet resistance change of
    dR/R therefore moves the trip by about half the summed overdrive times
-   dR/R, which is 170 to 220 mV across the rhigh range of 1020 to 1700 ohm
-   per square. The negative temperature coefficient of rhigh also raises
+   dR/R. Across the rhigh range of 1020 to 1700 ohm per square that is
+   168 mV at 300 uA (slow and cold) and 200 mV at 10 uA (fast and hot) in
+   the figures above. The negative temperature coefficient of rhigh also raises
    the trip when hot, so slow and hot with bcs is the highest clamp.
 
 Attempt 1
@@ -171,12 +172,14 @@ What a fix needs
    The trip current must scale with the stack's own transconductance
    factor, so that the overdrive at the trip stays fixed, or the stack must
    run near weak inversion so that a current error costs only about
-   90 mV per decade. A drop made by a triode NMOS whose gate sits on the
-   upper stack turns the comparison into a pure device ratio, which never
-   trips, so the drop element must see a gate-source voltage that does not
-   follow the stack. Two stacked weak-inversion devices trip near twice the
-   threshold, below 1.5 V, which breaks the idle budget. None of these was
-   tried yet.
+   90 mV per decade. By square-law analysis, a drop made by a triode NMOS
+   whose gate sits on the upper stack turns the comparison into a pure
+   device ratio, which never trips, so the drop element must see a
+   gate-source voltage that does not follow the stack. Two stacked devices
+   in weak inversion would trip near twice their threshold, which leaves
+   less of the trip to overdrive but was not simulated against the idle
+   budget. None of these was tried yet, and the three crossings stay listed
+   as misses.
 
 Earlier hand sweeps
    Hand DC sweeps of the schematic at other crossings gave the figures
