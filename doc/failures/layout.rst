@@ -66,11 +66,16 @@ Step                                             Time
 ===============================================  ======
 Drawing script, three cells                      2.4 s
 DRC, KLayout deck, both cells                    12 s
+DRC, four stages side by side, not wired         14 s
 LVS, Magic extraction and netgen, both cells     1.3 s
 Extraction (C only), both cells                  1.3 s
 ===============================================  ======
 
-Without ``-j 1``, ``signoff run`` gave KLayout two cores for DRC.
+Most of the DRC time is the deck's own start, so a drawn four-stage core
+should stay near 15 s. The four-stage figure comes from a GDS made outside
+the project that places four copies of the stage, checked once with
+``signoff run --only drc``. Without ``-j 1``, ``signoff run`` gave KLayout
+two cores for DRC.
 
 Traps
 -----
