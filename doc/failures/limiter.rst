@@ -168,6 +168,42 @@ Attempt 1
    1.915 V, and the resistor would take about 2.5 times the area. The
    change was not kept.
 
+Window
+   The leak budget holds where the rail at 10 uA is 1.55 V or more, and the
+   clamp budget where the rail at 300 uA is 1.97 V or less. Whatever the
+   centring, both can hold at every corner only if the highest rail at
+   300 uA and the lowest rail at 10 uA, over the three locked corners and
+   the six crossings, lie within 0.42 V of each other. The limiter spans
+   0.152 V over the locked corners alone and 0.537 V over all nine. The
+   attempts below are judged by this span, from hand DC sweeps of the
+   schematic at the nine corners (held rail, 1.0 to 2.3 V in 2 mV steps),
+   which agree with ``limiter_iv`` within 1 mV.
+
+Attempt 2
+   An rhigh resistor was put between the rail and the upper stack, with
+   the stack's gates on its lower end, and every sense and copy device was
+   widened to lower its overdrive. The resistor's drop at the trip is a
+   ratio to ``rdrop``, so it adds trip voltage without sheet-resistance
+   spread. The span over the nine corners came out as follows.
+
+   =====================  ==================  ========  ==============
+   Device width           Series rhigh        Span      Slope, 10 to
+                          (w = 0.5 um)                  300 uA at tt
+   =====================  ==================  ========  ==============
+   0.3 um (as is)         none                0.537 V   107 mV
+   0.3 um                 l = 3000 um         0.586 V   144 mV
+   0.45 um                l = 1500 um         0.506 V   116 mV
+   0.6 um                 l = 3000 um         0.485 V   126 mV
+   1.2 um                 l = 3000 um         0.455 V   108 mV
+   2.4 um                 l = 6000 um         0.452 V   125 mV
+   0.3 um, rdrop in rppd  none                0.456 V   106 mV
+   =====================  ==================  ========  ==============
+
+   The series resistor halves the resistor-corner shift (91 instead of
+   168 mV at slow and cold), but it softens the sense stack and so steepens
+   the clamp slope, and the MOS and temperature spread of the two stacked
+   thresholds remains. No variant reached 0.42 V, and none was kept.
+
 What a fix needs
    The trip current must scale with the stack's own transconductance
    factor, so that the overdrive at the trip stays fixed, or the stack must
