@@ -195,12 +195,13 @@ Attempt 2
    0.45 um                l = 1500 um         0.506 V   116 mV
    0.6 um                 l = 3000 um         0.485 V   126 mV
    1.2 um                 l = 3000 um         0.455 V   108 mV
+   1.2 um                 l = 6000 um         0.466 V   139 mV
    2.4 um                 l = 6000 um         0.452 V   125 mV
    0.3 um, rdrop in rppd  none                0.456 V   106 mV
    =====================  ==================  ========  ==============
 
    The series resistor halves the resistor-corner shift (91 instead of
-   168 mV at slow and cold), but it softens the sense stack and so steepens
+   168 mV at slow and cold, with 1.2 um devices and l = 6000 um), but it softens the sense stack and so steepens
    the clamp slope, and the MOS and temperature spread of the two stacked
    thresholds remains. No variant reached 0.42 V, and none was kept.
 
