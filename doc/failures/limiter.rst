@@ -205,6 +205,22 @@ Attempt 2
    the clamp slope, and the MOS and temperature spread of the two stacked
    thresholds remains. No variant reached 0.42 V, and none was kept.
 
+Attempt 3
+   The clamp slope was steepened instead. ``rdrop`` became rppd
+   (w = 0.5 um, l = 16.7 mm) and ``rgate`` eight times longer
+   (l = 2400 um), so the excess current gives more gate drive. The span over
+   the nine corners fell to 0.401 V, and the DC window held at every corner
+   (lowest rail at 10 uA 1.559 V at ``ff_hot_rwcs``, highest at 300 uA
+   1.960 V at ``ss_cold_rbcs``, idle current at tt 6.15 nA). The loop then
+   failed. ``limloop`` gave -1.3 degrees at tt and -27.0 degrees at
+   ``ss_cold``, both at 500 uA, and 29.8 degrees at ``ff_hot``, because
+   the crossover moved from 15 to 33 kHz at tt. There the ``tap`` node,
+   which carries a few nA into the gates of 18 long devices, lags by
+   42 degrees. A cap_cmim of 0.6 or 1.35 pF across ``rgate`` moved the
+   margins by less than 7 degrees. Runs: hand DC sweeps at the nine
+   corners and ``signoff sim`` of ``limloop`` on a working copy, schematic.
+   The change was not kept.
+
 What a fix needs
    The trip current must scale with the stack's own transconductance
    factor, so that the overdrive at the trip stays fixed, or the stack must
@@ -215,8 +231,9 @@ What a fix needs
    gate-source voltage that does not follow the stack. Two stacked devices
    in weak inversion would trip near twice their threshold, which leaves
    less of the trip to overdrive but was not simulated against the idle
-   budget. None of these was tried yet, and the three crossings stay listed
-   as misses.
+   budget. A steeper clamp also needs the ``tap`` pole moved well above the
+   crossover, for example with fewer or shorter devices on ``tap``. None of
+   these was tried yet, and the three crossings stay listed as misses.
 
 Earlier hand sweeps
    Hand DC sweeps of the schematic at other crossings gave the figures
