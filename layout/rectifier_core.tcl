@@ -1,5 +1,34 @@
 # Rectifier core layout
 
+# Offset unit sizes, in um
+# Each variant sets the generator pump cap side, the generator diode width
+# and fingers, and the gate cap side.
+set unit_sizes(offset_unit) {pump 8 diode 4 fingers 2 gate_cap 6.3}
+set unit_sizes(offset_unit_clamp) {pump 9 diode 8 fingers 4 gate_cap 10}
+set generator_store 3.6
+set tune_bleed_width 2
+set tune_bleed_length 0.13
+set calibrator_pump 3
+set calibrator_diode_width 1
+set calibrator_diode_length 0.13
+set calibrator_store 2.5
+set calibrator_bleed_width 1
+set calibrator_bleed_length 0.13
+set dummy_load_width 0.5
+set dummy_load_length 0.26
+set gate_resistor_width 0.5
+set gate_resistor_length 51
+
+# Stage sizes, in um
+set main_finger_width 2
+set main_fingers 6
+set main_length 0.13
+set coupling_cap 18
+set stage_store 30
+set mean_resistor_width 0.5
+set mean_resistor_length 75
+set mean_cap 6
+
 set out build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
 file mkdir $out
@@ -242,55 +271,53 @@ proc write_cell {name} {
 
 # Offset unit
 
-proc offset_unit_lists {gp gw gng cg} {
-    set finger [expr {$gw / double($gng)}]
+proc offset_unit_lists {sizes} {
+    foreach name {generator_store tune_bleed_width tune_bleed_length
+                  calibrator_pump calibrator_diode_width calibrator_diode_length
+                  calibrator_store calibrator_bleed_width calibrator_bleed_length
+                  dummy_load_width dummy_load_length} {
+        upvar #0 $name $name
+    }
+    set finger [expr {[dict get $sizes diode] / double([dict get $sizes fingers])}]
+    set fingers [dict get $sizes fingers]
 
     # List the devices: name, finger width, fingers, length, drain, gate, source
+    # The tune bleed stands first, nearest the main device above the unit.
     set devices [list \
-        gd1 $finger $gng 0.13 supply supply x1 \
-        gd2 $finger $gng 0.13 x1 x1 y1 \
-        gd3 $finger $gng 0.13 y1 y1 x2 \
-        gd4 $finger $gng 0.13 x2 x2 tune \
-        tb 6 1 0.13 tune tune ref \
-        cd1 1 1 0.13 supply supply z1 \
-        cd2 1 1 0.13 z1 z1 w1 \
-        cd3 1 1 0.13 w1 w1 z2 \
-        cd4 1 1 0.13 z2 z2 cal \
-        cb 1 1 0.13 cal cal ref \
-        dl1 0.5 1 0.13 m1 cal ref \
-        dl2 0.5 1 0.13 tune cal m1 \
-        dl3 0.15 1 0.5 m2 cal ref \
-        dl4 0.15 1 0.5 tune cal m2]
+        tb $tune_bleed_width 1 $tune_bleed_length tune tune tb \
+        tb2 $tune_bleed_width 1 $tune_bleed_length tb tb ref \
+        gd1 $finger $fingers 0.13 supply supply x1 \
+        gd2 $finger $fingers 0.13 x1 x1 tune \
+        cd1 $calibrator_diode_width 1 $calibrator_diode_length supply supply z1 \
+        cd2 $calibrator_diode_width 1 $calibrator_diode_length z1 z1 cal \
+        cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref \
+        dl $dummy_load_width 1 $dummy_load_length tune cal ref]
 
     # List the caps: name, side, top plate, bottom plate
     set caps [list \
-        gp1 $gp x1 pump \
-        gs1 5 supply y1 \
-        gp2 $gp x2 pump \
-        gs2 3.6 supply tune \
-        cp1 3 z1 pump \
-        cs1 2.5 supply w1 \
-        cp2 3 z2 pump \
-        cs2 2.5 supply cal \
-        cg $cg follow gate]
+        gp1 [dict get $sizes pump] x1 pump \
+        gs1 $generator_store supply tune \
+        cp1 $calibrator_pump z1 pump \
+        cs1 $calibrator_store supply cal \
+        cg [dict get $sizes gate_cap] follow gate]
     return [list $devices $caps]
 }
 
 # Ports first, in the order of the subcircuit
 set unit_ports {ref supply pump gate follow vss}
-set unit_nets {pump ref supply gate follow vss x1 y1 x2 tune z1 w1 z2 cal m1 m2}
+set unit_nets {pump ref supply gate follow vss x1 tune tb z1 cal}
 
-proc offset_unit {name gp gw gng cg write} {
-    global unit_nets unit_ports
-    lassign [offset_unit_lists $gp $gw $gng $cg] devices caps
+proc offset_unit {name write} {
+    global unit_nets unit_ports unit_sizes gate_resistor_width gate_resistor_length
+    lassign [offset_unit_lists $unit_sizes($name)] devices caps
     generate_row $devices $caps
-    set resistor [generated rhigh w 0.5 l 51 bar 0]
+    set resistor [generated rhigh w $gate_resistor_width l $gate_resistor_length bar 0]
 
     load $name
     select top cell
     delete
     lassign [device_row $devices $caps $unit_nets ref 0 0] track channel_end
-    set channel_bottom [expr {[dict get $track m2] - 0.4}]
+    set channel_bottom [expr {[dict get $track [lindex $unit_nets end]] - 0.4}]
 
     # Place the gate resistor under the channel, lying down, and start from
     # the metal2 that the kit cell already puts on each end
@@ -329,17 +356,18 @@ proc offset_unit {name gp gw gng cg write} {
 
 set stage_nets {rf lower upper vss node node_mean gate_clamp gate_rect}
 
-proc rectifier_stage {name} {
-    global stage_nets
-    set devices {
-        xmc 2 6 0.13 node gate_clamp lower
-        xmr 2 6 0.13 upper gate_rect node}
-    set caps {
-        cf 6 node_mean lower
-        cc 18 node rf
-        cs 30 upper vss}
+proc rectifier_stage {name write} {
+    global stage_nets main_finger_width main_fingers main_length
+    global coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
+    set devices [list \
+        xmc $main_finger_width $main_fingers $main_length node gate_clamp lower \
+        xmr $main_finger_width $main_fingers $main_length upper gate_rect node]
+    set caps [list \
+        cf $mean_cap node_mean lower \
+        cc $coupling_cap node rf \
+        cs $stage_store upper vss]
     generate_row $devices $caps
-    set resistor [generated rhigh w 0.5 l 75 bar 0]
+    set resistor [generated rhigh w $mean_resistor_width l $mean_resistor_length bar 0]
 
     load $name
     select top cell
@@ -418,6 +446,84 @@ proc rectifier_stage {name} {
         label_port $net metal2 [expr {$bus($net) + 0.4}] [dict get $track $net] $index
         incr index
     }
+    if {$write} {write_cell $name}
+}
+
+# Rectifier core
+# The four stages stand in a row in one orientation, and the rf trunks join
+# into one. Each stage's lower, upper and vss bus lines run down past the
+# stage to metal4 lines below the row, which chain each upper node to the
+# next stage's lower node and join every vss.
+
+set stage_count 4
+set stage_gap 5.0
+
+proc rectifier_core {name} {
+    global stage_count stage_gap
+    load $name
+    select top cell
+    delete
+
+    # Place the stages
+    set x 0
+    for {set index 1} {$index <= $stage_count} {incr index} {
+        set bounds [place rectifier_stage s$index $x 0]
+        set x [expr {[lindex $bounds 2] + $stage_gap}]
+        set bottom [lindex $bounds 1]
+    }
+    set right [expr {$x - $stage_gap}]
+
+    # Lay the chain lines under the row, alternating so that neighbours
+    # never meet where one stage's line hands over to the next
+    set chain_y [list [expr {$bottom - 2.0}] [expr {$bottom - 3.5}]]
+    set vss_y [expr {$bottom - 5.5}]
+
+    # Find each stage's bus lines from its port labels
+    for {set index 1} {$index <= $stage_count} {incr index} {
+        foreach net {lower upper vss} {
+            lassign [pin s$index $net] px py
+            set bus($index,$net) [expr {$px - 0.4}]
+            set top($index,$net) $py
+        }
+    }
+
+    # Join every vss, and the first stage's lower node too
+    set vss_left [expr {$bus(1,vss) - 3.0}]
+    hwire metal4 $vss_left $right $vss_y 1.5
+    set joins [list 1 lower $vss_y]
+    for {set index 1} {$index <= $stage_count} {incr index} {
+        lappend joins $index vss $vss_y
+    }
+
+    # Chain each upper node to the next stage's lower node, the last to rail
+    for {set index 1} {$index <= $stage_count} {incr index} {
+        set y [lindex $chain_y [expr {($index - 1) % 2}]]
+        if {$index < $stage_count} {
+            hwire metal4 $bus($index,upper) $bus([expr {$index + 1}],lower) $y 0.5
+            lappend joins [expr {$index + 1}] lower $y
+        } else {
+            set rail_end [expr {$right + 2.0}]
+            hwire metal4 $bus($index,upper) $rail_end $y 0.5
+            set rail_y $y
+        }
+        lappend joins $index upper $y
+    }
+
+    # Run each bus line down to its metal4 line
+    foreach {index net y} $joins {
+        vwire metal3 $bus($index,$net) $y $top($index,$net) 0.2
+        via metal3 metal4 $bus($index,$net) $y
+    }
+
+    # Join the rf trunks into one
+    lassign [pin s1 rf] first trunk
+    lassign [pin s$stage_count rf] last
+    hwire metal7 $first $last $trunk 3.0
+
+    # Label the ports
+    label_port rf metal7 $first $trunk 1
+    label_port rail metal4 [expr {$rail_end - 0.5}] $rail_y 2
+    label_port vss metal4 [expr {$vss_left + 0.5}] $vss_y 3
     write_cell $name
 }
 
@@ -425,7 +531,8 @@ proc rectifier_stage {name} {
 # A second GDS write of the same rhigh cell in one session gives its pSD a
 # hole over the body, which breaks DRC (EXTB.c) and LVS, so every cell that
 # is written gets a fresh session.
-set written {offset_unit offset_unit_clamp rectifier_stage}
+set written {rectifier_core}
+if {[info exists env(LAYOUT_CELLS)]} {set written $env(LAYOUT_CELLS)}
 if {![info exists env(LAYOUT_CELL)]} {
     set rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
     foreach name $written {
@@ -441,9 +548,13 @@ if {![info exists env(LAYOUT_CELL)]} {
     quit -noprompt
 }
 
+# Draw the cells below the written one, and write only that
 set target $env(LAYOUT_CELL)
 file delete $out/$target.gds
-offset_unit offset_unit 6 4 2 6.3 [expr {$target eq "offset_unit"}]
-offset_unit offset_unit_clamp 9 8 4 10 [expr {$target eq "offset_unit_clamp"}]
-if {$target eq "rectifier_stage"} {rectifier_stage rectifier_stage}
+offset_unit offset_unit [expr {$target eq "offset_unit"}]
+offset_unit offset_unit_clamp [expr {$target eq "offset_unit_clamp"}]
+if {$target in {rectifier_stage rectifier_core}} {
+    rectifier_stage rectifier_stage [expr {$target eq "rectifier_stage"}]
+}
+if {$target eq "rectifier_core"} {rectifier_core rectifier_core}
 quit -noprompt
