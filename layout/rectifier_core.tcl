@@ -159,7 +159,8 @@ proc generate_row {devices caps} {
 # Draw the row from x0 with its device bottoms at y0, and return the
 # track of each net and the right end of the channel
 proc device_row {devices caps nets well x0 y0} {
-    global cell
+    global cell plates
+    set plates {}
 
     # Lay out the channel tracks, with rf and pump kept apart from the rest
     set y [expr {$y0 - 1.5}]
@@ -232,13 +233,18 @@ proc device_row {devices caps nets well x0 y0} {
         via metal2 metal4 $drop [dict get $track $top]
         land $top $drop
 
-        # Bring the bottom plate out on metal5 to the right
+        # Bring the bottom plate out on metal5 to the right, and leave a
+        # plate whose net has no track for the caller to wire
         set drop [expr {$right + 0.8}]
         rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
-        via metal4 metal5 $drop $middle
-        vwire metal4 $drop [dict get $track $bottom] $middle 0.3
-        via metal2 metal4 $drop [dict get $track $bottom]
-        land $bottom $drop
+        if {![dict exists $track $bottom]} {
+            lappend plates $bottom $drop $middle
+        } else {
+            via metal4 metal5 $drop $middle
+            vwire metal4 $drop [dict get $track $bottom] $middle 0.3
+            via metal2 metal4 $drop [dict get $track $bottom]
+            land $bottom $drop
+        }
         set x [expr {$right + 2.1}]
         set channel_end [expr {$right + 1.5}]
     }
@@ -356,8 +362,12 @@ proc offset_unit {name write} {
 
 set stage_nets {rf lower upper vss node node_mean gate_clamp gate_rect}
 
+# rf has no track in the stage's channel, because the coupling cap meets
+# the trunk straight up on metal5
+set stage_tracks {lower upper vss node node_mean gate_clamp gate_rect}
+
 proc rectifier_stage {name write} {
-    global stage_nets main_finger_width main_fingers main_length
+    global stage_nets stage_tracks plates main_finger_width main_fingers main_length
     global coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
     set devices [list \
         xmc $main_finger_width $main_fingers $main_length node gate_clamp lower \
@@ -400,8 +410,9 @@ proc rectifier_stage {name write} {
 
     # Draw the stage's own row above the units
     set y0 [expr {[lindex $bounds 3] + 9.5}]
-    lassign [device_row $devices $caps $stage_nets upper 0 $y0] track channel_end
-    foreach net $stage_nets {
+    lassign [device_row $devices $caps $stage_tracks upper 0 $y0] track channel_end
+    set coupling_plate $plates
+    foreach net $stage_tracks {
         set y [dict get $track $net]
         via metal2 metal3 $bus($net) $y
         land $net $bus($net)
@@ -432,6 +443,11 @@ proc rectifier_stage {name write} {
     lappend reach(rf) $trunk
     hwire metal7 [expr {$bus_left - 6.0}] $channel_end $trunk 3.0
     via metal3 metal7 $bus(rf) $trunk
+
+    # Take the coupling cap's bottom plate straight up to the trunk
+    lassign $coupling_plate net px py
+    vwire metal5 $px $py $trunk 0.5
+    via metal5 metal7 $px $trunk
 
     # Draw the bus lines
     foreach net $stage_nets {
