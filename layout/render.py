@@ -6,8 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 1200
-HEIGHT_PX = 700
+WIDTH_PX = 1600
 
 
 def render(gds, png):
@@ -24,7 +23,11 @@ def render(gds, png):
         view.load_layer_props(properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH_PX, HEIGHT_PX)
+
+    # Keep the cell's own aspect, with a small margin
+    box = view.active_cellview().cell.dbbox()
+    height = round(WIDTH_PX * box.height() / box.width() * 1.05) + 20
+    view.save_image(png, WIDTH_PX, height)
     print(f"render: wrote {png} ({os.path.getsize(png)} bytes)")
 
 
