@@ -3,8 +3,8 @@
 # Offset unit sizes, in um
 # Each variant sets the generator pump cap side, the generator diode width
 # and fingers, and the gate cap side.
-set unit_sizes(offset_unit) {pump 8 diode 4 fingers 2 gate_cap 6.3}
-set unit_sizes(offset_unit_clamp) {pump 9 diode 8 fingers 4 gate_cap 10}
+set unit_sizes(rectifying) {pump 8 diode 4 fingers 2 gate_cap 6.3}
+set unit_sizes(clamp) {pump 9 diode 8 fingers 4 gate_cap 10}
 set generator_store 3.6
 set tune_bleed_width 2
 set tune_bleed_length 0.13
@@ -143,7 +143,7 @@ set pmos_options {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 
 proc generate_row {devices caps} {
     global pmos_options cell
-    foreach {inst w nf l drain gate source} $devices {
+    foreach {inst w nf l drain gate source well} $devices {
         set cell($inst) [generated sg13_lv_pmos w $w l $l nf $nf \
                              conn_gates [expr {$nf > 1}] {*}$pmos_options]
     }
@@ -158,40 +158,63 @@ proc generate_row {devices caps} {
 
 # Draw the row from x0 with its device bottoms at y0, and return the
 # track of each net and the right end of the channel
-proc device_row {devices caps nets well x0 y0} {
-    global cell plates
+# Each device names its n-well's net. Neighbours on one net share a well,
+# and a new net starts a new well, far enough on for NW.b1.
+set well_space 2.4
+
+proc device_row {devices caps nets x0 y0} {
+    global cell plates well_space
     set plates {}
 
     # Lay out the channel tracks, with rf and pump kept apart from the rest
     set y [expr {$y0 - 1.5}]
+    set previous ""
     foreach net $nets {
+        if {$net in {rf pump} || $previous in {rf pump}} {
+            set y [expr {$y - 1.6}]
+        }
         dict set track $net $y
-        set y [expr {$y - ($net in {rf pump} ? 2.4 : 0.8)}]
+        set y [expr {$y - 0.8}]
+        set previous $net
     }
 
-    # Place the devices in a row
-    set x [expr {$x0 + 2.0}]
+    # Place the devices in a row, leaving a tap column at each well's start
+    set x $x0
     set row_top $y0
-    foreach {inst w nf l drain gate source} $devices {
+    set wells {}
+    set previous ""
+    foreach {inst w nf l drain gate source well} $devices {
+        if {$well ne $previous} {
+            if {$previous ne ""} {
+                lappend wells $start [expr {$x - 0.8}] $previous
+                set x [expr {$x - 0.8 + $well_space}]
+            }
+            set start $x
+            set x [expr {$x + 2.0}]
+            set previous $well
+        }
         set bounds [place $cell($inst) $inst $x $y0]
         set x [expr {[lindex $bounds 2] + 0.8}]
         set row_top [expr {max($row_top, [lindex $bounds 3])}]
     }
+    if {$previous ne ""} {lappend wells $start [expr {$x - 0.8}] $previous}
     set row_end [expr {$x - 0.8}]
 
-    # Merge the device wells and tap them along the top
+    # Draw each well and tap it along the top
     set tap [expr {$row_top + 1.0}]
-    set left [expr {$x0 + 0.95}]
-    rect nwell [expr {$x0 + 0.4}] $y0 [expr {$row_end + 0.4}] [expr {$tap + 0.8}]
-    rect nsc $left [expr {$tap - 0.15}] $row_end [expr {$tap + 0.15}]
-    rect nsd [expr {$left - 0.07}] [expr {$tap - 0.22}] [expr {$row_end + 0.07}] [expr {$tap + 0.22}]
-    rect metal1 [expr {$left - 0.05}] [expr {$tap - 0.2}] [expr {$row_end + 0.05}] [expr {$tap + 0.2}]
-    vwire metal1 [expr {$x0 + 1.1}] [dict get $track $well] $tap 0.2
-    via metal1 metal2 [expr {$x0 + 1.1}] [dict get $track $well]
-    land $well [expr {$x0 + 1.1}]
+    foreach {start end well} $wells {
+        set left [expr {$start + 0.95}]
+        rect nwell [expr {$start + 0.4}] $y0 [expr {$end + 0.4}] [expr {$tap + 0.8}]
+        rect nsc $left [expr {$tap - 0.15}] $end [expr {$tap + 0.15}]
+        rect nsd [expr {$left - 0.07}] [expr {$tap - 0.22}] [expr {$end + 0.07}] [expr {$tap + 0.22}]
+        rect metal1 [expr {$left - 0.05}] [expr {$tap - 0.2}] [expr {$end + 0.05}] [expr {$tap + 0.2}]
+        vwire metal1 [expr {$start + 1.1}] [dict get $track $well] $tap 0.2
+        via metal1 metal2 [expr {$start + 1.1}] [dict get $track $well]
+        land $well [expr {$start + 1.1}]
+    }
 
     # Drop every S/D column on metal1 and every gate on metal3
-    foreach {inst w nf l drain gate source} $devices {
+    foreach {inst w nf l drain gate source well} $devices {
         if {$nf == 1} {
             set columns [list [pin $inst D] $drain [pin $inst S] $source]
         } else {
@@ -287,17 +310,17 @@ proc offset_unit_lists {sizes} {
     set finger [expr {[dict get $sizes diode] / double([dict get $sizes fingers])}]
     set fingers [dict get $sizes fingers]
 
-    # List the devices: name, finger width, fingers, length, drain, gate, source
-    # The tune bleed stands first, nearest the main device above the unit.
+    # List the devices: name, finger width, fingers, length, drain, gate,
+    # source and n-well, the tune bleed first
     set devices [list \
-        tb $tune_bleed_width 1 $tune_bleed_length tune tune tb \
-        tb2 $tune_bleed_width 1 $tune_bleed_length tb tb ref \
-        gd1 $finger $fingers 0.13 supply supply x1 \
-        gd2 $finger $fingers 0.13 x1 x1 tune \
-        cd1 $calibrator_diode_width 1 $calibrator_diode_length supply supply z1 \
-        cd2 $calibrator_diode_width 1 $calibrator_diode_length z1 z1 cal \
-        cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref \
-        dl $dummy_load_width 1 $dummy_load_length tune cal ref]
+        tb $tune_bleed_width 1 $tune_bleed_length tune tune tb ref \
+        tb2 $tune_bleed_width 1 $tune_bleed_length tb tb ref ref \
+        gd1 $finger $fingers 0.13 supply supply x1 ref \
+        gd2 $finger $fingers 0.13 x1 x1 tune ref \
+        cd1 $calibrator_diode_width 1 $calibrator_diode_length supply supply z1 ref \
+        cd2 $calibrator_diode_width 1 $calibrator_diode_length z1 z1 cal ref \
+        cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref ref \
+        dl $dummy_load_width 1 $dummy_load_length tune cal ref ref]
 
     # List the caps: name, side, top plate, bottom plate
     set caps [list \
@@ -309,21 +332,39 @@ proc offset_unit_lists {sizes} {
     return [list $devices $caps]
 }
 
-# Ports first, in the order of the subcircuit
-set unit_ports {ref supply pump gate follow vss}
-set unit_nets {pump ref supply gate follow vss x1 tune tb z1 cal}
+# Branches
+# A branch is one main device and its own offset unit in one row, with the
+# tune bleed right beside the device. Each main device takes its terminals
+# from the unit's nets where the stage joins them, and from a port of its
+# own otherwise. The clamp device's well is on the stage's upper node, apart
+# from its unit's well on the drain mean.
 
-proc offset_unit {name write} {
-    global unit_nets unit_ports unit_sizes gate_resistor_width gate_resistor_length
-    lassign [offset_unit_lists $unit_sizes($name)] devices caps
+set unit_ports {ref supply pump gate follow vss}
+set unit_nets {x1 tune tb z1 cal}
+set branch_main(clamp_branch) {
+    sizes clamp drain follow source supply well body own body}
+set branch_main(rectifying_branch) {
+    sizes rectifying drain supply source source well ref own source}
+
+proc branch {name write} {
+    global unit_nets unit_ports unit_sizes branch_main
+    global main_finger_width main_fingers main_length
+    global gate_resistor_width gate_resistor_length
+    set main $branch_main($name)
+    lassign [offset_unit_lists $unit_sizes([dict get $main sizes])] devices caps
+    set devices [concat [list main $main_finger_width $main_fingers $main_length \
+                             [dict get $main drain] gate [dict get $main source] \
+                             [dict get $main well]] $devices]
+    set ports [concat $unit_ports [dict get $main own]]
+    set nets [concat pump {ref supply gate follow} [dict get $main own] vss $unit_nets]
     generate_row $devices $caps
     set resistor [generated rhigh w $gate_resistor_width l $gate_resistor_length bar 0]
 
     load $name
     select top cell
     delete
-    lassign [device_row $devices $caps $unit_nets ref 0 0] track channel_end
-    set channel_bottom [expr {[dict get $track [lindex $unit_nets end]] - 0.4}]
+    lassign [device_row $devices $caps $nets 0 0] track channel_end
+    set channel_bottom [expr {[dict get $track [lindex $nets end]] - 0.4}]
 
     # Place the gate resistor under the channel, lying down, and start from
     # the metal2 that the kit cell already puts on each end
@@ -343,12 +384,12 @@ proc offset_unit {name write} {
     set channel_end [expr {max($channel_end, [lindex $bounds 2])}]
 
     # Run the tracks and label the ports at their left ends
-    foreach net $unit_ports {
+    foreach net $ports {
         land $net 0.3
     }
     run_tracks $track
     set index 1
-    foreach net $unit_ports {
+    foreach net $ports {
         label_port $net metal2 0.5 [dict get $track $net] $index
         incr index
     }
@@ -356,27 +397,25 @@ proc offset_unit {name write} {
 }
 
 # Rectifier stage
-# The two offset units stand below the stage's own row, and every net meets
-# a vertical metal3 bus on the left. The drain-mean resistor stands to the
-# left of the bus, and rf leaves on a TopMetal2 trunk along the top.
+# The rectifying branch stands at the bottom, the clamp branch above it and
+# the stage's caps above both, under the rf trunk. Every net meets a
+# vertical metal3 bus on the left, and the drain-mean resistor stands to the
+# left of the bus.
 
-set stage_nets {rf lower upper vss node node_mean gate_clamp gate_rect}
+set stage_nets {lower upper vss node node_mean rf}
 
-# rf has no track in the stage's channel, because the coupling cap meets
-# the trunk straight up on metal5
-set stage_tracks {lower upper vss node node_mean gate_clamp gate_rect}
+# rf has no track in the caps' channel, because the coupling cap meets the
+# trunk straight up on metal5
+set stage_tracks {lower upper vss node node_mean}
 
 proc rectifier_stage {name write} {
-    global stage_nets stage_tracks plates main_finger_width main_fingers main_length
+    global stage_nets stage_tracks plates
     global coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
-    set devices [list \
-        xmc $main_finger_width $main_fingers $main_length node gate_clamp lower \
-        xmr $main_finger_width $main_fingers $main_length upper gate_rect node]
     set caps [list \
         cf $mean_cap node_mean lower \
         cc $coupling_cap node rf \
         cs $stage_store upper vss]
-    generate_row $devices $caps
+    generate_row {} $caps
     set resistor [generated rhigh w $mean_resistor_width l $mean_resistor_length bar 0]
 
     load $name
@@ -385,7 +424,7 @@ proc rectifier_stage {name write} {
 
     # Give each net a bus line left of the cells, rf outermost and apart
     set x -1.5
-    foreach net {lower upper vss node node_mean gate_clamp gate_rect rf} {
+    foreach net $stage_nets {
         if {$net eq "rf"} {set x [expr {$x - 1.6}]}
         set bus($net) $x
         set reach($net) {}
@@ -393,12 +432,12 @@ proc rectifier_stage {name write} {
     }
     set bus_left [expr {$bus(rf) - 0.3}]
 
-    # Stack the units, the rectifying device's first
-    set bounds [place offset_unit xor 0 0]
-    set bounds [place offset_unit_clamp xoc 0 [expr {[lindex $bounds 3] + 3.0}]]
+    # Stack the branches, the rectifying one first
+    set bounds [place rectifying_branch xor 0 0]
+    set bounds [place clamp_branch xoc 0 [expr {[lindex $bounds 3] + 3.0}]]
     set ports {
-        xor {ref upper supply upper pump rf gate gate_rect follow upper vss vss}
-        xoc {ref node_mean supply lower pump rf gate gate_clamp follow node vss vss}}
+        xor {ref upper supply upper pump rf follow upper vss vss source node}
+        xoc {ref node_mean supply lower pump rf follow node vss vss body upper}}
     foreach {unit map} $ports {
         foreach {port net} $map {
             lassign [pin $unit $port] px py
@@ -408,9 +447,9 @@ proc rectifier_stage {name write} {
         }
     }
 
-    # Draw the stage's own row above the units
-    set y0 [expr {[lindex $bounds 3] + 9.5}]
-    lassign [device_row $devices $caps $stage_tracks upper 0 $y0] track channel_end
+    # Draw the caps above the branches
+    set y0 [expr {[lindex $bounds 3] + 6.0}]
+    lassign [device_row {} $caps $stage_tracks 0 $y0] track channel_end
     set coupling_plate $plates
     foreach net $stage_tracks {
         set y [dict get $track $net]
@@ -567,8 +606,8 @@ if {![info exists env(LAYOUT_CELL)]} {
 # Draw the cells below the written one, and write only that
 set target $env(LAYOUT_CELL)
 file delete $out/$target.gds
-offset_unit offset_unit [expr {$target eq "offset_unit"}]
-offset_unit offset_unit_clamp [expr {$target eq "offset_unit_clamp"}]
+branch rectifying_branch [expr {$target eq "rectifying_branch"}]
+branch clamp_branch [expr {$target eq "clamp_branch"}]
 if {$target in {rectifier_stage rectifier_core}} {
     rectifier_stage rectifier_stage [expr {$target eq "rectifier_stage"}]
 }
