@@ -338,9 +338,13 @@ proc offset_unit_lists {sizes} {
 # from the unit's nets where the stage joins them, and from a port of its
 # own otherwise. The clamp device's well is on the stage's upper node, apart
 # from its unit's well on the drain mean.
+# The gate resistor's nets and vss take the lowest tracks. Its drops come up
+# from below, and a drop that passed a higher track would meet any gate or
+# cap drop that comes down to that track at the same place, a short that
+# DRC does not see.
 
 set unit_ports {ref supply pump gate follow vss}
-set unit_nets {x1 tune tb z1 cal}
+set unit_nets {x1 tb z1 cal}
 set branch_main(clamp_branch) {
     sizes clamp drain follow source supply well body own body}
 set branch_main(rectifying_branch) {
@@ -356,7 +360,7 @@ proc branch {name write} {
                              [dict get $main drain] gate [dict get $main source] \
                              [dict get $main well]] $devices]
     set ports [concat $unit_ports [dict get $main own]]
-    set nets [concat pump {ref supply gate follow} [dict get $main own] vss $unit_nets]
+    set nets [concat {pump ref supply follow} [dict get $main own] $unit_nets {tune gate vss}]
     generate_row $devices $caps
     set resistor [generated rhigh w $gate_resistor_width l $gate_resistor_length bar 0]
 
