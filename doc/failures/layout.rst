@@ -4,7 +4,8 @@ Layout: design failures
 The rectifier core is drawn by ``layout/rectifier_core.tcl``, which places
 the kit's own Magic device generators (``sg13_lv_pmos``, ``cap_cmim``,
 ``rhigh`` and ``via``) and wires them at coordinates written in the script.
-No router is used. One command draws every cell into ``build/layout``:
+No router is used. One command draws the core into
+``build/layout/rectifier_core.gds``:
 
 .. code-block:: sh
 
@@ -12,70 +13,151 @@ No router is used. One command draws every cell into ``build/layout``:
        -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
        layout/rectifier_core.tcl
 
-The script starts one Magic for each cell that it writes (see the traps
-below), then runs ``layout/resistor_layers.py`` on each GDS with
-``$PYTHON_EXE``, which must have the ``klayout`` module.
+The script starts a fresh Magic for the cell that it writes (see the traps
+below), then runs ``layout/resistor_layers.py`` on the GDS with
+``$PYTHON_EXE``, which must have the ``klayout`` module. To write a lower
+cell on its own, for example while you look for an LVS error, set
+``LAYOUT_CELLS`` to its name (``clamp_branch``, ``rectifying_branch`` or
+``rectifier_stage``). The picture in ``doc/rectifier_core.png`` is made by
+``$PYTHON_EXE layout/render.py build/layout/rectifier_core.gds
+doc/rectifier_core.png``.
 
-So far it draws one ``offset_unit`` (the rectifying device's, default
-sizes), its clamp variant (``offset_unit_clamp``, gp = 9 um, gw = 8 um,
-four fingers, cg = 10 um) and one ``rectifier_stage`` that holds both. In
-each unit the devices stand in one n-well row on ``ref``, tapped along the
-top, and every terminal drops into a metal2 channel below the row. S/D
-columns drop on metal1, gates on metal3 and the caps, which stand to the
-right of the row, on metal4. In the stage the two units stand below the
-stage's own row (the main devices in one n-well on ``upper``, and the
-coupling, store and drain-mean caps), every net meets a metal3 bus on the
-left, and ``rf`` leaves on a 3 um TopMetal2 trunk along the top.
+Every size of the offset units and of the stage is a variable at the top of
+the script. A change of size is one edit there and the same edit in the LVS
+schematic. A trial with the rectifying unit's pump at 10 um, its generator
+diodes at 6 um in three fingers, the tune bleed at 3 um and the dummy load
+at 0.5 um long came out clean in DRC and matched in LVS without any other
+change.
+
+Floorplan
+---------
+
+The four stages stand in a row, 5 um apart, all in one orientation. ``rf``
+runs along the top on a 3 um TopMetal2 trunk. Below the row, metal4 lines
+chain each stage's upper node to the next stage's lower node (``b1``,
+``b2``, ``b3``) and take ``rail`` out to the right, and a 1.5 um metal4 line
+joins every ``vss`` and the first stage's lower node. The ports are
+labelled in the top cell: ``rf`` on the trunk at its left end, ``rail`` and
+``vss`` on their metal4 lines.
+
+In each stage the rectifying branch stands at the bottom, the clamp branch
+above it, and the drain-mean, coupling and store caps above both, under the
+trunk. Every net of the stage meets a metal3 bus line on the left, and the
+drain-mean resistor stands to the left of the bus. The coupling cap's
+bottom plate (``rf``) goes straight up to the trunk on metal5.
+
+A branch is one main device and its own offset unit in one device row. The
+main device comes first, and the unit's tune bleed (``Xtb`` and ``Xtb2``)
+stands right beside it. Generator, calibrator, calibrator bleed and dummy
+load follow, with the unit's caps to the right of the row and its gate
+resistor under the channel. Every device is drawn in the generator's own
+orientation, so the bleed diodes and the main device have their gates in
+the same direction. Each device terminal drops to a metal2 channel below
+the row (S/D columns on metal1, gates on metal3, caps on metal4).
+
+Each stage has three n-wells, apart from those of every other stage:
+
+=====================  ===============================  ===============
+Well                   Devices                          Net
+=====================  ===============================  ===============
+Rectifying branch      ``Xmr`` and its offset unit      upper node
+Clamp device           ``Xmc``                          upper node
+Clamp offset unit      the clamp device's offset unit   ``node_mean``
+=====================  ===============================  ===============
+
+The clamp device's well and its unit's well stand 2.4 um apart (NW.b1 asks
+for 1.8 um between wells on different nets).
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/rectifier_stage.toml -j 1
---only drc,lvs,pex`` on the drawn cells (extracted, C only).
+The figures below come from ``signoff run signoff/rectifier_core.toml -j 1
+--only drc,lvs,pex,faults`` on the drawn core (extracted, C only). The
+capacitance of a net is the sum of the wiring capacitors on it in the
+extracted netlist of that run
+(``build/signoff/rectifier_core/netlists/rectifier_core.spice``).
 
-===================  ========  ====  =====  ==============  ============
-Cell                 Area      DRC   LVS    Wiring          On ``rf``
-===================  ========  ====  =====  ==============  ============
-``offset_unit``      3534 um²  none  match  188 fF          not a port
-``rectifier_stage``  17293 um² none  match  512 fF          64.6 fF
-===================  ========  ====  =====  ==============  ============
+===================  ==========  ====  ===================  ===========
+Cell                 Area        DRC   LVS                  Wiring
+===================  ==========  ====  ===================  ===========
+``rectifier_core``   48627 um²   none  match, 136 devices   1202.5 fF
+===================  ==========  ====  ===================  ===========
 
-The LVS schematic is ``layout/rectifier_stage.sp``. It holds the present
-``offset_unit`` and ``rectifier_stage`` of the rectifier core without their
-wire estimates, because LVS refuses ideal capacitors. It must follow the
-core's schematic until the core drops its wire estimates for the drawn
-view.
+====================  ==========  =================================
+Net                   Wiring      Largest part
+====================  ==========  =================================
+``rf``                176.7 fF    126.2 fF to ``vss`` and substrate
+``b1``                112.6 fF    51.4 fF to ``vss``
+``b2``                115.7 fF    48.3 fF to ``vss``
+``b3``                112.7 fF    45.2 fF to ``vss``
+``rail``              71.5 fF     38.2 fF to ``vss``
+each stage's drain    48.7 fF     18.7 to 31.4 fF to ``vss``
+====================  ==========  =================================
 
-The stage puts 64.6 fF of extracted capacitance on ``rf``, against a whole
-core budget of about 0.27 pF (C_rf times R_in of 0.3 pF·kohm). Of this,
-42.7 fF goes to the substrate and ``vss``, mostly from the pump tracks,
-which run under all four pump caps of each unit, and from the bus line and
-trunk. The first drawing ran ``rf`` beside ``lower``, ``upper`` and the gate
-nets in the bus and the channels and gave 91.5 fF, of which 49.7 fF was
-coupling to those neighbours. ``rf`` and ``pump`` now have 2.4 um to their
-neighbours, and ``rf`` is the outermost bus line. Placing the pump caps
-next to the trunk is the next change to make in the final cell.
+The LVS schematic is ``layout/rectifier_core.sp``. It holds the next
+rectifier core, with one generator stage, one calibrator stage, the tune
+bleed as two diodes in series and one dummy-load device, and it leaves out
+the wire estimates, because LVS refuses ideal capacitors. Only
+``signoff/rectifier_core.toml`` names it. When the core's own schematic
+drops its wire estimates for the drawn view, that line is changed to it and
+the copy is removed.
+
+The wiring figure includes 115.2 fF on twelve nets that connect to nothing.
+They are the bodies of the twelve ``rhigh`` resistors (see the traps).
+
+The planted fault ``tests/faults/stage_well_on_lower.patch`` ties the clamp
+device's well to the stage's lower node. LVS then finds one device body
+too few on ``rail`` and one too many on ``vss``, so the fault is caught.
+
+Capacitance on rf
+-----------------
+
+``rf`` carries 176.7 fF of wiring, about two thirds of the core's budget of
+about 0.27 pF (C_rf times R_in of 0.3 pF·kohm), before any device is
+counted. By the extraction's own coefficients, most of it comes from the
+edges of the trunk, the four ``rf`` bus lines, the pump tracks of the eight
+units and the bottom plates of the coupling and pump caps, each a few
+femtofarads to the substrate. Each drawing below
+was checked with ``signoff run signoff/rectifier_core.toml -j 1 --only
+lvs,pex`` (extracted, C only).
+
+===================================================  ==========
+Drawing                                              On ``rf``
+===================================================  ==========
+Units stacked under the stage's device row, the      188.6 fF
+coupling cap reaching ``rf`` through the channel
+Coupling cap straight up to the trunk                171.7 fF
+Branch rows, pump track at the bottom of the         180.8 fF
+channel
+Branch rows, pump track at the top (drawn)           176.7 fF
+===================================================  ==========
+
+On the second drawing, a trunk of 1 um in place of 3 um gave 3.9 fF
+less, because the trunk's capacitance is mostly at its edges, so it was not
+kept. The branch rows
+cost 5 fF against the stacked units, and were kept because each bleed
+diode now stands beside its own main device. The next change to try is to
+place the pump caps next to the trunk, which would take the ``rf`` bus
+lines and pump tracks out.
 
 Run times
 ---------
 
-Each figure is the wall time of one run on one core.
+Each figure is the wall time of one step on one core. The checks come
+from the run above, and the drawing script was timed on its own.
 
 ===============================================  ======
 Step                                             Time
 ===============================================  ======
-Drawing script, three cells                      2.4 s
-DRC, KLayout deck, both cells                    12 s
-DRC, four stages side by side, not wired         14 s
-LVS, Magic extraction and netgen, both cells     1.3 s
-Extraction (C only), both cells                  1.3 s
+Drawing script                                   0.9 s
+DRC, KLayout deck                                12.7 s
+LVS, Magic extraction and netgen                 1.0 s
+Extraction (C only)                              0.9 s
+Layout fault, drawing and LVS                    2.5 s
 ===============================================  ======
 
-Most of the DRC time is the deck's own start, so a drawn four-stage core
-should stay near 15 s. The four-stage figure comes from a GDS made outside
-the project that places four copies of the stage, checked once with
-``signoff run --only drc``. Without ``-j 1``, ``signoff run`` gave KLayout
-two cores for DRC.
+Most of the DRC time is the deck's own start. Without ``-j 1``,
+``signoff run`` gives KLayout two cores for DRC.
 
 Traps
 -----
@@ -109,7 +191,7 @@ Via on an rhigh head
 
 Well ties
    One tap at the end of a 40 um row leaves P+ diffusion more than 20 um
-   from a well tie (LU.a). Each row has a tap strip along its top.
+   from a well tie (LU.a). Each well has a tap strip along its top.
 
 rhigh without its implants
    Magic writes rhigh with neither nSD (7/0) nor EXTBlock (111/0), so LVS
@@ -123,11 +205,38 @@ Second write of one rhigh cell
    EXTB.c (EXTBlock 0.31 um from pSD) and LVS lost the resistor. The script
    therefore draws each written cell in a fresh Magic.
 
+Drops that pass a track
+   The gate resistor lies under the channel, so its drops come up from
+   below. A drop that passed a higher track met any gate or cap drop that
+   came down to that track at the same place. The metal merged, so DRC was
+   clean and only LVS saw the short (8 resistors found in place of 12). It
+   showed only after a change of unit sizes moved a drop. The resistor's
+   nets and ``vss`` now take the lowest tracks.
+
+Well tap past the resistor's substrate drop
+   The clamp device's well tap first came down to a track below ``vss``
+   and passed 0.115 um from the gate resistor's substrate drop (M1.b).
+   Every well's track now stands above ``vss``.
+
+Floating resistor bodies
+   Magic extracts each ``rhigh`` body as a net of its own with its
+   capacitance to the substrate (8 fF for 51 um, 12 fF for 75 um), tied to
+   nothing. The ``wiring_fF`` figure counts them. The R3-CMC model already
+   has the body's capacitance to ``bn``, so read a net's own capacitors
+   rather than that figure.
+
+Places in the DRC report
+   The places in a DRC report are those of the checked copy,
+   ``build/signoff/rectifier_core/drc/checked.gds``, which stood 6 um
+   higher than the drawn GDS here. Look a marker up in that copy.
+
 Open points
 -----------
 
-- The four-stage core is not drawn. The stage is drawn from the present
-  schematic, which is being changed to have fewer auxiliary devices.
-- ``signoff/rectifier_stage.toml`` has no ``[[spec]]`` row, so its spec
-  check fails, and no layout key is in ``signoff/bairn.toml``.
-- CI must draw the cells before it runs this configuration.
+- ``signoff/rectifier_core.toml`` has no ``[[spec]]`` row yet, so its spec
+  check fails.
+- The drawn core holds the next offset unit, which the core's schematic
+  does not yet hold, so no layout key is in ``signoff/bairn.toml`` and the
+  rectifier rows still run on the schematic.
+- ``rf`` wiring takes about two thirds of the core's C_rf budget.
+- CI must draw the core before it runs this configuration.
