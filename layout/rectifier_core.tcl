@@ -295,7 +295,12 @@ proc write_cell {name} {
     select top cell
     gds write $out/$name.gds
     puts "rectifier_core: wrote $out/$name.gds"
-    exec $python [file join $here resistor_layers.py] $out/$name.gds >@ stdout
+
+    # Remove a GDS that lacks the resistor layers, so that no check reads it
+    if {[catch {exec $python [file join $here resistor_layers.py] $out/$name.gds >@ stdout} message]} {
+        file delete $out/$name.gds
+        error $message
+    }
 }
 
 # Offset unit
