@@ -327,11 +327,12 @@ proc offset_unit_lists {sizes} {
         cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref ref \
         dl $dummy_load_width 1 $dummy_load_length tune cal ref ref]
 
-    # List the caps: name, side, top plate, bottom plate
+    # List the caps: name, side, top plate, bottom plate, the pumps first
+    # to keep the pump track short
     set caps [list \
         gp1 [dict get $sizes pump] x1 pump \
-        gs1 $generator_store supply tune \
         cp1 $calibrator_pump z1 pump \
+        gs1 $generator_store supply tune \
         cs1 $calibrator_store supply cal \
         cg [dict get $sizes gate_cap] follow gate]
     return [list $devices $caps]
