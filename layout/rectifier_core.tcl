@@ -457,8 +457,11 @@ proc rectifier_stage {name write} {
         }
     }
 
-    # Draw the caps above the branches
-    set y0 [expr {[lindex $bounds 3] + 6.0}]
+    # Run rf across the stage on TopMetal2, between the branches and the caps
+    set trunk [expr {[lindex $bounds 3] + 3.0}]
+
+    # Draw the caps above the trunk
+    set y0 [expr {$trunk + 9.0}]
     lassign [device_row {} $caps $stage_tracks 0 $y0] track channel_end
     set coupling_plate $plates
     foreach net $stage_tracks {
@@ -487,13 +490,12 @@ proc rectifier_stage {name write} {
     lappend reach(vss) $by
     set top [expr {max($top, [lindex $bounds 3])}]
 
-    # Run rf along the top on TopMetal2, fed from its bus line
-    set trunk [expr {$top + 4.0}]
+    # Feed the trunk from its bus line
     lappend reach(rf) $trunk
     hwire metal7 [expr {$bus_left - 6.0}] $channel_end $trunk 3.0
     via metal3 metal7 $bus(rf) $trunk
 
-    # Take the coupling cap's bottom plate straight up to the trunk
+    # Take the coupling cap's bottom plate straight down to the trunk
     lassign $coupling_plate net px py
     vwire metal5 $px $py $trunk 0.5
     via metal5 metal7 $px $trunk
