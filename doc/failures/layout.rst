@@ -33,18 +33,19 @@ Floorplan
 ---------
 
 The four stages stand in a row, 5 um apart, all in one orientation. ``rf``
-runs along the top on a 3 um TopMetal2 trunk. Below the row, metal4 lines
+runs across the row on a 3 um TopMetal2 trunk. Below the row, metal4 lines
 chain each stage's upper node to the next stage's lower node (``b1``,
 ``b2``, ``b3``) and take ``rail`` out to the right, and a 1.5 um metal4 line
 joins every ``vss`` and the first stage's lower node. The ports are
 labelled in the top cell: ``rf`` on the trunk at its left end, ``rail`` and
 ``vss`` on their metal4 lines.
 
-In each stage the rectifying branch stands at the bottom, the clamp branch
-above it, and the drain-mean, coupling and store caps above both, under the
-trunk. Every net of the stage meets a metal3 bus line on the left, and the
-drain-mean resistor stands to the left of the bus. The coupling cap's
-bottom plate (``rf``) goes straight up to the trunk on metal5.
+In each stage the rectifying branch stands at the bottom and the clamp
+branch above it. The trunk runs above the branches, and the drain-mean,
+coupling and store caps stand along it on the other side. Every net of the
+stage meets a metal3 bus line on the left, and the drain-mean resistor
+stands to the left of the bus. The coupling cap's bottom plate (``rf``)
+goes straight down to the trunk on metal5.
 
 A branch is one main device and its own offset unit in one device row. The
 main device comes first, and the unit's tune bleed (``Xtb`` and ``Xtb2``)
@@ -80,27 +81,22 @@ extracted netlist of that run
 ===================  ==========  ====  ===================  ===========
 Cell                 Area        DRC   LVS                  Wiring
 ===================  ==========  ====  ===================  ===========
-``rectifier_core``   48627 um²   none  match, 136 devices   1202.5 fF
+``rectifier_core``   48846 um²   none  match, 136 devices   1195.1 fF
 ===================  ==========  ====  ===================  ===========
 
-====================  ==========  =================================
-Net                   Wiring      Largest part
-====================  ==========  =================================
-``rf``                176.7 fF    126.2 fF to ``vss`` and substrate
-``b1``                112.6 fF    51.4 fF to ``vss``
-``b2``                115.7 fF    48.3 fF to ``vss``
-``b3``                112.7 fF    45.2 fF to ``vss``
-``rail``              71.5 fF     38.2 fF to ``vss``
-each stage's drain    48.7 fF     18.7 to 31.4 fF to ``vss``
-====================  ==========  =================================
+======================  ================  ===================================
+Net                     Wiring            Largest part
+======================  ================  ===================================
+``rf``                  157.8 fF          110.2 fF to ``vss`` and substrate
+``b1``                  113.3 fF          52.8 fF to ``vss``
+``b2``                  116.4 fF          49.2 fF to ``vss``
+``b3``                  113.4 fF          46.1 fF to ``vss``
+``rail``                71.7 fF           38.8 fF to ``vss``
+``node``, every stage   49.6 to 49.9 fF   19.2 fF to ``vss``
+======================  ================  ===================================
 
-The LVS schematic is ``layout/rectifier_core.sp``. It holds the next
-rectifier core, with one generator stage, one calibrator stage, the tune
-bleed as two diodes in series and one dummy-load device, and it leaves out
-the wire estimates, because LVS refuses ideal capacitors. Only
-``signoff/rectifier_core.toml`` names it. When the core's own schematic
-drops its wire estimates for the drawn view, that line is changed to it and
-the copy is removed.
+In the first stage, whose lower node is ``vss``, the drain has 31.9 fF
+to ``vss``.
 
 The wiring figure includes 115.2 fF on twelve nets that connect to nothing.
 They are the bodies of the twelve ``rhigh`` resistors (see the traps).
@@ -112,7 +108,7 @@ too few on ``rail`` and one too many on ``vss``, so the fault is caught.
 Capacitance on rf
 -----------------
 
-``rf`` carries 176.7 fF of wiring, about two thirds of the core's budget of
+``rf`` carries 157.8 fF of wiring, nearly 60 % of the core's budget of
 about 0.27 pF (C_rf times R_in of 0.3 pF·kohm), before any device is
 counted. By the extraction's own coefficients, most of it comes from the
 edges of the trunk, the four ``rf`` bus lines, the pump tracks of the eight
@@ -129,16 +125,20 @@ coupling cap reaching ``rf`` through the channel
 Coupling cap straight up to the trunk                171.7 fF
 Branch rows, pump track at the bottom of the         180.8 fF
 channel
-Branch rows, pump track at the top (drawn)           176.7 fF
+Branch rows, pump track at the top                   176.7 fF
+Pump caps first in each unit                         169.9 fF
+Trunk between the branches and the stage caps        157.8 fF
+(drawn)
 ===================================================  ==========
 
 On the second drawing, a trunk of 1 um in place of 3 um gave 3.9 fF
 less, because the trunk's capacitance is mostly at its edges, so it was not
 kept. The branch rows
 cost 5 fF against the stacked units, and were kept because each bleed
-diode now stands beside its own main device. The next change to try is to
-place the pump caps next to the trunk, which would take the ``rf`` bus
-lines and pump tracks out.
+diode now stands beside its own main device. Moving the trunk down to the
+branches shortened every ``rf`` bus line and the coupling cap's drop. The
+next change to try is to place the pump caps next to the trunk, which would
+take the pump tracks out at the cost of longer lines on ``x1`` and ``z1``.
 
 Run times
 ---------
@@ -150,9 +150,9 @@ from the run above, and the drawing script was timed on its own.
 Step                                             Time
 ===============================================  ======
 Drawing script                                   0.9 s
-DRC, KLayout deck                                12.7 s
-LVS, Magic extraction and netgen                 1.0 s
-Extraction (C only)                              0.9 s
+DRC, KLayout deck                                13.2 s
+LVS, Magic extraction and netgen                 1.1 s
+Extraction (C only)                              1.0 s
 Layout fault, drawing and LVS                    2.5 s
 ===============================================  ======
 
@@ -238,5 +238,5 @@ Open points
 - The drawn core holds the next offset unit, which the core's schematic
   does not yet hold, so no layout key is in ``signoff/bairn.toml`` and the
   rectifier rows still run on the schematic.
-- ``rf`` wiring takes about two thirds of the core's C_rf budget.
+- ``rf`` wiring takes nearly 60 % of the core's C_rf budget.
 - CI must draw the core before it runs this configuration.
