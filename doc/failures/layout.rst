@@ -113,32 +113,29 @@ about 0.27 pF (C_rf times R_in of 0.3 pF·kohm), before any device is
 counted. By the extraction's own coefficients, most of it comes from the
 edges of the trunk, the four ``rf`` bus lines, the pump tracks of the eight
 units and the bottom plates of the coupling and pump caps, each a few
-femtofarads to the substrate. Each drawing below
-was checked with ``signoff run signoff/rectifier_core.toml -j 1 --only
-lvs,pex`` (extracted, C only).
+femtofarads to the substrate. Each drawing below was checked with
+``signoff run signoff/rectifier_core.toml -j 1 --only lvs,pex`` (extracted,
+C only).
 
-===================================================  ==========
-Drawing                                              On ``rf``
-===================================================  ==========
-Units stacked under the stage's device row, the      188.6 fF
-coupling cap reaching ``rf`` through the channel
-Coupling cap straight up to the trunk                171.7 fF
-Branch rows, pump track at the bottom of the         180.8 fF
-channel
-Branch rows, pump track at the top                   176.7 fF
-Pump caps first in each unit                         169.9 fF
-Trunk between the branches and the stage caps        157.8 fF
-(drawn)
-===================================================  ==========
+=========================================================  ==========
+Drawing                                                    On ``rf``
+=========================================================  ==========
+Units stacked under the stage row, coupling cap via bus    188.6 fF
+Coupling cap straight up to the trunk                      171.7 fF
+Branch rows, pump track at the bottom of the channel       180.8 fF
+Branch rows, pump track at the top                         176.7 fF
+Pump caps first in each unit                               169.9 fF
+Trunk between the branches and the stage caps (drawn)      157.8 fF
+=========================================================  ==========
 
-On the second drawing, a trunk of 1 um in place of 3 um gave 3.9 fF
-less, because the trunk's capacitance is mostly at its edges, so it was not
-kept. The branch rows
-cost 5 fF against the stacked units, and were kept because each bleed
-diode now stands beside its own main device. Moving the trunk down to the
-branches shortened every ``rf`` bus line and the coupling cap's drop. The
-next change to try is to place the pump caps next to the trunk, which would
-take the pump tracks out at the cost of longer lines on ``x1`` and ``z1``.
+On the second drawing, a trunk of 1 um in place of 3 um gave 3.9 fF less,
+because the trunk's capacitance is mostly at its edges, so it was not kept.
+The branch rows cost 5 fF against the stacked units, and were kept because
+each bleed diode now stands beside its own main device. Moving the trunk
+down to the branches shortened every ``rf`` bus line and the coupling cap's
+drop. The next change to try is to place the pump caps next to the trunk,
+which would take the pump tracks out at the cost of longer lines on ``x1``
+and ``z1``.
 
 Run times
 ---------
