@@ -407,10 +407,10 @@ proc branch {name write} {
 }
 
 # Rectifier stage
-# The rectifying branch stands at the bottom, the clamp branch above it and
-# the stage's caps above both, under the rf trunk. Every net meets a
-# vertical metal3 bus on the left, and the drain-mean resistor stands to the
-# left of the bus.
+# The rectifying branch stands at the bottom and the clamp branch above it.
+# The rf trunk runs above both, with the stage's caps along its other side.
+# Every net meets a vertical metal3 bus on the left, and the drain-mean
+# resistor stands to the left of the bus.
 
 set stage_nets {lower upper vss node node_mean rf}
 
