@@ -5,6 +5,7 @@
 # and fingers, and the gate cap side.
 set unit_sizes(rectifying) {pump 8 diode 4 fingers 2 gate_cap 6.3}
 set unit_sizes(clamp) {pump 9 diode 8 fingers 4 gate_cap 10}
+set generator_diode_length 0.13
 set generator_store 3.6
 set tune_bleed_width 2
 set tune_bleed_length 0.13
@@ -258,10 +259,13 @@ proc device_row {devices caps nets x0 y0} {
 
         # Bring the bottom plate out on metal5 to the right, and leave a
         # plate whose net has no track for the caller to wire
+        # The caller's metal5 line stands 1 um off the plate, because M5.f
+        # asks for 0.6 um beside a plate wider than 5 um over a run of 10 um.
         set drop [expr {$right + 0.8}]
         rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
         if {![dict exists $track $bottom]} {
-            lappend plates $bottom $drop $middle
+            rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.6}] [expr {$middle + 0.5}]
+            lappend plates $bottom [expr {$right + 1.3}] $middle
         } else {
             via metal4 metal5 $drop $middle
             vwire metal4 $drop [dict get $track $bottom] $middle 0.3
@@ -306,7 +310,7 @@ proc write_cell {name} {
 # Offset unit
 
 proc offset_unit_lists {sizes} {
-    foreach name {generator_store tune_bleed_width tune_bleed_length
+    foreach name {generator_diode_length generator_store tune_bleed_width tune_bleed_length
                   calibrator_pump calibrator_diode_width calibrator_diode_length
                   calibrator_store calibrator_bleed_width calibrator_bleed_length
                   dummy_load_width dummy_load_length} {
@@ -320,8 +324,8 @@ proc offset_unit_lists {sizes} {
     set devices [list \
         tb $tune_bleed_width 1 $tune_bleed_length tune tune tb ref \
         tb2 $tune_bleed_width 1 $tune_bleed_length tb tb ref ref \
-        gd1 $finger $fingers 0.13 supply supply x1 ref \
-        gd2 $finger $fingers 0.13 x1 x1 tune ref \
+        gd1 $finger $fingers $generator_diode_length supply supply x1 ref \
+        gd2 $finger $fingers $generator_diode_length x1 x1 tune ref \
         cd1 $calibrator_diode_width 1 $calibrator_diode_length supply supply z1 ref \
         cd2 $calibrator_diode_width 1 $calibrator_diode_length z1 z1 cal ref \
         cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref ref \

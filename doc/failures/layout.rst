@@ -24,10 +24,16 @@ doc/rectifier_core.png``.
 
 Every size of the offset units and of the stage is a variable at the top of
 the script. A change of size is one edit there and the same edit in the LVS
-schematic. A trial with the rectifying unit's pump at 10 um, its generator
-diodes at 6 um in three fingers, the tune bleed at 3 um and the dummy load
-at 0.5 um long came out clean in DRC and matched in LVS without any other
-change.
+schematic. Two trials were drawn and checked this way, each against a
+copy of the schematic with the same sizes. The first set the rectifying
+unit's pump to 10 um, its generator diodes to 6 um in three fingers, the
+tune bleed to 3 um and the dummy load to 0.5 um long. The second set the
+clamp unit's pump to 12 um, its generator diodes to 10 um in five fingers
+and its gate cap to 12 um, every generator diode to 0.15 um long, the
+calibrator pump to 4 um, the calibrator bleed to 1.5 um, the gate resistor
+to 60 um, the coupling cap to 20 um and the drain-mean resistor to 80 um.
+Both came out clean in DRC and matched in LVS, after the two traps they
+found were mended (see the traps).
 
 Floorplan
 ---------
@@ -81,18 +87,18 @@ extracted netlist of that run
 ===================  ==========  ====  ===================  ===========
 Cell                 Area        DRC   LVS                  Wiring
 ===================  ==========  ====  ===================  ===========
-``rectifier_core``   48846 um²   none  match, 136 devices   1195.1 fF
+``rectifier_core``   48846 um²   none  match, 136 devices   1195.5 fF
 ===================  ==========  ====  ===================  ===========
 
 ======================  ================  ===================================
 Net                     Wiring            Largest part
 ======================  ================  ===================================
-``rf``                  157.8 fF          110.2 fF to ``vss`` and substrate
-``b1``                  113.3 fF          52.8 fF to ``vss``
+``rf``                  158.2 fF          110.5 fF to ``vss`` and substrate
+``b1``                  113.4 fF          52.8 fF to ``vss``
 ``b2``                  116.4 fF          49.2 fF to ``vss``
 ``b3``                  113.4 fF          46.1 fF to ``vss``
-``rail``                71.7 fF           38.8 fF to ``vss``
-``node``, every stage   49.6 to 49.9 fF   19.2 fF to ``vss``
+``rail``                71.8 fF           38.8 fF to ``vss``
+``node``, every stage   49.6 to 49.8 fF   19.2 fF to ``vss``
 ======================  ================  ===================================
 
 In the first stage, whose lower node is ``vss``, the drain has 31.9 fF
@@ -108,7 +114,7 @@ too few on ``rail`` and one too many on ``vss``, so the fault is caught.
 Capacitance on rf
 -----------------
 
-``rf`` carries 157.8 fF of wiring, nearly 60 % of the core's budget of
+``rf`` carries 158.2 fF of wiring, nearly 60 % of the core's budget of
 about 0.27 pF (C_rf times R_in of 0.3 pF·kohm), before any device is
 counted. By the extraction's own coefficients, most of it comes from the
 edges of the trunk, the four ``rf`` bus lines, the pump tracks of the eight
@@ -125,7 +131,8 @@ Coupling cap straight up to the trunk                      171.7 fF
 Branch rows, pump track at the bottom of the channel       180.8 fF
 Branch rows, pump track at the top                         176.7 fF
 Pump caps first in each unit                               169.9 fF
-Trunk between the branches and the stage caps (drawn)      157.8 fF
+Trunk between the branches and the stage caps              157.8 fF
+Coupling cap's drop moved 0.5 um off the plate (drawn)     158.2 fF
 =========================================================  ==========
 
 On the second drawing, a trunk of 1 um in place of 3 um gave 3.9 fF less,
@@ -147,10 +154,10 @@ from the run above, and the drawing script was timed on its own.
 Step                                             Time
 ===============================================  ======
 Drawing script                                   0.9 s
-DRC, KLayout deck                                13.2 s
-LVS, Magic extraction and netgen                 1.1 s
-Extraction (C only)                              1.0 s
-Layout fault, drawing and LVS                    2.5 s
+DRC, KLayout deck                                13.6 s
+LVS, Magic extraction and netgen                 1.0 s
+Extraction (C only)                              0.9 s
+Layout fault, drawing and LVS                    2.6 s
 ===============================================  ======
 
 Most of the DRC time is the deck's own start. Without ``-j 1``,
@@ -207,8 +214,14 @@ Drops that pass a track
    below. A drop that passed a higher track met any gate or cap drop that
    came down to that track at the same place. The metal merged, so DRC was
    clean and only LVS saw the short (8 resistors found in place of 12). It
-   showed only after a change of unit sizes moved a drop. The resistor's
+   showed only in the first size trial, which moved a drop. The resistor's
    nets and ``vss`` now take the lowest tracks.
+
+Metal5 beside a wide plate
+   The coupling cap's bottom plate is wired by a metal5 line down its
+   side. With a 20 um cap the run beside the plate passed 10 um, and M5.f
+   asked for 0.6 um where the line stood 0.55 um off. The line now stands
+   1 um off the plate.
 
 Well tap past the resistor's substrate drop
    The clamp device's well tap first came down to a track below ``vss``
