@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 VENV := build/venv
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps sim test pytest signoff clean
+.PHONY: all deps sim test pytest signoff layout clean
 
 all: test
 
@@ -16,6 +17,17 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# Draw the rectifier core and write its LVS netlist
+# LVS takes no ideal capacitor, so the netlist is the schematic without its wire loads.
+layout: build/layout/rectifier_core.gds build/layout/rectifier_core.sp
+
+build/layout/rectifier_core.gds: layout/rectifier_core.tcl layout/resistor_layers.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier_core.tcl
+
+build/layout/rectifier_core.sp: circuits/rectifier_core.sp
+	mkdir -p build/layout
+	grep -v '^Cw' circuits/rectifier_core.sp > $@
+
 # Run the whole front end at the typical corner
 sim: deps
 	signoff sim signoff/bairn.toml frontend --corner tt
@@ -26,8 +38,11 @@ test: pytest signoff
 pytest: deps
 	python3 -m pytest -q
 
-signoff: deps
-	signoff run signoff/bairn.toml
+signoff: deps layout
+	status=0; \
+	signoff run signoff/bairn.toml || status=1; \
+	signoff run signoff/rectifier_core.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -3,11 +3,11 @@
 # Offset unit sizes, in um
 # Each variant sets the generator pump cap side, the generator diode width
 # and fingers, and the gate cap side.
-set unit_sizes(rectifying) {pump 8 diode 4 fingers 2 gate_cap 6.3}
+set unit_sizes(rectifying) {pump 10 diode 8 fingers 4 gate_cap 6.3}
 set unit_sizes(clamp) {pump 9 diode 8 fingers 4 gate_cap 10}
 set generator_diode_length 0.13
 set generator_store 3.6
-set tune_bleed_width 2
+set tune_bleed_width 1
 set tune_bleed_length 0.13
 set calibrator_pump 3
 set calibrator_diode_width 1
@@ -15,7 +15,7 @@ set calibrator_diode_length 0.13
 set calibrator_store 2.5
 set calibrator_bleed_width 1
 set calibrator_bleed_length 0.13
-set dummy_load_width 0.5
+set dummy_load_width 1
 set dummy_load_length 0.26
 set gate_resistor_width 0.5
 set gate_resistor_length 51
