@@ -29,7 +29,7 @@ echo "iq: reference current"
 print core vrefend
 
 * Print the total only for a live reference, 34 nA by design
-if core < 17 or vrefend < 0.6 or vrefend > 0.9
+if core < 13.5 or vrefend < 0.6 or vrefend > 0.9
   echo "iq: reference not alive, so no total is printed"
 else
   let total_na = total
