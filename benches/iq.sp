@@ -28,7 +28,7 @@ let core = iref * 1e9
 echo "iq: reference current"
 print core vrefend
 
-* Print the total only for a live reference, 34 nA by design
+* Print the total only for a live reference, 27 nA by design
 if core < 13.5 or vrefend < 0.6 or vrefend > 0.9
   echo "iq: reference not alive, so no total is printed"
 else
