@@ -42,14 +42,45 @@ XLDO out1 load rail rail sg13_hv_pmos w=4u l=6u ng=1
 XGP stage out1 rail rail sg13_hv_pmos w=1u l=4u ng=1
 XGN stage nbias vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ about 6 nA, the only static current with the flag high
 
-* Release once vref is within about 80 mV of its settled value
-XBD pbias pbias rail rail sg13_hv_pmos w=1u l=10u ng=1
-XBN pbias nbias vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ about 3 nA of PMOS bias
-XRL notready pbias rail rail sg13_hv_pmos w=1u l=10u ng=1
-XRD1 notready vref rd1 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ three long in series sink about 9 x XRL at the settled vref
-XRD2 rd1 vref rd2 vss sg13_hv_nmos w=0.3u l=10u ng=1
-XRD3 rd2 vref vss vss sg13_hv_nmos w=0.3u l=10u ng=1
-XRU notready rail rail rail sg13_hv_pmos w=4u l=0.5u ng=1 $ leakage holds notready high while nbias is absent
+* Release once the reference carries its settled current
+* A copy of the core current develops about 0.6 V across rhigh (tt) and turns XRN on. A half-started
+* core carries a hundredth of its current or less, so ready stays near vss and the flag is held low.
+XBN pbias nbias vss vss sg13_hv_nmos w=1u l=10u ng=1 $ copies the nbias diode, about 7 nA
+XBD pbias pbias rail rail sg13_hv_pmos w=4u l=10u ng=1
+XRL ready pbias rail rail sg13_hv_pmos w=4u l=10u ng=1
+XRD1 ready d1 vss rhigh w=0.5u l=240u b=7 $ 14 segments of 6.3 MOhm, 88 MOhm for 0.6 V at 7 nA
+XRD2 d1 d2 vss rhigh w=0.5u l=240u b=7
+XRD3 d2 d3 vss rhigh w=0.5u l=240u b=7
+XRD4 d3 d4 vss rhigh w=0.5u l=240u b=7
+XRD5 d4 d5 vss rhigh w=0.5u l=240u b=7
+XRD6 d5 d6 vss rhigh w=0.5u l=240u b=7
+XRD7 d6 d7 vss rhigh w=0.5u l=240u b=7
+XRD8 d7 d8 vss rhigh w=0.5u l=240u b=7
+XRD9 d8 d9 vss rhigh w=0.5u l=240u b=7
+XRD10 d9 d10 vss rhigh w=0.5u l=240u b=7
+XRD11 d10 d11 vss rhigh w=0.5u l=240u b=7
+XRD12 d11 d12 vss rhigh w=0.5u l=240u b=7
+XRD13 d12 d13 vss rhigh w=0.5u l=240u b=7
+XRD14 d13 vss vss rhigh w=0.5u l=240u b=7
+XRN notready ready vss vss sg13_hv_nmos w=2u l=2u ng=1 $ sinks the 20 nA of XRU from about 0.45 V of ready
+* Pull notready up through rhigh, which needs no bias
+* A leakage pull-up is too weak at ss_cold to keep XRS on against the gain stage.
+XRU1 rail u1 vss rhigh w=0.5u l=240u b=7 $ 16 segments, 100 MOhm, 15 nA at 1.5 V once released
+XRU2 u1 u2 vss rhigh w=0.5u l=240u b=7
+XRU3 u2 u3 vss rhigh w=0.5u l=240u b=7
+XRU4 u3 u4 vss rhigh w=0.5u l=240u b=7
+XRU5 u4 u5 vss rhigh w=0.5u l=240u b=7
+XRU6 u5 u6 vss rhigh w=0.5u l=240u b=7
+XRU7 u6 u7 vss rhigh w=0.5u l=240u b=7
+XRU8 u7 u8 vss rhigh w=0.5u l=240u b=7
+XRU9 u8 u9 vss rhigh w=0.5u l=240u b=7
+XRU10 u9 u10 vss rhigh w=0.5u l=240u b=7
+XRU11 u10 u11 vss rhigh w=0.5u l=240u b=7
+XRU12 u11 u12 vss rhigh w=0.5u l=240u b=7
+XRU13 u12 u13 vss rhigh w=0.5u l=240u b=7
+XRU14 u13 u14 vss rhigh w=0.5u l=240u b=7
+XRU15 u14 u15 vss rhigh w=0.5u l=240u b=7
+XRU16 u15 notready vss rhigh w=0.5u l=240u b=7
 XRS stage notready vss vss sg13_hv_nmos w=1u l=1u ng=1 $ holds the flag low until release
 
 * Flag buffer
@@ -74,6 +105,7 @@ CWLOAD load vss 1f $ wire estimate
 CWSTAGE stage vss 2f $ wire estimate
 CWPBIAS pbias vss 1f $ wire estimate
 CWNOTREADY notready vss 2f $ wire estimate
+CWREADY ready vss 2f $ wire estimate
 CWFLAGB flagb vss 2f $ wire estimate
 CWPGOOD pgood vss 5f $ wire estimate, flag route to the pin
 
