@@ -10,6 +10,7 @@ Xref railref vref nbias 0 reference
 Xpg rail vref nbias pgood 0 pgood
 Xlim rail 0 limiter
 Xdec rail 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+Cwrail rail 0 50f $ wire estimate, rail trunk
 Cin pgood 0 100f $ sensor logic input estimate
 
 .control

@@ -86,8 +86,8 @@ XRS stage notready vss vss sg13_hv_nmos w=1u l=1u ng=1 $ holds the flag low unti
 * Flag buffer
 XBP1 flagb stage rail rail sg13_hv_pmos w=0.3u l=2u ng=1
 XBN1 flagb stage vss vss sg13_hv_nmos w=0.3u l=2u ng=1
-XBP2 pgood flagb rail rail sg13_hv_pmos w=2u l=0.5u ng=1 $ drives 100 fF of logic input
-XBN2 pgood flagb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XBP2 pgood flagb rail rail sg13_hv_pmos w=1u l=2u ng=1 $ long, so the rail sees no sharp current step at the flag edge
+XBN2 pgood flagb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 $ edges of about 100 ns into 100 fF of logic input
 
 * Hold the flag low on a fast rail rise
 * Below about 0.6 V of rail the buffer devices carry picoamps and can't follow a 2 V/ms rise, so flagb is
