@@ -8,7 +8,10 @@ Rsrc src rail 10k
 Vmref rail railref 0
 Xref railref vref nbias 0 reference
 Xpg rail vref nbias pgood 0 pgood
-Xdec rail 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+* Reach the decoupling through its route resistance, because the 55 mOhm of cap_cmim alone leaves a
+* femtosecond rail node that stopped runs at the flag edge and the start-up kick with a timestep too small.
+Xdec decap 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+Rdec rail decap 1 $ wire estimate, route to the decoupling plate
 Cwrail rail 0 50f $ wire estimate, rail trunk
 Cin pgood 0 100f $ sensor logic input estimate
 

@@ -6,7 +6,10 @@ Rramp srcramp railramp 10k
 Vmramp railramp refrailramp 0
 Xrefr refrailramp vrefr nbiasr 0 reference
 Xpgr railramp vrefr nbiasr pgoodr 0 pgood
-Xdecr railramp 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+* Reach the decoupling through its route resistance, because the 55 mOhm of cap_cmim alone leaves a
+* femtosecond rail node that stopped runs at the flag edge and the start-up kick with a timestep too small.
+Xdecr decapr 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+Rdecr railramp decapr 1 $ wire estimate, route to the decoupling plate
 Cwrailr railramp 0 50f $ wire estimate, rail trunk
 Cinr pgoodr 0 100f $ sensor logic input estimate
 
@@ -16,7 +19,8 @@ Rlive srclive raillive 10k
 Vmlive raillive refraillive 0
 Xrefl refraillive vrefl nbiasl 0 reference
 Xpgl raillive vrefl nbiasl pgoodl 0 pgood
-Xdecl raillive 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+Xdecl decapl 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+Rdecl raillive decapl 1 $ wire estimate, route to the decoupling plate
 Cwraill raillive 0 50f $ wire estimate, rail trunk
 Cinl pgoodl 0 100f $ sensor logic input estimate
 
