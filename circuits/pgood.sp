@@ -43,12 +43,12 @@ XGP stage out1 rail rail sg13_hv_pmos w=1u l=4u ng=1
 XGN stage nbias vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ about 6 nA, the only static current with the flag high
 
 * Release once the reference carries its settled current
-* A copy of the core current develops about 0.6 V across rhigh (tt) and turns XRN on. A half-started
+* A copy of the core current develops about 0.85 V across rhigh (tt) and turns XRN on. A half-started
 * core carries a hundredth of its current or less, so ready stays near vss and the flag is held low.
 XBN pbias nbias vss vss sg13_hv_nmos w=1u l=10u ng=1 $ copies the nbias diode, about 7 nA
 XBD pbias pbias rail rail sg13_hv_pmos w=4u l=10u ng=1
 XRL ready pbias rail rail sg13_hv_pmos w=4u l=10u ng=1
-XRD1 ready d1 vss rhigh w=0.5u l=240u b=7 $ 14 segments of 6.3 MOhm, 88 MOhm for 0.6 V at 7 nA
+XRD1 ready d1 vss rhigh w=0.5u l=240u b=7 $ 20 segments of 6.3 MOhm, 126 MOhm for 0.85 V at 7 nA (tt)
 XRD2 d1 d2 vss rhigh w=0.5u l=240u b=7
 XRD3 d2 d3 vss rhigh w=0.5u l=240u b=7
 XRD4 d3 d4 vss rhigh w=0.5u l=240u b=7
@@ -61,8 +61,14 @@ XRD10 d9 d10 vss rhigh w=0.5u l=240u b=7
 XRD11 d10 d11 vss rhigh w=0.5u l=240u b=7
 XRD12 d11 d12 vss rhigh w=0.5u l=240u b=7
 XRD13 d12 d13 vss rhigh w=0.5u l=240u b=7
-XRD14 d13 vss vss rhigh w=0.5u l=240u b=7
-XRN notready ready vss vss sg13_hv_nmos w=2u l=2u ng=1 $ sinks the 20 nA of XRU from about 0.45 V of ready
+XRD14 d13 d14 vss rhigh w=0.5u l=240u b=7
+XRD15 d14 d15 vss rhigh w=0.5u l=240u b=7
+XRD16 d15 d16 vss rhigh w=0.5u l=240u b=7
+XRD17 d16 d17 vss rhigh w=0.5u l=240u b=7
+XRD18 d17 d18 vss rhigh w=0.5u l=240u b=7
+XRD19 d18 d19 vss rhigh w=0.5u l=240u b=7
+XRD20 d19 vss vss rhigh w=0.5u l=240u b=7
+XRN notready ready vss vss sg13_hv_nmos w=10u l=1u ng=2 $ wide, so it sinks the 27 nA of XRU at ss_cold with bcs rhigh, where ready is lowest
 * Pull notready up through rhigh, which needs no bias
 * A leakage pull-up is too weak at ss_cold to keep XRS on against the gain stage.
 XRU1 rail u1 vss rhigh w=0.5u l=240u b=7 $ 16 segments, 100 MOhm, 15 nA at 1.5 V once released
