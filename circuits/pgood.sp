@@ -38,9 +38,12 @@ XINN load vref tail vss sg13_hv_nmos w=4u l=6u ng=1
 XLDD load load rail rail sg13_hv_pmos w=4u l=6u ng=1
 XLDO out1 load rail rail sg13_hv_pmos w=4u l=6u ng=1
 
-* Gain stage
-XGP stage out1 rail rail sg13_hv_pmos w=1u l=4u ng=1
-XGN stage nbias vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ about 6 nA, the only static current with the flag high
+* Gain stage, current-limited pull-up
+* The pull-up is limited to a copy of the core current, because at a high rail an unlimited XGP drove
+* stage so fast at release that the flag edge stalled the transient step control.
+XGL glimit pbias rail rail sg13_hv_pmos w=4u l=10u ng=1 $ about 7 nA, twice what XGN sinks, and off without nbias
+XGP stage out1 glimit rail sg13_hv_pmos w=1u l=4u ng=1
+XGN stage nbias vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ about 3.4 nA, the only static current with the flag high
 
 * Release once the reference carries its settled current
 * A copy of the core current develops about 0.85 V across rhigh (tt) and turns XRN on. A half-started
@@ -109,6 +112,7 @@ CWTAIL tail vss 1f $ wire estimate
 CWOUT1 out1 vss 2f $ wire estimate
 CWLOAD load vss 1f $ wire estimate
 CWSTAGE stage vss 2f $ wire estimate
+CWGLIMIT glimit vss 1f $ wire estimate
 CWPBIAS pbias vss 1f $ wire estimate
 CWNOTREADY notready vss 2f $ wire estimate
 CWREADY ready vss 2f $ wire estimate

@@ -1,51 +1,148 @@
 Monitor
 =======
 
-The monitor is two blocks. The reference (``reference rail vref nbias vss``)
-is a self-biased subthreshold current generator in sg13_hv. Its ``x`` node
-carries a PTAT step of about 134 mV across a string of ten long triode NMOS,
-and ``vref`` is that step plus the gate-source voltage of a long NMOS pair
-(``XMC1``, ``XMC2``). A start-up path pulls the mirror gate down while the
-resistor gate (``gate``) is low, and stops once the core runs.
+The monitor is two blocks, the reference and the power-good comparator.
 
-The power-good block (``pgood rail vref nbias pgood vss``) compares the tap of
-a 24-unit rhigh divider with ``vref``. The flag switches two units at the
-bottom of the divider for the hysteresis. A ready detector holds the gain stage
-low until ``vref`` is within about 80 mV of its settled value, and an off PMOS
-holds the detector in its not-ready state while there is no ``nbias``. Two MOS
-capacitors keep the buffer in its flag-low state while the rail rises faster
-than its picoamp currents can follow.
+The reference (``reference rail vref nbias vss``) is a self-biased
+subthreshold generator in sg13_hv. A weak-inversion pair (``XM1`` and
+``XM2``, 40 to 1 in W/L at a 2 to 1 current ratio) puts a PTAT step of about
+0.13 V on node ``x``. Five long NMOS in triode (``XR1`` to ``XR5``) turn the
+step into the core current. Their gate ``vgate`` is the step plus the
+moderate-inversion gate-source voltage of four long NMOS (``XC1`` to
+``XC4``), so the triode overdrive rises with temperature by about as much as
+the mobility falls, and the core current is PTAT. ``vref`` is the step plus
+the gate-source voltage of a long NMOS pair (``XO1``, ``XO2``). Every branch
+is a copy of one PMOS mirror unit.
 
-Typical corner
---------------
+The start-up path conducts only while the mirror carries no current. One
+mirror unit (``XPS``) lifts ``sense`` against the leakage of an off NMOS
+(``XSL``). While the core is dead ``sense`` stays low, the inverter lifts
+``start``, and ``XSA`` pulls the mirror gate down. Any live current puts
+``sense`` at the rail, and the inverter then draws no current.
+
+The power-good block (``pgood rail vref nbias pgood vss``) compares the tap
+of a 24-unit rhigh divider with ``vref``. The flag switches two units at the
+bottom of the divider for the hysteresis, so the rising threshold is
+``vref`` times 22/13. A ready detector holds the gain stage low until the
+reference carries its settled current. A copy of the core current develops
+about 0.85 V across 126 MOhm of rhigh at node ``ready``, which turns ``XRN``
+on against a 100 MOhm rhigh pull-up on ``notready``. A half-started core
+carries a hundredth of its current or less, and with no ``nbias`` it carries
+none, so ``notready`` stays at the rail through the pull-up and ``XRS`` holds
+the flag low. The pull-up needs no bias, which also covers the comparator
+without bias. Two MOS capacitors keep the buffer in its flag-low state while
+the rail rises faster than its picoamp currents can follow.
+
+Figures at the locked corners
+-----------------------------
 
 All figures come from the schematic, with ``signoff sim signoff/bairn.toml
-BENCH --corner tt --samples 0``.
+BENCH --corner CORNER``. The threshold rows are taken over the 20 fixed-seed
+mismatch samples, as mean and 3 sigma.
 
-==================  ==============  ============  ================
-Figure              Limit           Figure        Bench
-==================  ==============  ============  ================
-``rise_v``          1.1 to 1.5 V    1.3071 V      ``ramp``
-``hyst_v``          0.04 to 0.10 V  0.0729 V      ``ramp``
-``early_max_v``     0.2 V or less   0.0049 V      ``ramp``
-``pg_min_frac``     0.9 or more     0.9887        ``ripple``
-``total_na``        300 nA or less  112.3 nA      ``iq``
-``ppm_per_c``       150 or less     1820.7        ``refdrift``
-==================  ==============  ============  ================
+======================  ================  ==================  ==================  ==================
+Figure                  Limit             ``tt``              ``ss_cold``         ``ff_hot``
+======================  ================  ==================  ==================  ==================
+``rise_v``, 3 sigma     1.1 to 1.5 V      @TTRISE             1.355 to 1.446 V    @FFRISE
+``hyst_v``, 3 sigma     0.04 to 0.10 V    @TTHYST             80.3 to 83.2 mV     @FFHYST
+``early_max_v``         0.2 V or less     @TTEARLY            2.7 mV              @FFEARLY
+``pg_min_frac``         0.9 or more       @TTRIP              @SSRIP              @FFRIP
+``vref_error_pct``      1.0 % or less     @TTRS               @SSRS               @FFRS
+``total_na``            300 nA or less    @IQ                 not judged          not judged
+``ppm_per_c``           150 (stretch)     @TTPPM              @SSPPM              @FFPPM
+======================  ================  ==================  ==================  ==================
 
-The reference core draws 34.0 nA at 1.5 V and ``vref`` is 0.7738 V (``iq``,
-``tt``). The 20 mismatch samples of ``ramp`` at ``tt`` were run one by one as
-hand copies of the signoff deck (mismatch libraries, seeds 1 to 20). All 20
-finished. They gave ``rise_v`` 1.3100 V with a sigma of 7.3 mV (1.288 to
-1.332 V at 3 sigma), and ``hyst_v`` 73.1 mV with a sigma of 0.4 mV.
+@SETTLED
 
-On the 2 V/ms charge from an empty rail the flag rose at a rail of 1.328 V
-(``ramp``, ``tt``), against 1.234 V for the slow falling threshold. Over the
-20 samples the fast rise came at 1.317 to 1.357 V and stayed at least 92 mV
-above each sample's own falling threshold. Comparator delay moves the
-thresholds by about 2 mV at most. A hand run of ``ramp`` at half the slope (25 V/s)
-gave 1.3064 V rising and 1.2353 V falling, against 1.3071 V and 1.2343 V at
-50 V/s.
+Reference current and drift (R16)
+---------------------------------
+
+The first cut's core current fell from 43.7 nA at 0 C to 19.6 nA at 70 C,
+because the gate of its triode resistor sat on two diode gate-source voltages
+that fall with temperature. ``vref`` fell by 1.4 mV/K and spread from
+0.629 V (``ff_hot``) to 0.863 V (``ss_cold``), outside the 0.70 to 0.84 V
+budget, and the ``ff_hot`` rising threshold came out at 0.92 V.
+
+Fix: the resistor gate is taken from a branch of the core itself, the PTAT
+step plus the gate-source voltage of ``XC1`` to ``XC4``. The sizes were found
+in hand DC sweeps of the reference alone over 0 to 70 C (schematic, rail held
+at the corner supply). Each attempt is listed below.
+
+=========================================  ==============================  ==============================
+Attempt                                    ``vref`` at ``tt`` 0/27/70 C    Outcome
+=========================================  ==============================  ==============================
+Resistor gate on ``vref``                  0.910, 0.911, 0.909 V           Core current 128 to 151 nA and ``vref`` near
+                                                                           the zero-coefficient point, too high for the
+                                                                           1.0 V rail at ``ss_cold``
+Own gate branch, ``XC`` 0.3/10 um          0.778, 0.770, 0.758 V           ``vgate`` 0.93 V at ``ss_cold``, only 70 mV
+                                                                           under the rail
+Own gate branch, ``XC`` 2/10 um,           0.782, 0.779, 0.771 V           Kept. ``ss_cold`` 0.825 V, ``ff_hot``
+``XR`` 0.8/10 um                                                           0.726 V, ``vgate`` 0.80 V at ``ss_cold``
+=========================================  ==============================  ==============================
+
+With the final sizes the core current rises from 23.4 nA at 0 C to 32.2 nA
+at 70 C (``refdrift``, ``tt``). ``vref`` falls by 0.16 mV/K, so
+``ppm_per_c`` is about 206 at every corner. The stretch row of 150 ppm/C is
+still missed. The residual is the curvature of the gate-source voltage, and
+no further attempt at it was made.
+
+Start-up of the new core
+------------------------
+
+Two start-up circuits failed in hand transient runs before the one above was
+kept. Each was run from a 100 ms ramp, a 0.9 ms ramp and a 1 ns step to the
+rail at the three locked corners and at ``ss`` 2.0 V and ``ff`` 1.0 V.
+
+- A leakage pull-up on ``start`` against a mirror copy of ``nbias``. At
+  ``ss`` and 0 C with a 1.0 V rail the two leakages balanced with ``start`` at
+  0.38 V, too low to turn ``XSA`` on, and the core stayed dead after the
+  0.9 ms ramp and after the step.
+- A PMOS that fed ``nbias`` while ``sense`` was low. It lifted ``nbias`` but
+  left ``vgate`` low, so the triode resistor stayed off, ``x`` floated to
+  0.33 V and cut ``XM2`` off. The core stayed dead at every corner on the fast
+  ramps.
+
+Pulling the mirror gate down turns on every branch at once, including the
+resistor gate, and this start-up brought the core up in all 18 cases.
+
+On the 50 V/s slow ramp the core lags the rail. It carries little current
+until the rail reaches about 0.93 V at ``tt`` and 1.05 V at ``ss_cold``, and
+then settles within a millisecond. Held at 1.0 V at ``ss_cold`` (or at
+0.8 V at ``tt``) it settles within 18 ms. The ready detector keeps the flag
+low through this lag.
+
+Flag released on a half-started reference (R17)
+-----------------------------------------------
+
+On the slow ramp at ``ff_hot`` the first cut's flag rose at a rail of 0.903 V.
+From 0.5 to 0.88 V the core sat in a partial state with ``vref`` pulled up
+with the rail (0.73 V at 0.82 V), and the ready detector, which compared
+``vref`` with a copy of the core current, read it as settled.
+
+A comparison of ``vref`` with any replica biased from the core current can't
+tell a settled core from a half-started one, because ``vref`` is always the
+step plus the replica's voltage at the present current. What differs is the
+current itself, which is a hundredth or less of its settled value in every
+partial state seen. The ready detector therefore compares a copy of the core
+current with rhigh.
+
+The first version of the new detector kept the old leakage pull-up on
+``notready``. At ``ss_cold`` the leakage held ``notready`` at only 0.24 to
+0.36 V, so ``XRS`` could not hold the gain stage, and the flag rose at a rail
+of 1.009 V on the slow ramp and fell again at 1.142 V (``ramp``,
+``ss_cold``). The pull-up is now 100 MOhm of rhigh.
+
+With ``XRN`` at 2/2 um and 88 MOhm on ``ready``, the flag never rose on the
+slow ramp with ``ss`` devices and bcs passives at 0 C (a hand copy of the
+``ramp`` deck). ``ready`` reached only 0.44 V there, against 0.66 V with wcs
+passives, and ``XRN`` could not sink the pull-up current. ``XRN`` is now
+2 by 10/1 um and ``ready`` sits on 126 MOhm.
+
+On the 2 V/ms charge from an empty rail the reference takes about 0.3 ms to
+settle at ``tt`` and over 1 ms at ``ss_cold``. The flag stays low until
+then, so it rose at a rail of 1.67 V at ``tt`` and did not rise within the
+1.1 ms of that run at ``ss_cold``. This delays the flag and never raises it
+early.
 
 Transient runs stopped with a timestep too small
 ------------------------------------------------
@@ -56,13 +153,10 @@ mismatch samples at ``tt``, at the flag edges (26 ms and 49 ms) or at the
 reference start-up (10 ms). Later ``refdrift`` stopped in the same way at four
 of its eight temperatures.
 
-Each stop comes at a fast internal event (the regenerative flag edge or the
-start-up kick) taken with a long maximum step. The runs are chaotic in this:
-any change to the tolerances or to the circuit moves the failures to other
-samples. The following were tried on the 20 samples and the nominal run, or
-on the samples that had stopped before. Each left at least one run stopped.
-The intermediate comparator had its two flag capacitors as cap_cmim, or none
-at all for the trap run.
+The following were tried on the first cut's 20 samples and the nominal run,
+or on the samples that had stopped before. Each left at least one run
+stopped. The intermediate comparator had its two flag capacitors as cap_cmim,
+or none at all for the trap run.
 
 ========================================  ============  ============
 Change                                    Comparator    Runs stopped
@@ -81,31 +175,47 @@ KLU solver                                final         2 of 7
 ideal 20 pF decoupling capacitor          final         3 of 7
 ========================================  ============  ============
 
-Wire estimates on every internal node of both blocks did not cure the stops
-either.
+The decks then capped the step at 2 us on the slow ramp and 1 us on the
+start-up transients, and all 20 ``tt`` samples of the first cut finished.
 
-Fix: the decks use the default tolerances and cap the step at 2 us on the
-slow ramp, 1 us on the start-up transients of ``iq`` and ``refdrift`` and
-200 ns while ripple is applied. With this all 20 samples and the nominal run
-of ``ramp`` at ``tt`` finished. ``ramp`` then takes 45 to 55 CPU seconds a run.
+With the new reference and detector the stops came back: 1 of 20 ``ramp``
+samples at ``tt`` (sample 19, at the flag's rising edge, 26.0 ms), and then,
+after a change to the flag buffer, sample 3 at ``tt`` (0.34 ms into the fast
+charge, at the reference start-up) and sample 1 at ``ss_cold`` (at the flag
+edge, 28.2 ms). ``refstart`` stopped at ``tt`` at 88 ms, where its ramped
+rail passes the rising threshold. Every stop named the rail node.
 
-Note that a cap_cmim has a 55 mOhm series resistor in the kit's model, so a
-small one makes a femtosecond node. Samples stopped more often with two
-24 fF cap_cmim inside the comparator than without them, so the comparator uses
-MOS capacitors instead.
+Cause: the rail is a femtosecond node. The kit's cap_cmim has only 55 mOhm
+in series with its 20 pF, and the rail's own capacitance is tens of fF, so
+any fast change in the rail current at the flag edge or the start-up kick
+moves the rail within femtoseconds. The runs that stopped (``tt`` sample 3,
+``ss_cold`` sample 1 and the ``tt`` ``refstart``) all finished when the
+cap_cmim was replaced by an ideal 20 pF capacitor, and all finished with
+1 Ohm in series with the cap_cmim. Adding 50 fF of rail wire alone did not
+stop ``refstart`` from failing.
+
+Fix: every monitor bench reaches the decoupling through a 1 Ohm route
+estimate, and carries the 50 fF rail trunk estimate of the top level. The
+flag's output stage is also long (1/2 um and 0.5/2 um) so that the rail sees
+no sharp current step at the flag edge. With this all 60 ``ramp`` samples
+finished (@MCNOTE). The top level (``bairn``) still connects its decoupling
+directly.
+
+A ``ramp`` sample now takes @CPUSAMPLE CPU seconds.
+
+Note that a small cap_cmim makes a femtosecond node for the same reason, so
+the comparator uses MOS capacitors instead.
 
 Flag at 0.13 V on the fast charge
 ---------------------------------
 
-On the 2 V/ms charge the flag reached 0.051 V at a rail of 0.51 V (``ramp``,
-``tt``) and 0.126 V in mismatch sample 11. Below about 0.6 V the buffer devices
-carry picoamps, so ``flagb`` lagged the rail (0.37 V at a 0.52 V rail) and the
-output stage pulled the flag up.
+On the 2 V/ms charge the first cut's flag reached 0.051 V at a rail of 0.51 V
+(``ramp``, ``tt``) and 0.126 V in mismatch sample 11. Below about 0.6 V the
+buffer devices carry picoamps, so ``flagb`` lagged the rail (0.37 V at a
+0.52 V rail) and the output stage pulled the flag up.
 
 Fix: an sg13_hv PMOS capacitor (4 by 4 um) from the rail to ``flagb`` and an
-NMOS capacitor of the same size from ``stage`` to ``vss``. The fast charge now
-peaks at 3.8 mV and ``early_max_v`` is 4.9 mV (``ramp``, ``tt``), with 4.2 to
-6.3 mV over the 20 samples.
+NMOS capacitor of the same size from ``stage`` to ``vss``.
 
 Drift and ripple decks
 ----------------------
@@ -118,57 +228,20 @@ the vectors that collect the results.
 ``ripple`` ran for more than 3 CPU minutes. Its zero-amplitude ripple source
 put a breakpoint every 0.5 us into the threshold run, and the hold run capped
 the step at 2 ns over its whole 2.1 ms. The ripple now starts after the end of
-the threshold run, and the hold run caps the step at 200 ns. The deck takes
-about 50 CPU seconds.
+the threshold run, and the hold run caps the step at 200 ns.
 
-Reference drift (open, stretch row)
------------------------------------
+Crossings of the specification's ranges
+---------------------------------------
 
-``ppm_per_c`` is 1820.7 ppm/C against 150 (``refdrift``, ``tt``). ``vref``
-falls from 0.8053 V at 0 C to 0.7084 V at 70 C, about -1.4 mV/K, which is three
-times the residual coefficient that the plan expects. The core current falls
-from 43.7 nA to 19.6 nA over the same range, so the triode MOS resistor does
-not turn the PTAT step into a PTAT current. No attempt at this row has been
-made yet.
+``ramp`` (nominal, ``--samples 0``) and ``refstart`` were run once at the
+crossings that the locked corners leave out. The ``--at`` runs use signoff
+directly. The passive crossings are hand copies of the signoff decks with the
+resistor and capacitor libraries swapped, run with the models that signoff
+loads. All are schematic.
 
-Locked corners
---------------
+@CROSS
 
-These figures come from the schematic, bench ``ramp`` with ``--samples 0``.
-The design was not tuned for these corners.
+CPU time
+--------
 
-=================  ===========  ==========  ==============
-Figure             ``ss_cold``  ``ff_hot``  Limit
-=================  ===========  ==========  ==============
-``rise_v``         1.4583 V     0.9029 V    1.1 to 1.5 V
-``hyst_v``         0.0809 V     -0.0783 V   0.04 to 0.10 V
-``early_max_v``    0.0052 V     0.998 V     0.2 V or less
-=================  ===========  ==========  ==============
-
-At ``ss_cold`` the fast charge raised the flag at 1.474 V, against 1.377 V
-for the slow falling threshold.
-
-Flag rises at 0.9 V on the slow ramp at ``ff_hot`` (open)
----------------------------------------------------------
-
-On the slow ramp at ``ff_hot`` the flag rose at a rail of 0.903 V and fell
-again at 0.981 V, so the deck reads these edges as the thresholds. A hand run
-of the same ramp shows the cause. From a rail of 0.5 V to 0.88 V the core
-sits in a partial state, with ``nbias`` at about 0.3 V (0.42 V when settled)
-and ``vref`` pulled up with the rail (0.73 V at a 0.82 V rail). The ready
-detector reads that high ``vref`` as settled and releases at once. When the
-core then starts at 0.9 V, ``vref`` drops to 0.52 V while the tap is at
-0.53 V, and the comparator raises the flag. The true rising edge of that run
-came at 1.074 V, because ``vref`` settles at 0.629 V at ``ff_hot``. This is
-also below the 1.1 V limit before any mismatch.
-
-The ready detector compares ``vref`` only with a copy of the core current, and
-that comparison does not tell a settled core from one whose ``vref`` floats
-high. At ``tt`` the same detector also releases during the ``vref`` overshoot
-of the start-up kick (0.715 V at 0.36 ms on the fast charge), before the dip to
-0.54 V. The flag stays low there only because the tap is still below
-``vref``. A detector that holds the flag low while ``vref`` is either above or
-below a replica of the ``vref`` branch biased from the core current would
-cover both cases. The spread of ``vref`` (0.629 V at ``ff_hot``, 0.863 V at
-``ss_cold``, against 0.774 V at ``tt``) must come down for the threshold row
-at the corners. No attempt at either has been made yet.
+@CPU
