@@ -34,8 +34,9 @@ set num_threads=1
 save v(vrefr) v(vrefl) i(Vmramp) i(Vmlive)
 
 * Run both copies past the end of the ramp
+* Cap the step at 2 us as in the ramp bench, because with 20 us the flag edge at the rising threshold stopped the run at ff_hot with a timestep too small.
 echo "refstart: rail ramp of 100 ms against a copy started live"
-tran 20u 120m
+tran 2u 120m
 meas tran vramp avg v(vrefr) from=115m to=120m
 meas tran vlive avg v(vrefl) from=115m to=120m
 meas tran iramp avg i(Vmramp) from=115m to=120m

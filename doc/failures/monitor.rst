@@ -30,7 +30,8 @@ on against a 100 MOhm rhigh pull-up on ``notready``. A half-started core
 carries a hundredth of its current or less, and with no ``nbias`` it carries
 none, so ``notready`` stays at the rail through the pull-up and ``XRS`` holds
 the flag low. The pull-up needs no bias, which also covers the comparator
-without bias. Two MOS capacitors keep the buffer in its flag-low state while
+without bias. The gain stage's pull-up is a copy of the core current, so it
+can't raise the flag without ``nbias`` either. Two MOS capacitors keep the buffer in its flag-low state while
 the rail rises faster than its picoamp currents can follow.
 
 Figures at the locked corners
@@ -43,9 +44,9 @@ mismatch samples, as mean and 3 sigma.
 ======================  ================  ==================  ==================  ==================
 Figure                  Limit             ``tt``              ``ss_cold``         ``ff_hot``
 ======================  ================  ==================  ==================  ==================
-``rise_v``, 3 sigma     1.1 to 1.5 V      @TTRISE             1.355 to 1.446 V    @FFRISE
-``hyst_v``, 3 sigma     0.04 to 0.10 V    @TTHYST             80.3 to 83.2 mV     @FFHYST
-``early_max_v``         0.2 V or less     @TTEARLY            2.7 mV              @FFEARLY
+``rise_v``, 3 sigma     1.1 to 1.5 V      @TTRISE             @SSRISE             @FFRISE
+``hyst_v``, 3 sigma     0.04 to 0.10 V    @TTHYST             @SSHYST             @FFHYST
+``early_max_v``         0.2 V or less     @TTEARLY            @SSEARLY            @FFEARLY
 ``pg_min_frac``         0.9 or more       @TTRIP              @SSRIP              @FFRIP
 ``vref_error_pct``      1.0 % or less     @TTRS               @SSRS               @FFRS
 ``total_na``            300 nA or less    @IQ                 not judged          not judged
@@ -138,11 +139,10 @@ slow ramp with ``ss`` devices and bcs passives at 0 C (a hand copy of the
 passives, and ``XRN`` could not sink the pull-up current. ``XRN`` is now
 2 by 10/1 um and ``ready`` sits on 126 MOhm.
 
-On the 2 V/ms charge from an empty rail the reference takes about 0.3 ms to
-settle at ``tt`` and over 1 ms at ``ss_cold``. The flag stays low until
-then, so it rose at a rail of 1.67 V at ``tt`` and did not rise within the
-1.1 ms of that run at ``ss_cold``. This delays the flag and never raises it
-early.
+On the 2 V/ms charge from an empty rail the reference and the ready detector
+settle later than the rail. The flag stays low until then, so it rose at a
+rail of 1.72 V at ``tt`` (0.87 ms) and did not rise within the 1.1 ms of that
+run at ``ss_cold``. This delays the flag and never raises it early.
 
 Transient runs stopped with a timestep too small
 ------------------------------------------------
@@ -197,9 +197,20 @@ stop ``refstart`` from failing.
 Fix: every monitor bench reaches the decoupling through a 1 Ohm route
 estimate, and carries the 50 fF rail trunk estimate of the top level. The
 flag's output stage is also long (1/2 um and 0.5/2 um) so that the rail sees
-no sharp current step at the flag edge. With this all 60 ``ramp`` samples
-finished (@MCNOTE). The top level (``bairn``) still connects its decoupling
-directly.
+no sharp current step at the flag edge. The top level (``bairn``) still
+connects its decoupling directly.
+
+With this, 1 of 20 ``tt`` samples still stopped (sample 15, 0.91 ms into the
+fast charge, trouble with node rail). There the ready detector released the
+flag with the rail already at 1.8 V, and the unlimited gain-stage PMOS drove
+``stage`` at microamps. A hand copy of that run stopped in 2 CPU seconds, and
+any small change let it finish (an ideal decoupling capacitor, no limiter,
+no 100 fF flag load, no rail trunk estimate, 10 Ohm of route, or 1 pF more on
+the rail), so no single node could be blamed by removal. The gain stage's
+pull-up is now limited to a copy of the core current (``XGL``, about 7 nA),
+which bounds the slew of ``stage`` at the flag edge to about 0.2 V/us and
+also keeps the flag low without ``nbias``. Comparator delay moved the rising
+threshold by 0.8 mV (``ramp``, ``tt``). @MCNOTE
 
 A ``ramp`` sample now takes @CPUSAMPLE CPU seconds.
 
