@@ -41,19 +41,27 @@ All figures come from the schematic, with ``signoff sim signoff/bairn.toml
 BENCH --corner CORNER``. The threshold rows are taken over the 20 fixed-seed
 mismatch samples, as mean and 3 sigma.
 
-======================  ================  ==================  ==================  ==================
-Figure                  Limit             ``tt``              ``ss_cold``         ``ff_hot``
-======================  ================  ==================  ==================  ==================
-``rise_v``, 3 sigma     1.1 to 1.5 V      @TTRISE             @SSRISE             @FFRISE
-``hyst_v``, 3 sigma     0.04 to 0.10 V    @TTHYST             @SSHYST             @FFHYST
-``early_max_v``         0.2 V or less     @TTEARLY            @SSEARLY            @FFEARLY
-``pg_min_frac``         0.9 or more       @TTRIP              @SSRIP              @FFRIP
-``vref_error_pct``      1.0 % or less     @TTRS               @SSRS               @FFRS
-``total_na``            300 nA or less    @IQ                 not judged          not judged
-``ppm_per_c``           150 (stretch)     @TTPPM              @SSPPM              @FFPPM
-======================  ================  ==================  ==================  ==================
+===================  ==============  ================  ================  ================
+Figure               Limit           ``tt``            ``ss_cold``       ``ff_hot``
+===================  ==============  ================  ================  ================
+``rise_v``, 3 sigma  1.1 to 1.5 V    1.276 to 1.367 V  1.356 to 1.447 V  1.184 to 1.274 V
+``hyst_v``, 3 sigma  0.04 to 0.10 V  75.1 to 77.9 mV   81.1 to 83.6 mV   68.1 to 71.3 mV
+``early_max_v``      0.2 V or less   2.1 mV            2.7 mV            5.3 mV
+``pg_min_frac``      0.9 or more     0.9725            0.9741            0.9703
+``vref_error_pct``   1.0 % or less   0.0 %             0.0 %             0.0 %
+``total_na``         300 nA or less  124.1 nA          not judged        not judged
+``ppm_per_c``        150 (stretch)   206.1             205.9             206.8
+===================  ==============  ================  ================  ================
 
-@SETTLED
+The 20 samples of ``ramp`` finished at every corner. Over them ``rise_v``
+has a mean of 1.3214 V at ``tt``, 1.4013 V at ``ss_cold`` and 1.2291 V at
+``ff_hot``, each with a sigma of 15 mV (7.3 mV with the first cut's reference), and
+``hyst_v`` a sigma of 0.5 mV.
+``early_max_v`` was 6.4 mV at most over the ``ff_hot`` samples.
+``pg_low_start`` is judged on the nominal run. ``vref`` settles at 0.7792 V
+(``tt``), 0.8252 V (``ss_cold``, 1.0 V rail) and 0.7260 V (``ff_hot``), with
+core currents of 27.0, 22.1 and 33.9 nA (``refstart``). The ramped and live
+copies of ``refstart`` agree to the six digits printed at every corner.
 
 Reference current and drift (R16)
 ---------------------------------
@@ -69,17 +77,13 @@ step plus the gate-source voltage of ``XC1`` to ``XC4``. The sizes were found
 in hand DC sweeps of the reference alone over 0 to 70 C (schematic, rail held
 at the corner supply). Each attempt is listed below.
 
-=========================================  ==============================  ==============================
-Attempt                                    ``vref`` at ``tt`` 0/27/70 C    Outcome
-=========================================  ==============================  ==============================
-Resistor gate on ``vref``                  0.910, 0.911, 0.909 V           Core current 128 to 151 nA and ``vref`` near
-                                                                           the zero-coefficient point, too high for the
-                                                                           1.0 V rail at ``ss_cold``
-Own gate branch, ``XC`` 0.3/10 um          0.778, 0.770, 0.758 V           ``vgate`` 0.93 V at ``ss_cold``, only 70 mV
-                                                                           under the rail
-Own gate branch, ``XC`` 2/10 um,           0.782, 0.779, 0.771 V           Kept. ``ss_cold`` 0.825 V, ``ff_hot``
-``XR`` 0.8/10 um                                                           0.726 V, ``vgate`` 0.80 V at ``ss_cold``
-=========================================  ==============================  ==============================
+=================================================  =============================  =====================================================
+Attempt                                            ``vref`` at ``tt``, 0/27/70 C  Outcome
+=================================================  =============================  =====================================================
+Resistor gate on ``vref``                          0.910, 0.911, 0.909 V          128 to 151 nA, ``vref`` too high for a 1.0 V rail
+Own gate branch, ``XC`` 0.3/10 um                  0.778, 0.770, 0.758 V          ``vgate`` 0.93 V at ``ss_cold``, 70 mV under the rail
+Own gate branch, ``XC`` 2/10 um, ``XR`` 0.8/10 um  0.782, 0.779, 0.771 V          kept, ``vgate`` 0.80 V at ``ss_cold``
+=================================================  =============================  =====================================================
 
 With the final sizes the core current rises from 23.4 nA at 0 C to 32.2 nA
 at 70 C (``refdrift``, ``tt``). ``vref`` falls by 0.16 mV/K, so
@@ -210,9 +214,16 @@ the rail), so no single node could be blamed by removal. The gain stage's
 pull-up is now limited to a copy of the core current (``XGL``, about 7 nA),
 which bounds the slew of ``stage`` at the flag edge to about 0.2 V/us and
 also keeps the flag low without ``nbias``. Comparator delay moved the rising
-threshold by 0.8 mV (``ramp``, ``tt``). @MCNOTE
+threshold by 0.8 mV (``ramp``, ``tt``). With this all 60 ``ramp`` samples
+finished at the three corners.
 
-A ``ramp`` sample now takes @CPUSAMPLE CPU seconds.
+``refstart`` first capped its step at 20 us, and its ramped copy stopped at
+``ff_hot`` at 61.5 ms, where the rail passes the rising threshold (trouble
+with node railramp). It now caps the step at 2 us as ``ramp`` does, and it
+finished at every corner. The flag edge taken with a long step is therefore
+still a hazard in any new monitor deck.
+
+A ``ramp`` sample now takes 26 to 32 CPU seconds.
 
 Note that a small cap_cmim makes a femtosecond node for the same reason, so
 the comparator uses MOS capacitors instead.
@@ -250,9 +261,40 @@ directly. The passive crossings are hand copies of the signoff decks with the
 resistor and capacitor libraries swapped, run with the models that signoff
 loads. All are schematic.
 
-@CROSS
+==============================  ==========  ==========  ===============  ==================
+Crossing                        ``rise_v``  ``hyst_v``  ``early_max_v``  ``vref_error_pct``
+==============================  ==========  ==========  ===============  ==================
+ss, 70 C, 1.0 V, wcs            1.3775 V    79.5 mV     2.8 mV           0.0 %
+ff, 0 C, 2.0 V, bcs             1.2455 V    72.1 mV     2.0 mV           0.0 %
+ff, 70 C, 1.0 V, bcs            not run     not run     not run          0.0 %
+ss, 0 C, 1.0 V, bcs (by hand)   1.3980 V    81.6 mV     2.7 mV           0.0 %
+ff, 70 C, 2.0 V, wcs (by hand)  1.2270 V    70.3 mV     5.3 mV           0.0 %
+==============================  ==========  ==========  ===============  ==================
+
+``ramp`` sweeps the rail itself and does not use the corner supply, so the
+1.0 V crossing at ``ff`` and 70 C applies to ``refstart`` alone. The slow ramp
+passes through 1.0 V with the flag low at every crossing.
+
+The ``ss`` with bcs crossing found a failure, which is mended. With the
+earlier ready detector (``XRN`` at 2/2 um, 88 MOhm on ``ready``) the flag never
+rose on the slow ramp there, as described above.
 
 CPU time
 --------
 
-@CPU
+CPU seconds of one run, measured with ``time`` around ``signoff sim`` (the
+``ramp`` figure is the whole 20-sample run plus the nominal run, divided by
+21).
+
+===============  ======  ===========  ==========
+Bench            ``tt``  ``ss_cold``  ``ff_hot``
+===============  ======  ===========  ==========
+``ramp``         27      32           26
+``refstart``     71      81           80
+``ripple``       40      43           35
+``refdrift``     23      27           27
+``iq``           10      not run      not run
+===============  ======  ===========  ==========
+
+The 21 ``ramp`` runs took 566, 665 and 552 CPU seconds at ``tt``,
+``ss_cold`` and ``ff_hot``.
