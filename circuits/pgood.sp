@@ -41,17 +41,17 @@ XLDO out1 load rail rail sg13_hv_pmos w=4u l=6u ng=1
 * Gain stage, current-limited pull-up
 * The pull-up is limited to a copy of the core current, because at a high rail an unlimited XGP drove
 * stage so fast at release that the flag edge stalled the transient step control.
-XGL glimit pbias rail rail sg13_hv_pmos w=4u l=10u ng=1 $ about 7 nA, twice what XGN sinks, and off without nbias
+XGL glimit pbias rail rail sg13_hv_pmos w=4u l=10u ng=1 $ about 7.7 nA, twice what XGN sinks, and off without nbias
 XGP stage out1 glimit rail sg13_hv_pmos w=1u l=4u ng=1
 XGN stage nbias vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ about 3.4 nA, the only static current with the flag high
 
 * Release once the reference carries its settled current
-* A copy of the core current develops about 0.85 V across rhigh (tt) and turns XRN on. A half-started
+* A copy of the core current develops about 0.97 V across rhigh (tt) and turns XRN on. A half-started
 * core carries a hundredth of its current or less, so ready stays near vss and the flag is held low.
-XBN pbias nbias vss vss sg13_hv_nmos w=1u l=10u ng=1 $ copies the nbias diode, about 7 nA
+XBN pbias nbias vss vss sg13_hv_nmos w=1u l=10u ng=1 $ copies the nbias diode, about 7.7 nA
 XBD pbias pbias rail rail sg13_hv_pmos w=4u l=10u ng=1
 XRL ready pbias rail rail sg13_hv_pmos w=4u l=10u ng=1
-XRD1 ready d1 vss rhigh w=0.5u l=240u b=7 $ 20 segments of 6.3 MOhm, 126 MOhm for 0.85 V at 7 nA (tt)
+XRD1 ready d1 vss rhigh w=0.5u l=240u b=7 $ 20 segments of 6.3 MOhm, 126 MOhm for 0.97 V at 7.7 nA (tt)
 XRD2 d1 d2 vss rhigh w=0.5u l=240u b=7
 XRD3 d2 d3 vss rhigh w=0.5u l=240u b=7
 XRD4 d3 d4 vss rhigh w=0.5u l=240u b=7

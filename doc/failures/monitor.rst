@@ -25,14 +25,15 @@ of a 24-unit rhigh divider with ``vref``. The flag switches two units at the
 bottom of the divider for the hysteresis, so the rising threshold is
 ``vref`` times 22/13. A ready detector holds the gain stage low until the
 reference carries its settled current. A copy of the core current develops
-about 0.85 V across 126 MOhm of rhigh at node ``ready``, which turns ``XRN``
+about 0.97 V across 126 MOhm (``tt``) of rhigh at node ``ready``, which turns ``XRN``
 on against a 100 MOhm rhigh pull-up on ``notready``. A half-started core
 carries a hundredth of its current or less, and with no ``nbias`` it carries
 none, so ``notready`` stays at the rail through the pull-up and ``XRS`` holds
 the flag low. The pull-up needs no bias, which also covers the comparator
 without bias. The gain stage's pull-up is a copy of the core current, so it
-can't raise the flag without ``nbias`` either. Two MOS capacitors keep the buffer in its flag-low state while
-the rail rises faster than its picoamp currents can follow.
+can't raise the flag without ``nbias`` either. Two MOS capacitors keep the
+buffer in its flag-low state while the rail rises faster than its picoamp
+currents can follow.
 
 Figures at the locked corners
 -----------------------------
@@ -211,7 +212,7 @@ flag with the rail already at 1.8 V, and the unlimited gain-stage PMOS drove
 any small change let it finish (an ideal decoupling capacitor, no limiter,
 no 100 fF flag load, no rail trunk estimate, 10 Ohm of route, or 1 pF more on
 the rail), so no single node could be blamed by removal. The gain stage's
-pull-up is now limited to a copy of the core current (``XGL``, about 7 nA),
+pull-up is now limited to a copy of the core current (``XGL``, about 7.7 nA),
 which bounds the slew of ``stage`` at the flag edge to about 0.2 V/us and
 also keeps the flag low without ``nbias``. Comparator delay moved the rising
 threshold by 0.8 mV (``ramp``, ``tt``). With this all 60 ``ramp`` samples
