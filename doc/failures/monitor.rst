@@ -63,6 +63,9 @@ has a mean of 1.3214 V at ``tt``, 1.4013 V at ``ss_cold`` and 1.2291 V at
 (``tt``), 0.8252 V (``ss_cold``, 1.0 V rail) and 0.7260 V (``ff_hot``), with
 core currents of 27.0, 22.1 and 33.9 nA (``refstart``). The ramped and live
 copies of ``refstart`` agree to the six digits printed at every corner.
+The whole front end (``frontend``, ``tt``) started the new monitor live at
+1.55 V with ``vref`` at 0.7792 V, and gave 10.10 uA into the storage
+capacitor with ``pg_min_frac`` of 1.0. It was not run at the other corners.
 
 Reference current and drift (R16)
 ---------------------------------
