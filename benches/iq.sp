@@ -9,7 +9,11 @@ Vmref rail railref 0
 Xref railref vref nbias 0 reference
 Xpg rail vref nbias pgood 0 pgood
 Xlim rail 0 limiter
-Xdec rail 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+* Reach the decoupling through its route resistance, because the 55 mOhm of cap_cmim alone leaves a
+* femtosecond rail node that stopped runs at the flag edge and the start-up kick with a timestep too small.
+Xdec decap 0 cap_cmim w=115u l=115u $ 20 pF on-chip decoupling
+Rdec rail decap 1 $ wire estimate, route to the decoupling plate
+Cwrail rail 0 50f $ wire estimate, rail trunk
 Cin pgood 0 100f $ sensor logic input estimate
 
 .control
@@ -28,8 +32,8 @@ let core = iref * 1e9
 echo "iq: reference current"
 print core vrefend
 
-* Print the total only for a live reference, 34 nA by design
-if core < 17 or vrefend < 0.6 or vrefend > 0.9
+* Print the total only for a live reference, 27 nA by design
+if core < 13.5 or vrefend < 0.6 or vrefend > 0.9
   echo "iq: reference not alive, so no total is printed"
 else
   let total_na = total
