@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -40,14 +41,15 @@ def read_waveforms(path, names):
         raise MeasureError(f"{path}: waveform file is missing") from None
     except OSError as error:
         raise MeasureError(f"{path}: cannot read waveform file ({error})") from None
-    lines = [(number, line.split())
+    lines = [(number, line)
              for number, line in enumerate(text.splitlines(), start=1)
              if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: waveform file is empty")
 
     # Match the header
-    header_number, header = lines[0]
+    header_number, header_line = lines[0]
+    header = header_line.split()
     keys = [_vector_key(name) for name in header]
     if keys[0] != "time":
         raise MeasureError(
@@ -67,10 +69,14 @@ def read_waveforms(path, names):
             raise MeasureError(f"{path}: more than one column matches {name!r}")
         columns[name] = found[0]
 
-    # Check every token
+    # Check every row, and every token of a row that fails
     width = len(header)
-    tokens = []
-    for number, fields in lines[1:]:
+    row_pattern = re.compile(
+        r"\s*" + r"\s+".join([_NUMBER.pattern] * width) + r"\s*")
+    for number, line in lines[1:]:
+        if row_pattern.fullmatch(line):
+            continue
+        fields = line.split()
         if len(fields) != width:
             raise MeasureError(
                 f"{path} line {number}: {len(fields)} values where the header names {width}")
@@ -83,10 +89,10 @@ def read_waveforms(path, names):
                 kind = "nan or inf" if not finite else "non-numeric"
                 raise MeasureError(
                     f"{path} line {number}: {kind} value {field!r} in column {name}")
-        tokens.extend(fields)
     rows = len(lines) - 1
     if rows < 2:
         raise MeasureError(f"{path}: {rows} data rows, at least 2 are needed")
+    tokens = " ".join(line for _, line in lines[1:]).split()
 
     # Convert and check values
     data = np.array(tokens, dtype=float).reshape(rows, width)
@@ -94,7 +100,7 @@ def read_waveforms(path, names):
     if bad.size:
         row, column = bad[0]
         raise MeasureError(
-            f"{path} line {lines[row + 1][0]}: value {lines[row + 1][1][column]!r} "
+            f"{path} line {lines[row + 1][0]}: value {lines[row + 1][1].split()[column]!r} "
             f"in column {header[column]} overflows to inf")
     time = data[:, 0]
     steps = np.diff(time)
@@ -211,6 +217,172 @@ def check_settled(time, nodes, period, limit=2e-3, cycles=200):
     return drifts
 
 
+# Settling judgement
+
+# Limits for a node voltage, in V: drift over the judged window, a flat trend
+# difference, the move left to go, and the resolution below which a trend
+# difference counts as zero.
+VOLTAGE_LIMITS = {"drift": 2e-3, "flat": 0.5e-3, "remaining": 5e-3, "resolution": 0.05e-3}
+
+# The same limits for the core's current, as fractions of its scale, in the
+# ratio of the 0.5 % drift limit to the 2 mV one.
+CURRENT_LIMITS = {"drift": 5e-3, "flat": 1.25e-3, "remaining": 12.5e-3, "resolution": 0.125e-3}
+
+SHRINK_RATIO = 0.8
+TREND_POINTS = 5
+TREND_CYCLES = 10
+
+
+@dataclass
+class Settling:
+    name: str
+    drift: float
+    means: list
+    trend: str
+    remaining: float
+    settled: bool
+    score: float
+    unit: str
+
+    def describe(self):
+        scale, unit = (1e3, "mV") if self.unit == "V" else (1e2, "%")
+        means = ", ".join(f"{scale * m:.4g}" for m in self.means)
+        return (f"{self.name}: drift {scale * self.drift:.3g} {unit}, trend {self.trend} "
+                f"({means}), {scale * self.remaining:.3g} {unit} left")
+
+
+def trend_means(time, values, period, points=TREND_POINTS, cycles=TREND_CYCLES, skip=0.1):
+    """Means over a few whole cycles, at points spaced evenly across the run.
+
+    The first tenth of the run is skipped, because a continued run starts
+    with the match's own turn-on."""
+    time = _check_time(time)
+    values = _check_values(time, values)
+    period = _check_number(period, "period")
+    if points < 4:
+        raise MeasureError(f"a trend needs at least 4 points, got {points}")
+    span = time[-1] - time[0]
+    block = cycles * period
+    first_end = time[0] + skip * span + block
+    if first_end >= time[-1] or (time[-1] - first_end) / (points - 1) < block:
+        raise MeasureError(
+            f"record of {span / period:.1f} cycles is too short for {points} trend points "
+            f"of {cycles} cycles")
+    ends = np.linspace(first_end, time[-1], points)
+    edges = np.concatenate([[end - block, end] for end in ends])
+    integral = _integral(time, values, edges).reshape(points, 2)
+    return (integral[:, 1] - integral[:, 0]) / block
+
+
+def judge_trend(means, limits):
+    """Classify a trend of means and extrapolate the move left to go (signed)."""
+    means = np.asarray(means, dtype=float)
+    if means.ndim != 1 or means.size < 4 or not np.all(np.isfinite(means)):
+        raise MeasureError(f"a trend needs at least 4 finite means, got {means.tolist()}")
+    differences = np.diff(means)
+    flat = bool(np.all(np.abs(differences) < limits["flat"]))
+
+    # Steps below the resolution count as zero
+    steps = np.where(np.abs(differences) < limits["resolution"], 0.0, differences)
+    moving = np.flatnonzero(steps)
+    if moving.size == 0:
+        return "flat", True, 0.0
+    head = steps[:moving[-1] + 1]
+    resolved = moving[-1] < steps.size - 1
+
+    # One direction throughout, so extrapolate as a geometric series
+    if np.all(np.sign(head) == np.sign(head[0])) and np.all(head != 0):
+        ratios = head[1:] / head[:-1]
+        if resolved:
+            return "shrinking", bool(np.all(ratios < SHRINK_RATIO)), 0.0
+        slowest = float(np.max(ratios))
+        if slowest >= 1:
+            left = math.copysign(math.inf, head[-1])
+        else:
+            left = float(head[-1] * slowest / (1 - slowest))
+        if slowest < SHRINK_RATIO:
+            return "shrinking", True, left
+        return ("flat" if flat else "slowing"), flat, left
+
+    # Turns round, so the spread is the best bound on the move
+    left = float(np.max(np.abs(differences)))
+    return ("flat" if flat else "turning"), flat, left
+
+
+def judge_node(name, time, values, period, limits, cycles=200, unit="V", scale=1.0):
+    time = _check_time(time)
+    values = _check_values(time, values, name)
+    scale = _check_number(scale, f"scale of {name}")
+    if scale <= 0:
+        raise MeasureError(f"scale of {name} must be positive, got {scale}")
+    window_means = cycle_means(time, values, period, cycles) / scale
+    spread = float(window_means.max() - window_means.min())
+    means = trend_means(time, values, period) / scale
+    trend, trend_ok, left = judge_trend(means, limits)
+    settled = (spread < limits["drift"] and trend_ok and abs(left) < limits["remaining"])
+    score = max(spread / limits["drift"], abs(left) / limits["remaining"],
+                1.0 if not trend_ok else 0.0)
+    return Settling(name, spread, means.tolist(), trend, left, settled, score, unit)
+
+
+def judge_settling(time, nodes, period, currents=None, cycles=200):
+    """Judge every node voltage and current of a held run; give each verdict.
+
+    currents maps a name to (values, scale), and its limits are fractions of
+    that scale."""
+    if not nodes:
+        raise MeasureError("no nodes given to the settling judgement")
+    verdicts = []
+    for name in sorted(nodes):
+        try:
+            verdicts.append(judge_node(name, time, nodes[name], period, VOLTAGE_LIMITS, cycles))
+        except MeasureError as error:
+            raise MeasureError(f"node {name}: {error}") from None
+    for name in sorted(currents or {}):
+        values, scale = currents[name]
+        try:
+            verdicts.append(judge_node(name, time, values, period, CURRENT_LIMITS, cycles,
+                                       unit="A", scale=scale))
+        except MeasureError as error:
+            raise MeasureError(f"current {name}: {error}") from None
+    return verdicts
+
+
+def worst(verdicts):
+    if not verdicts:
+        raise MeasureError("no verdicts to pick the worst from")
+    return max(verdicts, key=lambda verdict: (verdict.score, verdict.name))
+
+
+# Rail net current
+
+def slope(time, values, period, cycles=200):
+    """Least-squares slope of the cycle means over the window, in units per second."""
+    means = cycle_means(time, values, period, cycles)
+    centres = (np.arange(means.size) + 0.5) * _check_number(period, "period")
+    return float(np.polyfit(centres, means, 1)[0])
+
+
+def rail_net_current(time, rail, period, capacitance, load_current, store_current=None,
+                     limit=0.02, cycles=200):
+    """Net current into the rail, which must stay within limit of the load current."""
+    capacitance = _check_number(capacitance, "rail capacitance")
+    load_current = _check_number(load_current, "load current")
+    if capacitance <= 0:
+        raise MeasureError(f"rail capacitance must be positive, got {capacitance} F")
+    if load_current <= 0:
+        raise MeasureError(f"load current must be positive, got {load_current} A")
+    net = capacitance * slope(time, rail, period, cycles)
+    if store_current is not None:
+        net += cycle_mean(time, store_current, period, cycles)
+    if abs(net) > limit * load_current:
+        raise MeasureError(
+            f"rail net current {net:.4g} A is {100 * abs(net) / load_current:.3g} % of the "
+            f"load current {load_current:.4g} A, more than {100 * limit:.3g} %, so the free "
+            "run is still moving away from its starting point")
+    return net
+
+
 # Power and efficiency
 
 def available_power(dbm):
@@ -242,6 +414,51 @@ def pce(time, voltage, current, available, period, cycles=200):
             f"load power is {power:.6e} W, not positive "
             "(reversed current sign or a dead rectifier)")
     return 100 * power / available
+
+
+def power_budget(time, source, port, rf, series_current, resistor_drops, output_power,
+                 available, period, resistance=50.0, cycles=200, tolerance=0.01):
+    """Split the available power into reflected, coil loss and core input.
+
+    source is the open-circuit source voltage behind the port resistance, port
+    the port voltage, rf the core's input, series_current the current from the
+    match into the core, and resistor_drops (drop, ohms) pairs of the match's
+    lossy elements. The parts must add up to the available power within
+    tolerance of it."""
+    time = _check_time(time)
+    source = _check_values(time, source, "source voltage")
+    port = _check_values(time, port, "port voltage")
+    rf = _check_values(time, rf, "core input voltage")
+    series_current = _check_values(time, series_current, "series current")
+    available = _check_number(available, "available power")
+    output_power = _check_number(output_power, "output power")
+    resistance = _check_number(resistance, "port resistance")
+    if available <= 0 or resistance <= 0:
+        raise MeasureError("available power and port resistance must be positive")
+    if not resistor_drops:
+        raise MeasureError("the match has no lossy element to count")
+
+    # The reflected wave is what the port adds to the incident half of the source
+    reflected = cycle_mean(time, (port - source / 2) ** 2, period, cycles) / resistance
+    coil = 0.0
+    for drop, ohms in resistor_drops:
+        ohms = _check_number(ohms, "match resistance")
+        if ohms <= 0:
+            raise MeasureError(f"match resistance must be positive, got {ohms}")
+        coil += cycle_mean(time, _check_values(time, drop, "resistor drop") ** 2,
+                           period, cycles) / ohms
+    core = cycle_mean(time, rf * series_current, period, cycles)
+    if core <= 0:
+        raise MeasureError(
+            f"core input power is {core:.4g} W, not positive (reversed current sign?)")
+    residual = available - reflected - coil - core
+    if abs(residual) > tolerance * available:
+        raise MeasureError(
+            f"power budget does not close: reflected {reflected:.4g}, coil {coil:.4g} and "
+            f"core {core:.4g} W leave {residual:.4g} W of the available {available:.4g} W")
+    return {"reflected": reflected / available, "coil": coil / available,
+            "core_in": core, "core_efficiency": output_power / core,
+            "residual": residual / available}
 
 
 # Held-rail operating point

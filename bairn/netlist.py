@@ -1,7 +1,10 @@
 """SPICE hierarchy walk."""
 
+import ast
+import operator
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .measure import MeasureError
 
@@ -19,6 +22,8 @@ class Subcircuit:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+    parameters: dict = field(default_factory=dict)
+    elements: list = field(default_factory=list)
 
 
 @dataclass
@@ -37,6 +42,95 @@ class Instance:
     path: str
     subcircuit: str
     nets: dict
+
+
+@dataclass
+class Element:
+    """A resistor, capacitor or inductor, or a kit cell such as cap_cmim."""
+    path: str
+    kind: str
+    nets: list
+    value: object
+    parameters: dict
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "mil": 25.4e-6}
+_SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+              ast.Div: operator.truediv, ast.Pow: operator.pow,
+              ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def number(text, parameters=None):
+    """Value of a SPICE number or a {} expression of numbers and parameters."""
+    parameters = parameters or {}
+    text = str(text).strip().lower()
+    if text.startswith(("{", "'")):
+        text = text[1:-1]
+    plain = _SPICE_NUMBER.fullmatch(text)
+    if plain:
+        return float(plain.group(1)) * SUFFIXES.get(plain.group(2), 1.0)
+
+    # Swap SPICE numbers for plain ones, then evaluate the arithmetic only
+    def plain_number(match):
+        if match.group(0)[0].isalpha() or match.group(0)[0] == "_":
+            return match.group(0)
+        value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+        return repr(value)
+
+    source = re.sub(r"[a-z_][a-z0-9_]*|(\d+\.?\d*(?:e[+-]?\d+)?|\.\d+(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*",
+                    plain_number, text)
+    try:
+        tree = ast.parse(source, mode="eval")
+    except SyntaxError:
+        raise MeasureError(f"cannot read the value {text!r}") from None
+
+    def evaluate(node):
+        if isinstance(node, ast.Expression):
+            return evaluate(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in parameters:
+                raise MeasureError(f"parameter {node.id} of {text!r} has no value")
+            return number(parameters[node.id], parameters)
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](evaluate(node.operand))
+        raise MeasureError(f"cannot evaluate {text!r}")
+
+    return evaluate(tree)
+
+
+def _tokens(line):
+    # Keep a braced expression in one token, even with spaces inside
+    tokens, depth, current = [], 0, ""
+    for character in line:
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+        if character.isspace() and depth == 0:
+            if current:
+                tokens.append(current)
+            current = ""
+        else:
+            current += character
+    if current:
+        tokens.append(current)
+    return tokens
+
+
+def _split(tokens):
+    positional = [t.lower() for t in tokens if "=" not in t]
+    named = {}
+    for token in tokens:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            named[key.lower()] = value
+    return positional, named
 
 
 def _logical_lines(text):
@@ -59,15 +153,15 @@ def parse(text):
     subcircuits = {}
     current = None
     for line in _logical_lines(text):
-        tokens = line.split()
+        tokens = _tokens(line)
         keyword = tokens[0].lower()
 
         # Open and close definitions
         if keyword == ".subckt":
             if current is not None:
                 raise MeasureError(f"nested .subckt {tokens[1]} inside {current.name}")
-            ports = [token.lower() for token in tokens[2:] if "=" not in token]
-            current = Subcircuit(tokens[1].lower(), ports)
+            ports, defaults = _split(tokens[2:])
+            current = Subcircuit(tokens[1].lower(), ports, parameters=defaults)
             continue
         if keyword == ".ends":
             if current is None:
@@ -78,10 +172,17 @@ def parse(text):
 
         # Keep instances of subcircuits and kit devices
         if current is not None and keyword.startswith("x"):
-            positional = [token.lower() for token in tokens[1:] if "=" not in token]
+            positional, named = _split(tokens[1:])
             if len(positional) < 2:
                 raise MeasureError(f"instance line without nets and model: {line!r}")
-            current.instances.append((tokens[0].lower(), positional[:-1], positional[-1]))
+            current.instances.append((keyword, positional[:-1], positional[-1], named))
+
+        # Keep two-terminal passives
+        elif current is not None and keyword[0] in "rcl":
+            positional, named = _split(tokens[1:])
+            if len(positional) < 3:
+                raise MeasureError(f"element line without two nets and a value: {line!r}")
+            current.elements.append((keyword, positional[:2], positional[2], named))
     if current is not None:
         raise MeasureError(f".subckt {current.name} is not closed")
     return subcircuits
@@ -89,12 +190,20 @@ def parse(text):
 
 def walk(subcircuits, top, prefix, nets=None):
     """Flatten top under the instance path prefix, giving MOS devices and instances."""
+    devices, instances, _ = flatten(subcircuits, top, prefix, nets)
+    return devices, instances
+
+
+def flatten(subcircuits, top, prefix, nets=None, parameters=None):
+    """Flatten top, giving MOS devices, instances and passive elements."""
     top = top.lower()
     if top not in subcircuits:
         raise MeasureError(f"no .subckt {top} in the netlist")
     definition = subcircuits[top]
     nets = dict(nets or {})
-    devices, instances = [], []
+    scope = dict(definition.parameters)
+    scope.update(parameters or {})
+    devices, instances, elements = [], [], []
 
     def net(name):
         if name in GLOBAL_NETS:
@@ -104,7 +213,10 @@ def walk(subcircuits, top, prefix, nets=None):
         return f"{prefix}.{name}"
 
     instances.append(Instance(prefix, top, {port: net(port) for port in definition.ports}))
-    for name, connections, model in definition.instances:
+    for name, connections, value, named in definition.elements:
+        elements.append(Element(f"{prefix}.{name}", name[0], [net(c) for c in connections],
+                                value, dict(scope, **named)))
+    for name, connections, model, named in definition.instances:
         path = f"{prefix}.{name}"
         if model in MOS_MODELS:
             if len(connections) != 4:
@@ -117,10 +229,98 @@ def walk(subcircuits, top, prefix, nets=None):
                 raise MeasureError(
                     f"{path}: {model} has {len(child.ports)} ports, {len(connections)} nets given")
             mapping = {port: net(c) for port, c in zip(child.ports, connections)}
-            more_devices, more_instances = walk(subcircuits, model, path, mapping)
-            devices += more_devices
-            instances += more_instances
-    return devices, instances
+
+            # Instance parameters are read in the parent's scope
+            overrides = {key: repr(number(text, scope)) for key, text in named.items()}
+            more = flatten(subcircuits, model, path, mapping, overrides)
+            devices += more[0]
+            instances += more[1]
+            elements += more[2]
+        else:
+            elements.append(Element(path, model, [net(c) for c in connections], None,
+                                    dict(scope, **named)))
+    return devices, instances, elements
+
+
+def core_nets(devices, instances, elements, inside):
+    """Every net under the instance path inside, as the walk names it."""
+    found = set()
+    for device in devices:
+        found |= {device.drain, device.gate, device.source, device.bulk}
+    for instance in instances:
+        found |= set(instance.nets.values())
+    for element in elements:
+        found |= set(element.nets)
+    return sorted(n for n in found if n.startswith(f"{inside}."))
+
+
+# Kit capacitor density
+
+def cmim_density(header):
+    """Area and edge capacitance of cap_cmim (F/um^2, F/um) at the header's corner."""
+    header = Path(header)
+    if not header.is_file():
+        raise MeasureError(f"{header}: model header is missing")
+    library = None
+    for line in header.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].lower() == ".lib" and Path(fields[1]).name.lower() == "cornercap.lib":
+            library = (Path(fields[1]), fields[2].lower())
+    if library is None:
+        raise MeasureError(f"{header}: no .lib line for cornerCAP.lib")
+    path, section = library
+    if not path.is_file():
+        raise MeasureError(f"{path}: capacitor corner library is missing")
+
+    # Read the corner's area parameter
+    area = None
+    inside = False
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".lib" and len(fields) == 2:
+            inside = fields[1].lower() == section
+        elif word == ".endl":
+            inside = False
+        elif inside and word == ".param":
+            match = re.fullmatch(r"\.param\s+cap_carea\s*=\s*(.+)", line.strip(), re.IGNORECASE)
+            if match:
+                area = number(match.group(1).strip())
+    if area is None:
+        raise MeasureError(f"{path}: section {section} sets no cap_carea")
+
+    # Read the edge term of the model
+    models = path.parent / "capacitors_mod.lib"
+    if not models.is_file():
+        raise MeasureError(f"{models}: capacitor model library is missing")
+    match = re.search(r"\.model\s+cmim_core\s+c\s*\(([^)]*)\)", models.read_text(), re.IGNORECASE)
+    edge = re.search(r"cjsw\s*=\s*(\S+)", match.group(1), re.IGNORECASE) if match else None
+    if edge is None:
+        raise MeasureError(f"{models}: no cmim_core model with CJSW")
+    return area, number(edge.group(1))
+
+
+def capacitance(element, density):
+    """Capacitance of a C element or a cap_cmim instance."""
+    if element.kind == "c":
+        return number(element.value, element.parameters)
+    if element.kind == "cap_cmim":
+        area, edge = density
+        width = number(element.parameters.get("w", "7u"), element.parameters) * 1e6
+        length = number(element.parameters.get("l", "7u"), element.parameters) * 1e6
+        return area * width * length + edge * 2 * (width + length)
+    raise MeasureError(f"{element.path}: {element.kind} is not a capacitor")
+
+
+def grounded_capacitance(elements, net, density):
+    """Capacitance from net to ground, over every C element and cap_cmim."""
+    total = 0.0
+    for element in elements:
+        if element.kind in ("c", "cap_cmim") and set(element.nets) == {net, "0"}:
+            total += capacitance(element, density)
+    return total
 
 
 def vector(net):

@@ -1,6 +1,9 @@
 """RF benches of the Bairn front end."""
 
+import math
 import os
+import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +15,23 @@ from . import measure, netlist
 FREQUENCY = 2.45e9
 PERIOD = 1 / FREQUENCY
 CYCLES = 200
-STOP = 0.6e-6
+
+# A run is a whole number of RF cycles, so a continued run keeps the source phase
+RUN_CYCLES = 1470
+STOP = RUN_CYCLES * PERIOD
 MAX_STEP = "8p"
+COARSE_STEP = "12p"
+CONTINUATIONS = 4
+
+# An extrapolated move is capped, because a ratio read from a short trend is rough
+MOVE_CAP = 0.05
+
+# A failed run whose worst node is within this factor of its limits is
+# continued at the fine step at once, since it is likely to settle there
+NEAR_SCORE = 2.0
+
+# A free run must close its power budget within this share of the available power
+BUDGET_TOLERANCE = 0.01
 THIN_OXIDE_V = 1.65
 THICK_OXIDE_V = 3.3
 
@@ -67,75 +85,7 @@ class Setup:
                 f".include {self.top}\n")
 
     def core(self, prefix, rf, rail):
-        return netlist.walk(self.subcircuits, "rectifier_core", prefix,
-                            {"rf": rf, "rail": rail, "vss": "0"})
-
-
-def run(setup, name, deck, vectors):
-    path = setup.folder / f"{name}.sp"
-    data = setup.folder / f"{name}.txt"
-    log = setup.folder / f"{name}.log"
-    if data.exists():
-        data.unlink()
-    deck += (f"wrdata {data} {' '.join(vectors)}\n"
-             ".endc\n.end\n")
-    path.write_text(deck)
-    say(f"running {name}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if "error" in line.lower() and "errors" not in line.lower():
-            raise BenchError(f"ngspice reported an error on {name}: {line.strip()}, see {log}")
-    return measure.read_waveforms(data, ["time"] + vectors)
-
-
-# Initial conditions
-
-def core_start(instances, rail):
-    """Stage outputs on an even split of the rail, every compensation node at zero offset."""
-    conditions = {}
-    stages = sorted((i for i in instances if i.subcircuit == "rectifier_stage"),
-                    key=lambda i: i.path)
-    for number, stage in enumerate(stages, start=1):
-        lower = rail * (number - 1) / len(stages)
-        upper = rail * number / len(stages)
-        # The pumped node's mean sits a little above the stage below
-        mean = lower + 0.1 * (upper - lower)
-        nets = stage.nets
-        if nets["upper"] not in netlist.GLOBAL_NETS:
-            conditions[nets["upper"]] = upper
-        conditions[f"{stage.path}.node"] = mean
-        conditions[f"{stage.path}.node_mean"] = mean
-    for unit in (i for i in instances if i.subcircuit == "offset_unit"):
-        ref = unit.nets["ref"]
-        reference = conditions.get(ref)
-        if reference is None:
-            raise BenchError(f"{unit.path}: no starting value for its reference {ref}")
-        for net in ("gate", "tune", "cal", "x1", "y1", "x2", "z1", "w1", "z2"):
-            node = unit.nets.get(net, f"{unit.path}.{net}")
-            conditions[node] = reference
-    return conditions
-
-
-def ic_line(conditions):
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(conditions.items())) + "\n"
-
-
-def compensation_nodes(instances):
-    """Offset of every compensation node from its reference node."""
-    pairs = {}
-    for unit in (i for i in instances if i.subcircuit == "offset_unit"):
-        ref = unit.nets["ref"]
-        for net in ("gate", "tune", "cal"):
-            node = unit.nets.get(net, f"{unit.path}.{net}")
-            pairs[f"{unit.path}.{net}"] = (ref, node)
-    return pairs
-
-
-def main_devices(devices):
-    return [d for d in devices if d.path.rsplit(".", 1)[-1] in ("xmc", "xmr")]
+        return Core(self.subcircuits, prefix, rf, rail)
 
 
 CONTROL_HEAD = (".control\n"
@@ -144,16 +94,201 @@ CONTROL_HEAD = (".control\n"
                 "set wr_vecnames\n"
                 "option numdgt=7\n")
 
+CPU = {"total": 0.0}
 
-def control(stop=STOP, step=MAX_STEP):
-    start = stop - CYCLES * PERIOD - 2 * PERIOD
-    return CONTROL_HEAD + f"tran 1p {stop:.6g} {start:.6g} {step}\n"
+
+def rf_tran(step=MAX_STEP, keep_from=0.0):
+    return f"tran 1p {STOP:.6g} {keep_from:.6g} {step}"
+
+
+def last_cycles():
+    """Keep only the judged window and two cycles before it."""
+    return STOP - (CYCLES + 2) * PERIOD
+
+
+def run(setup, name, deck, vectors, tran, ends=()):
+    """Run a deck, save only the vectors named, and give the waves and end values."""
+    path = setup.folder / f"{name}.sp"
+    data = setup.folder / f"{name}.txt"
+    log = setup.folder / f"{name}.log"
+    if data.exists():
+        data.unlink()
+    saved = sorted(set(vectors) | {netlist.vector(n) for n in ends})
+    deck += "".join(f".save {' '.join(saved[i:i + 8])}\n" for i in range(0, len(saved), 8))
+    deck += CONTROL_HEAD + tran + "\n"
+    deck += f"wrdata {data} {' '.join(vectors)}\n"
+    if ends:
+        deck += "let last = length(time) - 1\n"
+        deck += "".join(f"print {netlist.vector(n)}[last]\n" for n in ends)
+    deck += ".endc\n.end\n"
+    path.write_text(deck)
+    say(f"running {name}")
+
+    # Take the CPU time of the ngspice process itself
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU["total"] += cpu
+    log.write_text(result.stdout + result.stderr)
+    say(f"{name} took {cpu:.1f} CPU s")
+
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if "error" in line.lower() and "errors" not in line.lower():
+            raise BenchError(f"ngspice reported an error on {name}: {line.strip()}, see {log}")
+    waves = measure.read_waveforms(data, ["time"] + list(vectors))
+    return waves, end_values(result.stdout, ends, log)
+
+
+def end_values(text, ends, log):
+    printed = {}
+    for match in re.finditer(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", text, re.MULTILINE):
+        printed[match.group(1).lower()] = match.group(2)
+    values = {}
+    for net in ends:
+        if net.lower() not in printed:
+            raise BenchError(f"no end value of {net} in the output, see {log}")
+        try:
+            value = float(printed[net.lower()])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"end value of {net} is {printed[net.lower()]!r}, see {log}")
+        values[net] = value
+    return values
+
+
+# Core topology
+
+class Core:
+    """The rectifier core as the netlist walk finds it."""
+
+    def __init__(self, subcircuits, prefix, rf, rail):
+        self.prefix, self.rf, self.rail = prefix, rf, rail
+        self.devices, self.instances, self.elements = netlist.flatten(
+            subcircuits, "rectifier_core", prefix, {"rf": rf, "rail": rail, "vss": "0"})
+        self.stages = sorted((i for i in self.instances if i.subcircuit == "rectifier_stage"),
+                             key=lambda i: i.path)
+        self.units = [i for i in self.instances if i.subcircuit == "offset_unit"]
+        if not self.stages or not self.units:
+            raise BenchError("the core has no rectifier_stage or no offset_unit")
+        self.nets = netlist.core_nets(self.devices, self.instances, self.elements, prefix)
+
+        # Nets that each offset unit drives
+        self.owned = {}
+        for unit in self.units:
+            inner = [n for n in self.nets if n.startswith(f"{unit.path}.")]
+            for net in ("tune", "cal"):
+                if f"{unit.path}.{net}" not in inner:
+                    raise BenchError(f"{unit.path} has no net {net}")
+            self.owned[unit.path] = [unit.nets["gate"]] + inner
+
+    def stage_of(self, instance):
+        for stage in self.stages:
+            if instance.path.startswith(f"{stage.path}."):
+                return stage
+        raise BenchError(f"{instance.path} lies in no rectifier_stage")
+
+    def pumped(self, unit):
+        """Inner nets of a unit tied to its pump by a capacitor."""
+        pump = unit.nets["pump"]
+        found = set()
+        for element in self.elements:
+            if element.kind in ("c", "cap_cmim") and pump in element.nets:
+                found |= set(element.nets) - {pump}
+        return found
+
+    def compensation(self):
+        """Each compensation node and stage store of the units, with its reference."""
+        pairs = {}
+        for unit in self.units:
+            pumped = self.pumped(unit)
+            for net in self.owned[unit.path]:
+                if net not in pumped:
+                    label = net if net.startswith(f"{unit.path}.") else f"{unit.path}.gate"
+                    pairs[label] = (unit.nets["ref"], net)
+        return pairs
+
+    def shares(self, rail):
+        count = len(self.stages)
+        return {stage.path: (rail * (number - 1) / count, rail * number / count)
+                for number, stage in enumerate(self.stages, start=1)}
+
+    def stage_nets(self, stage):
+        owned = {n for nets in self.owned.values() for n in nets}
+        return [n for n in self.nets if n.startswith(f"{stage.path}.") and n not in owned]
+
+    def ends(self):
+        """Every node of the core whose end value a continuation needs."""
+        return sorted(set(self.nets) | {self.rf})
+
+
+def core_start(core, rail):
+    """Stages on an even split of the rail, every compensation node at zero offset."""
+    conditions = {}
+    shares = core.shares(rail)
+    for stage in core.stages:
+        lower, upper = shares[stage.path]
+        if stage.nets["upper"] not in netlist.GLOBAL_NETS:
+            conditions[stage.nets["upper"]] = upper
+
+        # Inner nets sit a little above the stage below, as the pumped node's mean does
+        for net in core.stage_nets(stage):
+            conditions[net] = lower + 0.1 * (upper - lower)
+    for unit in core.units:
+        reference = conditions.get(unit.nets["ref"])
+        if reference is None:
+            raise BenchError(f"{unit.path}: no starting value for its reference {unit.nets['ref']}")
+        for net in core.owned[unit.path]:
+            conditions[net] = reference
+    return conditions
+
+
+def shift_state(core, state, old_rail, new_rail):
+    """Carry an end state to another held rail, keeping every offset."""
+    old_shares, new_shares = core.shares(old_rail), core.shares(new_rail)
+    shifted = dict(state)
+    moved = {}
+
+    def value(net):
+        return 0.0 if net in netlist.GLOBAL_NETS else state[net]
+
+    for stage in core.stages:
+        (old_low, old_up), (new_low, new_up) = old_shares[stage.path], new_shares[stage.path]
+        low_move, up_move = new_low - old_low, new_up - old_up
+        lower, upper = stage.nets["lower"], stage.nets["upper"]
+        span = value(upper) - value(lower)
+        for net in core.stage_nets(stage):
+            place = 0.0 if span <= 0 else min(max((state[net] - value(lower)) / span, 0.0), 1.0)
+            moved[net] = low_move + place * (up_move - low_move)
+        if upper not in netlist.GLOBAL_NETS:
+            moved[upper] = up_move
+    for unit in core.units:
+        for net in core.owned[unit.path]:
+            moved[net] = moved.get(unit.nets["ref"], 0.0)
+    for net, move in moved.items():
+        if net in shifted:
+            shifted[net] = state[net] + move
+    return shifted
+
+
+def ic_line(conditions):
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(conditions.items())) + "\n"
+
+
+def main_devices(devices):
+    return [d for d in devices if d.path.rsplit(".", 1)[-1] in ("xmc", "xmr")]
+
+
+def offsets(waves, pairs):
+    return {name: waves[netlist.vector(ref)] - waves[netlist.vector(node)]
+            for name, (ref, node) in pairs.items()}
 
 
 def check_compensation(waves, pairs):
-    offsets = {name: waves[netlist.vector(ref)] - waves[netlist.vector(node)]
-               for name, (ref, node) in pairs.items()}
-    measure.check_settled(waves["time"], offsets, PERIOD, cycles=CYCLES)
+    measure.check_settled(waves["time"], offsets(waves, pairs), PERIOD, cycles=CYCLES)
 
 
 def source(dbm):
@@ -162,12 +297,10 @@ def source(dbm):
             "Rsource src rf_in 50\n")
 
 
-# Step 1: held rails
+# Step 1: held rails, settled by continuation
 
-def held_run(setup, bench, dbm, rail, index):
-    devices, instances = setup.core("xcore", "rf", "rail")
-    pairs = compensation_nodes(instances)
-    conditions = core_start(instances, rail)
+def held_run(setup, core, bench, dbm, rail, name, conditions, step):
+    pairs = core.compensation()
     deck = setup.preamble(f"{bench} rail held at {rail:.4g} V")
     deck += source(dbm)
     deck += ("Xmatch rf_in rf 0 lmatch\n"
@@ -175,23 +308,67 @@ def held_run(setup, bench, dbm, rail, index):
              f"Vhold hold 0 {rail:.6g}\n"
              "Rhold hold rail 10\n")
     deck += ic_line(conditions)
-    deck += control()
-    nets = sorted({n for pair in pairs.values() for n in pair} | set(conditions))
+    nets = sorted({n for pair in pairs.values() for n in pair} - netlist.GLOBAL_NETS)
     vectors = ["i(vhold)"] + [netlist.vector(n) for n in nets]
-    waves = run(setup, f"held_{index}", deck, vectors)
-    time = waves["time"]
+    waves, end = run(setup, name, deck, vectors, rf_tran(step), core.ends())
+    end["rail"] = rail
+    return waves, end, pairs
 
-    # Fail on a compensation node that still moves
-    check_compensation(waves, pairs)
 
-    # The hold source takes the core's output current
-    current = measure.cycle_mean(time, waves["i(vhold)"], PERIOD, CYCLES)
-    say(f"held {rail:.4g} V: core gives {current * 1e6:.4g} uA")
+def extrapolate(end, pairs, verdicts):
+    """Move each compensation node with a one-way trend towards its end value."""
+    moved = dict(end)
+    count = 0
+    for verdict in verdicts:
+        if verdict.name not in pairs or verdict.trend not in ("shrinking", "slowing"):
+            continue
+        if not math.isfinite(verdict.remaining):
+            continue
+        _, node = pairs[verdict.name]
+        step = max(-MOVE_CAP, min(MOVE_CAP, verdict.remaining))
 
-    # Keep the settled state of every started node, for the free run
-    state = {net: measure.cycle_mean(time, waves[netlist.vector(net)], PERIOD, CYCLES)
-             for net in conditions}
-    return current, state
+        # The offset is reference less node, so the node moves the other way
+        moved[node] = end[node] - step
+        count += 1
+    return moved, count
+
+
+def settle(setup, bench, dbm, load, rail, index, conditions):
+    """Hold the rail and continue the run until every node is settled."""
+    core = setup.core("xcore", "rf", "rail")
+    judged, step = True, MAX_STEP
+    for continuation in range(CONTINUATIONS + 1):
+        name = f"held_{index}" if continuation == 0 else f"held_{index}_{continuation}"
+        waves, end, pairs = held_run(setup, core, bench, dbm, rail, name, conditions, step)
+        time = waves["time"]
+        current = measure.cycle_mean(time, waves["i(vhold)"], PERIOD, CYCLES)
+        scale = max(abs(current), rail / load if load else 0.0, 1e-12)
+        verdicts = measure.judge_settling(time, offsets(waves, pairs), PERIOD,
+                                          {"core current": (waves["i(vhold)"], scale)}, CYCLES)
+        worst = measure.worst(verdicts)
+        unsettled = [v for v in verdicts if not v.settled]
+        kind = "judged" if judged else "coarse step, not judged"
+        say(f"held {rail:.4g} V, continuation {continuation} ({kind}): core gives "
+            f"{current * 1e6:.4g} uA, {len(unsettled)} of {len(verdicts)} unsettled, "
+            f"worst {worst.describe()}")
+        if judged and not unsettled:
+            say(f"held {rail:.4g} V settled after {continuation} continuations")
+            figure(f"continuations_{index}", continuation)
+            return current, end
+        if continuation == CONTINUATIONS:
+            figure(f"continuations_{index}", continuation)
+            raise BenchError(f"held {rail:.4g} V is not settled after {continuation} "
+                             f"continuations, worst node {worst.describe()}")
+
+        # Judge the next run at the fine step when it is the last, or when this one looks done
+        last = continuation + 1 == CONTINUATIONS
+        if last or not unsettled or (judged and worst.score < NEAR_SCORE):
+            judged, step, conditions = True, MAX_STEP, end
+        else:
+            conditions, count = extrapolate(end, pairs, verdicts)
+            judged, step = False, COARSE_STEP
+            say(f"continuing at the {COARSE_STEP} step with {count} nodes moved to their "
+                "extrapolated values")
 
 
 # Step 2: rail load of the limiter and monitor
@@ -202,11 +379,7 @@ RAIL_NEIGHBOURS = ("Xlimiter rail 0 limiter\n"
                    "Cinput pgood 0 100f\n")
 
 
-def slow_control(step, stop):
-    return CONTROL_HEAD + f"tran {step} {stop:.6g}\n"
-
-
-def load_run(setup, bench, rails):
+def load_run(setup, bench, rails, name="load"):
     ramp = 1e-3
     points = ["0 0"]
     windows = []
@@ -219,8 +392,7 @@ def load_run(setup, bench, rails):
     deck = setup.preamble(f"{bench} limiter and monitor load")
     deck += (f"Vhold hold 0 pwl({' '.join(points)})\n"
              "Rhold hold rail 10\n" + RAIL_NEIGHBOURS)
-    deck += slow_control("1u", moment)
-    waves = run(setup, "load", deck, ["i(vhold)"])
+    waves, _ = run(setup, name, deck, ["i(vhold)"], f"tran 1u {moment:.6g}")
     time = waves["time"]
     loads = []
     for rail, (t0, t1) in zip(rails, windows):
@@ -236,7 +408,7 @@ def load_run(setup, bench, rails):
 # Step 3 and 4: crossing and free run
 
 def state_at(rails, states, point):
-    """Interpolate the held runs' settled states to the crossing."""
+    """Interpolate the held runs' end states to the crossing."""
     order = sorted(range(len(rails)), key=lambda i: rails[i])
     for low, high in zip(order, order[1:]):
         if rails[low] <= point <= rails[high]:
@@ -246,18 +418,38 @@ def state_at(rails, states, point):
     raise BenchError(f"crossing {point} V lies outside the held rails {sorted(rails)}")
 
 
+def load_at(rails, loads, point, log_load):
+    """Interpolate the rail load to the crossing, on the scale of the crossing."""
+    order = sorted(range(len(rails)), key=lambda i: rails[i])
+    for low, high in zip(order, order[1:]):
+        if rails[low] <= point <= rails[high]:
+            fraction = (point - rails[low]) / (rails[high] - rails[low])
+            if log_load:
+                return loads[low] * (loads[high] / loads[low]) ** fraction
+            return loads[low] + fraction * (loads[high] - loads[low])
+    raise BenchError(f"crossing {point} V lies outside the held rails {sorted(rails)}")
+
+
 def crossing(setup, bench, dbm, load, held):
-    rails, core, states = [], [], []
+    rails, core, states, neighbours = [], [], [], []
+    core_map = setup.core("xcore", "rf", "rail")
 
     def hold(rail):
-        current, state = held_run(setup, bench, dbm, rail, len(rails))
+        if states:
+            # Start from the settled end state of the run before
+            start = shift_state(core_map, states[-1], rails[-1], rail)
+        else:
+            start = core_start(core_map, rail)
+        current, state = settle(setup, bench, dbm, load, rail, len(rails), start)
         rails.append(rail)
         core.append(current)
         states.append(state)
 
     def load_line():
-        loads = load_run(setup, bench, rails)
-        return [c + (r / load if load else 0.0) for r, c in zip(rails, loads)]
+        # Run the limiter and monitor only at rails not run before
+        new = rails[len(neighbours):]
+        neighbours.extend(load_run(setup, bench, new, f"load_{len(neighbours)}"))
+        return [n + (r / load if load else 0.0) for r, n in zip(rails, neighbours)]
 
     # Interpolate a clamp's current on a log scale, a resistor's on a linear one
     log_load = load is None
@@ -273,21 +465,43 @@ def crossing(setup, bench, dbm, load, held):
         extra = rails[1] + step if surplus[1] > 0 else rails[0] - step
         say(f"no crossing between {rails[0]} and {rails[1]} V, trying {extra:.4g} V")
         hold(extra)
-        point = measure.operating_point(rails, core, load_line(), log_load)
-    return point, state_at(rails, states, point)
+        line = load_line()
+        point = measure.operating_point(rails, core, line, log_load)
+    return point, state_at(rails, states, point), load_at(rails, line, point, log_load), \
+        load_at(rails, neighbours, point, log_load)
+
+
+def match_losses(setup, prefix):
+    """The match's inductor and its lossy resistors, from the netlist walk."""
+    _, _, elements = netlist.flatten(setup.subcircuits, "lmatch", prefix,
+                                     {"rf_in": "rf_in", "rf": f"{prefix.rsplit('.', 1)[0]}.rf",
+                                      "vss": "0"})
+    coils = [e for e in elements if e.kind == "l"]
+    resistors = [e for e in elements if e.kind == "r"]
+    if len(coils) != 1 or not resistors:
+        raise BenchError(f"the match has {len(coils)} inductors and {len(resistors)} "
+                         "resistors, where the budget needs one series coil and its loss")
+    ohms = [(r, netlist.number(r.value, r.parameters)) for r in resistors]
+    return coils[0], ohms
+
+
+def coil_current(coil):
+    # ngspice names a device inside a subcircuit by its letter, then the path
+    return f"i({coil.kind}.{coil.path})"
 
 
 def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=None,
              extra_vectors=(), every_device=False, start=None):
-    devices, instances = setup.core("xfrontend.xcore", "xfrontend.rf", "rail")
-    pairs = compensation_nodes(instances)
+    core = setup.core("xfrontend.xcore", "xfrontend.rf", "rail")
+    pairs = core.compensation()
     if start is None:
-        conditions = core_start(instances, rail)
+        conditions = core_start(core, rail)
     else:
         conditions = {net if net == "rail" else f"xfrontend.{net}": value
                       for net, value in start.items()}
     conditions["rail"] = rail
     conditions.update(extra_conditions or {})
+    coil, resistors = match_losses(setup, "xfrontend.xmatch")
     deck = setup.preamble(f"{bench} free run from {rail:.4g} V")
     deck += source(dbm)
     deck += ("Xfrontend rf_in rail pgood 0 bairn\n"
@@ -296,17 +510,19 @@ def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=N
         deck += f"Rload rail 0 {load:.6g}\n"
     deck += extra_devices
     deck += ic_line(conditions)
-    deck += control()
-    main = main_devices(devices)
+    main = main_devices(core.devices)
     nets = {n for pair in pairs.values() for n in pair}
-    for device in devices if every_device else main:
+    for device in core.devices if every_device else main:
         nets |= {device.drain, device.gate, device.source, device.bulk}
+    for resistor, _ in resistors:
+        nets |= set(resistor.nets)
+    nets |= {"src", "rf_in", core.rf}
     nets -= netlist.GLOBAL_NETS | {"rail"}
-    vectors = ["v(rail)", "v(pgood)"] + list(extra_vectors)
+    vectors = ["v(rail)", "v(pgood)", coil_current(coil)] + list(extra_vectors)
     vectors += [netlist.vector(n) for n in sorted(nets)]
-    waves = run(setup, "free", deck, vectors)
+    waves, _ = run(setup, "free", deck, vectors, rf_tran(MAX_STEP, last_cycles()))
     check_compensation(waves, pairs)
-    return waves, main, devices
+    return waves, main, core, coil, resistors
 
 
 def voltage(waves, net):
@@ -323,14 +539,47 @@ def report_main(waves, main):
         figure(f"vdg_{netlist.safe_name(device.path.split('.', 1)[1])}_v", value)
 
 
+def report_budget(waves, core, coil, resistors, dbm, output_power):
+    time = waves["time"]
+    drops = [(voltage(waves, r.nets[0]) - voltage(waves, r.nets[1]), ohms)
+             for r, ohms in resistors]
+    available = measure.available_power(dbm)
+    budget = measure.power_budget(time, waves["v(src)"], waves["v(rf_in)"],
+                                  voltage(waves, core.rf), waves[coil_current(coil)], drops,
+                                  output_power, available, PERIOD, cycles=CYCLES,
+                                  tolerance=BUDGET_TOLERANCE)
+    say(f"power budget of {available * 1e6:.4g} uW available: "
+        f"{100 * budget['reflected']:.3g} % reflected, {100 * budget['coil']:.3g} % lost in "
+        f"the coil, {budget['core_in'] * 1e6:.4g} uW into the core, "
+        f"{100 * budget['residual']:.2g} % unaccounted")
+    figure("reflected_pct", 100 * budget["reflected"])
+    figure("coil_loss_pct", 100 * budget["coil"])
+    figure("core_in_uw", budget["core_in"] * 1e6)
+    figure("core_out_uw", output_power * 1e6)
+    figure("core_eff_pct", 100 * budget["core_efficiency"])
+    return budget
+
+
+def rail_capacitance(setup):
+    _, _, elements = netlist.flatten(setup.subcircuits, "bairn", "xfrontend",
+                                     {"rf_in": "rf_in", "rail": "rail", "pgood": "pgood",
+                                      "vss": "0"})
+    density = netlist.cmim_density(setup.header)
+    value = netlist.grounded_capacitance(elements, "rail", density)
+    if value <= 0:
+        raise BenchError("the front end has no on-chip capacitance on the rail")
+    return value
+
+
 # Benches
 
 def rf_bench(setup, bench):
     settings = BENCHES[bench]
     dbm, load = settings["dbm"], settings["load"]
     say(f"{bench}: {dbm} dBm available, load {load if load else 'limiter and monitor only'}")
-    point, start = crossing(setup, bench, dbm, load, settings["held"])
-    say(f"crossing at {point:.5g} V")
+    point, start, load_current, neighbour_current = crossing(
+        setup, bench, dbm, load, settings["held"])
+    say(f"crossing at {point:.5g} V, where the load takes {load_current * 1e6:.4g} uA")
 
     # Start the free run from the held runs' settled state at the crossing
     # The limiter's loop is far slower than a run, so with the limiter as the
@@ -341,27 +590,43 @@ def rf_bench(setup, bench):
     if clamp:
         store = f"Vstore rail store 0\nCstore store 0 {FRONTEND['store']}\n"
         vectors, conditions = ["i(vstore)"], {"store": point}
-    waves, main, devices = free_run(setup, bench, dbm, load, point, store, conditions,
-                                    extra_vectors=vectors, every_device=clamp, start=start)
+    waves, main, core, coil, resistors = free_run(
+        setup, bench, dbm, load, point, store, conditions, extra_vectors=vectors,
+        every_device=clamp, start=start)
     time = waves["time"]
     rail = measure.cycle_mean(time, waves["v(rail)"], PERIOD, CYCLES)
     error = measure.confirm(rail, point)
     say(f"free-running rail {rail:.5g} V, {100 * error:.3f} % from the crossing")
+
+    # Confirm that the rail is not still moving, on its net current
+    capacitance = rail_capacitance(setup)
+    store_current = waves["i(vstore)"] if clamp else None
+    net = measure.rail_net_current(time, waves["v(rail)"], PERIOD, capacitance, load_current,
+                                   store_current, cycles=CYCLES)
+    say(f"rail net current {net * 1e9:.4g} nA on {capacitance * 1e12:.4g} pF, "
+        f"{100 * net / load_current:.3g} % of the load current")
+    figure("rail_net_pct", 100 * net / load_current)
     if clamp:
-        net = measure.cycle_mean(time, waves["i(vstore)"], PERIOD, CYCLES)
-        say(f"{net * 1e6:.4g} uA flows into the storage capacitor")
-        figure("store_ua", net * 1e6)
+        stored = measure.cycle_mean(time, waves["i(vstore)"], PERIOD, CYCLES)
+        say(f"{stored * 1e6:.4g} uA flows into the storage capacitor")
+        figure("store_ua", stored * 1e6)
     report_main(waves, main)
 
+    # Split the available power
+    resistor_power = measure.load_power(time, waves["v(rail)"], waves["v(rail)"] / load,
+                                        PERIOD, CYCLES) if load else 0.0
+    output_power = resistor_power + rail * neighbour_current
+    report_budget(waves, core, coil, resistors, dbm, output_power)
+
     if settings["figure"] == "pce":
-        current = waves["v(rail)"] / load
         available = measure.available_power(dbm)
-        figure("pce_pct", measure.pce(time, waves["v(rail)"], current, available, PERIOD, CYCLES))
+        figure("pce_pct", measure.pce(time, waves["v(rail)"], waves["v(rail)"] / load,
+                                      available, PERIOD, CYCLES))
     elif settings["figure"] == "vout":
         figure("vout_v", rail)
     else:
         figure("rail_v", rail)
-        report_stress(waves, main, devices)
+        report_stress(waves, main, core.devices)
 
 
 def report_stress(waves, main, devices):
@@ -398,10 +663,6 @@ def report_stress(waves, main, devices):
         figure(label, value)
 
 
-def prefixed(prefix, state):
-    return {f"{prefix}.{net}": value for net, value in state.items()}
-
-
 def monitor_nets(setup):
     nets = {}
     for block, ports in (("reference", {"rail": "rail", "vref": "vref", "nbias": "nbias", "vss": "0"}),
@@ -422,8 +683,8 @@ def monitor_live(setup, rail):
     deck = setup.preamble(f"monitor live state at {rail:.4g} V")
     deck += (f"Vhold hold 0 pwl(0 0 1m {rail:.6g} 2m {rail:.6g})\n"
              "Rhold hold rail 10\n" + RAIL_NEIGHBOURS)
-    deck += slow_control("1u", 2e-3)
-    waves = run(setup, "monitor_live", deck, [netlist.vector(n) for n in names])
+    waves, _ = run(setup, "monitor_live", deck, [netlist.vector(n) for n in names],
+                   "tran 1u 2m")
     state = {name: float(waves[netlist.vector(name)][-1]) for name in names}
     say(f"monitor live at {rail:.4g} V: vref {state['vref']:.4g} V, flag {state['pgood']:.4g} V")
     return state
@@ -437,6 +698,7 @@ def frontend(setup):
     if live["pgood"] < 0.9 * rail:
         raise BenchError(f"the monitor does not settle with the flag high at {rail} V "
                          f"(flag {live['pgood']:.4g} V), so it can't start live")
+    neighbours = load_run(setup, "frontend", [rail])[0]
 
     # Run the whole front end from the precharged rail
     store = ("Vstore rail store 0\n"
@@ -445,8 +707,8 @@ def frontend(setup):
     for name, value in live.items():
         if name.startswith(("xreference.", "xpgood.")) or name in ("vref", "nbias"):
             conditions[f"xfrontend.{name}"] = value
-    waves, main, devices = free_run(setup, "frontend", dbm, None, rail, store, conditions,
-                                    extra_vectors=["i(vstore)"])
+    waves, main, core, coil, resistors = free_run(setup, "frontend", dbm, None, rail, store,
+                                                  conditions, extra_vectors=["i(vstore)"])
     time = waves["time"]
     t0 = time[-1] - CYCLES * PERIOD
     report_main(waves, main)
@@ -456,6 +718,11 @@ def frontend(setup):
     mean_rail = measure.cycle_mean(time, waves["v(rail)"], PERIOD, CYCLES)
     say(f"rail {mean_rail:.5g} V mean, {lowest_rail:.5g} V lowest, "
         f"{charge * 1e6:.4g} uA into the storage capacitor, flag over rail {rf_flag:.4g}")
+
+    # The core feeds the storage capacitor, the on-chip capacitance and the monitor
+    on_chip = rail_capacitance(setup) * measure.slope(time, waves["v(rail)"], PERIOD, CYCLES)
+    output_power = mean_rail * (charge + on_chip + neighbours)
+    report_budget(waves, core, coil, resistors, dbm, output_power)
 
     # Settle the monitor alone from a low flag at the lowest rail of the RF run
     settled = monitor_run(setup, lowest_rail, live)
@@ -480,8 +747,7 @@ def monitor_run(setup, rail, live):
             raise BenchError(f"pgood has no net {net}, so the flag can't be started low")
         conditions[name] = rail if value is None else value
     deck += ic_line(conditions)
-    deck += slow_control("100n", stop)
-    waves = run(setup, "monitor", deck, ["v(rail)", "v(pgood)"])
+    waves, _ = run(setup, "monitor", deck, ["v(rail)", "v(pgood)"], f"tran 100n {stop:.6g}")
     time = waves["time"]
     t0 = stop * 0.9
     ratio = measure.lowest_ratio(time, waves["v(pgood)"], waves["v(rail)"], t0)
@@ -504,6 +770,9 @@ def main(argv):
     except (BenchError, measure.MeasureError) as error:
         print(f"rfbench: error: {error}", file=sys.stderr)
         return 1
+    finally:
+        say(f"ngspice used {CPU['total']:.1f} CPU s in all")
+    figure("cpu_s", CPU["total"])
     return 0
 
 
