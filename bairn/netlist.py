@@ -52,6 +52,7 @@ class Element:
     nets: list
     value: object
     parameters: dict
+    scope: dict
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -67,7 +68,7 @@ def number(text, parameters=None):
     parameters = parameters or {}
     text = str(text).strip().lower()
     if text.startswith(("{", "'")):
-        text = text[1:-1]
+        text = text[1:-1].strip()
     plain = _SPICE_NUMBER.fullmatch(text)
     if plain:
         return float(plain.group(1)) * SUFFIXES.get(plain.group(2), 1.0)
@@ -215,7 +216,7 @@ def flatten(subcircuits, top, prefix, nets=None, parameters=None):
     instances.append(Instance(prefix, top, {port: net(port) for port in definition.ports}))
     for name, connections, value, named in definition.elements:
         elements.append(Element(f"{prefix}.{name}", name[0], [net(c) for c in connections],
-                                value, dict(scope, **named)))
+                                value, named, scope))
     for name, connections, model, named in definition.instances:
         path = f"{prefix}.{name}"
         if model in MOS_MODELS:
@@ -238,7 +239,7 @@ def flatten(subcircuits, top, prefix, nets=None, parameters=None):
             elements += more[2]
         else:
             elements.append(Element(path, model, [net(c) for c in connections], None,
-                                    dict(scope, **named)))
+                                    named, scope))
     return devices, instances, elements
 
 
@@ -305,11 +306,11 @@ def cmim_density(header):
 def capacitance(element, density):
     """Capacitance of a C element or a cap_cmim instance."""
     if element.kind == "c":
-        return number(element.value, element.parameters)
+        return number(element.value, element.scope)
     if element.kind == "cap_cmim":
         area, edge = density
-        width = number(element.parameters.get("w", "7u"), element.parameters) * 1e6
-        length = number(element.parameters.get("l", "7u"), element.parameters) * 1e6
+        width = number(element.parameters.get("w", "7u"), element.scope) * 1e6
+        length = number(element.parameters.get("l", "7u"), element.scope) * 1e6
         return area * width * length + edge * 2 * (width + length)
     raise MeasureError(f"{element.path}: {element.kind} is not a capacitor")
 

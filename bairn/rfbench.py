@@ -481,7 +481,7 @@ def match_losses(setup, prefix):
     if len(coils) != 1 or not resistors:
         raise BenchError(f"the match has {len(coils)} inductors and {len(resistors)} "
                          "resistors, where the budget needs one series coil and its loss")
-    ohms = [(r, netlist.number(r.value, r.parameters)) for r in resistors]
+    ohms = [(r, netlist.number(r.value, r.scope)) for r in resistors]
     return coils[0], ohms
 
 

@@ -15,15 +15,22 @@ from bairn.measure import (
     cycle_mean,
     cycle_means,
     drift,
+    judge_settling,
+    judge_trend,
     largest,
+    trend_means,
     load_power,
     lowest_ratio,
     operating_point,
     pce,
     peak_abs,
+    power_budget,
+    rail_net_current,
     read_waveforms,
     source_amplitude,
     window,
+    worst,
+    VOLTAGE_LIMITS,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -358,3 +365,202 @@ def test_lowest_ratio_with_non_positive_denominator_fails():
     rail[-3] = 0.0
     with pytest.raises(MeasureError, match="denominator is not positive"):
         lowest_ratio(time, np.ones_like(time), rail, time[1])
+
+
+# Settling judgement over a continued run
+
+RUN = 1470 * PERIOD
+
+
+def run_time(points_per_cycle=16, start=0.0):
+    return start + uniform_time(1470, points_per_cycle)
+
+
+def with_ripple(time, values, amplitude=0.02):
+    return values + amplitude * np.sin(2 * math.pi * FREQUENCY * time + 0.3)
+
+
+def verdict(time, values, **currents):
+    return judge_settling(time, {"xdut.tune": values}, PERIOD, currents or None)[0]
+
+
+def test_turning_two_pole_response_fails_although_its_drift_passes():
+    # Fast push of +0.40 V (0.2 us) and slower pull of -0.10 V (3 us), first continuation
+    time = run_time(start=RUN)
+    microseconds = time * 1e6
+    values = 0.30 - 0.40 * np.exp(-microseconds / 0.2) + 0.10 * np.exp(-microseconds / 3)
+    assert np.interp([0.6e-6, 0.9e-6, 1.2e-6], time, values) * 1e3 == pytest.approx(
+        [362.0, 369.6, 366.0], abs=0.05)
+    values = with_ripple(time, values)
+    assert drift(time, values, PERIOD) < 2e-3
+    result = verdict(time, values)
+    assert result.trend == "turning"
+    assert not result.settled
+
+
+def test_slow_exponential_fails_although_its_drift_passes():
+    time = run_time()
+    values = with_ripple(time, 0.3 * (1 - np.exp(-time / 20e-6)))
+    assert drift(time, values, PERIOD) < 2e-3
+    result = verdict(time, values)
+    assert result.trend == "slowing"
+    assert not result.settled
+    assert result.remaining > 5e-3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_shrinking_trend_with_5_5_mv_left_fails_on_the_move_left(sign):
+    # A 0.3 us pole: ratios of 0.64 between the trend points, drift of about 1.7 mV
+    time = run_time()
+    left = 5.5e-3 * np.exp(-(time - time[-1]) / 0.3e-6)
+    values = with_ripple(time, 0.3 - sign * left)
+    result = verdict(time, values)
+    assert result.trend == "shrinking"
+    assert result.drift < 2e-3
+    assert result.remaining == pytest.approx(sign * 5.5e-3, rel=0.02)
+    assert not result.settled
+
+
+def test_settled_node_with_small_noise_passes():
+    time = run_time()
+    rng = np.random.default_rng(11)
+    noise = np.repeat(rng.normal(0, 0.2e-3, 1470), 16)
+    values = with_ripple(time, 0.3 - 0.2 * np.exp(-time / 0.01e-6) + np.append(noise, noise[-1]))
+    result = verdict(time, values)
+    assert result.settled, result.describe()
+    assert abs(result.remaining) < 1e-3
+
+
+def test_fast_settling_node_passes_as_shrinking_or_flat():
+    time = run_time()
+    values = with_ripple(time, 0.3 * (1 - np.exp(-time / 0.08e-6)))
+    result = verdict(time, values)
+    assert result.trend in ("shrinking", "flat")
+    assert result.settled
+
+
+def test_current_is_judged_against_its_scale():
+    time = run_time()
+    settled = 0.3 + 0 * time
+    creeping = 10e-6 * (1 + 0.01 * time / RUN)
+    results = judge_settling(time, {"xdut.tune": settled}, PERIOD,
+                             {"core current": (creeping, 10e-6)})
+    current = [r for r in results if r.name == "core current"][0]
+    assert current.unit == "A"
+    assert not current.settled
+    assert worst(results).name == "core current"
+
+
+def test_worst_picks_the_largest_score_in_both_orders():
+    time = run_time()
+    small = 0.3 + 3e-3 * (1 - np.exp(-time / 0.3e-6))
+    large = 0.3 + 30e-3 * (1 - np.exp(-time / 0.3e-6))
+    for order in (("a", "b"), ("b", "a")):
+        nodes = dict(zip(order, (small, large)))
+        assert worst(judge_settling(time, nodes, PERIOD)).name == order[1]
+
+
+@pytest.mark.parametrize("means", [[0.3, 0.3, 0.3], [0.3, math.nan, 0.3, 0.3]])
+def test_trend_of_too_few_or_garbled_means_fails(means):
+    with pytest.raises(MeasureError, match="at least 4 finite means"):
+        judge_trend(means, VOLTAGE_LIMITS)
+
+
+def test_settling_judgement_of_bad_input_fails():
+    time = run_time()
+    with pytest.raises(MeasureError, match="no nodes"):
+        judge_settling(time, {}, PERIOD)
+    with pytest.raises(MeasureError, match="xdut.tune.*samples"):
+        judge_settling(time, {"xdut.tune": np.zeros(10)}, PERIOD)
+    with pytest.raises(MeasureError, match="nan"):
+        judge_settling(time, {"xdut.tune": np.full_like(time, math.nan)}, PERIOD)
+    with pytest.raises(MeasureError, match="too short"):
+        short = uniform_time(45)
+        trend_means(short, 0.3 + 0 * short, PERIOD)
+    with pytest.raises(MeasureError, match="scale"):
+        judge_settling(time, {"xdut.tune": 0.3 + 0 * time}, PERIOD,
+                       {"core current": (0 * time, 0.0)})
+
+
+# Rail net current
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["rising", "falling"])
+def test_rail_net_current_fails_past_two_percent(sign):
+    # 21 pF moving by 1 V/ms takes 21 nA, against a 1 uA load
+    time = uniform_time(220)
+    rail = with_ripple(time, 1.0 + sign * 1e3 * time, 0.005)
+    net = rail_net_current(time, rail, PERIOD, 21e-12, 1.1e-6)
+    assert net == pytest.approx(sign * 21e-9, rel=1e-3)
+    with pytest.raises(MeasureError, match="rail net current .* more than 2 %"):
+        rail_net_current(time, rail, PERIOD, 21e-12, 1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["into", "out of"])
+def test_rail_net_current_adds_the_storage_current(sign):
+    time = uniform_time(220)
+    rail = 1.8 + 0 * time
+    store = sign * 3e-6 + 0 * time
+    with pytest.raises(MeasureError, match="more than 2 %"):
+        rail_net_current(time, rail, PERIOD, 21e-12, 100e-6, store)
+    assert rail_net_current(time, rail, PERIOD, 21e-12, 200e-6, store) == pytest.approx(
+        sign * 3e-6)
+
+
+def test_rail_net_current_needs_a_load_and_a_capacitance():
+    time = uniform_time(220)
+    rail = 1.0 + 0 * time
+    with pytest.raises(MeasureError, match="load current must be positive"):
+        rail_net_current(time, rail, PERIOD, 21e-12, 0.0)
+    with pytest.raises(MeasureError, match="capacitance must be positive"):
+        rail_net_current(time, rail, PERIOD, 0.0, 1e-6)
+    with pytest.raises(MeasureError, match="needs 200"):
+        rail_net_current(uniform_time(150), 1.0 + 0 * uniform_time(150), PERIOD, 21e-12, 1e-6)
+
+
+# Power budget
+
+def budget_case(series=20.0, core=80.0, amplitude=0.2):
+    # Port into a series resistor and a resistive core: every part has a closed form
+    time = uniform_time(220)
+    source = amplitude * np.sin(2 * math.pi * FREQUENCY * time)
+    current = source / (50 + series + core)
+    return time, source, current * (series + core), current * core, current
+
+
+def test_power_budget_of_a_resistive_case_closes():
+    time, source, port, rf, current = budget_case()
+    available = 0.2 ** 2 / 8 / 50
+    budget = power_budget(time, source, port, rf, current, [(current * 20, 20.0)],
+                          0.25 * 0.0002 ** 2 * 80 / 2, available, PERIOD)
+
+    # Reflection of 100 ohm against 50 ohm is (1/3) squared
+    assert budget["reflected"] == pytest.approx(1 / 9, rel=1e-6)
+    assert budget["coil"] == pytest.approx(8 / 9 * 20 / 100, rel=1e-6)
+    assert budget["core_in"] / available == pytest.approx(8 / 9 * 80 / 100, rel=1e-6)
+    assert budget["residual"] == pytest.approx(0, abs=1e-6)
+    assert budget["core_efficiency"] == pytest.approx(
+        0.25 * 0.0002 ** 2 * 80 / 2 / budget["core_in"], rel=1e-12)
+
+
+def test_power_budget_that_does_not_close_fails():
+    time, source, port, rf, current = budget_case()
+    available = 0.2 ** 2 / 8 / 50
+    with pytest.raises(MeasureError, match="does not close"):
+        power_budget(time, source, port, rf, current, [(2 * current * 20, 20.0)],
+                     1e-6, available, PERIOD)
+
+
+def test_power_budget_with_swapped_current_fails():
+    time, source, port, rf, current = budget_case()
+    with pytest.raises(MeasureError, match="not positive"):
+        power_budget(time, source, port, rf, -current, [(current * 20, 20.0)], 1e-6,
+                     1e-4, PERIOD)
+
+
+def test_power_budget_with_missing_input_fails():
+    time, source, port, rf, current = budget_case()
+    with pytest.raises(MeasureError, match="no lossy element"):
+        power_budget(time, source, port, rf, current, [], 1e-6, 1e-4, PERIOD)
+    with pytest.raises(MeasureError, match="port voltage has"):
+        power_budget(time, source, port[:-1], rf, current, [(current, 20.0)], 1e-6, 1e-4,
+                     PERIOD)

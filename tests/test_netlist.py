@@ -61,3 +61,72 @@ def test_wrong_net_count_fails():
 def test_unclosed_subcircuit_fails():
     with pytest.raises(MeasureError, match="not closed"):
         netlist.parse(".subckt top a b\nXm a a b b sg13_lv_pmos\n")
+
+
+# Values and passives
+
+@pytest.mark.parametrize("text, value", [
+    ("14n", 14e-9), ("1meg", 1e6), ("5f", 5e-15), ("2.5u", 2.5e-6), ("1.1*1.5E-15", 1.65e-15),
+    ("{2*3.14159265*2.45g*l/20}", 2 * 3.14159265 * 2.45e9 * 14e-9 / 20), ("{ gp * 2 }", 18e-6),
+])
+def test_number_reads_suffixes_and_expressions(text, value):
+    assert netlist.number(text, {"l": "14n", "gp": "9u"}) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{w*2}", "parameter w"), ("{2**}", "cannot read"), ("{abs(2)}", "cannot evaluate"),
+])
+def test_number_that_cannot_be_read_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        netlist.number(text, {})
+
+
+def test_passives_carry_their_nets_and_parameters():
+    text = (".subckt cell a b vss w=2u\n"
+            "C1 a vss 3f\n"
+            "Xc a b cap_cmim w={w} l=4u\n"
+            ".ends cell\n"
+            ".subckt top p q vss\n"
+            "Xa p q vss cell w=5u\n"
+            ".ends top\n")
+    _, _, elements = netlist.flatten(netlist.parse(text), "top", "x", {"vss": "0"})
+    by_path = {e.path: e for e in elements}
+    assert by_path["x.xa.c1"].nets == ["x.p", "0"]
+    mim = by_path["x.xa.xc"]
+    assert mim.kind == "cap_cmim"
+    assert netlist.number(mim.parameters["w"], mim.scope) == pytest.approx(5e-6)
+
+
+def header(tmp_path, section):
+    path = tmp_path / "header.spice"
+    path.write_text(f"* tt\n.lib {CASES / 'kit' / 'cornerCAP.lib'} {section}\n")
+    return path
+
+
+def test_cmim_density_follows_the_corner(tmp_path):
+    assert netlist.cmim_density(header(tmp_path, "cap_typ")) == pytest.approx((1.5e-15, 40e-18))
+    assert netlist.cmim_density(header(tmp_path, "cap_wcs"))[0] == pytest.approx(1.65e-15)
+
+
+def test_cmim_density_without_the_corner_fails(tmp_path):
+    with pytest.raises(MeasureError, match="sets no cap_carea"):
+        netlist.cmim_density(header(tmp_path, "cap_none"))
+    path = tmp_path / "bare.spice"
+    path.write_text("* tt\n.lib nokit/models/cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(MeasureError, match="no .lib line for cornerCAP.lib"):
+        netlist.cmim_density(path)
+    with pytest.raises(MeasureError, match="missing"):
+        netlist.cmim_density(tmp_path / "none.spice")
+
+
+def test_grounded_capacitance_counts_only_caps_to_ground():
+    text = (".subckt top rail x vss\n"
+            "Xd rail vss cap_cmim w=10u l=10u\n"
+            "C1 rail vss 50f\n"
+            "C2 rail x 1p\n"
+            "Xf x vss cap_cmim w=10u l=10u\n"
+            ".ends top\n")
+    _, _, elements = netlist.flatten(netlist.parse(text), "top", "x",
+                                     {"rail": "rail", "vss": "0"})
+    value = netlist.grounded_capacitance(elements, "rail", (1.5e-15, 40e-18))
+    assert value == pytest.approx(100 * 1.5e-15 + 40 * 40e-18 + 50e-15)

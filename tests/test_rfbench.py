@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -5,32 +6,71 @@ import pytest
 from bairn import netlist, rfbench
 
 ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
 
 
-def core():
-    subcircuits = netlist.parse((ROOT / "circuits" / "rectifier_core.sp").read_text())
-    return netlist.walk(subcircuits, "rectifier_core", "xcore",
-                        {"rf": "rf", "rail": "rail", "vss": "0"})
+def core(path=ROOT / "circuits" / "rectifier_core.sp"):
+    subcircuits = netlist.parse(Path(path).read_text())
+    return rfbench.Core(subcircuits, "xcore", "rf", "rail")
 
 
 def test_compensation_nodes_start_at_zero_offset():
-    _, instances = core()
-    conditions = rfbench.core_start(instances, 1.2)
-    pairs = rfbench.compensation_nodes(instances)
-    assert len(pairs) == 4 * 2 * 3
+    walk = core()
+    conditions = rfbench.core_start(walk, 1.2)
+    pairs = walk.compensation()
+    names = {name.rsplit(".", 1)[1] for name in pairs}
+    assert {"gate", "tune", "cal"} <= names
+    assert len([n for n in pairs if n.endswith(".tune")]) == 4 * 2
     for name, (ref, node) in pairs.items():
         assert conditions[node] == pytest.approx(conditions[ref]), name
 
 
+def test_pumped_nodes_are_not_judged():
+    walk = core(CASES / "small_core.sp")
+    pairs = walk.compensation()
+    assert sorted(pairs) == sorted(f"xcore.xs{stage}.xu.{net}" for stage in (1, 2)
+                                   for net in ("gate", "store", "tune", "cal"))
+    assert pairs["xcore.xs2.xu.gate"] == ("xcore.xs2.mid", "xcore.xs2.gate_c")
+
+
 def test_stage_outputs_split_the_rail():
-    _, instances = core()
-    conditions = rfbench.core_start(instances, 1.2)
+    walk = core()
+    conditions = rfbench.core_start(walk, 1.2)
     assert [conditions[f"xcore.b{i}"] for i in (1, 2, 3)] == pytest.approx([0.3, 0.6, 0.9])
     assert conditions["rail"] == pytest.approx(1.2)
 
 
+def test_a_core_with_other_inner_nets_still_starts():
+    walk = core(CASES / "small_core.sp")
+    conditions = rfbench.core_start(walk, 1.0)
+    assert conditions["xcore.b1"] == pytest.approx(0.5)
+    assert conditions["xcore.xs2.node"] == pytest.approx(0.55)
+    assert conditions["xcore.xs2.mid"] == pytest.approx(0.55)
+    assert conditions["xcore.xs2.xu.pumped"] == pytest.approx(0.55)
+    assert set(walk.ends()) >= set(conditions) - {"rail"}
+
+
+def test_shifted_state_keeps_every_offset():
+    walk = core(CASES / "small_core.sp")
+    state = {net: 0.0 for net in walk.ends()}
+    state.update({"rail": 1.0, "xcore.b1": 0.5, "xcore.xs2.node": 0.6, "xcore.xs2.mid": 0.6,
+                  "xcore.xs2.gate_c": 0.35, "xcore.xs2.xu.tune": 0.4, "rf": 0.1})
+    shifted = rfbench.shift_state(walk, state, 1.0, 1.2)
+    assert shifted["xcore.b1"] == pytest.approx(0.6)
+    assert shifted["xcore.xs2.mid"] == pytest.approx(0.6 + 0.1 + 0.2 * 0.1)
+    assert shifted["xcore.xs2.mid"] - shifted["xcore.xs2.gate_c"] == pytest.approx(0.25)
+    assert shifted["xcore.xs2.mid"] - shifted["xcore.xs2.xu.tune"] == pytest.approx(0.2)
+    assert shifted["rf"] == pytest.approx(0.1)
+
+
+def test_unit_without_cal_fails():
+    text = re.sub(r"\bcal\b", "cap", (CASES / "small_core.sp").read_text())
+    with pytest.raises(rfbench.BenchError, match="no net cal"):
+        rfbench.Core(netlist.parse(text), "xcore", "rf", "rail")
+
+
 def test_main_devices_are_two_per_stage():
-    devices, _ = core()
+    devices = core().devices
     main = rfbench.main_devices(devices)
     assert sorted(d.path for d in main) == sorted(
         f"xcore.xs{i}.{name}" for i in range(1, 5) for name in ("xmc", "xmr"))
