@@ -295,14 +295,17 @@ def judge_trend(means, limits):
         ratios = head[1:] / head[:-1]
         if resolved:
             return "shrinking", bool(np.all(ratios < SHRINK_RATIO)), 0.0
-        slowest = float(np.max(ratios))
-        if slowest >= 1:
+        # The latest ratio extrapolates, because the slowest pole rules the end of a run
+        latest = float(ratios[-1])
+        if latest >= 1:
             left = math.copysign(math.inf, head[-1])
         else:
-            left = float(head[-1] * slowest / (1 - slowest))
-        if slowest < SHRINK_RATIO:
+            left = float(head[-1] * latest / (1 - latest))
+        if np.all(ratios < SHRINK_RATIO):
             return "shrinking", True, left
-        return ("flat" if flat else "slowing"), flat, left
+        if flat:
+            return "flat", True, left
+        return ("slowing" if latest >= SHRINK_RATIO else "uneven"), False, left
 
     # Turns round, so the spread is the best bound on the move
     left = float(np.max(np.abs(differences)))

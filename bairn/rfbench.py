@@ -320,7 +320,7 @@ def extrapolate(end, pairs, verdicts):
     moved = dict(end)
     count = 0
     for verdict in verdicts:
-        if verdict.name not in pairs or verdict.trend not in ("shrinking", "slowing"):
+        if verdict.name not in pairs or verdict.trend not in ("shrinking", "slowing", "uneven"):
             continue
         if not math.isfinite(verdict.remaining):
             continue
