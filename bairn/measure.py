@@ -307,8 +307,10 @@ def judge_trend(means, limits):
             return "flat", True, left
         return ("slowing" if latest >= SHRINK_RATIO else "uneven"), False, left
 
-    # Turns round, so the spread is the best bound on the move
-    left = float(np.max(np.abs(differences)))
+    # Turns round, so bound the move by the steps since the last turn
+    turns = np.flatnonzero(np.sign(steps[1:]) * np.sign(steps[:-1]) < 0)
+    recent = differences[turns[-1] + 1:] if turns.size else differences
+    left = float(np.max(np.abs(recent)))
     return ("flat" if flat else "turning"), flat, left
 
 

@@ -362,7 +362,7 @@ def settle(setup, bench, dbm, load, rail, index, conditions):
 
         # Judge the next run at the fine step when it is the last, or when this one looks done
         last = continuation + 1 == CONTINUATIONS
-        if last or not unsettled or (judged and worst.score < NEAR_SCORE):
+        if last or not unsettled or worst.score < NEAR_SCORE:
             judged, step, conditions = True, MAX_STEP, end
         else:
             conditions, count = extrapolate(end, pairs, verdicts)
