@@ -251,11 +251,13 @@ class Settling:
                 f"({means}), {scale * self.remaining:.3g} {unit} left")
 
 
-def trend_means(time, values, period, points=TREND_POINTS, cycles=TREND_CYCLES, skip=0.1):
+def trend_means(time, values, period, points=TREND_POINTS, cycles=TREND_CYCLES, skip=0.25):
     """Means over a few whole cycles, at points spaced evenly across the run.
 
-    The first tenth of the run is skipped, because a continued run starts
-    with the match's own turn-on."""
+    The first quarter of the run is skipped. A continued run restarts the
+    match's inductor from its operating point, not from its current at the
+    end of the run before, and the kick takes about 0.1 us to leave the
+    small calibrator stores."""
     time = _check_time(time)
     values = _check_values(time, values)
     period = _check_number(period, "period")
