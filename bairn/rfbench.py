@@ -14,6 +14,7 @@ from . import measure, netlist
 
 FREQUENCY = 2.45e9
 PERIOD = 1 / FREQUENCY
+SOURCE_OHMS = 50
 CYCLES = 200
 
 # A run is a whole number of RF cycles, so a continued run keeps the source phase
@@ -106,8 +107,11 @@ def last_cycles():
     return STOP - (CYCLES + 2) * PERIOD
 
 
-def run(setup, name, deck, vectors, tran, ends=()):
-    """Run a deck, save only the vectors named, and give the waves and end values."""
+def run(setup, name, deck, vectors, tran, ends=(), restart=None):
+    """Run a deck, save only the vectors named, and give the waves and end values.
+
+    With restart, an expression that crosses zero, the end values are taken
+    at its last rising crossing, and the instant is given as "restart"."""
     path = setup.folder / f"{name}.sp"
     data = setup.folder / f"{name}.txt"
     log = setup.folder / f"{name}.log"
@@ -117,7 +121,12 @@ def run(setup, name, deck, vectors, tran, ends=()):
     deck += "".join(f".save {' '.join(saved[i:i + 8])}\n" for i in range(0, len(saved), 8))
     deck += CONTROL_HEAD + tran + "\n"
     deck += f"wrdata {data} {' '.join(vectors)}\n"
-    if ends:
+    if restart:
+        deck += f"let mismatch = {restart}\n"
+        deck += "meas tran restart when mismatch=0 rise=last\n"
+        deck += "".join(f"meas tran end_{number} find {netlist.vector(n)} at=$&restart\n"
+                        for number, n in enumerate(ends))
+    elif ends:
         deck += "let last = length(time) - 1\n"
         deck += "".join(f"print {netlist.vector(n)}[last]\n" for n in ends)
     deck += ".endc\n.end\n"
@@ -139,23 +148,29 @@ def run(setup, name, deck, vectors, tran, ends=()):
         if "error" in line.lower() and "errors" not in line.lower():
             raise BenchError(f"ngspice reported an error on {name}: {line.strip()}, see {log}")
     waves = measure.read_waveforms(data, ["time"] + list(vectors))
-    return waves, end_values(result.stdout, ends, log)
+    if restart:
+        names = {f"end_{number}": net for number, net in enumerate(ends)}
+        names["restart"] = "restart"
+        return waves, end_values(result.stdout, names, r"^(\w+)\s*=\s*(\S+)", log)
+    names = {net.lower(): net for net in ends}
+    return waves, end_values(result.stdout, names, r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", log)
 
 
-def end_values(text, ends, log):
+def end_values(text, names, pattern, log):
+    """Read the printed values, keyed by the net each one belongs to."""
     printed = {}
-    for match in re.finditer(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", text, re.MULTILINE):
+    for match in re.finditer(pattern, text, re.MULTILINE):
         printed[match.group(1).lower()] = match.group(2)
     values = {}
-    for net in ends:
-        if net.lower() not in printed:
+    for key, net in names.items():
+        if key not in printed:
             raise BenchError(f"no end value of {net} in the output, see {log}")
         try:
-            value = float(printed[net.lower()])
+            value = float(printed[key])
         except ValueError:
             value = math.nan
         if not math.isfinite(value):
-            raise BenchError(f"end value of {net} is {printed[net.lower()]!r}, see {log}")
+            raise BenchError(f"end value of {net} is {printed[key]!r}, see {log}")
         values[net] = value
     return values
 
@@ -291,18 +306,34 @@ def check_compensation(waves, pairs):
     measure.check_settled(waves["time"], offsets(waves, pairs), PERIOD, cycles=CYCLES)
 
 
-def source(dbm):
+def source(dbm, phase=0.0):
     amplitude = measure.source_amplitude(dbm)
-    return (f"Vsource src 0 sin(0 {amplitude:.6g} {FREQUENCY:.6g})\n"
-            "Rsource src rf_in 50\n")
+    return (f"Vsource src 0 sin(0 {amplitude:.6g} {FREQUENCY:.6g} 0 0 {phase:.6g})\n"
+            f"Rsource src rf_in {SOURCE_OHMS}\n")
+
+
+def restart_mismatch(setup, prefix, rf):
+    """Zero where the operating point gives the coil its running current.
+
+    ngspice starts a run from the operating point with every listed node
+    held, where the coil is a short and carries (v(src) - v(rf)) over the
+    series resistance. At any other instant the coil starts with the wrong
+    current, up to 8 mA at -10 dBm, which kicks every pump of the core."""
+    coil, resistors = match_losses(setup, prefix, rf)
+    series = SOURCE_OHMS + sum(ohms for _, ohms in resistors)
+    return f"v(src) - v({rf}) - {series:.6g} * {coil_current(coil)}"
+
+
+def phase_after(phase, instant):
+    return (phase + 360.0 * instant / PERIOD) % 360.0
 
 
 # Step 1: held rails, settled by continuation
 
-def held_run(setup, core, bench, dbm, rail, name, conditions, step):
+def held_run(setup, core, bench, dbm, rail, name, conditions, phase, step):
     pairs = core.compensation()
     deck = setup.preamble(f"{bench} rail held at {rail:.4g} V")
-    deck += source(dbm)
+    deck += source(dbm, phase)
     deck += ("Xmatch rf_in rf 0 lmatch\n"
              "Xcore rf rail 0 rectifier_core\n"
              f"Vhold hold 0 {rail:.6g}\n"
@@ -310,9 +341,15 @@ def held_run(setup, core, bench, dbm, rail, name, conditions, step):
     deck += ic_line(conditions)
     nets = sorted({n for pair in pairs.values() for n in pair} - netlist.GLOBAL_NETS)
     vectors = ["i(vhold)"] + [netlist.vector(n) for n in nets]
-    waves, end = run(setup, name, deck, vectors, rf_tran(step), core.ends())
+    mismatch = restart_mismatch(setup, "xmatch", "rf")
+    coil, _ = match_losses(setup, "xmatch", "rf")
+    vectors += ["v(src)", coil_current(coil)]
+    waves, end = run(setup, name, deck, vectors, rf_tran(step), core.ends(), mismatch)
+    instant = end.pop("restart")
+    say(f"{name} restarts at {instant * 1e9:.4f} ns, where the coil current matches "
+        "the operating point")
     end["rail"] = rail
-    return waves, end, pairs
+    return waves, end, pairs, phase_after(phase, instant)
 
 
 def extrapolate(end, pairs, verdicts):
@@ -333,13 +370,14 @@ def extrapolate(end, pairs, verdicts):
     return moved, count
 
 
-def settle(setup, bench, dbm, load, rail, index, conditions):
+def settle(setup, bench, dbm, load, rail, index, conditions, phase):
     """Hold the rail and continue the run until every node is settled."""
     core = setup.core("xcore", "rf", "rail")
     judged, step = True, MAX_STEP
     for continuation in range(CONTINUATIONS + 1):
         name = f"held_{index}" if continuation == 0 else f"held_{index}_{continuation}"
-        waves, end, pairs = held_run(setup, core, bench, dbm, rail, name, conditions, step)
+        waves, end, pairs, end_phase = held_run(setup, core, bench, dbm, rail, name,
+                                                conditions, phase, step)
         time = waves["time"]
         current = measure.cycle_mean(time, waves["i(vhold)"], PERIOD, CYCLES)
         scale = max(abs(current), rail / load if load else 0.0, 1e-12)
@@ -354,7 +392,7 @@ def settle(setup, bench, dbm, load, rail, index, conditions):
         if judged and not unsettled:
             say(f"held {rail:.4g} V settled after {continuation} continuations")
             figure(f"continuations_{index}", continuation)
-            return current, end
+            return current, end, end_phase
         if continuation == CONTINUATIONS:
             figure(f"continuations_{index}", continuation)
             raise BenchError(f"held {rail:.4g} V is not settled after {continuation} "
@@ -362,6 +400,7 @@ def settle(setup, bench, dbm, load, rail, index, conditions):
 
         # Judge the next run at the fine step when it is the last, or when this one looks done
         last = continuation + 1 == CONTINUATIONS
+        phase = end_phase
         if last or not unsettled or worst.score < NEAR_SCORE:
             judged, step, conditions = True, MAX_STEP, end
         else:
@@ -431,19 +470,21 @@ def load_at(rails, loads, point, log_load):
 
 
 def crossing(setup, bench, dbm, load, held):
-    rails, core, states, neighbours = [], [], [], []
+    rails, core, states, phases, neighbours = [], [], [], [], []
     core_map = setup.core("xcore", "rf", "rail")
 
     def hold(rail):
         if states:
             # Start from the settled end state of the run before
             start = shift_state(core_map, states[-1], rails[-1], rail)
+            phase = phases[-1]
         else:
-            start = core_start(core_map, rail)
-        current, state = settle(setup, bench, dbm, load, rail, len(rails), start)
+            start, phase = core_start(core_map, rail), 0.0
+        current, state, phase = settle(setup, bench, dbm, load, rail, len(rails), start, phase)
         rails.append(rail)
         core.append(current)
         states.append(state)
+        phases.append(phase)
 
     def load_line():
         # Run the limiter and monitor only at rails not run before
@@ -467,15 +508,19 @@ def crossing(setup, bench, dbm, load, held):
         hold(extra)
         line = load_line()
         point = measure.operating_point(rails, core, line, log_load)
-    return point, state_at(rails, states, point), load_at(rails, line, point, log_load), \
-        load_at(rails, neighbours, point, log_load)
+    # Carry the source phase with the state, each phase taken near the one before
+    unwrapped = [phases[0]]
+    for phase in phases[1:]:
+        unwrapped.append(unwrapped[-1] + (phase - unwrapped[-1] + 180.0) % 360.0 - 180.0)
+    phase = state_at(rails, [{"phase": p} for p in unwrapped], point)["phase"] % 360.0
+    return (point, state_at(rails, states, point), phase,
+            load_at(rails, line, point, log_load), load_at(rails, neighbours, point, log_load))
 
 
-def match_losses(setup, prefix):
+def match_losses(setup, prefix, rf):
     """The match's inductor and its lossy resistors, from the netlist walk."""
     _, _, elements = netlist.flatten(setup.subcircuits, "lmatch", prefix,
-                                     {"rf_in": "rf_in", "rf": f"{prefix.rsplit('.', 1)[0]}.rf",
-                                      "vss": "0"})
+                                     {"rf_in": "rf_in", "rf": rf, "vss": "0"})
     coils = [e for e in elements if e.kind == "l"]
     resistors = [e for e in elements if e.kind == "r"]
     if len(coils) != 1 or not resistors:
@@ -491,7 +536,7 @@ def coil_current(coil):
 
 
 def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=None,
-             extra_vectors=(), every_device=False, start=None):
+             extra_vectors=(), every_device=False, start=None, phase=0.0):
     core = setup.core("xfrontend.xcore", "xfrontend.rf", "rail")
     pairs = core.compensation()
     if start is None:
@@ -501,9 +546,9 @@ def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=N
                       for net, value in start.items()}
     conditions["rail"] = rail
     conditions.update(extra_conditions or {})
-    coil, resistors = match_losses(setup, "xfrontend.xmatch")
+    coil, resistors = match_losses(setup, "xfrontend.xmatch", core.rf)
     deck = setup.preamble(f"{bench} free run from {rail:.4g} V")
-    deck += source(dbm)
+    deck += source(dbm, phase)
     deck += ("Xfrontend rf_in rail pgood 0 bairn\n"
              "Cinput pgood 0 100f\n")
     if load:
@@ -577,7 +622,7 @@ def rf_bench(setup, bench):
     settings = BENCHES[bench]
     dbm, load = settings["dbm"], settings["load"]
     say(f"{bench}: {dbm} dBm available, load {load if load else 'limiter and monitor only'}")
-    point, start, load_current, neighbour_current = crossing(
+    point, start, phase, load_current, neighbour_current = crossing(
         setup, bench, dbm, load, settings["held"])
     say(f"crossing at {point:.5g} V, where the load takes {load_current * 1e6:.4g} uA")
 
@@ -592,7 +637,7 @@ def rf_bench(setup, bench):
         vectors, conditions = ["i(vstore)"], {"store": point}
     waves, main, core, coil, resistors = free_run(
         setup, bench, dbm, load, point, store, conditions, extra_vectors=vectors,
-        every_device=clamp, start=start)
+        every_device=clamp, start=start, phase=phase)
     time = waves["time"]
     rail = measure.cycle_mean(time, waves["v(rail)"], PERIOD, CYCLES)
     error = measure.confirm(rail, point)
