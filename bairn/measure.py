@@ -296,7 +296,9 @@ def judge_trend(means, limits):
     if np.all(np.sign(head) == np.sign(head[0])) and np.all(head != 0):
         ratios = head[1:] / head[:-1]
         if resolved:
-            return "shrinking", bool(np.all(ratios < SHRINK_RATIO)), 0.0
+            if np.all(ratios < SHRINK_RATIO):
+                return "shrinking", True, 0.0
+            return ("flat", True, 0.0) if flat else ("uneven", False, 0.0)
         # The latest ratio extrapolates, because the slowest pole rules the end of a run
         latest = float(ratios[-1])
         if latest >= 1:

@@ -564,3 +564,15 @@ def test_power_budget_with_missing_input_fails():
     with pytest.raises(MeasureError, match="port voltage has"):
         power_budget(time, source, port[:-1], rf, current, [(current, 20.0)], 1e-6, 1e-4,
                      PERIOD)
+
+
+@pytest.mark.parametrize("means, trend, passes", [
+    ([153.9, 153.7, 153.5, 153.45, 153.44], "flat", True),
+    ([150.0, 152.0, 153.9, 153.92, 153.92], "uneven", False),
+    ([150.0, 152.0, 153.0, 153.02, 153.02], "shrinking", True),
+    ([150.0, 151.0, 152.0, 153.0, 154.0], "slowing", False),
+    ([150.0, 152.0, 151.0, 150.2, 150.0], "turning", False),
+])
+def test_trend_classes(means, trend, passes):
+    found, ok, _ = judge_trend([m * 1e-3 for m in means], VOLTAGE_LIMITS)
+    assert (found, ok) == (trend, passes)
