@@ -31,3 +31,132 @@ limiter's current, which grows from 3.4 uA at 1.72 V to 88 uA at 1.8 V,
 put the crossing at 1.761 V while 22 uA still flowed into the storage
 capacitor (``signoff sim`` at tt, schematic). The load of a clamp is now
 interpolated on a log scale, which puts the same crossing at 1.784 V.
+
+Held run judged on its drift alone
+----------------------------------
+
+The first cut judged a held run only by the drift of each compensation
+node's offset over the last 200 RF cycles. A node that is still far from
+its end value passes that test when it moves slowly enough, and a node
+pushed by a fast generator and pulled back by a slower calibrator turns
+round inside the run and passes it too. With a push of +0.40 V (0.2 us)
+and a pull of -0.10 V (3 us), the means of the first continuation read
+362.0, 369.6 and 366.0 mV while the end value is 0.30 V, and the drift is
+only 1.4 mV.
+
+Fix: a held run starts every compensation node at zero offset from its
+reference and is judged on every node that an offset unit drives (the
+gate, ``tune``, ``cal`` and the unit's own stage stores, not its pumped
+nodes) and on the core's averaged output current. A run that is not
+settled is continued from its own end state, at most four times. The
+limits are below. The trend is read from five means of 10 RF cycles each,
+spaced evenly from a quarter of the run to its end, and a step under
+0.05 mV counts as zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Node voltage
+     - Core current, of its scale
+   * - Drift of the cycle means over the last 200 cycles
+     - under 2 mV
+     - under 0.5 %
+   * - Trend flat (every step)
+     - under 0.5 mV
+     - under 0.125 %
+   * - Trend monotone and shrinking
+     - same sign, ratio of successive steps from 0 to 0.8
+     - the same
+   * - Move left to go, extrapolated from the latest ratio
+     - under 5 mV
+     - under 1.25 %
+
+The current's scale is its own mean, or the load resistor's current at
+the held rail where that is larger, so a held rail near the core's open
+circuit is not judged on a current close to zero. A continuation that
+follows a failed run whose worst node is within twice its limits runs at
+the judged step of 8 ps. Any other continuation runs at 12 ps, with every
+node whose trend goes one way moved to its extrapolated value (by at
+most 50 mV), and is not judged. The fourth continuation is always a
+plain run at 8 ps, and its verdict stands.
+
+Continued run kicked by the coil
+--------------------------------
+
+The first continuations of ``pce_m10`` (``signoff sim`` at tt, schematic)
+never settled. Each restart moved ``tune`` of the stage-4 rectifying
+device by about 1.2 mV, which was still there 0.15 us into the run, so
+every continuation failed on its trend at any count.
+
+Cause: ngspice starts a run from an operating point with every listed node
+held, and there the coil is a short. A run that ended at a whole number of
+RF cycles restarted the coil at 8.0 mA against a running current of at
+most 2.3 mA, and ``rf`` rose to 0.80 V in the first half cycle against
+0.48 V in steady state.
+
+Fix: every held run now takes its end state at the last rising zero of
+``v(src) - v(rf) - R * i(coil)``, where R is the source and coil
+resistance, and the next run starts its source at the matching phase. The
+coil then restarted at -2.30 mA against -2.34 mA one cycle later, and
+the same bench settled both held rails after one continuation each.
+
+Free run that confirms on a moving rail
+---------------------------------------
+
+On 21 pF and 1 Mohm the rail's time constant is several microseconds, so a
+free run from a crossing that is 60 mV wrong still ends within the 1 %
+test. The free run now also fails if the rail's net current, the on-chip
+capacitance to ground times the slope of the rail's cycle means (plus the
+storage capacitor's current where it is on the rail), is more than 2 % of
+the load current at the crossing. The capacitance is summed from the
+netlist with the corner's cap_cmim density, 21.26 pF at tt. ``pce_m10``
+gave 33.6 nA, or 0.19 % of 17.76 uA (``signoff sim`` at tt, schematic).
+
+Settling at -16 dBm
+-------------------
+
+``sens_m16`` still gives no figure at tt. Its first held rail (0.9 V) is
+not settled after four continuations, which is 3.0 us of simulated time
+(``signoff sim`` at tt, schematic, 492 CPU s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - Core current
+     - Unsettled nodes
+     - Worst node
+   * - held run
+     - 8 ps
+     - 0.013 uA
+     - 46 of 57
+     - ``xs4.xoc.y1``, rising 10 mV every 0.11 us
+   * - continuation 1
+     - 12 ps, moved
+     - 0.077 uA
+     - 48 of 57
+     - ``xs3.xor.tune``, rising 1.1 to 2.2 mV a step
+   * - continuation 2
+     - 12 ps, moved
+     - 0.146 uA
+     - 36 of 57
+     - ``xs4.xoc.cal``, rising 0.4 mV a step
+   * - continuation 3
+     - 12 ps, moved
+     - 0.172 uA
+     - 22 of 57
+     - ``xs2.xor.w1``, rising 0.4 to 0.5 mV a step
+   * - continuation 4
+     - 8 ps, judged
+     - 0.198 uA
+     - 19 of 57
+     - ``xs3.xor.w1``, rising 0.23 to 0.29 mV a step
+
+The calibrator stores still climb at a steady rate with no sign of
+slowing, so the move left to go can't be bounded, and the core's current
+still grows by about 15 % a continuation. The 1 Mohm load and the monitor
+take about 1.0 uA at 0.9 V, five times what the core gives there, so the
+row would have no crossing near 0.9 V even once settled. The offset units
+at -16 dBm are a matter for the core.
