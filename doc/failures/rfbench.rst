@@ -160,3 +160,35 @@ still grows by about 15 % a continuation. The 1 Mohm load and the monitor
 take about 1.0 uA at 0.9 V, five times what the core gives there, so the
 row would have no crossing near 0.9 V even once settled. The offset units
 at -16 dBm are a matter for the core.
+
+Tolerance and step
+------------------
+
+Each change below was run on ``pce_m10`` at tt (schematic) against the
+present options (``method=gear reltol=1e-4``, 8 ps maximum step), and kept
+only if ``pce_pct`` moved by under 0.1 % absolute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ``pce_pct``
+     - CPU
+     - Kept
+   * - none (``signoff sim``)
+     - 15.697 %
+     - 115 to 120 s a held run, 212 s for the free run
+     - 
+   * - ``reltol=1e-3`` (``signoff sim``, whole bench)
+     - 15.697 %
+     - 116 to 120 s a held run, 212 s for the free run
+     - no, because it saves nothing
+   * - 10 ps maximum step (the same free run, rerun by hand)
+     - 15.585 %
+     - 175 s for the free run
+     - no, the figure moved by 0.11 %
+
+At an 8 ps maximum step every run takes about 51 steps a cycle whatever
+the tolerance, so the tolerance does not set the CPU time here. The
+12 ps step is kept for the continuations that are not judged, where it
+saves a quarter of a held run's CPU time.
