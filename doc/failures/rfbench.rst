@@ -178,7 +178,7 @@ only if ``pce_pct`` moved by under 0.1 % absolute.
    * - none (``signoff sim``)
      - 15.697 %
      - 115 to 120 s a held run, 212 s for the free run
-     - 
+     - present
    * - ``reltol=1e-3`` (``signoff sim``, whole bench)
      - 15.697 %
      - 116 to 120 s a held run, 212 s for the free run
