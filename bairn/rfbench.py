@@ -33,6 +33,9 @@ NEAR_SCORE = 2.0
 
 # A free run must close its power budget within this share of the available power
 BUDGET_TOLERANCE = 0.01
+
+# Rails at which a clamp's load is run across the held bracket
+CLAMP_GRID = 17
 THIN_OXIDE_V = 1.65
 THICK_OXIDE_V = 3.3
 
@@ -487,34 +490,47 @@ def crossing(setup, bench, dbm, load, held):
         phases.append(phase)
 
     def load_line():
+        """Rails, core current, load line and limiter and monitor current to cross."""
+        order = sorted(range(len(rails)), key=lambda i: rails[i])
+        held_rails = [rails[i] for i in order]
+        held_core = [core[i] for i in order]
+        if log_load:
+            # A clamp is far from exponential over a bracket, so run its load on a grid
+            grid = [float(r) for r in np.linspace(held_rails[0], held_rails[-1], CLAMP_GRID)]
+            loads = load_run(setup, bench, grid, f"load_{len(rails)}")
+            return grid, [float(c) for c in np.interp(grid, held_rails, held_core)], loads, loads
+
         # Run the limiter and monitor only at rails not run before
         new = rails[len(neighbours):]
         neighbours.extend(load_run(setup, bench, new, f"load_{len(neighbours)}"))
-        return [n + (r / load if load else 0.0) for r, n in zip(rails, neighbours)]
+        ordered = [neighbours[i] for i in order]
+        line = [n + r / load for r, n in zip(held_rails, ordered)]
+        return held_rails, held_core, line, ordered
 
     # Interpolate a clamp's current on a log scale, a resistor's on a linear one
     log_load = load is None
     for rail in held:
         hold(rail)
-    line = load_line()
+    points, currents, line, rail_loads = load_line()
     try:
-        point = measure.operating_point(rails, core, line, log_load)
+        point = measure.operating_point(points, currents, line, log_load)
     except measure.MeasureError:
-        # Extend the bracket once
-        surplus = [c - l for c, l in zip(core, line)]
-        step = rails[1] - rails[0]
-        extra = rails[1] + step if surplus[1] > 0 else rails[0] - step
-        say(f"no crossing between {rails[0]} and {rails[1]} V, trying {extra:.4g} V")
+        # Extend the bracket once, beyond the end where the surplus points
+        low, high = min(rails), max(rails)
+        step = high - low
+        extra = high + step if currents[-1] > line[-1] else low - step
+        say(f"no crossing between {low} and {high} V, trying {extra:.4g} V")
         hold(extra)
-        line = load_line()
-        point = measure.operating_point(rails, core, line, log_load)
+        points, currents, line, rail_loads = load_line()
+        point = measure.operating_point(points, currents, line, log_load)
+
     # Carry the source phase with the state, each phase taken near the one before
     unwrapped = [phases[0]]
     for phase in phases[1:]:
         unwrapped.append(unwrapped[-1] + (phase - unwrapped[-1] + 180.0) % 360.0 - 180.0)
     phase = state_at(rails, [{"phase": p} for p in unwrapped], point)["phase"] % 360.0
     return (point, state_at(rails, states, point), phase,
-            load_at(rails, line, point, log_load), load_at(rails, neighbours, point, log_load))
+            load_at(points, line, point, log_load), load_at(points, rail_loads, point, log_load))
 
 
 def match_losses(setup, prefix, rf):
