@@ -524,6 +524,14 @@ def crossing(setup, bench, dbm, load, held):
         points, currents, line, rail_loads = load_line()
         point = measure.operating_point(points, currents, line, log_load)
 
+    # A clamp's steep load turns the core's curvature across the bracket into
+    # a current error, so hold the rail once more at the first crossing
+    if log_load:
+        say(f"first crossing at {point:.5g} V, holding the rail there")
+        hold(round(point, 4))
+        points, currents, line, rail_loads = load_line()
+        point = measure.operating_point(points, currents, line, log_load)
+
     # Carry the source phase with the state, each phase taken near the one before
     unwrapped = [phases[0]]
     for phase in phases[1:]:
