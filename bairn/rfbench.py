@@ -346,7 +346,7 @@ def held_run(setup, core, bench, dbm, rail, name, conditions, phase, step):
     vectors = ["i(vhold)"] + [netlist.vector(n) for n in nets]
     mismatch = restart_mismatch(setup, "xmatch", "rf")
     coil, _ = match_losses(setup, "xmatch", "rf")
-    vectors += ["v(src)", coil_current(coil)]
+    vectors += ["v(src)", "v(rail)", coil_current(coil)]
     waves, end = run(setup, name, deck, vectors, rf_tran(step), core.ends(), mismatch)
     instant = end.pop("restart")
     say(f"{name} restarts at {instant * 1e9:.4f} ns, where the coil current matches "
@@ -395,7 +395,10 @@ def settle(setup, bench, dbm, load, rail, index, conditions, phase):
         if judged and not unsettled:
             say(f"held {rail:.4g} V settled after {continuation} continuations")
             figure(f"continuations_{index}", continuation)
-            return current, end, end_phase
+
+            # The core drives the rail above the source by its current in the 10 ohm
+            actual = measure.cycle_mean(time, waves["v(rail)"], PERIOD, CYCLES)
+            return current, end, end_phase, actual
         if continuation == CONTINUATIONS:
             figure(f"continuations_{index}", continuation)
             raise BenchError(f"held {rail:.4g} V is not settled after {continuation} "
@@ -434,9 +437,9 @@ def load_run(setup, bench, rails, name="load"):
     deck = setup.preamble(f"{bench} limiter and monitor load")
     deck += (f"Vhold hold 0 pwl({' '.join(points)})\n"
              "Rhold hold rail 10\n" + RAIL_NEIGHBOURS)
-    waves, _ = run(setup, name, deck, ["i(vhold)"], f"tran 1u {moment:.6g}")
+    waves, _ = run(setup, name, deck, ["i(vhold)", "v(rail)"], f"tran 1u {moment:.6g}")
     time = waves["time"]
-    loads = []
+    loads, actual = [], []
     for rail, (t0, t1) in zip(rails, windows):
         inside = (time >= t0) & (time <= t1)
         if inside.sum() < 10:
@@ -444,7 +447,8 @@ def load_run(setup, bench, rails, name="load"):
         current = -float(np.mean(waves["i(vhold)"][inside]))
         say(f"limiter and monitor take {current * 1e9:.4g} nA at {rail:.4g} V")
         loads.append(current)
-    return loads
+        actual.append(float(np.mean(waves["v(rail)"][inside])))
+    return loads, actual
 
 
 # Step 3 and 4: crossing and free run
@@ -460,6 +464,16 @@ def state_at(rails, states, point):
     raise BenchError(f"crossing {point} V lies outside the held rails {sorted(rails)}")
 
 
+def along(rails, values, points):
+    """Interpolate linearly, and extrapolate from the end segments."""
+    result = []
+    for point in points:
+        index = min(max(int(np.searchsorted(rails, point)) - 1, 0), len(rails) - 2)
+        fraction = (point - rails[index]) / (rails[index + 1] - rails[index])
+        result.append(float(values[index] + fraction * (values[index + 1] - values[index])))
+    return result
+
+
 def load_at(rails, loads, point, log_load):
     """Interpolate the rail load to the crossing, on the scale of the crossing."""
     order = sorted(range(len(rails)), key=lambda i: rails[i])
@@ -473,7 +487,7 @@ def load_at(rails, loads, point, log_load):
 
 
 def crossing(setup, bench, dbm, load, held):
-    rails, core, states, phases, neighbours = [], [], [], [], []
+    rails, actual, core, states, phases, neighbours = [], [], [], [], [], []
     core_map = setup.core("xcore", "rf", "rail")
 
     def hold(rail):
@@ -483,26 +497,29 @@ def crossing(setup, bench, dbm, load, held):
             phase = phases[-1]
         else:
             start, phase = core_start(core_map, rail), 0.0
-        current, state, phase = settle(setup, bench, dbm, load, rail, len(rails), start, phase)
+        current, state, phase, measured = settle(setup, bench, dbm, load, rail, len(rails),
+                                                 start, phase)
         rails.append(rail)
+        actual.append(measured)
         core.append(current)
         states.append(state)
         phases.append(phase)
 
     def load_line():
         """Rails, core current, load line and limiter and monitor current to cross."""
+        # Cross on the rails as measured, since the hold resistor drops up to 1 mV
         order = sorted(range(len(rails)), key=lambda i: rails[i])
-        held_rails = [rails[i] for i in order]
+        held_rails = [actual[i] for i in order]
         held_core = [core[i] for i in order]
         if log_load:
             # A clamp is far from exponential over a bracket, so run its load on a grid
-            grid = [float(r) for r in np.linspace(held_rails[0], held_rails[-1], CLAMP_GRID)]
-            loads = load_run(setup, bench, grid, f"load_{len(rails)}")
-            return grid, [float(c) for c in np.interp(grid, held_rails, held_core)], loads, loads
+            grid = [float(r) for r in np.linspace(rails[order[0]], rails[order[-1]], CLAMP_GRID)]
+            loads, measured = load_run(setup, bench, grid, f"load_{len(rails)}")
+            return measured, along(held_rails, held_core, measured), loads, loads
 
         # Run the limiter and monitor only at rails not run before
         new = rails[len(neighbours):]
-        neighbours.extend(load_run(setup, bench, new, f"load_{len(neighbours)}"))
+        neighbours.extend(load_run(setup, bench, new, f"load_{len(neighbours)}")[0])
         ordered = [neighbours[i] for i in order]
         line = [n + r / load for r, n in zip(held_rails, ordered)]
         return held_rails, held_core, line, ordered
@@ -524,20 +541,12 @@ def crossing(setup, bench, dbm, load, held):
         points, currents, line, rail_loads = load_line()
         point = measure.operating_point(points, currents, line, log_load)
 
-    # A clamp's steep load turns the core's curvature across the bracket into
-    # a current error, so hold the rail once more at the first crossing
-    if log_load:
-        say(f"first crossing at {point:.5g} V, holding the rail there")
-        hold(round(point, 4))
-        points, currents, line, rail_loads = load_line()
-        point = measure.operating_point(points, currents, line, log_load)
-
     # Carry the source phase with the state, each phase taken near the one before
     unwrapped = [phases[0]]
     for phase in phases[1:]:
         unwrapped.append(unwrapped[-1] + (phase - unwrapped[-1] + 180.0) % 360.0 - 180.0)
-    phase = state_at(rails, [{"phase": p} for p in unwrapped], point)["phase"] % 360.0
-    return (point, state_at(rails, states, point), phase,
+    phase = state_at(actual, [{"phase": p} for p in unwrapped], point)["phase"] % 360.0
+    return (point, state_at(actual, states, point), phase,
             load_at(points, line, point, log_load), load_at(points, rail_loads, point, log_load))
 
 
@@ -767,7 +776,7 @@ def frontend(setup):
     if live["pgood"] < 0.9 * rail:
         raise BenchError(f"the monitor does not settle with the flag high at {rail} V "
                          f"(flag {live['pgood']:.4g} V), so it can't start live")
-    neighbours = load_run(setup, "frontend", [rail])[0]
+    neighbours = load_run(setup, "frontend", [rail])[0][0]
 
     # Run the whole front end from the precharged rail
     store = ("Vstore rail store 0\n"

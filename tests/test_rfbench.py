@@ -98,3 +98,8 @@ def test_state_is_interpolated_between_the_bracketing_runs():
 def test_state_outside_the_held_rails_fails():
     with pytest.raises(rfbench.BenchError, match="outside the held rails"):
         rfbench.state_at([1.0, 1.2], [{"a": 1.0}, {"a": 2.0}], 1.3)
+
+
+def test_along_interpolates_and_extrapolates():
+    values = rfbench.along([1.0, 1.1, 1.3], [10.0, 8.0, 2.0], [0.95, 1.05, 1.2, 1.35])
+    assert values == pytest.approx([11.0, 9.0, 5.0, 0.5])
