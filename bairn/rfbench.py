@@ -120,6 +120,7 @@ def run(setup, name, deck, vectors, tran, ends=(), restart=None):
     log = setup.folder / f"{name}.log"
     if data.exists():
         data.unlink()
+    vectors = list(dict.fromkeys(vectors))
     saved = sorted(set(vectors) | {netlist.vector(n) for n in ends})
     deck += "".join(f".save {' '.join(saved[i:i + 8])}\n" for i in range(0, len(saved), 8))
     deck += CONTROL_HEAD + tran + "\n"
