@@ -113,6 +113,45 @@ the load current at the crossing. The capacitance is summed from the
 netlist with the corner's cap_cmim density, 21.26 pF at tt. ``pce_m10``
 gave 33.6 nA, or 0.19 % of 17.76 uA (``signoff sim`` at tt, schematic).
 
+Clamp crossing that the net current rejects
+-------------------------------------------
+
+With the net current check in place, ``clamp_0dbm`` at tt gave no figure
+(``signoff sim``, schematic). Each attempt is listed with what the free
+run's storage capacitor gave up, against the limiter and monitor current
+at the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rail
+     - Out of the storage capacitor
+   * - Two load points on a log scale (3.36 uA at 1.72 V, 88.5 uA at
+       1.8 V)
+     - 1.7835 V
+     - 9.66 uA, 21.4 % of 45.1 uA
+   * - Load run at 17 rails across the bracket
+     - 1.7786 V
+     - 1.03 uA, 2.26 % of 45.5 uA
+   * - The same, with a third held rail at 1.779 V
+     - 1.7786 V
+     - 1.01 uA, 2.22 %
+   * - Both runs crossed on the rail as measured behind the hold resistor
+     - 1.7782 V
+     - 0.34 uA, 0.76 %
+
+A run that holds the limiter and monitor at 1.7835 V takes 53.5 uA, where
+the two-point log scale read 45.1 uA, because the limiter is far from
+exponential across 80 mV. The third held rail gave 45.44 uA against
+45.45 uA interpolated, so the core's own current is linear there and the
+extra hold was dropped. The last error was the 10 ohm hold resistor. The
+core lifts its held rail by about 0.45 mV, and the load run pulls its
+rail down by as much, which at the limiter's 1.5 mA/V slope is about
+0.7 uA. Both runs now give the mean rail that they measured, and the
+crossing is taken on those values. The clamp row then gave a rail of
+1.7782 V and 1.406 V across the largest thin-oxide gate.
+
 Settling at -16 dBm
 -------------------
 
