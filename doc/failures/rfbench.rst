@@ -111,7 +111,7 @@ capacitance to ground times the slope of the rail's cycle means (plus the
 storage capacitor's current where it is on the rail), is more than 2 % of
 the load current at the crossing. The capacitance is summed from the
 netlist with the corner's cap_cmim density, 21.26 pF at tt. ``pce_m10``
-gave 33.6 nA, or 0.19 % of 17.76 uA (``signoff sim`` at tt, schematic).
+gave 32.9 nA, or 0.19 % of 17.76 uA (``signoff sim`` at tt, schematic).
 
 Clamp crossing that the net current rejects
 -------------------------------------------
@@ -231,3 +231,52 @@ At an 8 ps maximum step every run takes about 51 steps a cycle whatever
 the tolerance, so the tolerance does not set the CPU time here. The
 12 ps step is kept for the continuations that are not judged, where it
 saves a quarter of a held run's CPU time.
+
+CPU time of the RF benches
+--------------------------
+
+Every ngspice run prints its own CPU time, and each bench prints the sum
+as ``cpu_s``. The figures below are ``signoff sim`` at tt (schematic) on
+the shared 8-core machine. The same ``pce_m10`` code took 585 s on one run
+and 777 s on a later one while the machine was busier, so compare these
+figures only within one column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Held runs and continuations
+     - Load runs
+     - Free run
+     - Total
+   * - ``pce_m10``
+     - 144, 157 and 171 s (one continuation at 0.85 V)
+     - 7 s
+     - 297 s
+     - 777 s
+   * - ``pce_0dbm``
+     - 118 and 122 s
+     - 4 s
+     - 230 s
+     - 474 s
+   * - ``sens_m16``
+     - 116, 87, 88, 86 and 115 s, then no figure
+     - none
+     - none
+     - 492 s
+   * - ``clamp_0dbm``
+     - 154 and 163 s
+     - 42 s (17 rails)
+     - 346 s
+     - 704 s
+   * - ``frontend``
+     - none
+     - 5 s (live start and load)
+     - 210 s
+     - 216 s
+
+The free run costs about twice a held run because it carries the
+limiter, the reference and the comparator, and ``clamp_0dbm`` saves the
+nets of every core device for its oxide figure. A held run saves the
+judged nodes for the whole run and takes every other node of the core
+only at its restart instant.
