@@ -277,6 +277,7 @@ figures only within one column.
 
 The free run costs about twice a held run because it carries the
 limiter, the reference and the comparator, and ``clamp_0dbm`` saves the
-nets of every core device for its oxide figure. A held run saves the
-judged nodes for the whole run and takes every other node of the core
-only at its restart instant.
+nets of every core device for its oxide figure. A held run keeps every
+node of the core in memory, because the restart values are read from them,
+but writes out only the judged nodes, the hold current and the source and
+coil vectors.
