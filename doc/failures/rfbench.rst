@@ -39,10 +39,11 @@ The first cut judged a held run only by the drift of each compensation
 node's offset over the last 200 RF cycles. A node that is still far from
 its end value passes that test when it moves slowly enough, and a node
 pushed by a fast generator and pulled back by a slower calibrator turns
-round inside the run and passes it too. With a push of +0.40 V (0.2 us)
-and a pull of -0.10 V (3 us), the means of the first continuation read
-362.0, 369.6 and 366.0 mV while the end value is 0.30 V, and the drift is
-only 1.4 mV.
+round inside the run and passes it too. In a worked case with a push of
++0.40 V (0.2 us) and a pull of -0.10 V (3 us), the means of the first
+continuation are 362.0, 369.6 and 366.0 mV while the end value is 0.30 V,
+and the drift is only 1.4 mV. The unit tests of the judgement use exactly
+that response, and a slow exponential that passes the drift test alone.
 
 Fix: a held run starts every compensation node at zero offset from its
 reference and is judged on every node that an offset unit drives (the
