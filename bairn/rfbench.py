@@ -204,12 +204,6 @@ class Core:
                     raise BenchError(f"{unit.path} has no net {net}")
             self.owned[unit.path] = [unit.nets["gate"]] + inner
 
-    def stage_of(self, instance):
-        for stage in self.stages:
-            if instance.path.startswith(f"{stage.path}."):
-                return stage
-        raise BenchError(f"{instance.path} lies in no rectifier_stage")
-
     def pumped(self, unit):
         """Inner nets of a unit tied to its pump by a capacitor."""
         pump = unit.nets["pump"]
@@ -397,7 +391,7 @@ def settle(setup, bench, dbm, load, rail, index, conditions, phase):
             say(f"held {rail:.4g} V settled after {continuation} continuations")
             figure(f"continuations_{index}", continuation)
 
-            # The core drives the rail above the source by its current in the 10 ohm
+            # The core lifts the rail above the source through the 10 ohm hold resistor
             actual = measure.cycle_mean(time, waves["v(rail)"], PERIOD, CYCLES)
             return current, end, end_phase, actual
         if continuation == CONTINUATIONS:
