@@ -95,7 +95,9 @@ def number(text, parameters=None):
         if isinstance(node, ast.Name):
             if node.id not in parameters:
                 raise MeasureError(f"parameter {node.id} of {text!r} has no value")
-            return number(parameters[node.id], parameters)
+            # Read the parameter without itself, so a value that names itself fails
+            rest = {key: value for key, value in parameters.items() if key != node.id}
+            return number(parameters[node.id], rest)
         if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
             return _OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
         if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:

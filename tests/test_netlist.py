@@ -75,10 +75,11 @@ def test_number_reads_suffixes_and_expressions(text, value):
 
 @pytest.mark.parametrize("text, message", [
     ("{w*2}", "parameter w"), ("{2**}", "cannot read"), ("{abs(2)}", "cannot evaluate"),
+    ("{l}", "parameter l"),
 ])
 def test_number_that_cannot_be_read_fails(text, message):
     with pytest.raises(MeasureError, match=message):
-        netlist.number(text, {})
+        netlist.number(text, {"l": "{l}"})
 
 
 def test_passives_carry_their_nets_and_parameters():
