@@ -158,7 +158,7 @@ Settling at -16 dBm
 
 ``sens_m16`` still gives no figure at tt. Its first held rail (0.9 V) is
 not settled after four continuations, which is 3.0 us of simulated time
-(``signoff sim`` at tt, schematic, 492 CPU s).
+(``signoff sim`` at tt, schematic, 746 CPU s on a busy machine).
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +186,12 @@ not settled after four continuations, which is 3.0 us of simulated time
    * - continuation 3
      - 12 ps, moved
      - 0.172 uA
-     - 22 of 57
+     - 21 of 57
      - ``xs2.xor.w1``, rising 0.4 to 0.5 mV a step
    * - continuation 4
      - 8 ps, judged
      - 0.198 uA
-     - 19 of 57
+     - 17 of 57
      - ``xs3.xor.w1``, rising 0.23 to 0.29 mV a step
 
 The calibrator stores still climb at a steady rate with no sign of
@@ -261,10 +261,10 @@ figures only within one column.
      - 230 s
      - 474 s
    * - ``sens_m16``
-     - 116, 87, 88, 86 and 115 s, then no figure
+     - 176, 121, 151, 136 and 163 s, then no figure
      - none
      - none
-     - 492 s
+     - 746 s
    * - ``clamp_0dbm``
      - 154 and 163 s
      - 42 s (17 rails)
