@@ -36,13 +36,13 @@ Xdl tune cal ref ref sg13_lv_pmos w={dw} l=0.26u   $ L twice the input's for abo
 XRg tune gate vss rhigh w=0.5u l=51u b=0   $ 150 kohm, short so that its own capacitance stays small
 Xcg follow gate cap_cmim w={cg} l={cg}     $ gate store, R*C of 30 ns or less
 
-* wire loads, from the drawn core's extraction
-Cwx1 x1 vss 19f
-Cwz1 z1 vss 10f
-Cwtune tune vss 25f
-Cwtb tb vss 4f
-Cwcal cal vss 15f
-Cwgate gate vss 17f
+* wire loads, the layout's budget
+Cwx1 x1 vss 8f
+Cwz1 z1 vss 5f
+Cwtune tune vss 8f
+Cwtb tb vss 2f
+Cwcal cal vss 5f
+Cwgate gate vss 8f
 .ends offset_unit
 
 * One Dickson stage
@@ -63,10 +63,11 @@ Xcf node_mean lower cap_cmim w=6u l=6u          $ 54 fF, 15 ns with the resistor
 Xoc node_mean lower rf gate_clamp node vss offset_unit gp=9u gw=8u gng=4 cg=10u  $ 150 fF gate store, the gate follows 80 % of the node swing
 Xor upper upper rf gate_rect upper vss offset_unit gp=10u gw=8u gng=4           $ larger pump and diodes, the rectifying offset ran short at -16 dBm
 
-* wire loads, from the drawn core's extraction
-Cwnode node vss 50f
-Cwmean node_mean vss 20f
-Cwupper upper vss 115f
+* wire loads, the layout's budget
+* Each fF on node costs about 0.7 fF at rf through the coupling cap.
+Cwnode node vss 15f
+Cwmean node_mean vss 10f
+Cwupper upper vss 50f
 .ends rectifier_stage
 
 .subckt rectifier_core rf rail vss
@@ -74,5 +75,5 @@ Xs1 rf vss b1 vss rectifier_stage
 Xs2 rf b1 b2 vss rectifier_stage
 Xs3 rf b2 b3 vss rectifier_stage
 Xs4 rf b3 rail vss rectifier_stage
-Cwrf rf vss 163f $ wire load from the extraction, mostly the trunk over substrate
+Cwrf rf vss 40f $ wire budget of the trunk, which sets the match's Q with the stages
 .ends rectifier_core
