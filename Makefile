@@ -17,16 +17,11 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Draw the rectifier core and write its LVS netlist
-# LVS takes no ideal capacitor, so the netlist is the schematic without its wire loads.
-layout: build/layout/rectifier_core.gds build/layout/rectifier_core.sp
+# Draw the rectifier core
+layout: build/layout/rectifier_core.gds
 
 build/layout/rectifier_core.gds: layout/rectifier_core.tcl layout/resistor_layers.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier_core.tcl
-
-build/layout/rectifier_core.sp: circuits/rectifier_core.sp
-	mkdir -p build/layout
-	grep -v '^Cw' circuits/rectifier_core.sp > $@
 
 # Run the whole front end at the typical corner
 sim: deps

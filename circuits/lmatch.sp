@@ -2,9 +2,9 @@
 
 * The coil sits off the drawn core and the kit has no inductor model, so it is
 * given here as inductance with the series resistance that sets Q 20 at 2.45 GHz.
-.subckt lmatch rf_in rf vss l=11n
+.subckt lmatch rf_in rf vss l=14n
 Cpad rf_in vss 150f $ pad and ESD estimate
-Lcoil rf_in coil {l}                      $ best of 9.5 to 13 nH in held-rail runs at -10 dBm with the core's wire budget
+Lcoil rf_in coil {l}                      $ best of 10 to 18 nH in held-rail runs at -10 dBm
 Rcoil coil rf {2*3.14159265*2.45g*l/20}    $ Q 20 at 2.45 GHz
 Ccoil rf vss 30f $ coil end and wire estimate
 .ends lmatch

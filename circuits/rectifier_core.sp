@@ -7,50 +7,61 @@
 * The pumps return their charge into supply, a stage store, because an RC
 * mean can't take the pump current without a large ripple. Only the bleed
 * current flows in ref.
-.subckt offset_unit ref supply pump gate follow vss gp=8u gw=4u gng=2 cg=6.3u bw=1u dw=1u
-* generator, one stage into a stored tune node
-Xgp1 x1 pump cap_cmim w={gp} l={gp}       $ pump, sets the offset that the bleed can hold
-Xgd1 supply supply x1 ref sg13_lv_pmos w={gw} l=0.13u ng={gng}  $ wide for a low drop at -16 dBm
-Xgd2 x1 x1 tune ref sg13_lv_pmos w={gw} l=0.13u ng={gng}
-Xgs1 supply tune cap_cmim w=3.6u l=3.6u    $ 20 fF, holds tune still while the gate swings
+.subckt offset_unit ref supply pump gate follow vss gp=6u gw=4u gng=2 cg=6.3u
+* generator, two stages into a stored tune node
+Xgp1 x1 pump cap_cmim w={gp} l={gp}         $ pump, sized by the charge that the gate store needs
+Xgd1 supply supply x1 ref sg13_lv_pmos w={gw} l=0.13u ng={gng}  $ low drop at 0.3 uA
+Xgd2 x1 x1 y1 ref sg13_lv_pmos w={gw} l=0.13u ng={gng}
+Xgs1 supply y1 cap_cmim w=5u l=5u             $ 38 fF stage store
+Xgp2 x2 pump cap_cmim w={gp} l={gp}
+Xgd3 y1 y1 x2 ref sg13_lv_pmos w={gw} l=0.13u ng={gng}
+Xgd4 x2 x2 tune ref sg13_lv_pmos w={gw} l=0.13u ng={gng}
+Xgs2 supply tune cap_cmim w=3.6u l=3.6u       $ 20 fF, holds tune still while the gate swings
 
 * tune bleed
-* Two diodes of the main device's length set the offset at twice their own
-* gate-source voltage, so it tracks the main device's threshold over corners.
-Xtb tune tune tb ref sg13_lv_pmos w={bw} l=0.13u   $ narrow for 0.3 to 0.35 V at -10 dBm
-Xtb2 tb tb ref ref sg13_lv_pmos w={bw} l=0.13u
+* A diode of the main device's length is used in place of a resistor,
+* because a megohm of rhigh adds about 80 fF and settles in 0.5 us. It also
+* holds tune near the main device's threshold at every corner.
+Xtb tune tune ref ref sg13_lv_pmos w=6u l=0.13u     $ 0.25 V at 0.2 uA, fast enough to settle in 0.3 us
 
-* calibrator, one stage
+* calibrator, two stages, driving the dummy load gates only
 Xcp1 z1 pump cap_cmim w=3u l=3u            $ 14 fF pump, a small replica of the generator
 Xcd1 supply supply z1 ref sg13_lv_pmos w=1u l=0.13u
-Xcd2 z1 z1 cal ref sg13_lv_pmos w=1u l=0.13u
-Xcs1 supply cal cap_cmim w=2.5u l=2.5u     $ 9 fF stage store, small so that cal settles fast
+Xcd2 z1 z1 w1 ref sg13_lv_pmos w=1u l=0.13u
+Xcs1 supply w1 cap_cmim w=2.5u l=2.5u      $ 9 fF stage store, small so that cal settles fast
+Xcp2 z2 pump cap_cmim w=3u l=3u
+Xcd3 w1 w1 z2 ref sg13_lv_pmos w=1u l=0.13u
+Xcd4 z2 z2 cal ref sg13_lv_pmos w=1u l=0.13u
+Xcs2 supply cal cap_cmim w=2.5u l=2.5u
 
-* calibrator bleed and dummy load, a mirror
-* The calibrator's current grows faster than the generator's with RF
-* amplitude, so the mirrored pull-back lowers the offset at high power.
-Xcb cal cal ref ref sg13_lv_pmos w=1u l=0.13u      $ mirror input
-Xdl tune cal ref ref sg13_lv_pmos w={dw} l=0.26u   $ L twice the input's for about half its current
+* calibrator bleed
+* The bleed diode and the dummy load form a mirror, so the dummy load takes a
+* fixed share of the calibrator's current, which grows faster than the
+* generator's with RF amplitude. cal settles in about 30 ns at -10 dBm.
+Xcb cal cal ref ref sg13_lv_pmos w=1u l=0.13u       $ mirror input
+
+* dummy load, two series branches
+Xdl1 m1 cal ref ref sg13_lv_pmos w=0.5u l=0.13u     $ main pull-back, half the bleed
+Xdl2 tune cal m1 ref sg13_lv_pmos w=0.5u l=0.13u
+Xdl3 m2 cal ref ref sg13_lv_pmos w=0.15u l=0.5u     $ weak branch, shapes the onset
+Xdl4 tune cal m2 ref sg13_lv_pmos w=0.15u l=0.5u
 
 * gate path
 XRg tune gate vss rhigh w=0.5u l=51u b=0   $ 150 kohm, short so that its own capacitance stays small
 Xcg follow gate cap_cmim w={cg} l={cg}     $ gate store, R*C of 30 ns or less
 
-* wire loads, the layout's budget
-Cwx1 x1 vss 8f
-Cwz1 z1 vss 5f
-Cwtune tune vss 8f
-Cwtb tb vss 2f
-Cwcal cal vss 5f
-Cwgate gate vss 8f
+Cw1 x1 vss 1f $ wire estimate
+Cw2 x2 vss 1f $ wire estimate
+Cw3 tune vss 1f $ wire estimate
+Cw4 gate vss 2f $ wire estimate
 .ends offset_unit
 
 * One Dickson stage
 * The clamp device conducts from lower to node and the rectifying device from
-* node to upper. Both n-wells sit on upper. Each gate follows the mean of its
-* own drain, less the offset from its unit.
+* node to upper. Both sit in one n-well on upper. Each gate follows the mean
+* of its own drain, less the offset from its unit.
 .subckt rectifier_stage rf lower upper vss
-Xcc node rf cap_cmim w=18u l=18u           $ 0.5 pF coupling, about 10 % loss to the node's own capacitance
+Xcc node rf cap_cmim w=18u l=18u           $ 0.5 pF coupling, 7 % loss to the node's own 35 fF
 Xmc node gate_clamp lower upper sg13_lv_pmos w=12u l=0.13u ng=6   $ W for 140 uA at 0 dBm
 Xmr upper gate_rect node upper sg13_lv_pmos w=12u l=0.13u ng=6
 Xcs upper vss cap_cmim w=30u l=30u         $ 1.4 pF store, 10 mV ripple at 24 uA
@@ -61,13 +72,10 @@ Xcf node_mean lower cap_cmim w=6u l=6u          $ 54 fF, 15 ns with the resistor
 
 * offsets, each referenced to its own device's drain
 Xoc node_mean lower rf gate_clamp node vss offset_unit gp=9u gw=8u gng=4 cg=10u  $ 150 fF gate store, the gate follows 80 % of the node swing
-Xor upper upper rf gate_rect upper vss offset_unit gp=10u gw=8u gng=4           $ larger pump and diodes, the rectifying offset ran short at -16 dBm
+Xor upper upper rf gate_rect upper vss offset_unit
 
-* wire loads, the layout's budget
-* Each fF on node costs about 0.7 fF at rf through the coupling cap.
-Cwnode node vss 15f
-Cwmean node_mean vss 10f
-Cwupper upper vss 50f
+Cw1 node vss 5f $ wire estimate
+Cw2 upper vss 3f $ wire estimate
 .ends rectifier_stage
 
 .subckt rectifier_core rf rail vss
@@ -75,5 +83,5 @@ Xs1 rf vss b1 vss rectifier_stage
 Xs2 rf b1 b2 vss rectifier_stage
 Xs3 rf b2 b3 vss rectifier_stage
 Xs4 rf b3 rail vss rectifier_stage
-Cwrf rf vss 40f $ wire budget of the trunk, which sets the match's Q with the stages
+Cw1 rf vss 20f $ wire estimate, rf trunk
 .ends rectifier_core

@@ -3,7 +3,7 @@ Design review
 
 The plan of the Bairn front end was reviewed against the specification
 before design work started, by working concrete cases through it by hand.
-A second reading of the plan added three cases (C1 to C3). The table keeps
+A second reading of the plan added three cases (C1 to C3). The review of the first cut added R14 to R23, and design work found C4 to C6. The table keeps
 each finding with its fix and the test or run that covers it. "Exists" in
 the last column means that the bench or test is in the repository and runs
 in CI now; "later" means that it is listed in ``signoff/pending`` as not
@@ -104,13 +104,13 @@ Findings
        the deviation reads 0 %.
      - The baseline starts live by initial conditions, and a figure is
        printed only for a live run. ``iq`` has the same check.
-     - ``iq`` exists. ``refstart`` later.
+     - ``iq`` and ``refstart`` (``ref_startup``). Exist.
    * - R10
      - serious
      - The limiter's rail pole moves with shunt current, so one clamp point
        can pass a limiter that rings at another.
      - The phase margin is judged with 100 nF at 1, 10, 100 and 500 uA.
-     - ``limloop``, later.
+     - ``limloop`` (``limiter_stability``) at every corner. Exists.
    * - R11
      - serious
      - The RF rows, the model fits and the faults add up to about 400 CPU
@@ -163,3 +163,104 @@ Findings
        rail of the RF run, started with the flag low, for 100 us, and
        ``pg_min_frac`` is the lower of the RF run and the settled flag.
      - ``frontend`` (``function_tt_flag``, ``function_flag``). Exists.
+   * - R14
+     - serious
+     - At -10 dBm 2.7 % is reflected and 29 % lost in the coil, but the core
+       converts only 23 % of its input, and at 0 dBm 16 %.
+     - Every RF bench prints reflected power, coil loss, core input power and
+       core efficiency, which must close on the available power within
+       1 %. The offset units were resized toward the offsets that
+       held-source runs found best.
+     - Every RF bench; ``tests/test_measure.py`` on a resistive case. Exists.
+   * - R15
+     - serious
+     - Offset units fast enough to settle in 0.6 us bleed more than the
+       generators give at -16 dBm, slow and cold.
+     - Held runs are continued from their own end state, at most four times,
+       with the count printed.
+     - ``sens_m16`` at every corner. Exists, row open.
+   * - R16
+     - serious
+     - The reference's core current fell from 43.7 to 19.6 nA over 0 to 70 C,
+       so ``vref`` spread from 0.63 V (fast and hot) to 0.86 V (slow
+       and cold).
+     - The triode resistor's gate comes from a branch of the core itself, so
+       the core current rises with temperature. ``vref`` is 0.726 to
+       0.825 V over the corners.
+     - ``ramp`` (``pg_rise``), ``refdrift`` at every corner. Exist.
+   * - R17
+     - serious
+     - On the fast and hot slow ramp the ready detector released on a half-
+       started reference and the flag rose at 0.9 V.
+     - The ready detector compares a copy of the core current with an rhigh
+       load, and an rhigh pull-up holds it not ready without bias.
+     - ``ramp`` (``pg_low_start``, ``pg_rise``) at every corner. Exists.
+   * - R18
+     - serious
+     - The first cut's CI took 34 minutes on 8 cores, about 2 hours on 2.
+     - RF rectifier mismatch stays outside CI, and the RF runs were made
+       cheaper (R21).
+     - The closing figures of each CI run.
+   * - R19
+     - serious
+     - A node pushed by a fast generator and pulled back by a slower
+       calibrator turns round inside a run, and the drift and
+       extrapolation checks both pass 66 mV from its end.
+     - Settled also needs a flat, or monotone and shrinking, trend over five
+       means spaced across the run, on every compensation node and on
+       the core's current.
+     - ``tests/test_measure.py`` (turning response, slow exponential, noisy
+       settled node). Exists.
+   * - R20
+     - serious
+     - A 0.3 V move needs 4.1 time constants to come within 5 mV, so a slow
+       unit gives no figure after four continuations.
+     - The slowest unit is to settle within 0.7 us at -16 dBm, slow and cold.
+     - ``sens_m16`` prints its continuation count. Exists, row open.
+   * - R21
+     - serious
+     - The CPU table priced an RF run below its measured cost.
+     - Every ngspice run prints its CPU seconds. The offset units were cut
+       from 14 to 8 devices. A looser tolerance and a 10 ps step were
+       compared and not kept.
+     - ``cpu_s`` of every RF bench; the closing figures of each CI run.
+   * - R22
+     - serious
+     - On 21 pF a 0.6 us free run moves only 3 to 16 % of the way to its true
+       point, so a crossing 60 mV too high still ends within 1 %.
+     - The free run also fails when the rail's net current is more than 2 %
+       of the load current.
+     - ``tests/test_measure.py`` (rising and falling rails); every RF bench.
+       Exists.
+   * - R23
+     - serious
+     - The coil current is set by the Q of the core's input, so capacitance
+       at ``rf`` costs coil loss.
+     - The schematic carries a wire budget for the drawn core (40 fF on
+       ``rf``, 15 fF on each pumped node), and the coil was retuned to
+       11 nH with it.
+     - The power budget printed by ``pce_m10``. Exists.
+   * - C4
+     - serious
+     - The first drawing of the core put 163 fF on ``rf`` and 50 fF on each
+       pumped node, and its extracted netlist gave no current at -10
+       dBm with any coil from 9 to 16 nH.
+     - The core is to be redrawn to the wire budget that the schematic
+       carries, and its rows stay on the schematic until it is.
+     - ``signoff/rectifier_core.toml`` extracts the drawn core. Listed open.
+   * - C5
+     - serious
+     - The kit's cap_cmim has a 55 mOhm series resistor, so a rail decoupled
+       by it directly is a femtosecond node, and monitor runs stopped
+       with a timestep too small at the flag edge.
+     - The monitor benches reach the decoupling through a 1 ohm route
+       estimate, and the gain stage's pull-up is limited.
+     - ``ramp``, 20 samples at each corner. Exists.
+   * - C6
+     - serious
+     - With slow and cold devices and best-case rhigh at 0 C, the ready node
+       reached only 0.44 V and the flag never rose.
+     - The ready sink was widened and the ready resistor lengthened to 126
+       MOhm.
+     - A crossing run of ``ramp`` outside CI, recorded in
+       ``doc/failures/monitor.rst``.

@@ -102,7 +102,7 @@ Attempts at ``pce_0dbm``
 corner. Each attempt below is a held-rail run of the match and the core at
 1.2 V, 0 dBm, tt, schematic, coil 14 nH, 0.6 us.
 
-1. The design as listed in ``circuits/rectifier_core.sp``: the core gives
+1. The first core (two-stage offset units): the core gives
    87.3 uA at 1.2 V (first held run of ``pce_0dbm`` under ``signoff sim``),
    against the 120 uA that 10 kohm takes there.
 2. The clamp device's reference taken as the stage midpoint, from two
@@ -111,3 +111,95 @@ corner. Each attempt below is a held-rail run of the match and the core at
    1.12 V, or about 12.5 %. The same change lowers the output at -10 dBm
    and 0.85 V from 18.1 to 17.5 uA, which would leave ``pce_m10`` with less
    than 0.5 % of margin, so it was not kept.
+3. The one-stage offset units with the two-diode bleed described below
+   (the last row of its table, with the old 20 fF estimate at ``rf`` and a
+   16 nH coil): 96.9 uA at 1.3 V after 1.5 us, against the 130 uA that 10 kohm
+   takes there. The power budget of that run was 33.7 % reflected, 7.2 %
+   coil loss and a core efficiency of 21.3 %, so the match, which is
+   designed at -10 dBm, now costs more than the core.
+
+Exploration with held gate offsets
+----------------------------------
+
+To find the offset each main device wants, the offset units were replaced
+in hand runs outside the repository by ideal sources that hold every
+rectifying gate a fixed ``vr`` below its drain and every clamp gate a fixed
+``vc`` below its drain's swing. The match, the four stages and the held
+rail were otherwise as in the product (tt, schematic, 0.6 us, coil 10 nH,
+0.3 pF extra at ``rf`` to stand in for the pumps). These runs are not
+product.
+
+=========  ==============  =============  ========================
+Power      Rail            Best vr, vc    Core current at the best
+=========  ==============  =============  ========================
+-16 dBm    1.0 V           0.35, 0.35 V   1.41 uA
+-10 dBm    1.0 V           0.35 to 0.4 V  21.8 to 22.5 uA
+0 dBm      1.3 V           0.4, 0.3-0.4   160 uA
+=========  ==============  =============  ========================
+
+The core's own efficiency peaked at 30 to 31 % at -10 dBm and 25 to 26 % at
+0 dBm even with the ideal offsets, so the plan's 40 % is out of reach for
+this stage with these devices. The first core held the offsets at 0.25 to
+0.28 V at -10 dBm, below the optimum.
+
+One-stage offset units with a two-diode bleed
+---------------------------------------------
+
+The offset units were cut from 14 to 8 devices each (one generator stage,
+one calibrator stage, a single dummy-load device, and a bleed of two
+diodes in series), and the core from 120 to 72 devices. Each row below is
+a held run of the match and the core at 1.0 V, -10 dBm, tt, schematic,
+1.5 us, with the old 20 fF estimate at ``rf``. The offsets are the cycle
+means of drain less gate, clamp and rectifying device.
+
+===============================================  =======  ============  ========
+Change                                           Coil     Offsets       Current
+===============================================  =======  ============  ========
+first core (0.6 us)                              14 nH    0.27, 0.25 V  16.6 uA
+one-stage units, one 6 um bleed diode            14 nH    0.26, 0.22 V  13.0 uA
+two 2 um bleed diodes, rectifying pump 8 um      14 nH    0.33, 0.30 V  17.0 uA
+two 1 um bleed diodes, rectifying pump 10 um     14 nH    0.33, 0.31 V  17.5 uA
+same                                             16 nH    0.33, 0.31 V  20.6 uA
+rectifying generator diodes 8 um, 4 fingers      16 nH    0.33, 0.31 V  20.6 uA
+===============================================  =======  ============  ========
+
+The last design took 64 CPU seconds for a 0.6 us held run against 116 for
+the first core. It gave 96.9 uA at 0 dBm and 1.3 V, and 0.95 uA at -16 dBm
+and 1.0 V against 0.66 uA before the wider generator diodes. At ss_cold
+it gave 16.7 uA at -10 dBm, and at ff_hot 13.8 uA, where the core's own
+efficiency fell to 17 %. At -16 dBm and ss_cold the offsets reached only
+35 to 54 mV after 1.5 us, and the core gave 3 nA, because a one-stage
+generator's diodes hardly conduct below their threshold there.
+
+Drawn core capacitance that stops the rectifier
+-----------------------------------------------
+
+The first drawing of the core (``signoff/rectifier_core.toml``, extracted,
+capacitance only) put 163 fF of wiring on ``rf``, 114 fF of it to vss, and
+50 fF on each stage's pumped node. A held run of the extracted core at
+-10 dBm and 1.0 V (tt) gave 0.003 uA or less with any coil from 9 to
+16 nH. The power budget at 9 nH was 65 % reflected and 33 % lost in the
+coil, with a peak of 0.32 V at ``rf``. The capacitance at ``rf`` sets the
+match's Q, so the match can't raise the swing above the rectifier's
+threshold. The same run took 600 CPU seconds against 180 for the
+schematic, because the extraction splits every finger into a device of its
+own.
+
+Fix: the schematic now carries the wire budget that the layout must meet
+(``rf`` 40 fF, each pumped node 15 fF, the compensation nodes 2 to 8 fF),
+and the drawn core is to be redrawn to it. With that budget the best coil
+is 10 to 11 nH. Held runs at -10 dBm and 1.0 V (tt, schematic, 1.5 us)
+gave the following.
+
+=============================================  =======  ========  =========  ========
+Core                                           Coil     Reflect   Coil loss  Current
+=============================================  =======  ========  =========  ========
+one-stage units, wire budget                   13 nH    36.5 %    35.5 %     7.3 uA
+same                                           12 nH    21.5 %    34.9 %     11.4 uA
+same                                           11 nH    15.0 %    32.9 %     13.6 uA
+same                                           10 nH    19.3 %    29.9 %     13.3 uA
+coupling cap 14 um and main devices 8 um       11 nH    14.9 %    32.2 %     13.5 uA
+=============================================  =======  ========  =========  ========
+
+The core's own efficiency stayed at 26 % in every run, so the loss moved
+into the coil. The product uses the first of these at 11 nH.
