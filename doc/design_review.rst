@@ -242,12 +242,13 @@ Findings
      - The power budget printed by ``pce_m10``. Exists.
    * - C4
      - serious
-     - The first drawing of the core put 163 fF on ``rf`` and 50 fF on each
-       pumped node, and its extracted netlist gave no current at -10
-       dBm with any coil from 9 to 16 nH.
-     - The core is to be redrawn to the wire budget that the schematic
-       carries, and its rows stay on the schematic until it is.
-     - ``signoff/rectifier_core.toml`` extracts the drawn core. Listed open.
+     - The first drawing of the core put 163 fF on ``rf`` and 50 fF on
+       each pumped node, and its extracted netlist gave no current at
+       -10 dBm with any coil from 9 to 16 nH.
+     - The core is to be redrawn to the wire budget of R23. Its rows stay
+       on the schematic until the drawn core meets it.
+     - ``signoff/rectifier_core.toml`` extracts the drawn core. Listed
+       open.
    * - C5
      - serious
      - The kit's cap_cmim has a 55 mOhm series resistor, so a rail decoupled

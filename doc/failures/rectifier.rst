@@ -202,4 +202,29 @@ coupling cap 14 um and main devices 8 um       11 nH    14.9 %    32.2 %     13.
 =============================================  =======  ========  =========  ========
 
 The core's own efficiency stayed at 26 % in every run, so the loss moved
-into the coil. The product uses the first of these at 11 nH.
+into the coil.
+
+One-stage core that does not settle
+-----------------------------------
+
+The one-stage core with the wire budget and an 11 nH coil was then run
+through the whole sign-off (``signoff run``, schematic, stopped after about
+20 minutes once every RF bench had ended). The held runs were continued
+four times at every RF bench and corner and were still not settled. At
+``pce_m10``, tt, the rectifying gate of stage 3 rose steadily through
+328.3 to 328.9 mV across the last run, with no sign of slowing, and the
+judgement gave 42 mV left to go. ``frontend`` starts its free run at zero
+offset and its clamp gates still moved by 4.8 mV (tt) and 18.9 mV
+(ss_cold) over the last 200 cycles. Only ``pce_m10`` (12.52 %),
+``pce_0dbm`` (8.40 %) and ``frontend`` at ff_hot, and ``clamp_0dbm`` at
+tt, gave figures.
+
+Cause: the two 1 um bleed diodes hold the higher offset by carrying only a
+few nA, so ``tune`` and the gate store behind it creep by about 1.5 mV/us,
+far slower than four continuations of 0.6 us can follow (R20).
+
+Fix: none yet. The product keeps the first core, whose ``pce_m10`` and
+``frontend`` settle at tt, and the one-stage core stands in
+``layout/rectifier_core.sp`` as the drawn next core. Its next attempt is a
+stronger generator, so that a wider bleed can hold the same offset with
+ten times the current, weighed against the pump capacitance at ``rf``.
