@@ -29,6 +29,7 @@ set stage_store 30
 set mean_resistor_width 0.5
 set mean_resistor_length 75
 set mean_cap 6
+set trunk_width 2.0
 
 set out build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
@@ -332,7 +333,7 @@ proc offset_unit_lists {sizes} {
         dl $dummy_load_width 1 $dummy_load_length tune cal ref ref]
 
     # List the caps: name, side, top plate, bottom plate, the pumps first
-    # to keep the pump track short
+    # so that their plates stand next to each other
     set caps [list \
         gp1 [dict get $sizes pump] x1 pump \
         cp1 $calibrator_pump z1 pump \
@@ -361,7 +362,7 @@ set branch_main(rectifying_branch) {
     sizes rectifying drain supply source source well ref own source}
 
 proc branch {name write} {
-    global unit_nets unit_ports unit_sizes branch_main
+    global unit_nets unit_ports unit_sizes branch_main plates
     global main_finger_width main_fingers main_length
     global gate_resistor_width gate_resistor_length
     set main $branch_main($name)
@@ -370,7 +371,7 @@ proc branch {name write} {
                              [dict get $main drain] gate [dict get $main source] \
                              [dict get $main well]] $devices]
     set ports [concat $unit_ports [dict get $main own]]
-    set nets [concat {pump ref supply follow} [dict get $main own] $unit_nets {tune gate vss}]
+    set nets [concat {ref supply follow} [dict get $main own] $unit_nets {tune gate vss}]
     generate_row $devices $caps
     set resistor [generated rhigh w $gate_resistor_width l $gate_resistor_length bar 0]
 
@@ -397,7 +398,21 @@ proc branch {name write} {
     land vss $bx
     set channel_end [expr {max($channel_end, [lindex $bounds 2])}]
 
+    # Join the pump plates on metal5 above the caps
+    # The pump is rf, so it takes no track in the channel and leaves the
+    # branch at the top, where the stage takes it up to the trunk.
+    select top cell
+    set pump_y [expr {[lindex [box values] 3] + 1.0}]
+    set pump_xs {}
+    foreach {net px py} $plates {
+        vwire metal5 $px $py $pump_y 0.5
+        lappend pump_xs $px
+    }
+    set pump_xs [lsort -real $pump_xs]
+    hwire metal5 [lindex $pump_xs 0] [lindex $pump_xs end] $pump_y 0.5
+
     # Run the tracks and label the ports at their left ends
+    set ports [lsearch -all -inline -not $ports pump]
     foreach net $ports {
         land $net 0.3
     }
@@ -407,6 +422,7 @@ proc branch {name write} {
         label_port $net metal2 0.5 [dict get $track $net] $index
         incr index
     }
+    label_port pump metal5 [lindex $pump_xs 0] $pump_y $index
     if {$write} {write_cell $name}
 }
 
@@ -416,14 +432,14 @@ proc branch {name write} {
 # Every net meets a vertical metal3 bus on the left, and the drain-mean
 # resistor stands to the left of the bus.
 
-set stage_nets {lower upper vss node node_mean rf}
+set stage_nets {lower upper vss node node_mean}
 
 # rf has no track in the caps' channel, because the coupling cap meets the
 # trunk straight up on metal5
 set stage_tracks {lower upper vss node node_mean}
 
 proc rectifier_stage {name write} {
-    global stage_nets stage_tracks plates
+    global stage_nets stage_tracks plates trunk_width
     global coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
     set caps [list \
         cf $mean_cap node_mean lower \
@@ -436,22 +452,21 @@ proc rectifier_stage {name write} {
     select top cell
     delete
 
-    # Give each net a bus line left of the cells, rf outermost and apart
+    # Give each net but rf a bus line left of the cells
     set x -1.5
     foreach net $stage_nets {
-        if {$net eq "rf"} {set x [expr {$x - 1.6}]}
         set bus($net) $x
         set reach($net) {}
         set x [expr {$x - 0.8}]
     }
-    set bus_left [expr {$bus(rf) - 0.3}]
+    set bus_left [expr {$x - 0.2}]
 
     # Stack the branches, the rectifying one first
     set bounds [place rectifying_branch xor 0 0]
     set bounds [place clamp_branch xoc 0 [expr {[lindex $bounds 3] + 3.0}]]
     set ports {
-        xor {ref upper supply upper pump rf follow upper vss vss source node}
-        xoc {ref node_mean supply lower pump rf follow node vss vss body upper}}
+        xor {ref upper supply upper follow upper vss vss source node}
+        xoc {ref node_mean supply lower follow node vss vss body upper}}
     foreach {unit map} $ports {
         foreach {port net} $map {
             lassign [pin $unit $port] px py
@@ -494,15 +509,31 @@ proc rectifier_stage {name write} {
     lappend reach(vss) $by
     set top [expr {max($top, [lindex $bounds 3])}]
 
-    # Feed the trunk from its bus line
-    lappend reach(rf) $trunk
-    hwire metal7 [expr {$bus_left - 6.0}] $channel_end $trunk 3.0
-    via metal3 metal7 $bus(rf) $trunk
-
     # Take the coupling cap's bottom plate straight down to the trunk
     lassign $coupling_plate net px py
     vwire metal5 $px $py $trunk 0.5
     via metal5 metal7 $px $trunk
+    set feeds [list $px]
+
+    # Take the clamp branch's pumps up to the trunk on metal5, and the
+    # rectifying branch's on TopMetal2 over the clamp branch
+    lassign [pin xoc pump] px py
+    vwire metal5 $px $py $trunk 0.5
+    via metal5 metal7 $px $trunk
+    lappend feeds $px
+    # Step up to TopMetal2 halfway between the branches, where the via's
+    # TopMetal1 stands clear of the caps' own TopMetal1 (TM1.b)
+    lassign [pin xor pump] px py
+    set step [expr {$py + 2.25}]
+    vwire metal5 $px $py $step 0.5
+    via metal5 metal7 $px $step
+    vwire metal7 $px $step $trunk $trunk_width
+    lappend feeds $px
+
+    # Run the trunk only between its feeds
+    set feeds [lsort -real $feeds]
+    set trunk_left [lindex $feeds 0]
+    hwire metal7 $trunk_left [lindex $feeds end] $trunk $trunk_width
 
     # Draw the bus lines
     foreach net $stage_nets {
@@ -511,7 +542,7 @@ proc rectifier_stage {name write} {
     }
 
     # Label the ports
-    label_port rf metal7 [expr {$bus_left - 4.0}] $trunk 1
+    label_port rf metal7 $trunk_left $trunk 1
     set index 2
     foreach net {lower upper vss} {
         label_port $net metal2 [expr {$bus($net) + 0.4}] [dict get $track $net] $index
@@ -530,7 +561,7 @@ set stage_count 4
 set stage_gap 5.0
 
 proc rectifier_core {name} {
-    global stage_count stage_gap
+    global stage_count stage_gap trunk_width
     load $name
     select top cell
     delete
@@ -589,7 +620,7 @@ proc rectifier_core {name} {
     # Join the rf trunks into one
     lassign [pin s1 rf] first trunk
     lassign [pin s$stage_count rf] last
-    hwire metal7 $first $last $trunk 3.0
+    hwire metal7 $first $last $trunk $trunk_width
 
     # Label the ports
     label_port rf metal7 $first $trunk 1
