@@ -164,16 +164,21 @@ proc generate_row {devices caps} {
 # and a new net starts a new well, far enough on for NW.b1.
 set well_space 2.4
 
+# Stand these tracks and bus lines apart from their neighbours, because side
+# coupling at the minimum pitch dominates their wiring capacitance
+set spaced_nets {follow node node_mean gate tune x1}
+set spaced_gap 1.6
+
 proc device_row {devices caps nets x0 y0} {
-    global cell plates well_space
+    global cell plates well_space spaced_nets spaced_gap
     set plates {}
 
-    # Lay out the channel tracks, with rf and pump kept apart from the rest
+    # Lay out the channel tracks
     set y [expr {$y0 - 1.5}]
     set previous ""
     foreach net $nets {
-        if {$net in {rf pump} || $previous in {rf pump}} {
-            set y [expr {$y - 1.6}]
+        if {$previous ne "" && ($net in $spaced_nets || $previous in $spaced_nets)} {
+            set y [expr {$y - $spaced_gap}]
         }
         dict set track $net $y
         set y [expr {$y - 0.8}]
@@ -439,7 +444,7 @@ set stage_nets {lower upper vss node node_mean}
 set stage_tracks {lower upper vss node node_mean}
 
 proc rectifier_stage {name write} {
-    global stage_nets stage_tracks plates trunk_width
+    global stage_nets stage_tracks plates trunk_width spaced_nets spaced_gap
     global coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
     set caps [list \
         cf $mean_cap node_mean lower \
@@ -454,7 +459,12 @@ proc rectifier_stage {name write} {
 
     # Give each net but rf a bus line left of the cells
     set x -1.5
+    set previous ""
     foreach net $stage_nets {
+        if {$previous ne "" && ($net in $spaced_nets || $previous in $spaced_nets)} {
+            set x [expr {$x - $spaced_gap}]
+        }
+        set previous $net
         set bus($net) $x
         set reach($net) {}
         set x [expr {$x - 0.8}]
