@@ -432,32 +432,31 @@ proc branch {name write} {
 }
 
 # Rectifier stage
-# The rectifying branch stands at the bottom and the clamp branch above it.
-# The rf trunk runs above both, with the stage's caps along its other side.
-# Every net meets a vertical metal3 bus on the left, and the drain-mean
-# resistor stands to the left of the bus.
+# The rectifying branch stands at the bottom with its caps up, and the clamp
+# branch above it upside down, so both branches' pump caps face the rf trunk
+# between them. The coupling cap stands in the same gap at the left, over the
+# main devices, and its bottom plate meets the trunk. The drain-mean and store
+# caps stand above the clamp branch. Every net but rf meets a vertical metal3
+# bus on the left, and the drain-mean resistor stands to the left of the bus.
 
 set stage_nets {lower upper vss node node_mean}
-
-# rf has no track in the caps' channel, because the coupling cap meets the
-# trunk straight up on metal5
-set stage_tracks {lower upper vss node node_mean}
+set stage_tracks {lower upper vss node_mean}
 
 proc rectifier_stage {name write} {
     global stage_nets stage_tracks plates trunk_width spaced_nets spaced_gap
     global coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
     set caps [list \
         cf $mean_cap node_mean lower \
-        cc $coupling_cap node rf \
         cs $stage_store upper vss]
     generate_row {} $caps
+    set coupling [generated cap_cmim w $coupling_cap l $coupling_cap]
     set resistor [generated rhigh w $mean_resistor_width l $mean_resistor_length bar 0]
 
     load $name
     select top cell
     delete
 
-    # Give each net but rf a bus line left of the cells
+    # Give each net a bus line left of the cells
     set x -1.5
     set previous ""
     foreach net $stage_nets {
@@ -471,9 +470,11 @@ proc rectifier_stage {name write} {
     }
     set bus_left [expr {$x - 0.2}]
 
-    # Stack the branches, the rectifying one first
+    # Place the branches facing each other across the trunk
+    # The gap keeps each pump via's TopMetal1 clear of the caps' own (TM1.b).
     set bounds [place rectifying_branch xor 0 0]
-    set bounds [place clamp_branch xoc 0 [expr {[lindex $bounds 3] + 3.0}]]
+    set trunk [expr {[lindex $bounds 3] + 3.0}]
+    set bounds [place clamp_branch xoc 0 [expr {$trunk + 3.0}] v]
     set ports {
         xor {ref upper supply upper follow upper vss vss source node}
         xoc {ref node_mean supply lower follow node vss vss body upper}}
@@ -486,13 +487,9 @@ proc rectifier_stage {name write} {
         }
     }
 
-    # Run rf across the stage on TopMetal2, between the branches and the caps
-    set trunk [expr {[lindex $bounds 3] + 3.0}]
-
-    # Draw the caps above the trunk
-    set y0 [expr {$trunk + 9.0}]
+    # Draw the drain-mean and store caps above the clamp branch
+    set y0 [expr {[lindex $bounds 3] + 8.0}]
     lassign [device_row {} $caps $stage_tracks 0 $y0] track channel_end
-    set coupling_plate $plates
     foreach net $stage_tracks {
         set y [dict get $track $net]
         via metal2 metal3 $bus($net) $y
@@ -500,8 +497,48 @@ proc rectifier_stage {name write} {
         lappend reach($net) $y
     }
     run_tracks $track
-    select top cell
-    set top [lindex [box values] 3]
+
+    # Centre the coupling cap on the trunk, over the main devices
+    place_centred $coupling cc 12.0 $trunk
+    select cell cc
+    lassign [box values] left base right peak
+    select clear
+
+    # Bring the top plate (node) out on TopMetal1 to the left and down to
+    # the node bus on metal4, a quarter of the cap above the trunk, so that
+    # the trunk's join from the stage before does not run over the lead
+    set drop [expr {$left - 1.5}]
+    set lead [expr {$trunk + ($peak - $base) / 4.0}]
+    rect metal6 [expr {$left - 2.4}] [expr {$lead - 0.9}] [expr {($left + $right) / 2.0}] [expr {$lead + 0.9}]
+    via metal4 metal6 $drop $lead
+    hwire metal4 $bus(node) $drop $lead 0.3
+    via metal3 metal4 $bus(node) $lead
+    lappend reach(node) $lead
+
+    # Feed the trunk from the coupling cap's bottom plate, far enough out
+    # that the via's TopMetal1 clears the top plate (TM1.b)
+    set feed [expr {$right + 3.0}]
+    rect metal5 $right [expr {$trunk - 0.5}] [expr {$feed + 0.3}] [expr {$trunk + 0.5}]
+    via metal5 metal7 $feed $trunk
+    set feeds [list $feed]
+
+    # Take each branch's pumps to the trunk on metal5, and join them there
+    # under a single via, because two vias side by side leave their
+    # TopMetal1 pads too close (TM1.b)
+    set pumps {}
+    foreach unit {xor xoc} {
+        lassign [pin $unit pump] px py
+        vwire metal5 $px $py $trunk 0.5
+        lappend pumps $px
+    }
+    hwire metal5 [lindex $pumps 0] [lindex $pumps 1] $trunk 0.5
+    via metal5 metal7 [lindex $pumps 0] $trunk
+    lappend feeds [lindex $pumps 0]
+
+    # Run the trunk only between its feeds
+    set feeds [lsort -real $feeds]
+    set trunk_left [lindex $feeds 0]
+    hwire metal7 $trunk_left [lindex $feeds end] $trunk $trunk_width
 
     # Stand the drain-mean resistor left of the bus
     set bounds [place $resistor rf_mean [expr {$bus_left - 5.0}] 0]
@@ -517,33 +554,6 @@ proc rectifier_stage {name write} {
     hwire metal2 $bx $bus(vss) $by 0.3
     via metal2 metal3 $bus(vss) $by
     lappend reach(vss) $by
-    set top [expr {max($top, [lindex $bounds 3])}]
-
-    # Take the coupling cap's bottom plate straight down to the trunk
-    lassign $coupling_plate net px py
-    vwire metal5 $px $py $trunk 0.5
-    via metal5 metal7 $px $trunk
-    set feeds [list $px]
-
-    # Take the clamp branch's pumps up to the trunk on metal5, and the
-    # rectifying branch's on TopMetal2 over the clamp branch
-    lassign [pin xoc pump] px py
-    vwire metal5 $px $py $trunk 0.5
-    via metal5 metal7 $px $trunk
-    lappend feeds $px
-    # Step up to TopMetal2 halfway between the branches, where the via's
-    # TopMetal1 stands clear of the caps' own TopMetal1 (TM1.b)
-    lassign [pin xor pump] px py
-    set step [expr {$py + 2.25}]
-    vwire metal5 $px $py $step 0.5
-    via metal5 metal7 $px $step
-    vwire metal7 $px $step $trunk $trunk_width
-    lappend feeds $px
-
-    # Run the trunk only between its feeds
-    set feeds [lsort -real $feeds]
-    set trunk_left [lindex $feeds 0]
-    hwire metal7 $trunk_left [lindex $feeds end] $trunk $trunk_width
 
     # Draw the bus lines
     foreach net $stage_nets {
