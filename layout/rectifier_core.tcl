@@ -540,8 +540,14 @@ proc rectifier_stage {name write} {
     set trunk_left [lindex $feeds 0]
     hwire metal7 $trunk_left [lindex $feeds end] $trunk $trunk_width
 
-    # Stand the drain-mean resistor left of the bus
+    # Stand the drain-mean resistor left of the bus, its node end level
+    # with the lowest node connection, so the node bus gets no longer
     set bounds [place $resistor rf_mean [expr {$bus_left - 5.0}] 0]
+    lassign [pin rf_mean R2] rx ry
+    set shift [expr {[lindex [lsort -real $reach(node)] 0] - $ry}]
+    select cell rf_mean
+    move to [lindex $bounds 0]um [expr {[lindex $bounds 1] + $shift}]um
+    select clear
     foreach {end net} {R2 node R1 node_mean} {
         lassign [pin rf_mean $end] rx ry
         pad metal2 $rx $ry
