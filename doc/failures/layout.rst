@@ -39,19 +39,33 @@ Floorplan
 ---------
 
 The four stages stand in a row, 5 um apart, all in one orientation. ``rf``
-runs across the row on a 3 um TopMetal2 trunk. Below the row, metal4 lines
-chain each stage's upper node to the next stage's lower node (``b1``,
-``b2``, ``b3``) and take ``rail`` out to the right, and a 1.5 um metal4 line
-joins every ``vss`` and the first stage's lower node. The ports are
-labelled in the top cell: ``rf`` on the trunk at its left end, ``rail`` and
-``vss`` on their metal4 lines.
+runs across the row on a 2 um TopMetal2 trunk, the narrowest that TM2.a
+allows, with nothing beneath it. Below the row, metal4 lines chain each
+stage's upper node to the next stage's lower node (``b1``, ``b2``, ``b3``)
+and take ``rail`` out to the right, and a 1.5 um metal4 line joins every
+``vss`` and the first stage's lower node. The ports are labelled in the top
+cell: ``rf`` on the trunk at its left end, ``rail`` and ``vss`` on their
+metal4 lines.
 
-In each stage the rectifying branch stands at the bottom and the clamp
-branch above it. The trunk runs above the branches, and the drain-mean,
-coupling and store caps stand along it on the other side. Every net of the
-stage meets a metal3 bus line on the left, and the drain-mean resistor
-stands to the left of the bus. The coupling cap's bottom plate (``rf``)
-goes straight down to the trunk on metal5.
+In each stage the rectifying branch stands at the bottom with its caps up,
+and the clamp branch stands above it upside down, so that the pump caps of
+both branches face the trunk, which runs between them. The coupling cap
+stands in the same gap at the left, centred on the trunk and over the two
+main devices. The trunk in a stage runs only from the coupling cap's feed
+to the pump feed, and the stages' trunks are joined into one. The
+drain-mean and store caps stand above the clamp branch. Every net of the
+stage but ``rf`` meets a metal3 bus line on the left, and the drain-mean
+resistor stands to the left of the bus with its ``node`` end level with
+the rectifying device's source.
+
+Only these touch the trunk:
+
+- the coupling cap's bottom plate, through a metal5 stub 3 um long and one
+  via stack,
+- the pump caps of both branches, whose plates are joined on metal5 along
+  the branch edge and dropped to the trunk under one via stack.
+
+``rf`` has no track in any channel and no bus line.
 
 A branch is one main device and its own offset unit in one device row. The
 main device comes first, and the unit's tune bleed (``Xtb`` and ``Xtb2``)
@@ -60,7 +74,10 @@ load follow, with the unit's caps to the right of the row and its gate
 resistor under the channel. Every device is drawn in the generator's own
 orientation, so the bleed diodes and the main device have their gates in
 the same direction. Each device terminal drops to a metal2 channel below
-the row (S/D columns on metal1, gates on metal3, caps on metal4).
+the row (S/D columns on metal1, gates on metal3, caps on metal4). The
+tracks and bus lines of ``follow``, ``node``, ``node_mean``, ``gate``,
+``tune`` and ``x1`` stand 1.6 um further from their neighbours than the
+0.8 um pitch of the rest.
 
 Each stage has three n-wells, apart from those of every other stage:
 
@@ -82,30 +99,45 @@ The figures below come from ``signoff run signoff/rectifier_core.toml -j 1
 --only drc,lvs,pex,faults`` on the drawn core (extracted, C only). The
 capacitance of a net is the sum of the wiring capacitors on it in the
 extracted netlist of that run
-(``build/signoff/rectifier_core/netlists/rectifier_core.spice``).
+(``build/signoff/rectifier_core/netlists/rectifier_core.spice``), whoever
+the other end is.
 
 ===================  ==========  ====  ===================  ===========
 Cell                 Area        DRC   LVS                  Wiring
 ===================  ==========  ====  ===================  ===========
-``rectifier_core``   48846 um²   none  match, 136 devices   1195.5 fF
+``rectifier_core``   56122 um²   none  match, 136 devices   1082.7 fF
 ===================  ==========  ====  ===================  ===========
 
-======================  ================  ===================================
-Net                     Wiring            Largest part
-======================  ================  ===================================
-``rf``                  158.2 fF          110.5 fF to ``vss`` and substrate
-``b1``                  113.4 fF          52.8 fF to ``vss``
-``b2``                  116.4 fF          49.2 fF to ``vss``
-``b3``                  113.4 fF          46.1 fF to ``vss``
-``rail``                71.8 fF           38.8 fF to ``vss``
-``node``, every stage   49.6 to 49.8 fF   19.2 fF to ``vss``
-======================  ================  ===================================
+The wire budget is the set of wire loads that the core's schematic is to
+carry. Every stage and both offset units of a stage give the same figures
+within 0.3 fF, except where the table gives a range.
 
-In the first stage, whose lower node is ``vss``, the drain has 31.9 fF
-to ``vss``.
+==========================  ========  ==========  ==============================
+Net                         Budget    Extracted   Largest part
+==========================  ========  ==========  ==============================
+``rf``                      40 fF     97.0 fF     69.2 fF to ``vss``
+``node``                    15 fF     30.7 to     15.6 to 20.8 fF to ``vss``
+                                      32.3 fF
+``node_mean``               10 fF     16.8 fF     7.5 to 12.2 fF to ``vss``
+``gate_clamp``              8 fF      15.1 fF     10.5 fF to ``vss``
+``gate_rect``               8 fF      13.2 fF     8.9 fF to ``vss``
+``tune``                    8 fF      21.1 to     8.0 to 8.5 fF to ``vss``
+                                      21.4 fF
+``x1``                      8 fF      17.4 to     5.9 fF to ``tune``
+                                      17.7 fF
+``cal``                     5 fF      12.8 to     5.2 fF to ``vss``
+                                      13.0 fF
+``z1``                      5 fF      10.6 to     4.3 fF to ``cal``
+                                      10.7 fF
+==========================  ========  ==========  ==============================
 
-The wiring figure includes 115.2 fF on twelve nets that connect to nothing.
-They are the bodies of the twelve ``rhigh`` resistors (see the traps).
+Of the 97.0 fF on ``rf``, 11.8 fF lies between ``rf`` and the stage nodes,
+in parallel with the coupling caps, and 3.4 fF of that per stage (1.7 fF
+in the first) comes from the trunk's join over the next stage's coupling
+cap.
+
+The wiring figure includes the bodies of the twelve ``rhigh`` resistors,
+which are nets of their own (see the traps).
 
 The planted fault ``tests/faults/stage_well_on_lower.patch`` ties the clamp
 device's well to the stage's lower node. LVS then finds one device body
@@ -114,50 +146,86 @@ too few on ``rail`` and one too many on ``vss``, so the fault is caught.
 Capacitance on rf
 -----------------
 
-``rf`` carries 158.2 fF of wiring, nearly 60 % of the core's budget of
-about 0.27 pF (C_rf times R_in of 0.3 pF·kohm), before any device is
-counted. By the extraction's own coefficients, most of it comes from the
-edges of the trunk, the four ``rf`` bus lines, the pump tracks of the eight
-units and the bottom plates of the coupling and pump caps, each a few
-femtofarads to the substrate. Each drawing below was checked with
-``signoff run signoff/rectifier_core.toml -j 1 --only lvs,pex`` (extracted,
-C only).
+No drawing of this schematic can bring ``rf`` to 40 fF, because the caps
+on ``rf`` bring about 56 fF of wiring capacitance by themselves. Magic
+extracts a lone kit ``cap_cmim`` with its metal5 bottom plate to the
+substrate and a fringe between its plates, both outside the device. The
+figures below come from ``extract all`` and ``ext2spice`` on each lone
+cell, generated at the side shown (extracted, C only).
 
-=========================================================  ==========
-Drawing                                                    On ``rf``
-=========================================================  ==========
-Units stacked under the stage row, coupling cap via bus    188.6 fF
-Coupling cap straight up to the trunk                      171.7 fF
-Branch rows, pump track at the bottom of the channel       180.8 fF
-Branch rows, pump track at the top                         176.7 fF
-Pump caps first in each unit                               169.9 fF
-Trunk between the branches and the stage caps              157.8 fF
-Coupling cap's drop moved 0.5 um off the plate (drawn)     158.2 fF
-=========================================================  ==========
+=========  =================  ==============  ===========  ================
+Side       Use on ``rf``      Bottom plate    Plate to     Per stage
+                              to substrate    plate
+=========  =================  ==============  ===========  ================
+18 um      coupling cap       4.74 fF         1.77 fF      one
+10 um      rectifying pump    2.13 fF         0.97 fF      one
+9 um       clamp pump         1.87 fF         0.86 fF      one
+3 um       calibrator pump    0.59 fF         0.26 fF      two
+=========  =================  ==============  ===========  ================
 
-On the second drawing, a trunk of 1 um in place of 3 um gave 3.9 fF less,
-because the trunk's capacitance is mostly at its edges, so it was not kept.
-The branch rows cost 5 fF against the stacked units, and were kept because
-each bleed diode now stands beside its own main device. Moving the trunk
-down to the branches shortened every ``rf`` bus line and the coupling cap's
-drop. The next change to try is to place the pump caps next to the trunk,
-which would take the pump tracks out at the cost of longer lines on ``x1``
-and ``z1``.
+That is 14.0 fF a stage and 56 fF for the core, of which 39.7 fF goes to
+the substrate. The trunk adds about 24 fF (701 um² and 705 um of edge on
+TopMetal2, by the extraction's own coefficients), because it must span
+three stage pitches of 109 um and is 350 um long. A budget for ``rf`` below 80 fF therefore
+needs a change of the schematic (smaller pump or coupling caps, or the
+pump caps turned over so that ``rf`` is on the top plate) or of the
+architecture's row of four stages, which sets the trunk's length.
+
+Each drawing below was checked with ``signoff run
+signoff/rectifier_core.toml -j 1 --only drc,lvs,pex`` (extracted, C only).
+The first row is the drawing that this work started from.
+
+===========================================================  ========  ==========
+Drawing                                                      ``rf``    ``node``
+===========================================================  ========  ==========
+Branches stacked, pump tracks in the channels, 3 um trunk    163.1 fF  49.8 to
+on the whole stage width                                               50.0 fF
+Pump plates straight up to a 2 um trunk that runs only       108.1 fF  42.5 to
+between its feeds, no ``rf`` bus line                                  42.6 fF
+Node, gate, tune and ``x1`` tracks and buses 1.6 um apart    111.9 fF  35.4 to
+                                                                       35.5 fF
+The same 3.0 um apart (not kept)                             115.3 fF  37.5 fF
+Clamp branch upside down facing the trunk, coupling cap      97.0 fF   31.5 to
+on the trunk over the main devices                                     33.3 fF
+Drain-mean resistor raised to the lowest node connection     97.0 fF   30.7 to
+(drawn)                                                                32.3 fF
+===========================================================  ========  ==========
+
+The first change took 55 fF off ``rf``. The pump tracks of the eight units
+had run the full channel to a port at the left and up an ``rf`` bus line,
+and the trunk had run the full width of every stage. Spreading the tracks
+took 7 fF off each ``node``, mostly side coupling to ``lower`` and
+``upper`` along the clamp channel and the bus, at the cost of 3.8 fF on
+``rf`` from the taller stage. A gap of 3.0 um gave more on every net,
+because the device drops then run further. Turning the clamp branch over
+took 14.9 fF off ``rf``. It removed the rectifying branch's TopMetal2
+riser over the clamp branch, and the coupling cap's metal5 drop from the
+caps above the trunk.
+
+``node`` stays near 31 fF because it must reach the clamp device's drain
+and the gate cap at the far end of the clamp channel, the rectifying
+device's source at the bottom, the coupling cap and the drain-mean
+resistor, so its bus line spans 45 um of the stage. The offset units' own
+nets (``gate``, ``tune``, ``x1``, ``cal``, ``z1``) run from their devices
+on the left of the row to their caps on the right, as long as the channel.
+Meeting their budgets needs a branch with the caps over the devices, which
+was not drawn here.
 
 Run times
 ---------
 
 Each figure is the wall time of one step on one core. The checks come
-from the run above, and the drawing script was timed on its own.
+from the run of the drawn core above, and the drawing script was timed on
+its own.
 
 ===============================================  ======
 Step                                             Time
 ===============================================  ======
-Drawing script                                   0.9 s
-DRC, KLayout deck                                13.6 s
-LVS, Magic extraction and netgen                 1.0 s
-Extraction (C only)                              0.9 s
-Layout fault, drawing and LVS                    2.6 s
+Drawing script                                   1.5 s
+DRC, KLayout deck                                17.1 s
+LVS, Magic extraction and netgen                 1.1 s
+Extraction (C only)                              1.1 s
+Layout fault, drawing and LVS                    3.7 s
 ===============================================  ======
 
 Most of the DRC time is the deck's own start. Without ``-j 1``,
@@ -218,10 +286,10 @@ Drops that pass a track
    nets and ``vss`` now take the lowest tracks.
 
 Metal5 beside a wide plate
-   The coupling cap's bottom plate is wired by a metal5 line down its
-   side. With a 20 um cap the run beside the plate passed 10 um, and M5.f
-   asked for 0.6 um where the line stood 0.55 um off. The line now stands
-   1 um off the plate.
+   A metal5 line that runs beside a cap's bottom plate must keep 0.6 um
+   off it once the run passes 10 um beside a plate wider than 5 um (M5.f).
+   With a 20 um coupling cap, its drop stood 0.55 um off. Every metal5
+   line beside a plate, such as a pump riser, now stands 1 um off.
 
 Well tap past the resistor's substrate drop
    The clamp device's well tap first came down to a track below ``vss``
@@ -240,13 +308,30 @@ Places in the DRC report
    ``build/signoff/rectifier_core/drc/checked.gds``, which stood 6 um
    higher than the drawn GDS here. Look a marker up in that copy.
 
+Two via stacks side by side
+   The pump plates of the two branches reach the trunk 1 um apart. With a
+   via stack at each, the two TopMetal1 pads stood 0.7 um apart (TM1.b
+   asks for 1.64 um). The plates are joined on metal5 and meet the trunk
+   through one stack.
+
+Via stack beside a cap
+   A metal5 to TopMetal2 stack puts a TopMetal1 pad down, which must stand
+   1.64 um off every cap's TopMetal1 (TM1.b). The coupling cap's feed
+   stands 3 um off its plate, and the trunk 3 um off each branch's pump
+   line.
+
+Trunk width
+   TopMetal2 is at least 2 um wide (TM2.a), so a 1 um trunk fails DRC. The
+   trunk's capacitance is mostly at its edges, so its length matters more
+   than its width.
+
 Open points
 -----------
 
 - ``signoff/rectifier_core.toml`` has no ``[[spec]]`` row yet, so its spec
   check fails.
-- The drawn core holds the next offset unit, which the core's schematic
-  does not yet hold, so no layout key is in ``signoff/bairn.toml`` and the
-  rectifier rows still run on the schematic.
-- ``rf`` wiring takes nearly 60 % of the core's C_rf budget.
+- The drawn core meets none of the wire budgets. ``rf`` has a floor of
+  about 80 fF in a row of four stages (see Capacitance on rf).
+- The branches keep their caps to the right of the device row, which sets
+  the length of every offset unit net.
 - CI must draw the core before it runs this configuration.
