@@ -444,7 +444,7 @@ set stage_tracks {lower upper vss node_mean}
 
 proc rectifier_stage {name write} {
     global stage_nets stage_tracks plates trunk_width spaced_nets spaced_gap
-    global coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
+    global trunk_reach coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
     set caps [list \
         cf $mean_cap node_mean lower \
         cs $stage_store upper vss]
@@ -515,8 +515,13 @@ proc rectifier_stage {name write} {
     via metal3 metal4 $bus(node) $lead
     lappend reach(node) $lead
 
-    # Feed the trunk from the coupling cap's bottom plate, far enough out
-    # that the via's TopMetal1 clears the top plate (TM1.b)
+    # Feed the trunk from the coupling cap's bottom plate on both sides, far
+    # enough out that each via's TopMetal1 clears the top plate (TM1.b)
+    # The trunk from the stage before lands on the left feed, and the plate
+    # carries rf across, so no TopMetal2 runs over the node plate.
+    set entry [expr {$left - 3.0}]
+    rect metal5 [expr {$entry - 0.3}] [expr {$trunk - 0.5}] $left [expr {$trunk + 0.5}]
+    via metal5 metal7 $entry $trunk
     set feed [expr {$right + 3.0}]
     rect metal5 $right [expr {$trunk - 0.5}] [expr {$feed + 0.3}] [expr {$trunk + 0.5}]
     via metal5 metal7 $feed $trunk
@@ -535,10 +540,11 @@ proc rectifier_stage {name write} {
     via metal5 metal7 [lindex $pumps 0] $trunk
     lappend feeds [lindex $pumps 0]
 
-    # Run the trunk only between its feeds
+    # Run the trunk only between its feeds, and note how far it reaches
+    # right of the entry, where the next stage's join starts
     set feeds [lsort -real $feeds]
-    set trunk_left [lindex $feeds 0]
-    hwire metal7 $trunk_left [lindex $feeds end] $trunk $trunk_width
+    hwire metal7 [lindex $feeds 0] [lindex $feeds end] $trunk $trunk_width
+    set trunk_reach [expr {[lindex $feeds end] - $entry}]
 
     # Stand the drain-mean resistor left of the bus, its node end level
     # with the lowest node connection, so the node bus gets no longer
@@ -568,7 +574,7 @@ proc rectifier_stage {name write} {
     }
 
     # Label the ports
-    label_port rf metal7 $trunk_left $trunk 1
+    label_port rf metal7 $entry $trunk 1
     set index 2
     foreach net {lower upper vss} {
         label_port $net metal2 [expr {$bus($net) + 0.4}] [dict get $track $net] $index
@@ -587,7 +593,7 @@ set stage_count 4
 set stage_gap 5.0
 
 proc rectifier_core {name} {
-    global stage_count stage_gap trunk_width
+    global stage_count stage_gap trunk_width trunk_reach
     load $name
     select top cell
     delete
@@ -643,13 +649,16 @@ proc rectifier_core {name} {
         via metal3 metal4 $bus($index,$net) $y
     }
 
-    # Join the rf trunks into one
+    # Join each stage's trunk to the next stage's entry
     lassign [pin s1 rf] first trunk
-    lassign [pin s$stage_count rf] last
-    hwire metal7 $first $last $trunk $trunk_width
+    for {set index 1} {$index < $stage_count} {incr index} {
+        lassign [pin s$index rf] start
+        lassign [pin s[expr {$index + 1}] rf] end
+        hwire metal7 [expr {$start + $trunk_reach}] $end $trunk $trunk_width
+    }
 
     # Label the ports
-    label_port rf metal7 $first $trunk 1
+    label_port rf metal7 [expr {$first + $trunk_reach}] $trunk 1
     label_port rail metal4 [expr {$rail_end - 0.5}] $rail_y 2
     label_port vss metal4 [expr {$vss_left + 0.5}] $vss_y 3
     write_cell $name
