@@ -247,11 +247,21 @@ proc device_row {devices caps nets x0 y0} {
         land $gate $gx
     }
 
-    # Place the caps to the right of the row
+    # Place the caps to the right of the row, and raise a cap whose bottom
+    # plate has no track level with the tallest, so that the caller meets
+    # its plate at the row's top edge
     set x [expr {$row_end + 4.0}]
     set channel_end $x
+    set tallest 0
     foreach {inst side top bottom} $caps {
-        set bounds [place $cell($inst) $inst [expr {$x + 2.4}] [expr {$y0 + 1.0}]]
+        set tallest [expr {max($tallest, $side)}]
+    }
+    foreach {inst side top bottom} $caps {
+        set base [expr {$y0 + 1.0}]
+        if {![dict exists $track $bottom]} {
+            set base [expr {$base + $tallest - $side}]
+        }
+        set bounds [place $cell($inst) $inst [expr {$x + 2.4}] $base]
         lassign $bounds left base right peak
         set middle [expr {($base + $peak) / 2.0}]
 
@@ -263,16 +273,14 @@ proc device_row {devices caps nets x0 y0} {
         via metal2 metal4 $drop [dict get $track $top]
         land $top $drop
 
-        # Bring the bottom plate out on metal5 to the right, and leave a
-        # plate whose net has no track for the caller to wire
-        # The caller's metal5 line stands 1 um off the plate, because M5.f
-        # asks for 0.6 um beside a plate wider than 5 um over a run of 10 um.
+        # Bring the bottom plate out on metal5 to the right, or leave a
+        # plate whose net has no track for the caller to wire from its top
+        # edge
         set drop [expr {$right + 0.8}]
-        rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
         if {![dict exists $track $bottom]} {
-            rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.6}] [expr {$middle + 0.5}]
-            lappend plates $bottom [expr {$right + 1.3}] $middle
+            lappend plates $bottom [expr {$right - 0.6}] $peak
         } else {
+            rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
             via metal4 metal5 $drop $middle
             vwire metal4 $drop [dict get $track $bottom] $middle 0.3
             via metal2 metal4 $drop [dict get $track $bottom]
