@@ -345,14 +345,15 @@ proc offset_unit_lists {sizes} {
         cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref ref \
         dl $dummy_load_width 1 $dummy_load_length tune cal ref ref]
 
-    # List the caps: name, side, top plate, bottom plate, the pumps first
-    # so that their plates stand next to each other
+    # List the caps: name, side, top plate, bottom plate, the gate cap first
+    # to keep the gate and follow tracks short, and the pumps next to each
+    # other
     set caps [list \
+        cg [dict get $sizes gate_cap] follow gate \
         gp1 [dict get $sizes pump] x1 pump \
         cp1 $calibrator_pump z1 pump \
         gs1 $generator_store supply tune \
-        cs1 $calibrator_store supply cal \
-        cg [dict get $sizes gate_cap] follow gate]
+        cs1 $calibrator_store supply cal]
     return [list $devices $caps]
 }
 
