@@ -51,8 +51,10 @@ In each stage the rectifying branch stands at the bottom with its caps up,
 and the clamp branch stands above it upside down, so that the pump caps of
 both branches face the trunk, which runs between them. The coupling cap
 stands in the same gap at the left, centred on the trunk and over the two
-main devices. The trunk in a stage runs only from the coupling cap's feed
-to the pump feed, and the stages' trunks are joined into one. The
+main devices. The trunk enters a stage at the left of the coupling cap, the cap's
+bottom plate carries ``rf`` across, and the trunk leaves from the right of
+the cap for the pump feed and the next stage. No TopMetal2 runs over a
+node plate. The
 drain-mean and store caps stand above the clamp branch. Every net of the
 stage but ``rf`` meets a metal3 bus line on the left, and the drain-mean
 resistor stands to the left of the bus with its ``node`` end level with
@@ -61,17 +63,19 @@ the rectifying device's source.
 Only these touch the trunk:
 
 - the coupling cap's bottom plate, through a metal5 stub 3 um long and one
-  via stack,
-- the pump caps of both branches, whose plates are joined on metal5 along
-  the branch edge and dropped to the trunk under one via stack.
+  via stack on each side,
+- the pump caps of both branches, which stand level with the tallest cap
+  of their branch. Their plates are wired from the top edge, joined on
+  metal5 along the branch edge and dropped to the trunk under one via
+  stack.
 
 ``rf`` has no track in any channel and no bus line.
 
 A branch is one main device and its own offset unit in one device row. The
 main device comes first, and the unit's tune bleed (``Xtb`` and ``Xtb2``)
 stands right beside it. Generator, calibrator, calibrator bleed and dummy
-load follow, with the unit's caps to the right of the row and its gate
-resistor under the channel. Every device is drawn in the generator's own
+load follow, with the unit's caps to the right of the row (the gate cap
+first, then the pumps) and its gate resistor under the channel. Every device is drawn in the generator's own
 orientation, so the bleed diodes and the main device have their gates in
 the same direction. Each device terminal drops to a metal2 channel below
 the row (S/D columns on metal1, gates on metal3, caps on metal4). The
@@ -105,36 +109,34 @@ the other end is.
 ===================  ==========  ====  ===================  ===========
 Cell                 Area        DRC   LVS                  Wiring
 ===================  ==========  ====  ===================  ===========
-``rectifier_core``   56122 um²   none  match, 136 devices   1082.7 fF
+``rectifier_core``   56122 um²   none  match, 136 devices   1078.8 fF
 ===================  ==========  ====  ===================  ===========
 
 The wire budget is the set of wire loads that the core's schematic is to
 carry. Every stage and both offset units of a stage give the same figures
-within 0.3 fF, except where the table gives a range.
+within 0.6 fF, except where the table gives a range.
 
 ==========================  ========  ==========  ==============================
 Net                         Budget    Extracted   Largest part
 ==========================  ========  ==========  ==============================
-``rf``                      40 fF     97.0 fF     69.2 fF to ``vss``
-``node``                    15 fF     30.7 to     15.6 to 20.8 fF to ``vss``
-                                      32.3 fF
+``rf``                      40 fF     86.6 fF     62.8 fF to ``vss``
+``node``                    15 fF     27.6 fF     13.1 to 17.7 fF to ``vss``
 ``node_mean``               10 fF     16.8 fF     7.5 to 12.2 fF to ``vss``
-``gate_clamp``              8 fF      15.1 fF     10.5 fF to ``vss``
-``gate_rect``               8 fF      13.2 fF     8.9 fF to ``vss``
-``tune``                    8 fF      21.1 to     8.0 to 8.5 fF to ``vss``
-                                      21.4 fF
-``x1``                      8 fF      17.4 to     5.9 fF to ``tune``
-                                      17.7 fF
-``cal``                     5 fF      12.8 to     5.2 fF to ``vss``
-                                      13.0 fF
-``z1``                      5 fF      10.6 to     4.3 fF to ``cal``
-                                      10.7 fF
+``gate_clamp``              8 fF      12.6 fF     7.6 to 8.2 fF to ``vss``
+``gate_rect``               8 fF      11.2 fF     6.4 to 6.6 fF to ``vss``
+``tune``                    8 fF      22.0 to     8.9 to 10.6 fF to ``vss``
+                                      22.6 fF
+``x1``                      8 fF      18.6 to     5.9 fF to ``tune``
+                                      18.7 fF
+``cal``                     5 fF      14.5 to     5.8 to 6.4 fF to ``vss``
+                                      14.9 fF
+``z1``                      5 fF      12.7 to     5.4 to 5.6 fF to ``cal``
+                                      13.1 fF
 ==========================  ========  ==========  ==============================
 
-Of the 97.0 fF on ``rf``, 11.8 fF lies between ``rf`` and the stage nodes,
-in parallel with the coupling caps, and 3.4 fF of that per stage (1.7 fF
-in the first) comes from the trunk's join over the next stage's coupling
-cap.
+Of the 86.6 fF on ``rf``, 7.8 fF lies between ``rf`` and the stage nodes,
+in parallel with the coupling caps, and 12.4 fF between ``rf`` and the
+pumps' top plates (``x1`` and ``z1``), in parallel with the pump caps.
 
 The wiring figure includes the bodies of the twelve ``rhigh`` resistors,
 which are nets of their own (see the traps).
@@ -164,9 +166,9 @@ Side       Use on ``rf``      Bottom plate    Plate to     Per stage
 =========  =================  ==============  ===========  ================
 
 That is 14.0 fF a stage and 56 fF for the core, of which 39.7 fF goes to
-the substrate. The trunk adds about 24 fF (701 um² and 705 um of edge on
-TopMetal2, by the extraction's own coefficients), because it must span
-three stage pitches of 109 um and is 350 um long. A budget for ``rf`` below 80 fF therefore
+the substrate. The TopMetal2 adds about 21 fF (586 um² and 606 um of edge,
+by the extraction's own coefficients), because the trunk must span three
+stage pitches of 109 um. A budget for ``rf`` below about 78 fF therefore
 needs a change of the schematic (smaller pump or coupling caps, or the
 pump caps turned over so that ``rf`` is on the top plate) or of the
 architecture's row of four stages, which sets the trunk's length.
@@ -188,7 +190,12 @@ The same 3.0 um apart (not kept)                             115.3 fF  37.5 fF
 Clamp branch upside down facing the trunk, coupling cap      97.0 fF   31.5 to
 on the trunk over the main devices                                     33.3 fF
 Drain-mean resistor raised to the lowest node connection     97.0 fF   30.7 to
-(drawn)                                                                32.3 fF
+                                                                       32.3 fF
+Trunk joined to each coupling cap's bottom plate on both     93.1 fF   30.7 to
+sides, none over the node plate                                        30.8 fF
+Pump caps raised to the branch edge, plates wired from the   85.9 fF   30.7 to
+top                                                                    30.8 fF
+Gate cap first in each branch (drawn)                        86.6 fF   27.6 fF
 ===========================================================  ========  ==========
 
 The first change took 55 fF off ``rf``. The pump tracks of the eight units
@@ -200,12 +207,23 @@ took 7 fF off each ``node``, mostly side coupling to ``lower`` and
 because the device drops then run further. Turning the clamp branch over
 took 14.9 fF off ``rf``. It removed the rectifying branch's TopMetal2
 riser over the clamp branch, and the coupling cap's metal5 drop from the
-caps above the trunk.
+caps above the trunk. Carrying ``rf`` across the coupling cap on its own
+plate took 1.5 fF a stage off ``rf`` to ``node``, where the trunk had run
+over the node plate. Raising the pump caps cut each branch's metal5 risers
+from about 27 um to 13 um, which cost 0.4 fF on each ``z1`` because the
+calibrator pump's drop grew. Putting the gate cap first took 3.2 fF off
+each ``node`` (the clamp unit's ``follow`` track) and 2.0 to 2.5 fF off
+each ``gate``, against 0.7 fF more on ``rf`` and 0.6 to 2.1 fF more on
+``tune``, ``x1``, ``cal`` and ``z1``, whose caps moved 15 um further out.
+Each femtofarad on ``node`` counts as about 0.7 fF at ``rf``, so the
+trade was kept.
 
 ``node`` stays near 31 fF because it must reach the clamp device's drain
 and the gate cap at the far end of the clamp channel, the rectifying
 device's source at the bottom, the coupling cap and the drain-mean
-resistor, so its bus line spans 45 um of the stage. The offset units' own
+resistor, so its bus line spans 45 um of the stage.
+``node_mean`` runs from the drain-mean cap above the clamp branch to the
+clamp unit's well tap and the resistor. The offset units' own
 nets (``gate``, ``tune``, ``x1``, ``cal``, ``z1``) run from their devices
 on the left of the row to their caps on the right, as long as the channel.
 Meeting their budgets needs a branch with the caps over the devices, which
@@ -221,11 +239,11 @@ its own.
 ===============================================  ======
 Step                                             Time
 ===============================================  ======
-Drawing script                                   1.5 s
-DRC, KLayout deck                                17.1 s
-LVS, Magic extraction and netgen                 1.1 s
-Extraction (C only)                              1.1 s
-Layout fault, drawing and LVS                    3.7 s
+Drawing script                                   1.4 s
+DRC, KLayout deck                                16.0 s
+LVS, Magic extraction and netgen                 1.6 s
+Extraction (C only)                              1.5 s
+Layout fault, drawing and LVS                    2.9 s
 ===============================================  ======
 
 Most of the DRC time is the deck's own start. Without ``-j 1``,
