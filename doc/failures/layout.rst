@@ -51,11 +51,11 @@ In each stage the rectifying branch stands at the bottom with its caps up,
 and the clamp branch stands above it upside down, so that the pump caps of
 both branches face the trunk, which runs between them. The coupling cap
 stands in the same gap at the left, centred on the trunk and over the two
-main devices. The trunk enters a stage at the left of the coupling cap, the cap's
-bottom plate carries ``rf`` across, and the trunk leaves from the right of
-the cap for the pump feed and the next stage. No TopMetal2 runs over a
-node plate. The
-drain-mean and store caps stand above the clamp branch. Every net of the
+main devices. The trunk enters a stage at the left of the coupling cap,
+the cap's bottom plate carries ``rf`` across, and the trunk leaves from
+the right of the cap for the pump feed and the next stage. No TopMetal2
+runs over a node plate. The drain-mean and store caps stand above the
+clamp branch. Every net of the
 stage but ``rf`` meets a metal3 bus line on the left, and the drain-mean
 resistor stands to the left of the bus with its ``node`` end level with
 the rectifying device's source.
@@ -135,7 +135,7 @@ Net                         Budget    Extracted   Largest part
 ==========================  ========  ==========  ==============================
 
 Of the 86.6 fF on ``rf``, 7.8 fF lies between ``rf`` and the stage nodes,
-in parallel with the coupling caps, and 12.4 fF between ``rf`` and the
+in parallel with the coupling caps, and 12.5 fF between ``rf`` and the
 pumps' top plates (``x1`` and ``z1``), in parallel with the pump caps.
 
 The wiring figure includes the bodies of the twelve ``rhigh`` resistors,
@@ -168,14 +168,14 @@ Side       Use on ``rf``      Bottom plate    Plate to     Per stage
 That is 14.0 fF a stage and 56 fF for the core, of which 39.7 fF goes to
 the substrate. The TopMetal2 adds about 21 fF (586 um² and 606 um of edge,
 by the extraction's own coefficients), because the trunk must span three
-stage pitches of 109 um. A budget for ``rf`` below about 78 fF therefore
+stage pitches of 109 um. A budget for ``rf`` below about 77 fF therefore
 needs a change of the schematic (smaller pump or coupling caps, or the
 pump caps turned over so that ``rf`` is on the top plate) or of the
 architecture's row of four stages, which sets the trunk's length.
 
 Each drawing below was checked with ``signoff run
 signoff/rectifier_core.toml -j 1 --only drc,lvs,pex`` (extracted, C only).
-The first row is the drawing that this work started from.
+The first row is the drawing described under Earlier drawings below.
 
 ===========================================================  ========  ==========
 Drawing                                                      ``rf``    ``node``
@@ -218,16 +218,35 @@ each ``gate``, against 0.7 fF more on ``rf`` and 0.6 to 2.1 fF more on
 Each femtofarad on ``node`` counts as about 0.7 fF at ``rf``, so the
 trade was kept.
 
-``node`` stays near 31 fF because it must reach the clamp device's drain
-and the gate cap at the far end of the clamp channel, the rectifying
-device's source at the bottom, the coupling cap and the drain-mean
-resistor, so its bus line spans 45 um of the stage.
-``node_mean`` runs from the drain-mean cap above the clamp branch to the
-clamp unit's well tap and the resistor. The offset units' own
-nets (``gate``, ``tune``, ``x1``, ``cal``, ``z1``) run from their devices
+``node`` stays near 28 fF because it must reach the clamp device's drain
+and the gate cap in the clamp channel, the rectifying device's source at
+the bottom, the coupling cap and the drain-mean resistor, so its bus line
+spans 45 um of the stage. ``node_mean`` runs from the drain-mean cap above
+the clamp branch down to the clamp unit's ``ref`` port and the resistor's
+far end. The offset units' own nets (``gate``, ``tune``, ``x1``, ``cal``, ``z1``) run from their devices
 on the left of the row to their caps on the right, as long as the channel.
 Meeting their budgets needs a branch with the caps over the devices, which
 was not drawn here.
+
+Earlier drawings
+----------------
+
+Before the wire budget, the branches stood stacked under the trunk and
+every unit's pump reached ``rf`` through a track in its channel. These
+drawings were checked with ``signoff run signoff/rectifier_core.toml -j 1
+--only lvs,pex`` (extracted, C only).
+
+=========================================================  ==========
+Drawing                                                    On ``rf``
+=========================================================  ==========
+Units stacked under the stage row, coupling cap via bus    188.6 fF
+Coupling cap straight up to the trunk                      171.7 fF
+Branch rows, pump track at the bottom of the channel       180.8 fF
+Branch rows, pump track at the top                         176.7 fF
+Pump caps first in each unit                               169.9 fF
+Trunk between the branches and the stage caps              157.8 fF
+Coupling cap's drop moved 0.5 um off the plate             158.2 fF
+=========================================================  ==========
 
 Run times
 ---------
