@@ -173,8 +173,12 @@ proc device_row {devices caps nets x0 y0} {
     global cell plates well_space spaced_nets spaced_gap
     set plates {}
 
-    # Lay out the channel tracks
-    set y [expr {$y0 - 1.5}]
+    # Lay out the channel tracks, below the finger straps if there are any
+    set strap_room 0
+    foreach {inst w nf l drain gate source well} $devices {
+        if {$nf > 1} {set strap_room 1.0}
+    }
+    set y [expr {$y0 - 1.5 - $strap_room}]
     set previous ""
     foreach net $nets {
         if {$previous ne "" && ($net in $spaced_nets || $previous in $spaced_nets)} {
@@ -221,23 +225,40 @@ proc device_row {devices caps nets x0 y0} {
     }
 
     # Drop every S/D column on metal1 and every gate on metal3
+    # The fingers of a wide device meet a metal2 strap for each net just
+    # below the device, and only the first column of each net runs on to
+    # the channel, because side coupling between long parallel columns
+    # dominated the capacitance of the nets that they carry.
     foreach {inst w nf l drain gate source well} $devices {
         if {$nf == 1} {
             set columns [list [pin $inst D] $drain [pin $inst S] $source]
-        } else {
-            set first [pin $inst D0]
-            set pitch [expr {[lindex [pin $inst S1] 0] - [lindex $first 0]}]
-            set columns {}
-            for {set k 0} {$k <= $nf} {incr k} {
-                set net [expr {$k % 2 ? $source : $drain}]
-                lappend columns [list [expr {[lindex $first 0] + $k * $pitch}] [lindex $first 1]] $net
+            foreach {point net} $columns {
+                lassign $point cx cy
+                vwire metal1 $cx [dict get $track $net] $cy 0.2
+                via metal1 metal2 $cx [dict get $track $net]
+                land $net $cx
             }
-        }
-        foreach {point net} $columns {
-            lassign $point cx cy
-            vwire metal1 $cx [dict get $track $net] $cy 0.2
-            via metal1 metal2 $cx [dict get $track $net]
-            land $net $cx
+        } else {
+            lassign [pin $inst D0] first cy
+            set pitch [expr {[lindex [pin $inst S1] 0] - $first}]
+            set strap(0) [expr {$y0 - 0.6}]
+            set strap(1) [expr {$y0 - 1.2}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set role [expr {$k % 2}]
+                set net [expr {$role ? $source : $drain}]
+                set cx [expr {$first + $k * $pitch}]
+                if {$k < 2} {
+                    vwire metal1 $cx [dict get $track $net] $cy 0.2
+                    via metal1 metal2 $cx [dict get $track $net]
+                    land $net $cx
+                } else {
+                    vwire metal1 $cx $strap($role) $cy 0.2
+                }
+                via metal1 metal2 $cx $strap($role)
+                set reach($role) $cx
+            }
+            hwire metal2 $first $reach(0) $strap(0) 0.3
+            hwire metal2 [expr {$first + $pitch}] $reach(1) $strap(1) 0.3
         }
         lassign [pin $inst G] gx gy
         rect metal1 [expr {$gx - 0.105}] [expr {$gy - 0.105}] [expr {$gx + 0.105}] [expr {$gy + 0.4}]
