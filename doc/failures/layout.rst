@@ -109,7 +109,7 @@ the other end is.
 ===================  ==========  ====  ===================  ===========
 Cell                 Area        DRC   LVS                  Wiring
 ===================  ==========  ====  ===================  ===========
-``rectifier_core``   56122 um²   none  match, 136 devices   1078.8 fF
+``rectifier_core``   56989 um²   none  match, 136 devices   1064.6 fF
 ===================  ==========  ====  ===================  ===========
 
 The wire budget is the set of wire loads that the core's schematic is to
@@ -119,22 +119,21 @@ within 0.6 fF, except where the table gives a range.
 ==========================  ========  ==========  ==============================
 Net                         Budget    Extracted   Largest part
 ==========================  ========  ==========  ==============================
-``rf``                      40 fF     86.6 fF     62.8 fF to ``vss``
-``node``                    15 fF     27.6 fF     13.1 to 17.7 fF to ``vss``
-``node_mean``               10 fF     16.8 fF     7.5 to 12.2 fF to ``vss``
-``gate_clamp``              8 fF      12.6 fF     7.6 to 8.2 fF to ``vss``
-``gate_rect``               8 fF      11.2 fF     6.4 to 6.6 fF to ``vss``
-``tune``                    8 fF      22.0 to     8.9 to 10.6 fF to ``vss``
-                                      22.6 fF
-``x1``                      8 fF      18.6 to     5.9 fF to ``tune``
-                                      18.7 fF
-``cal``                     5 fF      14.5 to     5.8 to 6.4 fF to ``vss``
-                                      14.9 fF
-``z1``                      5 fF      12.7 to     5.4 to 5.6 fF to ``cal``
-                                      13.1 fF
+``rf``                      40 fF     86.5 fF     62.7 fF to ``vss``
+``node``                    15 fF     26.3 fF     12.8 to 16.9 fF to ``vss``
+``node_mean``               10 fF     17.3 fF     7.6 to 12.4 fF to ``vss``
+``gate_clamp``              8 fF      12.7 fF     7.7 to 8.3 fF to ``vss``
+``gate_rect``               8 fF      11.3 fF     6.5 to 6.7 fF to ``vss``
+``tune``                    8 fF      19.8 to     9.0 to 10.8 fF to ``vss``
+                                      20.4 fF
+``x1``                      8 fF      15.3 fF     5.2 to 8.1 fF to ``vss``
+``cal``                     5 fF      15.0 to     6.0 to 6.6 fF to ``vss``
+                                      15.3 fF
+``z1``                      5 fF      13.2 to     5.5 to 5.8 fF to ``cal``
+                                      13.5 fF
 ==========================  ========  ==========  ==============================
 
-Of the 86.6 fF on ``rf``, 7.8 fF lies between ``rf`` and the stage nodes,
+Of the 86.5 fF on ``rf``, 7.7 fF lies between ``rf`` and the stage nodes,
 in parallel with the coupling caps, and 12.5 fF between ``rf`` and the
 pumps' top plates (``x1`` and ``z1``), in parallel with the pump caps.
 
@@ -195,7 +194,9 @@ Trunk joined to each coupling cap's bottom plate on both     93.1 fF   30.7 to
 sides, none over the node plate                                        30.8 fF
 Pump caps raised to the branch edge, plates wired from the   85.9 fF   30.7 to
 top                                                                    30.8 fF
-Gate cap first in each branch (drawn)                        86.6 fF   27.6 fF
+Gate cap first in each branch                                86.6 fF   27.6 fF
+Fingers of wide devices strapped below the device, one       86.5 fF   26.3 fF
+drop per net (drawn)
 ===========================================================  ========  ==========
 
 The first change took 55 fF off ``rf``. The pump tracks of the eight units
@@ -216,9 +217,12 @@ each ``node`` (the clamp unit's ``follow`` track) and 2.0 to 2.5 fF off
 each ``gate``, against 0.7 fF more on ``rf`` and 0.6 to 2.1 fF more on
 ``tune``, ``x1``, ``cal`` and ``z1``, whose caps moved 15 um further out.
 Each femtofarad on ``node`` counts as about 0.7 fF at ``rf``, so the
-trade was kept.
+trade was kept. Strapping the fingers of the main devices and generator
+diodes took 3.4 fF off each ``x1``, 2.2 fF off each ``tune`` and 1.3 fF off
+each ``node``, mostly side coupling between parallel S/D columns, and the
+deeper channel added 0.2 to 0.5 fF to ``node_mean``, ``cal`` and ``z1``.
 
-``node`` stays near 28 fF because it must reach the clamp device's drain
+``node`` stays near 26 fF because it must reach the clamp device's drain
 and the gate cap in the clamp channel, the rectifying device's source at
 the bottom, the coupling cap and the drain-mean resistor, so its bus line
 spans 45 um of the stage. ``node_mean`` runs from the drain-mean cap above
@@ -259,10 +263,10 @@ its own.
 Step                                             Time
 ===============================================  ======
 Drawing script                                   1.4 s
-DRC, KLayout deck                                16.0 s
-LVS, Magic extraction and netgen                 1.6 s
-Extraction (C only)                              1.5 s
-Layout fault, drawing and LVS                    2.9 s
+DRC, KLayout deck                                13.4 s
+LVS, Magic extraction and netgen                 1.1 s
+Extraction (C only)                              1.1 s
+Layout fault, drawing and LVS                    2.5 s
 ===============================================  ======
 
 Most of the DRC time is the deck's own start. Without ``-j 1``,
