@@ -31,6 +31,12 @@ set mean_resistor_length 75
 set mean_cap 6
 set trunk_width 2.0
 
+# Wiring, in um
+# These tracks and bus lines stand further from their neighbours, because
+# side coupling at the minimum pitch dominates their wiring capacitance.
+set spaced_nets {follow node node_mean gate tune x1}
+set spaced_gap 1.6
+
 set out build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
 file mkdir $out
@@ -163,11 +169,6 @@ proc generate_row {devices caps} {
 # Each device names its n-well's net. Neighbours on one net share a well,
 # and a new net starts a new well, far enough on for NW.b1.
 set well_space 2.4
-
-# Stand these tracks and bus lines apart from their neighbours, because side
-# coupling at the minimum pitch dominates their wiring capacitance
-set spaced_nets {follow node node_mean gate tune x1}
-set spaced_gap 1.6
 
 proc device_row {devices caps nets x0 y0} {
     global cell plates well_space spaced_nets spaced_gap
