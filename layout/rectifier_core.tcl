@@ -29,6 +29,13 @@ set stage_store 30
 set mean_resistor_width 0.5
 set mean_resistor_length 75
 set mean_cap 6
+set trunk_width 2.0
+
+# Wiring, in um
+# These tracks and bus lines stand further from their neighbours, because
+# side coupling at the minimum pitch dominates their wiring capacitance.
+set spaced_nets {follow node node_mean gate tune x1}
+set spaced_gap 1.6
 
 set out build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
@@ -164,15 +171,19 @@ proc generate_row {devices caps} {
 set well_space 2.4
 
 proc device_row {devices caps nets x0 y0} {
-    global cell plates well_space
+    global cell plates well_space spaced_nets spaced_gap
     set plates {}
 
-    # Lay out the channel tracks, with rf and pump kept apart from the rest
-    set y [expr {$y0 - 1.5}]
+    # Lay out the channel tracks, below the finger straps if there are any
+    set strap_room 0
+    foreach {inst w nf l drain gate source well} $devices {
+        if {$nf > 1} {set strap_room 1.0}
+    }
+    set y [expr {$y0 - 1.5 - $strap_room}]
     set previous ""
     foreach net $nets {
-        if {$net in {rf pump} || $previous in {rf pump}} {
-            set y [expr {$y - 1.6}]
+        if {$previous ne "" && ($net in $spaced_nets || $previous in $spaced_nets)} {
+            set y [expr {$y - $spaced_gap}]
         }
         dict set track $net $y
         set y [expr {$y - 0.8}]
@@ -215,23 +226,40 @@ proc device_row {devices caps nets x0 y0} {
     }
 
     # Drop every S/D column on metal1 and every gate on metal3
+    # The fingers of a wide device meet a metal2 strap for each net just
+    # below the device, and only the first column of each net runs on to
+    # the channel, because side coupling between long parallel columns
+    # dominated the capacitance of the nets that they carry.
     foreach {inst w nf l drain gate source well} $devices {
         if {$nf == 1} {
             set columns [list [pin $inst D] $drain [pin $inst S] $source]
-        } else {
-            set first [pin $inst D0]
-            set pitch [expr {[lindex [pin $inst S1] 0] - [lindex $first 0]}]
-            set columns {}
-            for {set k 0} {$k <= $nf} {incr k} {
-                set net [expr {$k % 2 ? $source : $drain}]
-                lappend columns [list [expr {[lindex $first 0] + $k * $pitch}] [lindex $first 1]] $net
+            foreach {point net} $columns {
+                lassign $point cx cy
+                vwire metal1 $cx [dict get $track $net] $cy 0.2
+                via metal1 metal2 $cx [dict get $track $net]
+                land $net $cx
             }
-        }
-        foreach {point net} $columns {
-            lassign $point cx cy
-            vwire metal1 $cx [dict get $track $net] $cy 0.2
-            via metal1 metal2 $cx [dict get $track $net]
-            land $net $cx
+        } else {
+            lassign [pin $inst D0] first cy
+            set pitch [expr {[lindex [pin $inst S1] 0] - $first}]
+            set strap(0) [expr {$y0 - 0.6}]
+            set strap(1) [expr {$y0 - 1.2}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set role [expr {$k % 2}]
+                set net [expr {$role ? $source : $drain}]
+                set cx [expr {$first + $k * $pitch}]
+                if {$k < 2} {
+                    vwire metal1 $cx [dict get $track $net] $cy 0.2
+                    via metal1 metal2 $cx [dict get $track $net]
+                    land $net $cx
+                } else {
+                    vwire metal1 $cx $strap($role) $cy 0.2
+                }
+                via metal1 metal2 $cx $strap($role)
+                set reach($role) $cx
+            }
+            hwire metal2 $first $reach(0) $strap(0) 0.3
+            hwire metal2 [expr {$first + $pitch}] $reach(1) $strap(1) 0.3
         }
         lassign [pin $inst G] gx gy
         rect metal1 [expr {$gx - 0.105}] [expr {$gy - 0.105}] [expr {$gx + 0.105}] [expr {$gy + 0.4}]
@@ -241,11 +269,21 @@ proc device_row {devices caps nets x0 y0} {
         land $gate $gx
     }
 
-    # Place the caps to the right of the row
+    # Place the caps to the right of the row, and raise a cap whose bottom
+    # plate has no track level with the tallest, so that the caller meets
+    # its plate at the row's top edge
     set x [expr {$row_end + 4.0}]
     set channel_end $x
+    set tallest 0
     foreach {inst side top bottom} $caps {
-        set bounds [place $cell($inst) $inst [expr {$x + 2.4}] [expr {$y0 + 1.0}]]
+        set tallest [expr {max($tallest, $side)}]
+    }
+    foreach {inst side top bottom} $caps {
+        set base [expr {$y0 + 1.0}]
+        if {![dict exists $track $bottom]} {
+            set base [expr {$base + $tallest - $side}]
+        }
+        set bounds [place $cell($inst) $inst [expr {$x + 2.4}] $base]
         lassign $bounds left base right peak
         set middle [expr {($base + $peak) / 2.0}]
 
@@ -257,16 +295,14 @@ proc device_row {devices caps nets x0 y0} {
         via metal2 metal4 $drop [dict get $track $top]
         land $top $drop
 
-        # Bring the bottom plate out on metal5 to the right, and leave a
-        # plate whose net has no track for the caller to wire
-        # The caller's metal5 line stands 1 um off the plate, because M5.f
-        # asks for 0.6 um beside a plate wider than 5 um over a run of 10 um.
+        # Bring the bottom plate out on metal5 to the right, or leave a
+        # plate whose net has no track for the caller to wire from its top
+        # edge
         set drop [expr {$right + 0.8}]
-        rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
         if {![dict exists $track $bottom]} {
-            rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.6}] [expr {$middle + 0.5}]
-            lappend plates $bottom [expr {$right + 1.3}] $middle
+            lappend plates $bottom [expr {$right - 0.6}] $peak
         } else {
+            rect metal5 $right [expr {$middle - 0.5}] [expr {$right + 1.2}] [expr {$middle + 0.5}]
             via metal4 metal5 $drop $middle
             vwire metal4 $drop [dict get $track $bottom] $middle 0.3
             via metal2 metal4 $drop [dict get $track $bottom]
@@ -331,14 +367,15 @@ proc offset_unit_lists {sizes} {
         cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref ref \
         dl $dummy_load_width 1 $dummy_load_length tune cal ref ref]
 
-    # List the caps: name, side, top plate, bottom plate, the pumps first
-    # to keep the pump track short
+    # List the caps: name, side, top plate, bottom plate, the gate cap first
+    # to keep the gate and follow tracks short, and the pumps next to each
+    # other
     set caps [list \
+        cg [dict get $sizes gate_cap] follow gate \
         gp1 [dict get $sizes pump] x1 pump \
         cp1 $calibrator_pump z1 pump \
         gs1 $generator_store supply tune \
-        cs1 $calibrator_store supply cal \
-        cg [dict get $sizes gate_cap] follow gate]
+        cs1 $calibrator_store supply cal]
     return [list $devices $caps]
 }
 
@@ -361,7 +398,7 @@ set branch_main(rectifying_branch) {
     sizes rectifying drain supply source source well ref own source}
 
 proc branch {name write} {
-    global unit_nets unit_ports unit_sizes branch_main
+    global unit_nets unit_ports unit_sizes branch_main plates
     global main_finger_width main_fingers main_length
     global gate_resistor_width gate_resistor_length
     set main $branch_main($name)
@@ -370,7 +407,7 @@ proc branch {name write} {
                              [dict get $main drain] gate [dict get $main source] \
                              [dict get $main well]] $devices]
     set ports [concat $unit_ports [dict get $main own]]
-    set nets [concat {pump ref supply follow} [dict get $main own] $unit_nets {tune gate vss}]
+    set nets [concat {ref supply follow} [dict get $main own] $unit_nets {tune gate vss}]
     generate_row $devices $caps
     set resistor [generated rhigh w $gate_resistor_width l $gate_resistor_length bar 0]
 
@@ -397,7 +434,21 @@ proc branch {name write} {
     land vss $bx
     set channel_end [expr {max($channel_end, [lindex $bounds 2])}]
 
+    # Join the pump plates on metal5 above the caps
+    # The pump is rf, so it takes no track in the channel and leaves the
+    # branch at the top, where the stage takes it up to the trunk.
+    select top cell
+    set pump_y [expr {[lindex [box values] 3] + 1.0}]
+    set pump_xs {}
+    foreach {net px py} $plates {
+        vwire metal5 $px $py $pump_y 0.5
+        lappend pump_xs $px
+    }
+    set pump_xs [lsort -real $pump_xs]
+    hwire metal5 [lindex $pump_xs 0] [lindex $pump_xs end] $pump_y 0.5
+
     # Run the tracks and label the ports at their left ends
+    set ports [lsearch -all -inline -not $ports pump]
     foreach net $ports {
         land $net 0.3
     }
@@ -407,51 +458,57 @@ proc branch {name write} {
         label_port $net metal2 0.5 [dict get $track $net] $index
         incr index
     }
+    label_port pump metal5 [lindex $pump_xs 0] $pump_y $index
     if {$write} {write_cell $name}
 }
 
 # Rectifier stage
-# The rectifying branch stands at the bottom and the clamp branch above it.
-# The rf trunk runs above both, with the stage's caps along its other side.
-# Every net meets a vertical metal3 bus on the left, and the drain-mean
-# resistor stands to the left of the bus.
+# The rectifying branch stands at the bottom with its caps up, and the clamp
+# branch above it upside down, so both branches' pump caps face the rf trunk
+# between them. The coupling cap stands in the same gap at the left, over the
+# main devices, and its bottom plate meets the trunk. The drain-mean and store
+# caps stand above the clamp branch. Every net but rf meets a vertical metal3
+# bus on the left, and the drain-mean resistor stands to the left of the bus.
 
-set stage_nets {lower upper vss node node_mean rf}
-
-# rf has no track in the caps' channel, because the coupling cap meets the
-# trunk straight up on metal5
-set stage_tracks {lower upper vss node node_mean}
+set stage_nets {lower upper vss node node_mean}
+set stage_tracks {lower upper vss node_mean}
 
 proc rectifier_stage {name write} {
-    global stage_nets stage_tracks plates
-    global coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
+    global stage_nets stage_tracks plates trunk_width spaced_nets spaced_gap
+    global trunk_reach coupling_cap stage_store mean_cap mean_resistor_width mean_resistor_length
     set caps [list \
         cf $mean_cap node_mean lower \
-        cc $coupling_cap node rf \
         cs $stage_store upper vss]
     generate_row {} $caps
+    set coupling [generated cap_cmim w $coupling_cap l $coupling_cap]
     set resistor [generated rhigh w $mean_resistor_width l $mean_resistor_length bar 0]
 
     load $name
     select top cell
     delete
 
-    # Give each net a bus line left of the cells, rf outermost and apart
+    # Give each net a bus line left of the cells
     set x -1.5
+    set previous ""
     foreach net $stage_nets {
-        if {$net eq "rf"} {set x [expr {$x - 1.6}]}
+        if {$previous ne "" && ($net in $spaced_nets || $previous in $spaced_nets)} {
+            set x [expr {$x - $spaced_gap}]
+        }
+        set previous $net
         set bus($net) $x
         set reach($net) {}
         set x [expr {$x - 0.8}]
     }
-    set bus_left [expr {$bus(rf) - 0.3}]
+    set bus_left [expr {$x - 0.2}]
 
-    # Stack the branches, the rectifying one first
+    # Place the branches facing each other across the trunk
+    # The gap keeps each pump via's TopMetal1 clear of the caps' own (TM1.b).
     set bounds [place rectifying_branch xor 0 0]
-    set bounds [place clamp_branch xoc 0 [expr {[lindex $bounds 3] + 3.0}]]
+    set trunk [expr {[lindex $bounds 3] + 3.0}]
+    set bounds [place clamp_branch xoc 0 [expr {$trunk + 3.0}] v]
     set ports {
-        xor {ref upper supply upper pump rf follow upper vss vss source node}
-        xoc {ref node_mean supply lower pump rf follow node vss vss body upper}}
+        xor {ref upper supply upper follow upper vss vss source node}
+        xoc {ref node_mean supply lower follow node vss vss body upper}}
     foreach {unit map} $ports {
         foreach {port net} $map {
             lassign [pin $unit $port] px py
@@ -461,13 +518,9 @@ proc rectifier_stage {name write} {
         }
     }
 
-    # Run rf across the stage on TopMetal2, between the branches and the caps
-    set trunk [expr {[lindex $bounds 3] + 3.0}]
-
-    # Draw the caps above the trunk
-    set y0 [expr {$trunk + 9.0}]
+    # Draw the drain-mean and store caps above the clamp branch
+    set y0 [expr {[lindex $bounds 3] + 8.0}]
     lassign [device_row {} $caps $stage_tracks 0 $y0] track channel_end
-    set coupling_plate $plates
     foreach net $stage_tracks {
         set y [dict get $track $net]
         via metal2 metal3 $bus($net) $y
@@ -475,11 +528,63 @@ proc rectifier_stage {name write} {
         lappend reach($net) $y
     }
     run_tracks $track
-    select top cell
-    set top [lindex [box values] 3]
 
-    # Stand the drain-mean resistor left of the bus
+    # Centre the coupling cap on the trunk, over the main devices
+    place_centred $coupling cc 12.0 $trunk
+    select cell cc
+    lassign [box values] left base right peak
+    select clear
+
+    # Bring the top plate (node) out on TopMetal1 to the left and down to
+    # the node bus on metal4, a quarter of the cap above the trunk, so that
+    # the trunk's join from the stage before does not run over the lead
+    set drop [expr {$left - 1.5}]
+    set lead [expr {$trunk + ($peak - $base) / 4.0}]
+    rect metal6 [expr {$left - 2.4}] [expr {$lead - 0.9}] [expr {($left + $right) / 2.0}] [expr {$lead + 0.9}]
+    via metal4 metal6 $drop $lead
+    hwire metal4 $bus(node) $drop $lead 0.3
+    via metal3 metal4 $bus(node) $lead
+    lappend reach(node) $lead
+
+    # Feed the trunk from the coupling cap's bottom plate on both sides, far
+    # enough out that each via's TopMetal1 clears the top plate (TM1.b)
+    # The trunk from the stage before lands on the left feed, and the plate
+    # carries rf across, so no TopMetal2 runs over the node plate.
+    set entry [expr {$left - 3.0}]
+    rect metal5 [expr {$entry - 0.3}] [expr {$trunk - 0.5}] $left [expr {$trunk + 0.5}]
+    via metal5 metal7 $entry $trunk
+    set feed [expr {$right + 3.0}]
+    rect metal5 $right [expr {$trunk - 0.5}] [expr {$feed + 0.3}] [expr {$trunk + 0.5}]
+    via metal5 metal7 $feed $trunk
+    set feeds [list $feed]
+
+    # Take each branch's pumps to the trunk on metal5, and join them there
+    # under a single via, because two vias side by side leave their
+    # TopMetal1 pads too close (TM1.b)
+    set pumps {}
+    foreach unit {xor xoc} {
+        lassign [pin $unit pump] px py
+        vwire metal5 $px $py $trunk 0.5
+        lappend pumps $px
+    }
+    hwire metal5 [lindex $pumps 0] [lindex $pumps 1] $trunk 0.5
+    via metal5 metal7 [lindex $pumps 0] $trunk
+    lappend feeds [lindex $pumps 0]
+
+    # Run the trunk only between its feeds, and note how far it reaches
+    # right of the entry, where the next stage's join starts
+    set feeds [lsort -real $feeds]
+    hwire metal7 [lindex $feeds 0] [lindex $feeds end] $trunk $trunk_width
+    set trunk_reach [expr {[lindex $feeds end] - $entry}]
+
+    # Stand the drain-mean resistor left of the bus, its node end level
+    # with the lowest node connection, so the node bus gets no longer
     set bounds [place $resistor rf_mean [expr {$bus_left - 5.0}] 0]
+    lassign [pin rf_mean R2] rx ry
+    set shift [expr {[lindex [lsort -real $reach(node)] 0] - $ry}]
+    select cell rf_mean
+    move to [lindex $bounds 0]um [expr {[lindex $bounds 1] + $shift}]um
+    select clear
     foreach {end net} {R2 node R1 node_mean} {
         lassign [pin rf_mean $end] rx ry
         pad metal2 $rx $ry
@@ -492,17 +597,6 @@ proc rectifier_stage {name write} {
     hwire metal2 $bx $bus(vss) $by 0.3
     via metal2 metal3 $bus(vss) $by
     lappend reach(vss) $by
-    set top [expr {max($top, [lindex $bounds 3])}]
-
-    # Feed the trunk from its bus line
-    lappend reach(rf) $trunk
-    hwire metal7 [expr {$bus_left - 6.0}] $channel_end $trunk 3.0
-    via metal3 metal7 $bus(rf) $trunk
-
-    # Take the coupling cap's bottom plate straight down to the trunk
-    lassign $coupling_plate net px py
-    vwire metal5 $px $py $trunk 0.5
-    via metal5 metal7 $px $trunk
 
     # Draw the bus lines
     foreach net $stage_nets {
@@ -511,7 +605,7 @@ proc rectifier_stage {name write} {
     }
 
     # Label the ports
-    label_port rf metal7 [expr {$bus_left - 4.0}] $trunk 1
+    label_port rf metal7 $entry $trunk 1
     set index 2
     foreach net {lower upper vss} {
         label_port $net metal2 [expr {$bus($net) + 0.4}] [dict get $track $net] $index
@@ -530,7 +624,7 @@ set stage_count 4
 set stage_gap 5.0
 
 proc rectifier_core {name} {
-    global stage_count stage_gap
+    global stage_count stage_gap trunk_width trunk_reach
     load $name
     select top cell
     delete
@@ -586,13 +680,16 @@ proc rectifier_core {name} {
         via metal3 metal4 $bus($index,$net) $y
     }
 
-    # Join the rf trunks into one
+    # Join each stage's trunk to the next stage's entry
     lassign [pin s1 rf] first trunk
-    lassign [pin s$stage_count rf] last
-    hwire metal7 $first $last $trunk 3.0
+    for {set index 1} {$index < $stage_count} {incr index} {
+        lassign [pin s$index rf] start
+        lassign [pin s[expr {$index + 1}] rf] end
+        hwire metal7 [expr {$start + $trunk_reach}] $end $trunk $trunk_width
+    }
 
     # Label the ports
-    label_port rf metal7 $first $trunk 1
+    label_port rf metal7 [expr {$first + $trunk_reach}] $trunk 1
     label_port rail metal4 [expr {$rail_end - 0.5}] $rail_y 2
     label_port vss metal4 [expr {$vss_left + 0.5}] $vss_y 3
     write_cell $name
