@@ -19,34 +19,36 @@ hysteretic power-good comparator complete it.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the
-typical corner (tt, 27 C).
+Every figure below comes from the schematic at the three locked corners, from
+one `signoff run signoff/bairn.toml` of this design (the threshold rows over
+20 fixed-seed mismatch samples, mean and 3 sigma). No row runs on an extracted
+layout yet.
 
-| Row | Limit | Typical figure | Run | Status |
-|---|---|---|---|---|
-| `pce_m10` | 15 % or more | 15.68 % | CI run | met at tt, open at the other corners |
-| `pce_m10_stretch` | 20 % or more | 15.68 % | CI run | stretch, missed |
-| `pce_0dbm` | 20 % or more | 10.21 % | CI run | missed |
-| `vout_m16` | 1.0 V or more | no figure, the offsets do not settle at -16 dBm | CI run | open |
-| `rail_0dbm` | 2.0 V or less | 1.783 V | CI run | met at tt and ff_hot, open at ss_cold |
-| `oxide_0dbm` (own row) | 1.65 V or less | 1.41 V, a main clamp device | CI run | met at tt and ff_hot, open at ss_cold |
-| `function_tt_charge` | 0 uA or more | 10.11 uA | CI run | met |
-| `function_tt_flag` | 0.9 or more | 1.00 | CI run | met |
-| `iq` | 300 nA or less | 112.3 nA | CI run | met |
-| `pg_rise` | 1.1 to 1.5 V | 1.310 V, 3 sigma 21 mV | CI run, 20 samples | met at tt, open at ff_hot |
-| `pg_hyst` | 40 to 100 mV | 73.1 mV, 3 sigma 1.1 mV | CI run, 20 samples | met at tt, open at ff_hot |
-| `pg_low_start` | 0.2 V or less | 6.3 mV | CI run, 20 samples | met at tt, open at ff_hot |
-| `pg_ripple` | 0.9 or more | 0.989 | CI run | met at every corner |
-| `limiter_idle` (own row) | 20 nA or less at 1.5 V | 6.08 nA | CI run | met |
-| `limiter_leak` (own row) | 10 uA or less at 1.55 V | 0.0081 uA | CI run | met at every corner |
-| `limiter_clamp` (own row) | 1.97 V or less at 300 uA | 1.847 V | CI run | met at every corner |
-| `ref_drift` | 150 ppm/C or less | 1821 ppm/C | CI run | stretch, missed |
-| `ref_startup`, `limiter_stability` | | not built yet | | open |
-| `model_agreement`, `model_charge` | | not built yet | | open |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| `pce_m10` | 15 % or more | 15.64 % | no figure, unsettled | 12.98 % | open |
+| `pce_m10_stretch` | 20 % or more | 15.64 % | | | stretch, missed |
+| `pce_0dbm` | 20 % or more | 10.21 % | no figure, unsettled | no crossing | open |
+| `vout_m16` | 1.0 V or more | no figure, unsettled | no figure, unsettled | 0.883 V | open |
+| `rail_0dbm` | 2.0 V or less | 1.778 V | 1.833 V | 1.746 V | met |
+| `oxide_0dbm` (own row) | 1.65 V or less | 1.406 V | 1.489 V | 1.322 V | met |
+| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 10.10 uA, 1.00 | | | met |
+| `function_charge`, `function_flag` | 0 uA, 0.9 | 10.10 uA, 1.00 | no figure, unsettled | 2.68 uA, 1.00 | open |
+| `iq` | 300 nA or less | 124.1 nA | | | met |
+| `pg_rise` | 1.1 to 1.5 V | 1.276 to 1.367 V | 1.356 to 1.447 V | 1.184 to 1.274 V | met |
+| `pg_hyst` | 40 to 100 mV | 75 to 78 mV | 81 to 84 mV | 68 to 71 mV | met |
+| `pg_low_start` | 0.2 V or less | 2.1 mV | 2.7 mV | 5.3 mV | met |
+| `pg_ripple` | 0.9 or more | 0.973 | 0.974 | 0.970 | met |
+| `ref_startup` | 1 % or less | 0.0 % | 0.0 % | 0.0 % | met |
+| `limiter_stability` | 45 deg or more | 77.5 deg | 66.3 deg | 84.5 deg | met (lowest of 1 to 500 uA) |
+| `limiter_idle` (own row) | 20 nA or less | 6.08 nA | | | met |
+| `limiter_leak` (own row) | 10 uA or less | 0.008 uA | 0.003 uA | 0.021 uA | met |
+| `limiter_clamp` (own row) | 1.97 V or less | 1.847 V | 1.868 V | 1.892 V | met |
+| `ref_drift` | 150 ppm/C or less | 206 ppm/C | 206 ppm/C | 207 ppm/C | stretch, missed |
+| `model_agreement`, `model_charge` | | not built yet | | | open |
 
-"CI run" is `.ci/run` on a fresh clone of this design, which runs
-`signoff run signoff/bairn.toml` at every corner (34 minutes of wall time on
-8 cores). `signoff/pending` gives the figures at the other corners and the
+At -10 dBm into 50 kohm (tt) the power splits into 2.7 % reflected, 29.3 %
+lost in the coil, and a core efficiency of 23.2 %. `signoff/pending` gives the
 reason for each open row.
 
 ## Blocks
@@ -67,8 +69,9 @@ assume it.
 ## Getting started
 
 You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`),
-Python 3.10 or later, GNU make, and `signoff`, the sign-off tool that this
-project is judged by. On a fresh machine these two commands set up and run
+Python 3.10 or later, GNU make, Magic and KLayout (with `$PYTHON_EXE`
+pointing at a Python that has the `klayout` module), and `signoff`, the
+sign-off tool that this project is judged by. On a fresh machine these two commands set up and run
 everything:
 
     make sim     # the whole front end at the typical corner (bench frontend)
@@ -76,8 +79,8 @@ everything:
 
 Both install the Python packages of `requirements.txt` into `build/venv`
 first. CI runs `.ci/run`, which installs the Debian packages it needs, runs
-`make test`, prints `signoff/pending` and fails unless the sign-off ends in
-SIGNOFF PASS or SIGNOFF OPEN.
+`make test`, prints `signoff/pending` and fails unless both sign-off
+configurations end in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Sign-off
 
@@ -96,19 +99,37 @@ The RF rows (`pce_m10`, `pce_0dbm`, `sens_m16`, `clamp_0dbm`) and
 two voltages that bracket the operating point, takes the limiter and monitor
 current from a short run at the same voltages, crosses the core's current
 with the load line, and confirms the crossing within 1 % with a free run of
-the whole front end. Every compensation node starts at zero offset from its
-reference node in the held runs, and a run fails if the offset of any
-`tune`, `cal` or gate node moves by more than 2 mV over the last 200 RF
-cycles. With the limiter and monitor as the only load (`clamp_0dbm`), the
-limiter's current is crossed on a log scale, and the free run carries the
+the whole front end. The first held run starts every compensation node at
+zero offset from its reference, and a run that is not settled is continued
+from its own end state, at most four times, with the count printed. Settled
+means that every node an offset unit drives, and the core's current, drifts
+by under 2 mV (0.5 %) over the last 200 RF cycles, has a flat or monotone,
+shrinking trend, and has under 5 mV left to go by extrapolation. A continued
+run restarts where the coil's current is continuous. The free run also fails
+if the rail's net current is more than 2 % of the load current, and every RF
+bench prints its power budget and the CPU seconds of each ngspice run. With
+the limiter and monitor as the only load (`clamp_0dbm`), their load is run at
+17 rails across the bracket and crossed on a log scale, and the free run carries the
 100 nF storage capacitor, because the limiter's loop is far slower than the
 run. `frontend` also settles the monitor alone for 100 us from a low flag
 at the lowest rail of its RF run, so a flag that should fall can't pass on
 its starting state.
+
+## Layout
+
+The rectifier core is drawn by `layout/rectifier_core.tcl` with the kit's Magic
+device generators (`make layout`). `signoff/rectifier_core.toml` finds it DRC
+clean and LVS matched, and LVS catches its planted fault. The drawn core holds
+the next core's one-stage offset units (`layout/rectifier_core.sp`), which do
+not settle yet, so the product's rows still run on the first core's schematic.
+It extracts 86.5 fF of wiring on `rf` (extracted, capacitance only).
+
+![Rectifier core layout](doc/rectifier_core.png)
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each finding with its fix
   and the run that covers it.
 - `doc/failures/`: design failures of each block, with cause, fix and every
-  attempt at a limit that is still missed.
+  attempt at a limit that is still missed. `layout.rst` covers the layout
+  flow and its DRC and LVS traps.
