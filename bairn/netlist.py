@@ -326,6 +326,33 @@ def grounded_capacitance(elements, net, density):
     return total
 
 
+def is_flat(subcircuits, top):
+    """True when top holds only kit devices and passives, as an extracted netlist does."""
+    top = top.lower()
+    if top not in subcircuits:
+        raise MeasureError(f"no .subckt {top} in the netlist")
+    return not any(model in subcircuits for _, _, model, _ in subcircuits[top].instances)
+
+
+def inner_nets(subcircuits, top):
+    """Every net named inside the definition of top, ports included."""
+    definition = subcircuits[top.lower()]
+    found = set(definition.ports)
+    for _, connections, _, _ in definition.instances:
+        found |= set(connections)
+    for _, connections, _, _ in definition.elements:
+        found |= set(connections)
+    return found
+
+
+def flat_name(net, prefix):
+    """The name that an extracted, flat netlist gives a net of the hierarchy:
+    xcore.xs1.xoc.tune becomes xcore.xs1_xoc_tune under the prefix xcore."""
+    if not net.startswith(f"{prefix}."):
+        return net
+    return f"{prefix}." + net[len(prefix) + 1:].replace(".", "_")
+
+
 def vector(net):
     return f"v({net})"
 

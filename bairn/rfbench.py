@@ -82,6 +82,19 @@ class Setup:
         text = self.cells.read_text() + "\n" + self.top.read_text()
         self.subcircuits = netlist.parse(text)
 
+        # An extracted core is flat, so its compensation nodes and devices are
+        # found in the schematic and named as the extraction names them
+        self.topology, self.extracted = self.subcircuits, None
+        if netlist.is_flat(self.subcircuits, "rectifier_core"):
+            schematic = Path.cwd() / "circuits" / "rectifier_core.sp"
+            if not schematic.is_file():
+                raise BenchError(f"{schematic} is missing, and the extracted core needs it")
+            self.topology = dict(self.subcircuits)
+            self.topology.update({name: definition
+                                  for name, definition in netlist.parse(schematic.read_text()).items()
+                                  if name in ("rectifier_core", "rectifier_stage", "offset_unit")})
+            self.extracted = netlist.inner_nets(self.subcircuits, "rectifier_core")
+
     def preamble(self, title):
         return (f"* {title}\n"
                 f".include {self.header}\n"
@@ -89,7 +102,7 @@ class Setup:
                 f".include {self.top}\n")
 
     def core(self, prefix, rf, rail):
-        return Core(self.subcircuits, prefix, rf, rail)
+        return Core(self.topology, prefix, rf, rail, self.extracted)
 
 
 CONTROL_HEAD = (".control\n"
@@ -184,7 +197,7 @@ def end_values(text, names, pattern, log):
 class Core:
     """The rectifier core as the netlist walk finds it."""
 
-    def __init__(self, subcircuits, prefix, rf, rail):
+    def __init__(self, subcircuits, prefix, rf, rail, extracted=None):
         self.prefix, self.rf, self.rail = prefix, rf, rail
         self.devices, self.instances, self.elements = netlist.flatten(
             subcircuits, "rectifier_core", prefix, {"rf": rf, "rail": rail, "vss": "0"})
@@ -203,6 +216,38 @@ class Core:
                 if f"{unit.path}.{net}" not in inner:
                     raise BenchError(f"{unit.path} has no net {net}")
             self.owned[unit.path] = [unit.nets["gate"]] + inner
+        self.original = {net: net for net in self.nets}
+        if extracted is not None:
+            self.rename(extracted)
+
+    def rename(self, extracted):
+        """Give every net of the core the name that the flat, extracted netlist gives it."""
+        prefix = self.prefix
+        mapping = {}
+        for net in self.nets:
+            flat = netlist.flat_name(net, prefix)
+            if flat[len(prefix) + 1:] not in extracted:
+                raise BenchError(f"the extracted core has no net {flat[len(prefix) + 1:]} "
+                                 f"for {net} of the schematic")
+            mapping[net] = flat
+
+        def name(net):
+            return mapping.get(net, net)
+
+        for device in self.devices:
+            for role in ("drain", "gate", "source", "bulk"):
+                setattr(device, role, name(getattr(device, role)))
+        for instance in self.instances:
+            instance.nets = {port: name(net) for port, net in instance.nets.items()}
+        for element in self.elements:
+            element.nets = [name(net) for net in element.nets]
+        self.owned = {path: [name(net) for net in nets] for path, nets in self.owned.items()}
+        self.original = {flat: net for net, flat in mapping.items()}
+        self.nets = sorted(mapping.values())
+
+    def under(self, net, path):
+        """True for a net inside the instance path, by its schematic name."""
+        return self.original.get(net, net).startswith(f"{path}.")
 
     def pumped(self, unit):
         """Inner nets of a unit tied to its pump by a capacitor."""
@@ -220,7 +265,8 @@ class Core:
             pumped = self.pumped(unit)
             for net in self.owned[unit.path]:
                 if net not in pumped:
-                    label = net if net.startswith(f"{unit.path}.") else f"{unit.path}.gate"
+                    label = (self.original.get(net, net) if self.under(net, unit.path)
+                             else f"{unit.path}.gate")
                     pairs[label] = (unit.nets["ref"], net)
         return pairs
 
@@ -231,7 +277,7 @@ class Core:
 
     def stage_nets(self, stage):
         owned = {n for nets in self.owned.values() for n in nets}
-        return [n for n in self.nets if n.startswith(f"{stage.path}.") and n not in owned]
+        return [n for n in self.nets if self.under(n, stage.path) and n not in owned]
 
     def ends(self):
         """Every node of the core whose end value a continuation needs."""

@@ -1,24 +1,27 @@
 * Rectifier core as drawn
+* The next core, drawn by layout/rectifier_core.tcl: two-stage offset
+* generators with small pumps and a single bleed diode. Its LVS schematic.
 
-* Offset unit: offset generator, offset calibrator and dummy load
-* The unit holds gate below ref by the compensation voltage, and follow
-* carries the drain's RF swing onto the gate. ref is a DC node at the mean
-* of the main device's drain, and the n-well of every device sits on it.
-* The pumps return their charge into supply, a stage store, because an RC
-* mean can't take the pump current without a large ripple. Only the bleed
-* current flows in ref.
-.subckt offset_unit ref supply pump gate follow vss gp=8u gw=4u gng=2 cg=6.3u bw=1u dw=1u
-* generator, one stage into a stored tune node
-Xgp1 x1 pump cap_cmim w={gp} l={gp}       $ pump, sets the offset that the bleed can hold
-Xgd1 supply supply x1 ref sg13_lv_pmos w={gw} l=0.13u ng={gng}  $ wide for a low drop at -16 dBm
-Xgd2 x1 x1 tune ref sg13_lv_pmos w={gw} l=0.13u ng={gng}
-Xgs1 supply tune cap_cmim w=3.6u l=3.6u    $ 20 fF, holds tune still while the gate swings
+.subckt offset_unit ref supply pump gate follow vss gp=5u gw=2u cg=6.3u bw=0.5u dw=1u
+* generator, two stages into a stored tune node
+* The bleed needs only tens of nA, so small pumps and diodes do; two stages
+* give about twice the open-circuit offset of one stage.
+Xgp1 x1 pump cap_cmim w={gp} l={gp}       $ 38 fF pump, small for little capacitance at rf
+Xgd1 supply supply x1 ref sg13_lv_pmos w={gw} l=0.13u   $ small, for a few fF on the pumped node
+Xgd2 x1 x1 y1 ref sg13_lv_pmos w={gw} l=0.13u
+Xgs1 supply y1 cap_cmim w=4u l=4u          $ 25 fF stage store
+Xgp2 x2 pump cap_cmim w={gp} l={gp}
+Xgd3 y1 y1 x2 ref sg13_lv_pmos w={gw} l=0.13u
+Xgd4 x2 x2 tune ref sg13_lv_pmos w={gw} l=0.13u
+Xgs2 supply tune cap_cmim w=3.6u l=3.6u    $ 20 fF, holds tune still while the gate swings
 
 * tune bleed
-* Two diodes of the main device's length set the offset at twice their own
-* gate-source voltage, so it tracks the main device's threshold over corners.
-Xtb tune tune tb ref sg13_lv_pmos w={bw} l=0.13u   $ narrow for 0.3 to 0.35 V at -10 dBm
-Xtb2 tb tb ref ref sg13_lv_pmos w={bw} l=0.13u
+* One diode of the main device's length sets the offset near its own
+* gate-source voltage, so it tracks the main device's threshold over
+* corners. A single diode at tens of nA settles tune and the gate store in
+* about 0.25 us; two in series held a higher offset on a few nA and never
+* settled.
+Xtb tune tune ref ref sg13_lv_pmos w={bw} l=0.13u   $ narrow for about 0.3 V at -10 dBm
 
 * calibrator, one stage
 Xcp1 z1 pump cap_cmim w=3u l=3u            $ 14 fF pump, a small replica of the generator
@@ -53,8 +56,8 @@ XRf node node_mean vss rhigh w=0.5u l=75u b=0   $ 220 kohm, 0.5 uW of RF loss at
 Xcf node_mean lower cap_cmim w=6u l=6u          $ 54 fF, 15 ns with the resistor
 
 * offsets, each referenced to its own device's drain
-Xoc node_mean lower rf gate_clamp node vss offset_unit gp=9u gw=8u gng=4 cg=10u  $ 150 fF gate store, the gate follows 80 % of the node swing
-Xor upper upper rf gate_rect upper vss offset_unit gp=10u gw=8u gng=4           $ larger pump and diodes, the rectifying offset ran short at -16 dBm
+Xoc node_mean lower rf gate_clamp node vss offset_unit cg=10u  $ 150 fF gate store, the gate follows 80 % of the node swing
+Xor upper upper rf gate_rect upper vss offset_unit
 
 .ends rectifier_stage
 

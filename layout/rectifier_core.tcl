@@ -3,11 +3,12 @@
 # Offset unit sizes, in um
 # Each variant sets the generator pump cap side, the generator diode width
 # and fingers, and the gate cap side.
-set unit_sizes(rectifying) {pump 10 diode 8 fingers 4 gate_cap 6.3}
-set unit_sizes(clamp) {pump 9 diode 8 fingers 4 gate_cap 10}
+set unit_sizes(rectifying) {pump 5 diode 2 fingers 1 gate_cap 6.3}
+set unit_sizes(clamp) {pump 5 diode 2 fingers 1 gate_cap 10}
 set generator_diode_length 0.13
+set generator_store_first 4
 set generator_store 3.6
-set tune_bleed_width 1
+set tune_bleed_width 0.5
 set tune_bleed_length 0.13
 set calibrator_pump 3
 set calibrator_diode_width 1
@@ -34,7 +35,7 @@ set trunk_width 2.0
 # Wiring, in um
 # These tracks and bus lines stand further from their neighbours, because
 # side coupling at the minimum pitch dominates their wiring capacitance.
-set spaced_nets {follow node node_mean gate tune x1}
+set spaced_nets {follow node node_mean gate tune x1 x2 z1}
 set spaced_gap 1.6
 
 set out build/layout
@@ -346,7 +347,7 @@ proc write_cell {name} {
 # Offset unit
 
 proc offset_unit_lists {sizes} {
-    foreach name {generator_diode_length generator_store tune_bleed_width tune_bleed_length
+    foreach name {generator_diode_length generator_store generator_store_first tune_bleed_width tune_bleed_length
                   calibrator_pump calibrator_diode_width calibrator_diode_length
                   calibrator_store calibrator_bleed_width calibrator_bleed_length
                   dummy_load_width dummy_load_length} {
@@ -358,10 +359,11 @@ proc offset_unit_lists {sizes} {
     # List the devices: name, finger width, fingers, length, drain, gate,
     # source and n-well, the tune bleed first
     set devices [list \
-        tb $tune_bleed_width 1 $tune_bleed_length tune tune tb ref \
-        tb2 $tune_bleed_width 1 $tune_bleed_length tb tb ref ref \
+        tb $tune_bleed_width 1 $tune_bleed_length tune tune ref ref \
         gd1 $finger $fingers $generator_diode_length supply supply x1 ref \
-        gd2 $finger $fingers $generator_diode_length x1 x1 tune ref \
+        gd2 $finger $fingers $generator_diode_length x1 x1 y1 ref \
+        gd3 $finger $fingers $generator_diode_length y1 y1 x2 ref \
+        gd4 $finger $fingers $generator_diode_length x2 x2 tune ref \
         cd1 $calibrator_diode_width 1 $calibrator_diode_length supply supply z1 ref \
         cd2 $calibrator_diode_width 1 $calibrator_diode_length z1 z1 cal ref \
         cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref ref \
@@ -373,8 +375,10 @@ proc offset_unit_lists {sizes} {
     set caps [list \
         cg [dict get $sizes gate_cap] follow gate \
         gp1 [dict get $sizes pump] x1 pump \
+        gp2 [dict get $sizes pump] x2 pump \
         cp1 $calibrator_pump z1 pump \
-        gs1 $generator_store supply tune \
+        gs1 $generator_store_first supply y1 \
+        gs2 $generator_store supply tune \
         cs1 $calibrator_store supply cal]
     return [list $devices $caps]
 }
@@ -391,7 +395,7 @@ proc offset_unit_lists {sizes} {
 # DRC does not see.
 
 set unit_ports {ref supply pump gate follow vss}
-set unit_nets {x1 tb z1 cal}
+set unit_nets {x1 x2 z1 y1 cal}
 set branch_main(clamp_branch) {
     sizes clamp drain follow source supply well body own body}
 set branch_main(rectifying_branch) {

@@ -103,3 +103,45 @@ def test_state_outside_the_held_rails_fails():
 def test_along_interpolates_and_extrapolates():
     values = rfbench.along([1.0, 1.1, 1.3], [10.0, 8.0, 2.0], [0.95, 1.05, 1.2, 1.35])
     assert values == pytest.approx([11.0, 9.0, 5.0, 0.5])
+
+
+def extracted_core():
+    flat = netlist.parse((CASES / "small_core_flat.sp").read_text())
+    names = netlist.inner_nets(flat, "rectifier_core")
+    topology = netlist.parse((CASES / "small_core.sp").read_text())
+    return rfbench.Core(topology, "xcore", "rf", "rail", names), flat
+
+
+def test_an_extracted_core_is_told_from_the_schematic():
+    _, flat = extracted_core()
+    assert netlist.is_flat(flat, "rectifier_core")
+    assert not netlist.is_flat(netlist.parse((CASES / "small_core.sp").read_text()),
+                               "rectifier_core")
+
+
+def test_an_extracted_core_is_judged_on_its_own_net_names():
+    walk, _ = extracted_core()
+    schematic = core(CASES / "small_core.sp")
+    flat_pairs = walk.compensation()
+    assert set(flat_pairs) == set(schematic.compensation())
+    for label, (ref, node) in schematic.compensation().items():
+        assert flat_pairs[label] == (netlist.flat_name(ref, "xcore"),
+                                     netlist.flat_name(node, "xcore"))
+    assert "xcore.xs1_xu_tune" in walk.nets
+    assert all(walk.original[n].startswith("xcore.") for n in walk.nets)
+
+
+def test_an_extracted_core_starts_as_the_schematic_does():
+    walk, _ = extracted_core()
+    schematic = core(CASES / "small_core.sp")
+    flat_start = rfbench.core_start(walk, 1.0)
+    for net, value in rfbench.core_start(schematic, 1.0).items():
+        assert flat_start[netlist.flat_name(net, "xcore")] == pytest.approx(value)
+
+
+def test_an_extracted_core_without_a_schematic_net_fails():
+    flat = netlist.parse((CASES / "small_core_flat.sp").read_text().replace("xs2_xu_cal", "xs2_xu_other"))
+    names = netlist.inner_nets(flat, "rectifier_core")
+    topology = netlist.parse((CASES / "small_core.sp").read_text())
+    with pytest.raises(rfbench.BenchError, match="xs2_xu_cal"):
+        rfbench.Core(topology, "xcore", "rf", "rail", names)

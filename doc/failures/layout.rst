@@ -72,7 +72,7 @@ Only these touch the trunk:
 ``rf`` has no track in any channel and no bus line.
 
 A branch is one main device and its own offset unit in one device row. The
-main device comes first, and the unit's tune bleed (``Xtb`` and ``Xtb2``)
+main device comes first, and the unit's tune bleed (``Xtb``)
 stands right beside it. Generator, calibrator, calibrator bleed and dummy
 load follow, with the unit's caps to the right of the row (the gate cap
 first, then the pumps) and its gate resistor under the channel. Every device is drawn in the generator's own
@@ -99,8 +99,8 @@ for 1.8 um between wells on different nets).
 Results
 -------
 
-The figures below come from ``signoff run signoff/rectifier_core.toml -j 1
---only drc,lvs,pex,faults`` on the drawn core (extracted, C only). The
+The figures below come from ``signoff run signoff/rectifier_core.toml -j 2``
+on the drawn core with two-stage offset units (extracted, C only). The
 capacitance of a net is the sum of the wiring capacitors on it in the
 extracted netlist of that run
 (``build/signoff/rectifier_core/netlists/rectifier_core.spice``), whoever
@@ -109,12 +109,45 @@ the other end is.
 ===================  ==========  ====  ===================  ===========
 Cell                 Area        DRC   LVS                  Wiring
 ===================  ==========  ====  ===================  ===========
-``rectifier_core``   56989 um²   none  match, 136 devices   1064.6 fF
+``rectifier_core``   67312 um²   none  match, 160 devices   1231.3 fF
 ===================  ==========  ====  ===================  ===========
 
 The wire budget is the set of wire loads that the core's schematic is to
-carry. Every stage and both offset units of a stage give the same figures
-within 0.6 fF, except where the table gives a range.
+carry. A range covers the four stages and, for the unit nets, both units
+of each stage.
+
+==========================  ========  ==========  ==============================
+Net                         Budget    Extracted   Of it to ``vss``
+==========================  ========  ==========  ==============================
+``rf``                      40 fF     91.7 fF     63.8 fF
+``node``                    15 fF     26.1 fF     12.6 to 16.6 fF
+``node_mean``               10 fF     17.0 fF     7.8 to 12.1 fF
+``gate_clamp``              8 fF      13.2 fF     8.2 to 8.8 fF
+``gate_rect``               8 fF      11.8 fF     6.9 to 7.1 fF
+``tune``                    8 fF      20.1 to     11.0 to 13.0 fF
+                                      20.8 fF
+``x1``                      8 fF      10.3 to     3.9 to 5.3 fF
+                                      10.8 fF
+``x2``                      8 fF      12.2 to     4.6 to 5.2 fF
+                                      12.8 fF
+``y1``                      5 fF      18.3 to     5.9 to 6.9 fF
+                                      18.7 fF
+``cal``                     5 fF      18.8 to     7.0 to 7.6 fF
+                                      19.3 fF
+``z1``                      5 fF      11.8 to     5.3 to 6.5 fF
+                                      12.3 fF
+==========================  ========  ==========  ==============================
+
+The second generator stage added a pump cap per unit on ``rf`` (5.2 fF
+more on ``rf`` than the one-stage drawing) and two more pumped nets per
+unit in the channel. The pumped nets (``x1``, ``x2``, ``z1``) stand apart
+from the stores (``y1``, ``cal``) in the channel, with the wider gap of
+the spaced nets; next to each other, ``z1`` coupled 6.6 fF into ``cal``,
+and apart 2.5 fF. Held runs of this extracted core give almost no current
+from zero offset (``doc/failures/rectifier.rst``, Extracted core that
+starts too slowly), so the pumped nets' wiring is the next thing to cut.
+
+The one-stage drawing before it (the last row of the drawing table below) gave:
 
 ==========================  ========  ==========  ==============================
 Net                         Budget    Extracted   Largest part

@@ -228,3 +228,94 @@ Fix: none yet. The product keeps the first core, whose ``pce_m10`` and
 ``layout/rectifier_core.sp`` as the drawn next core. Its next attempt is a
 stronger generator, so that a wider bleed can hold the same offset with
 ten times the current, weighed against the pump capacitance at ``rf``.
+
+Bleed that sets the settling time
+---------------------------------
+
+The runs below are held runs outside the repository, made with an
+exploration script that calls ``bairn.rfbench``'s held run directly (tt,
+-10 dBm, rail held at 1.0 V, schematic, every compensation node starting at
+zero offset, 80 fF at ``rf`` and 25 fF at each stage node standing in for
+the drawn core's wiring). The offsets are those of stage 3's ``tune``,
+clamp and rectifying unit, over the last 200 cycles, and the creep is the
+largest move of any compensation node over the last 0.4 us.
+
+==================================================  =====  =====  ============  =========  ===========
+Offset units                                        Coil   Run    Offsets       Current    Creep
+==================================================  =====  =====  ============  =========  ===========
+one-stage generator, two 1 um bleed diodes (drawn)  11 nH  3.5 us 342, 319 mV   16.77 uA   3.8 mV/us
+two-stage generator (5 um pumps, 2 um diodes),      11 nH  1.5 us 333, 343 mV   17.73 uA   27 mV/us
+two 4 um bleed diodes
+same, two 8 um bleed diodes                         11 nH  3.5 us 341, 334 mV   17.61 uA   2.4 mV/us
+same, dummy load left out                           11 nH  3.5 us 357, 341 mV   17.82 uA   3.6 mV/us
+two-stage generator, one 1 um bleed diode           11 nH  2.5 us 290, 279 mV   14.79 uA   0.1 mV/us
+one 2 um bleed diode                                11 nH  2.5 us 276, 266 mV   13.97 uA   0.1 mV/us
+one 0.5 um bleed diode                              11 nH  2.5 us 304, 293 mV   15.66 uA   0.1 mV/us
+one 1 um bleed diode, 0.5 um long                   11 nH  1.5 us 293, 283 mV   15.03 uA
+one 0.3 um bleed diode                              11 nH  1.5 us 315, 306 mV   16.34 uA   9.0 mV/us
+one 0.5 um bleed diode                              12 nH  1.5 us 307, 296 mV   16.94 uA   3.0 mV/us
+one 0.5 um bleed diode                              10 nH  1.5 us 295, 285 mV   12.28 uA   9.0 mV/us
+==================================================  =====  =====  ============  =========  ===========
+
+Cause: a bleed diode in weak inversion has a conductance of I/(n·kT/q),
+so a node held by it settles with a time constant of C·n·kT/q/I whatever
+the diode's size, and two diodes in series double it. Two diodes hold a
+higher offset only by carrying a few nA, so the clamp unit's ``tune`` and
+its 150 fF gate store still moved after 3.5 us, whether the diodes were 1,
+4 or 8 um wide and with or without the dummy load. With one diode the
+same units carry tens of nA, and every node settled within about 1.5 us
+(a time constant of about 0.25 us), at 30 to 40 mV less offset and about
+10 % less current.
+
+Fix: the drawn core (``layout/rectifier_core.sp``) now has two-stage
+generators with 5 um pumps and 2 um diodes, and one 0.5 um bleed diode.
+It is not yet the product's core: with the wire budget of the schematic
+(40 fF at ``rf``, 15 fF at each stage node, 2 to 8 fF on the unit nodes)
+it gave 14.15, 14.92 and 15.08 uA at 11, 11.5 and 12 nH after 1.2 us at
+tt, with the clamp unit's ``tune`` still moving 27 mV/us; at ss_cold it
+gave 5.93 uA at -10 dBm (still moving 54 mV/us) and 0.002 uA at -16 dBm
+and 0.9 V (offsets under 1 mV); at ff_hot 15.75 uA, settled. The first
+core stays in the product, because its sign-off figures at tt meet
+``pce_m10`` and the function rows, and the drawn core has not been run
+through the sign-off.
+
+Extracted core that starts too slowly
+-------------------------------------
+
+The drawn core with two-stage units was extracted (``make extracted``:
+Magic's netlist from ``signoff extract``, with the fingers of each device
+joined by ``bairn/fingers.py``, 120 fingers into 80 devices) and run in the
+same held runs (tt, -10 dBm, 1.0 V). A 1.5 us run took 261 CPU s against
+about 270 s for the schematic with the same devices.
+
+With every extracted capacitance, no coil from 7 to 14 nH gave more than
+0.31 uA after 0.6 to 1.5 us, although ``rf`` swung to 0.48 V peak at
+9 nH, as in the schematic runs that gave 16 to 17 uA. The offsets stayed
+under 0.1 V and were still rising. Runs at 16 nH and 0.6 us with parts of
+the extracted wiring left out found the cause:
+
+==============================================================  =========
+Wiring kept (extracted devices in every row)                    Current
+==============================================================  =========
+none (the extracted devices with ``pre_layout=0``)               9.78 uA
+none, the devices as the schematic gives them                   16.07 uA
+``rf`` only                                                     19.97 uA
+``rf`` and the stage nodes                                      16.67 uA
+``rf`` and the gates                                            19.81 uA
+``rf`` and every unit node                                       0.005 uA
+``rf`` and ``tune``                                             20.67 uA
+``rf`` and ``cal``                                              21.07 uA
+``rf`` and ``y1``                                               20.37 uA
+``rf`` and the pumped nodes ``x1``, ``x2``, ``z1``               0.028 uA
+``rf`` and the pumped nodes' wiring to vss and the stage nodes   8.68 uA
+``rf`` and the pumped nodes' wiring to the unit nodes           18.40 uA
+==============================================================  =========
+
+Cause: the pumped nodes carry 10 to 13 fF of wiring against a 38 fF pump
+(14 fF for the calibrator), and part of it couples their swing into the
+stores beside them (``z1`` to ``cal`` 6.6 fF against a 9 fF store, ``x1``
+and ``x2`` to ``y1`` and ``tune`` 2 to 3 fF). The generators then build
+their offsets far more slowly from zero, and the rectifier gives almost
+nothing until they have. Moving the pumped nodes' tracks apart from the
+stores (``z1`` to ``cal`` 2.5 fF) did not change the figure at 8.5 to
+11.5 nH.
