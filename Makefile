@@ -5,6 +5,9 @@ VENV := build/venv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# Every sign-off configuration; the limits files are included by them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: all deps sim test pytest signoff layout extracted mismatch clean
 
 all: test
@@ -48,8 +51,7 @@ pytest: deps
 
 signoff: deps layout
 	status=0; \
-	signoff run signoff/bairn.toml || status=1; \
-	signoff run signoff/rectifier_core.toml || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
 
 clean:

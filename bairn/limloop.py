@@ -1,13 +1,14 @@
 """Limiter loop stability bench."""
 
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import netlist
 
 SHUNT_CURRENTS = (1e-6, 10e-6, 100e-6, 500e-6)
 STORE = "100n"
@@ -224,15 +225,7 @@ def operating_point(columns, target):
 
 class Setup:
     def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.cells = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as error:
-            raise LoopError(f"{error.args[0]} is not set, so run this through signoff") from None
-        for path in (self.header, self.cells):
-            if not path.is_file():
-                raise LoopError(f"{path} is missing")
+        self.header, self.cells, self.folder = netlist.signoff_paths(LoopError)
         copy = broken_copy(self.cells.read_text())
         self.nets = inner_nets(copy)
         self.broken = self.folder / f"{BROKEN}.spice"

@@ -2,6 +2,7 @@
 
 import ast
 import operator
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -324,6 +325,21 @@ def grounded_capacitance(elements, net, density):
         if element.kind in ("c", "cap_cmim") and set(element.nets) == {net, "0"}:
             total += capacitance(element, density)
     return total
+
+
+def signoff_paths(error):
+    """The model header, the cells' netlist and the run folder that signoff gives a
+    command bench; error is the exception class to raise when one is missing."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise error(f"{missing.args[0]} is not set, so run this through signoff") from None
+    for path in (header, cells):
+        if not path.is_file():
+            raise error(f"{path} is missing")
+    return header, cells, folder
 
 
 def is_flat(subcircuits, top):

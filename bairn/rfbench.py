@@ -1,7 +1,6 @@
 """RF benches of the Bairn front end."""
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -69,16 +68,10 @@ def figure(name, value):
 
 class Setup:
     def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.cells = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as error:
-            raise BenchError(f"{error.args[0]} is not set, so run this through signoff") from None
+        self.header, self.cells, self.folder = netlist.signoff_paths(BenchError)
         self.top = Path.cwd() / "circuits" / "bairn.sp"
-        for path in (self.header, self.cells, self.top):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
+        if not self.top.is_file():
+            raise BenchError(f"{self.top} is missing")
         text = self.cells.read_text() + "\n" + self.top.read_text()
         self.subcircuits = netlist.parse(text)
 

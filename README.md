@@ -119,10 +119,21 @@ its starting state.
 
 The rectifier core is drawn by `layout/rectifier_core.tcl` with the kit's Magic
 device generators (`make layout`). `signoff/rectifier_core.toml` finds it DRC
-clean and LVS matched, and LVS catches its planted fault. The drawn core holds
-the next core's one-stage offset units (`layout/rectifier_core.sp`), which do
-not settle yet, so the product's rows still run on the first core's schematic.
-It extracts 86.5 fF of wiring on `rf` (extracted, capacitance only).
+clean and LVS matched (160 devices), and LVS catches its planted fault. The
+drawn core holds the next core (`layout/rectifier_core.sp`): offset units with
+two-stage generators and one bleed diode, which settle in about 1.5 us in
+held runs of the schematic. It extracts 91.7 fF of wiring on `rf` and 10 to
+13 fF on each pumped node of the units (extracted, capacitance only), and
+with that wiring it gives at most 0.31 uA at -10 dBm and 1.0 V from zero
+offset, so the product's rows still run on the first core's schematic
+(`doc/failures/rectifier.rst`).
+
+`make extracted` writes the drawn core's netlist for simulation: Magic's
+extraction from `signoff extract`, with the fingers of each device joined by
+`bairn/fingers.py` (120 fingers into 80 devices), so a held run costs about
+what the schematic does. The RF benches accept such a flat core: they find
+its compensation nodes in `circuits/rectifier_core.sp` and name them as the
+extraction does (`xs1/xoc/tune` becomes `xs1_xoc_tune`).
 
 ![Rectifier core layout](doc/rectifier_core.png)
 
