@@ -216,6 +216,10 @@ Findings
      - A 0.3 V move needs 4.1 time constants to come within 5 mV, so a slow
        unit gives no figure after four continuations.
      - The slowest unit is to settle within 0.7 us at -16 dBm, slow and cold.
+       Held runs found that a bleed of two diodes in series can't settle in
+       time, and one bleed diode settles the drawn core's units with a time
+       constant of about 0.25 us at tt (``doc/failures/rectifier.rst``,
+       Bleed that sets the settling time).
      - ``sens_m16`` prints its continuation count. Exists, row open.
    * - R21
      - serious
@@ -236,19 +240,25 @@ Findings
      - serious
      - The coil current is set by the Q of the core's input, so capacitance
        at ``rf`` costs coil loss.
-     - The schematic carries a wire budget for the drawn core (40 fF on
-       ``rf``, 15 fF on each pumped node), and the coil was retuned to
-       11 nH with it.
+     - The drawn core has a wire budget (40 fF on ``rf``, 15 fF on each
+       stage node, 5 to 8 fF on the unit nodes); held runs of its schematic
+       with that budget found the best coil at 11 to 12 nH. The product's
+       schematic (the first core) keeps its earlier estimates (20 fF on
+       ``rf``, 14 nH) until the drawn core joins the product.
      - The power budget printed by ``pce_m10``. Exists.
    * - C4
      - serious
      - The first drawing of the core put 163 fF on ``rf`` and 50 fF on
        each pumped node, and its extracted netlist gave no current at
        -10 dBm with any coil from 9 to 16 nH.
-     - The core is to be redrawn to the wire budget of R23. Its rows stay
-       on the schematic until the drawn core meets it.
-     - ``signoff/rectifier_core.toml`` extracts the drawn core. Listed
-       open.
+     - The core was redrawn (86.5 fF, then 91.7 fF on ``rf`` with two-stage
+       units). The extracted netlist of the last drawing starts from zero
+       offset over several microseconds, because its pumped nodes carry
+       10 to 13 fF of wiring, and gave 3.4 uA after 3.6 us at 9 nH. The
+       product's rows stay on the schematic until a drawn core meets its
+       budget.
+     - ``signoff/rectifier_core.toml`` extracts the drawn core; ``make
+       extracted`` writes it for held runs. Listed open.
    * - C5
      - serious
      - The kit's cap_cmim has a 55 mOhm series resistor, so a rail decoupled

@@ -318,4 +318,39 @@ and ``x2`` to ``y1`` and ``tune`` 2 to 3 fF). The generators then build
 their offsets far more slowly from zero, and the rectifier gives almost
 nothing until they have. Moving the pumped nodes' tracks apart from the
 stores (``z1`` to ``cal`` 2.5 fF) did not change the figure at 8.5 to
-11.5 nH.
+11.5 nH in 0.6 us runs.
+
+Longer held runs of that extracted core (4 us, tt, -10 dBm, 1.0 V) show a
+start that is slow rather than dead. At 9 nH the core gave 0.33, 1.23,
+2.17, 2.90 and 3.42 uA at 0.6, 1.35, 2.1, 2.85 and 3.6 us, with the
+rectifying unit's ``tune`` at 95, 154, 185, 202 and 212 mV and still rising
+by 16 mV/us at the end; at 10.5 nH it reached 1.39 uA and at 12 nH
+0.03 uA. The calibrators' offsets rose to 100 to 133 mV on the way, so
+the dummy loads pull back against the generators during the start. The
+sign-off's four continuations of 0.6 us can't follow such a start, and the
+chip would take several microseconds more to reach its operating point.
+This is open; the next attempt is a drawing whose pumped nodes carry
+their wiring budget (the pump caps beside their diodes, not at the end
+of the channel), weighed against a weaker calibrator during the start.
+
+Rectifier mismatch
+------------------
+
+``make mismatch`` runs ``pce_m10`` at tt over ten fixed-seed mismatch
+samples of the product's core (schematic, the kit's mismatch libraries,
+``signoff sim signoff/bairn.toml pce_m10 --corner tt --samples 10``). It is
+outside CI, because each sample costs about 11 CPU minutes, and the plan
+brings three seeds into CI only once an RF run costs 1.5 CPU minutes or
+less. The run of this design gave:
+
+======  ========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Run     nominal   1       2       3       4       5       6       7       8       9
+======  ========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+PCE %   15.64     15.59   15.73   15.54   15.67   15.53   15.76   15.56   15.66   15.72
+======  ========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+Sample 10 gave 15.57 %. Every sample met ``pce_m10`` (15 % or more), with a
+spread of 15.53 to 15.76 % and a sigma of 0.085 %. Every sample settled its
+held rails after one continuation. The power budget moved little: 2.63 to
+2.81 % reflected, 29.13 to 29.35 % lost in the coil, core efficiency 23.10
+to 23.35 %. Each sample took 659 to 694 CPU s. No sample failed.
