@@ -51,6 +51,11 @@ At -10 dBm into 50 kohm (tt) the power splits into 2.7 % reflected, 29.3 %
 lost in the coil, and a core efficiency of 23.2 %. `signoff/pending` gives the
 reason for each open row.
 
+Rectifier mismatch is outside CI (`make mismatch`, about 110 CPU minutes):
+`pce_m10` at tt over ten fixed-seed samples of the schematic gave 15.53 to
+15.76 % (sigma 0.085 %), every sample above the 15 % limit
+(`doc/failures/rectifier.rst`, Rectifier mismatch).
+
 ## Blocks
 
 | Block | Ports | File |
