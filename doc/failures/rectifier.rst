@@ -329,6 +329,23 @@ by 16 mV/us at the end; at 10.5 nH it reached 1.39 uA and at 12 nH
 the dummy loads pull back against the generators during the start. The
 sign-off's four continuations of 0.6 us can't follow such a start, and the
 chip would take several microseconds more to reach its operating point.
+Two redrawings were tried in the same held run (9 nH, 2.5 us, each drawn
+with the script's size variables, extracted and checked by LVS against a
+copy of the schematic with the same sizes, outside the repository):
+
+=====================================  ==============  =================
+Drawn change                           Current at end  Rectifying tune
+=====================================  ==============  =================
+none (5 um pumps, 1 um dummy load)     about 2.5 uA    about 195 mV
+dummy loads 0.5 um wide                2.59 uA         192 mV at 2.35 us
+pumps 7 um                             3.12 uA         224 mV at 2.35 us
+pumps 7 um, dummy loads 0.5 um wide    3.14 uA         224 mV at 2.35 us
+=====================================  ==============  =================
+
+The dummy load makes no difference during the start, so the generators'
+own current is what limits it: their diodes work in weak inversion at the
+swing that reaches the pumped nodes, so their current falls
+exponentially with each femtofarad that the wiring takes from that swing.
 This is open; the next attempt is a drawing whose pumped nodes carry
 their wiring budget (the pump caps beside their diodes, not at the end
 of the channel), weighed against a weaker calibrator during the start.
@@ -354,3 +371,32 @@ spread of 15.53 to 15.76 % and a sigma of 0.085 %. Every sample settled its
 held rails after one continuation. The power budget moved little: 2.63 to
 2.81 % reflected, 29.13 to 29.35 % lost in the coil, core efficiency 23.10
 to 23.35 %. Each sample took 659 to 694 CPU s. No sample failed.
+
+Crossings outside the locked corners
+------------------------------------
+
+``pce_m10``, the rectifier's shortest RF bench, was run once, outside CI,
+at the crossings of the specification's ranges that the locked corners
+leave out, on the product's core (schematic). The runs used ``signoff sim``
+on a configuration kept outside the project that adds these corners to the
+project's own, as the limiter's crossings did (``doc/failures/limiter.rst``).
+
+================  =======  ======  =============  ========  ========  =========  ===========  ======
+Crossing          MOS      Temp    rhigh and MIM  PCE       Reflected Coil loss  Core         CPU
+================  =======  ======  =============  ========  ========  =========  ===========  ======
+``ss_hot``        ss       70 C    wcs            13.16 %   5.26 %    32.05 %    21.21 %      1127 s
+``ff_cold``       ff       0 C     bcs            16.80 %   0.95 %    26.09 %    23.25 %      695 s
+``ss_cold_rbcs``  ss       0 C     bcs            no figure                                   
+``ff_hot_rwcs``   ff       70 C    wcs            12.03 %   1.98 %    20.56 %    15.68 %      839 s
+``ss_hot_rbcs``   ss       70 C    bcs            12.32 %   4.74 %    32.31 %    19.78 %      1212 s
+``ff_cold_rwcs``  ff       0 C     wcs            17.06 %   1.39 %    25.26 %    23.46 %      719 s
+================  =======  ======  =============  ========  ========  =========  ===========  ======
+
+The cold crossings of the fast corner meet ``pce_m10`` and the hot ones
+miss it, as ``ff_hot`` does: at 70 C the core's own efficiency falls to
+16 to 21 %. At ``ss_cold_rbcs`` the held run at 0.85 V gave 14.33 uA after
+four continuations, with eight of 57 nodes still creeping by about
+0.15 mV every 0.12 us (the clamp unit's ``y1`` in stage 4), which the
+settling judgement rejects, as at ``ss_cold``. These are the same causes as
+the open rows ``pce_m10`` and the RF rows at ``ss_cold``, so no new row is
+listed.
