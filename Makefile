@@ -31,7 +31,7 @@ build/layout/rectifier_core.gds: layout/rectifier_core.tcl layout/resistor_layer
 extracted: build/extracted/rectifier_core_merged.spice
 
 build/extracted/rectifier_core_merged.spice: build/layout/rectifier_core.gds bairn/fingers.py
-	signoff extract signoff/rectifier_core.toml rectifier_core
+	signoff extract -D extracted= signoff/rectifier_core.toml rectifier_core
 	python3 -m bairn.fingers build/extracted/rectifier_core.spice $@
 
 # Run the whole front end at the typical corner
@@ -49,7 +49,7 @@ test: pytest signoff
 pytest: deps
 	python3 -m pytest -q
 
-signoff: deps layout
+signoff: deps layout extracted
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status

@@ -48,6 +48,10 @@ BENCHES = {
 }
 FRONTEND = {"dbm": -10, "rail": 1.55, "store": "100n", "monitor_stop": 100e-6}
 
+# The core alone: its held-rail current where 50 kohm just takes the share of
+# the available power that pce_m10 asks for
+CORE_ALONE = {"dbm": -10, "load": 50e3, "pce": 0.15}
+
 # Flag nets of pgood in the low state, None for the rail
 FLAG_LOW = {"out1": None, "stage": 0.0, "flagb": None, "hyst": 0.0, "pgood": 0.0}
 
@@ -67,9 +71,16 @@ def figure(name, value):
 # Netlist and run folder
 
 class Setup:
-    def __init__(self):
+    """The run folder and netlists of a bench.
+
+    With alone, the cells are the rectifier core only (its own analog
+    configuration), and the match comes from circuits/lmatch.sp in place of
+    the front end's top. schematic names the file whose hierarchy a flat,
+    extracted core is read by."""
+
+    def __init__(self, alone=False, schematic="circuits/rectifier_core.sp"):
         self.header, self.cells, self.folder = netlist.signoff_paths(BenchError)
-        self.top = Path.cwd() / "circuits" / "bairn.sp"
+        self.top = Path.cwd() / "circuits" / ("lmatch.sp" if alone else "bairn.sp")
         if not self.top.is_file():
             raise BenchError(f"{self.top} is missing")
         text = self.cells.read_text() + "\n" + self.top.read_text()
@@ -79,7 +90,7 @@ class Setup:
         # found in the schematic and named as the extraction names them
         self.topology, self.extracted = self.subcircuits, None
         if netlist.is_flat(self.subcircuits, "rectifier_core"):
-            schematic = Path.cwd() / "circuits" / "rectifier_core.sp"
+            schematic = Path.cwd() / schematic
             if not schematic.is_file():
                 raise BenchError(f"{schematic} is missing, and the extracted core needs it")
             self.topology = dict(self.subcircuits)
@@ -868,15 +879,32 @@ def monitor_run(setup, rail, live):
     return ratio
 
 
+def core_alone(setup):
+    """The core's current into a held rail at the point where pce_m10 is just met."""
+    dbm, load, share = CORE_ALONE["dbm"], CORE_ALONE["load"], CORE_ALONE["pce"]
+    rail = math.sqrt(share * measure.available_power(dbm) * load)
+    say(f"core alone: {dbm} dBm available, rail held at {rail:.4g} V, where "
+        f"{load / 1e3:.3g} kohm takes {100 * share:.3g} % of the available power")
+    core = setup.core("xcore", "rf", "rail")
+    current, _, _, _ = settle(setup, "core_m10", dbm, load, rail, 0, core_start(core, rail), 0.0)
+    figure("core_ua", current * 1e6)
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in list(BENCHES) + ["frontend"]:
-        print(f"usage: python3 -m bairn.rfbench {{{','.join(list(BENCHES) + ['frontend'])}}}",
+    names = list(BENCHES) + ["frontend", "core_m10"]
+    schematic = "circuits/rectifier_core.sp"
+    if len(argv) == 3 and argv[1] == "--schematic":
+        argv, schematic = argv[:1], argv[2]
+    if len(argv) != 1 or argv[0] not in names:
+        print(f"usage: python3 -m bairn.rfbench {{{','.join(names)}}} [--schematic FILE]",
               file=sys.stderr)
         return 2
     try:
-        setup = Setup()
+        setup = Setup(alone=argv[0] == "core_m10", schematic=schematic)
         if argv[0] == "frontend":
             frontend(setup)
+        elif argv[0] == "core_m10":
+            core_alone(setup)
         else:
             rf_bench(setup, argv[0])
     except (BenchError, measure.MeasureError) as error:
