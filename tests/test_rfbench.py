@@ -145,3 +145,15 @@ def test_an_extracted_core_without_a_schematic_net_fails():
     topology = netlist.parse((CASES / "small_core.sp").read_text())
     with pytest.raises(rfbench.BenchError, match="xs2_xu_cal"):
         rfbench.Core(topology, "xcore", "rf", "rail", names)
+
+
+def test_core_alone_takes_a_schematic_and_still_needs_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert rfbench.main(["core_m10", "--schematic", "layout/rectifier_core.sp"]) == 1
+    assert "run this through signoff" in capsys.readouterr().err
+
+
+def test_a_stray_option_is_refused(capsys):
+    assert rfbench.main(["core_m10", "--other", "x"]) == 2
+    assert "usage" in capsys.readouterr().err

@@ -133,12 +133,21 @@ with that wiring it gives at most 0.31 uA at -10 dBm and 1.0 V from zero
 offset, so the product's rows still run on the first core's schematic
 (`doc/failures/rectifier.rst`).
 
+`signoff/rectifier_core.toml` also holds the drawn core's own row,
+`core_m10`: a held-rail run of the extracted core with the product's match
+at -10 dBm, where the core must give 17.3 uA into a rail held at 0.866 V
+(the current at which 50 kohm takes 15 % of the available power). It gives
+no figure yet, because the extracted core's offsets rise from zero over
+several microseconds, and is listed in `signoff/pending`.
+
 `make extracted` writes the drawn core's netlist for simulation: Magic's
 extraction from `signoff extract`, with the fingers of each device joined by
 `bairn/fingers.py` (120 fingers into 80 devices), so a held run costs about
 what the schematic does. The RF benches accept such a flat core: they find
 its compensation nodes in `circuits/rectifier_core.sp` and name them as the
-extraction does (`xs1/xoc/tune` becomes `xs1_xoc_tune`).
+extraction does (`xs1/xoc/tune` becomes `xs1_xoc_tune`). `core_m10` signs off on
+this netlist (the configuration's `extracted` key), which keeps all of
+Magic's capacitance.
 
 ![Rectifier core layout](doc/rectifier_core.png)
 
