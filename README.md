@@ -136,9 +136,11 @@ offset, so the product's rows still run on the first core's schematic
 `signoff/rectifier_core.toml` also holds the drawn core's own row,
 `core_m10`: a held-rail run of the extracted core with the product's match
 at -10 dBm, where the core must give 17.3 uA into a rail held at 0.866 V
-(the current at which 50 kohm takes 15 % of the available power). It gives
-no figure yet, because the extracted core's offsets rise from zero over
-several microseconds, and is listed in `signoff/pending`.
+(the current at which 50 kohm takes 15 % of the available power). It gave
+0.41 uA at ff_hot and no figure at tt and ss_cold (`signoff run
+signoff/rectifier_core.toml`, extracted), because the extracted core's
+offsets rise from zero over several microseconds, and it is listed in
+`signoff/pending`.
 
 `make extracted` writes the drawn core's netlist for simulation: Magic's
 extraction from `signoff extract`, with the fingers of each device joined by
