@@ -251,7 +251,7 @@ same, dummy load left out                           11 nH  3.5 us 357, 341 mV   
 two-stage generator, one 1 um bleed diode           11 nH  2.5 us 290, 279 mV   14.79 uA   0.1 mV/us
 one 2 um bleed diode                                11 nH  2.5 us 276, 266 mV   13.97 uA   0.1 mV/us
 one 0.5 um bleed diode                              11 nH  2.5 us 304, 293 mV   15.66 uA   0.1 mV/us
-one 1 um bleed diode, 0.5 um long                   11 nH  1.5 us 293, 283 mV   15.03 uA
+one 1 um bleed diode, 0.5 um long                   11 nH  1.5 us 293, 283 mV   15.03 uA   1.2 mV/us
 one 0.3 um bleed diode                              11 nH  1.5 us 315, 306 mV   16.34 uA   9.0 mV/us
 one 0.5 um bleed diode                              12 nH  1.5 us 307, 296 mV   16.94 uA   3.0 mV/us
 one 0.5 um bleed diode                              10 nH  1.5 us 295, 285 mV   12.28 uA   9.0 mV/us
@@ -262,10 +262,11 @@ so a node held by it settles with a time constant of C·n·kT/q/I whatever
 the diode's size, and two diodes in series double it. Two diodes hold a
 higher offset only by carrying a few nA, so the clamp unit's ``tune`` and
 its 150 fF gate store still moved after 3.5 us, whether the diodes were 1,
-4 or 8 um wide and with or without the dummy load. With one diode the
-same units carry tens of nA, and every node settled within about 1.5 us
-(a time constant of about 0.25 us), at 30 to 40 mV less offset and about
-10 % less current.
+4 or 8 um wide and with or without the dummy load. With one diode at the
+same offset the bleed carries more current through a single junction, and
+every node settled within about 1.5 us (a time constant of about 0.25 us,
+read from the successive moves of the clamp unit's ``tune``), at 30 to
+40 mV less offset and about 10 % less current.
 
 Fix: the drawn core (``layout/rectifier_core.sp``) now has two-stage
 generators with 5 um pumps and 2 um diodes, and one 0.5 um bleed diode.
