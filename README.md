@@ -20,9 +20,10 @@ hysteretic power-good comparator complete it.
 ## Results
 
 Every figure below comes from the schematic at the three locked corners, from
-one `signoff run signoff/bairn.toml` of this design (the threshold rows over
-20 fixed-seed mismatch samples, mean and 3 sigma). No row runs on an extracted
-layout yet.
+one `signoff run signoff/bairn.toml` of this design, in `.ci/run` on a clean
+clone (the threshold rows over 20 fixed-seed mismatch samples, mean and 3
+sigma). No row of this table runs on an extracted layout yet; the drawn
+core's own row is under Layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
