@@ -12,12 +12,11 @@ copied unchanged, so the netlist keeps all of the extracted capacitance.
 usage: python3 -m bairn.fingers EXTRACTED.spice MERGED.spice
 """
 
-import re
 import sys
 from pathlib import Path
 
-MOS_MODELS = ("sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos")
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+from . import netlist
+from .measure import MeasureError
 
 
 class MergeError(Exception):
@@ -25,10 +24,11 @@ class MergeError(Exception):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise MergeError(f"can't read the value {text!r}")
-    return float(match.group(1)) * UNITS[match.group(2)]
+    """A SPICE number, read as the netlist walk reads it."""
+    try:
+        return netlist.number(text)
+    except MeasureError as error:
+        raise MergeError(str(error)) from None
 
 
 def join_continuations(lines):
@@ -44,7 +44,8 @@ def join_continuations(lines):
 def parse_device(line):
     """A transistor line as (name, nets, model, parameters), or None for any other line."""
     fields = line.split()
-    if len(fields) < 6 or fields[0][0].lower() != "x" or fields[5].lower() not in MOS_MODELS:
+    if (len(fields) < 6 or fields[0][0].lower() != "x"
+            or fields[5].lower() not in netlist.MOS_MODELS):
         return None
     parameters = {}
     for field in fields[6:]:
@@ -63,7 +64,7 @@ def merge(lines):
     lines = join_continuations(lines)
     groups = {}
     order = []
-    for index, line in enumerate(lines):
+    for line in lines:
         device = parse_device(line)
         if device is None:
             order.append(line)
