@@ -357,26 +357,32 @@ proc offset_unit_lists {sizes} {
     set fingers [dict get $sizes fingers]
 
     # List the devices: name, finger width, fingers, length, drain, gate,
-    # source and n-well, the tune bleed first
+    # source and n-well, the tune bleed first, beside the main device
+    # The pumped nodes x1, x2 and z1 swing with rf through their pumps, and
+    # each femtofarad of their wiring takes swing from the generators, whose
+    # diodes work in weak inversion. So their diodes stand at the row's
+    # right end, and their pumps first right of the row in the opposite
+    # order, which keeps each pumped track short: z1 crosses only its own
+    # diodes, x2 the calibrator's diodes and pump, x1 two diodes more and
+    # the x2 pump.
     set devices [list \
         tb $tune_bleed_width 1 $tune_bleed_length tune tune ref ref \
+        cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref ref \
+        dl $dummy_load_width 1 $dummy_load_length tune cal ref ref \
         gd1 $finger $fingers $generator_diode_length supply supply x1 ref \
         gd2 $finger $fingers $generator_diode_length x1 x1 y1 ref \
         gd3 $finger $fingers $generator_diode_length y1 y1 x2 ref \
         gd4 $finger $fingers $generator_diode_length x2 x2 tune ref \
-        cd1 $calibrator_diode_width 1 $calibrator_diode_length supply supply z1 ref \
         cd2 $calibrator_diode_width 1 $calibrator_diode_length z1 z1 cal ref \
-        cb $calibrator_bleed_width 1 $calibrator_bleed_length cal cal ref ref \
-        dl $dummy_load_width 1 $dummy_load_length tune cal ref ref]
+        cd1 $calibrator_diode_width 1 $calibrator_diode_length supply supply z1 ref]
 
-    # List the caps: name, side, top plate, bottom plate, the gate cap first
-    # to keep the gate and follow tracks short, and the pumps next to each
-    # other
+    # List the caps: name, side, top plate, bottom plate, the pumps first,
+    # then the gate cap and the stores
     set caps [list \
-        cg [dict get $sizes gate_cap] follow gate \
-        gp1 [dict get $sizes pump] x1 pump \
-        gp2 [dict get $sizes pump] x2 pump \
         cp1 $calibrator_pump z1 pump \
+        gp2 [dict get $sizes pump] x2 pump \
+        gp1 [dict get $sizes pump] x1 pump \
+        cg [dict get $sizes gate_cap] follow gate \
         gs1 $generator_store_first supply y1 \
         gs2 $generator_store supply tune \
         cs1 $calibrator_store supply cal]
@@ -395,14 +401,20 @@ proc offset_unit_lists {sizes} {
 # DRC does not see.
 
 set unit_ports {ref supply pump gate follow vss}
-set unit_nets {x1 x2 z1 y1 cal}
+# The pumped nets take the highest tracks, nearest the devices. Each
+# femtofarad on them takes swing from the generators, whose diodes work in
+# weak inversion, and a column that ran down past the other tracks carried
+# most of their wiring: about 16 um of metal1 each, with its side
+# capacitance.
+set pumped_nets {x1 x2 z1}
+set unit_nets {y1 cal}
 set branch_main(clamp_branch) {
     sizes clamp drain follow source supply well body own body}
 set branch_main(rectifying_branch) {
     sizes rectifying drain supply source source well ref own source}
 
 proc branch {name write} {
-    global unit_nets unit_ports unit_sizes branch_main plates
+    global pumped_nets unit_nets unit_ports unit_sizes branch_main plates
     global main_finger_width main_fingers main_length
     global gate_resistor_width gate_resistor_length
     set main $branch_main($name)
@@ -411,7 +423,8 @@ proc branch {name write} {
                              [dict get $main drain] gate [dict get $main source] \
                              [dict get $main well]] $devices]
     set ports [concat $unit_ports [dict get $main own]]
-    set nets [concat {ref supply follow} [dict get $main own] $unit_nets {tune gate vss}]
+    set nets [concat $pumped_nets {ref supply follow} [dict get $main own] $unit_nets \
+                  {tune gate vss}]
     generate_row $devices $caps
     set resistor [generated rhigh w $gate_resistor_width l $gate_resistor_length bar 0]
 
@@ -589,12 +602,20 @@ proc rectifier_stage {name write} {
     select cell rf_mean
     move to [lindex $bounds 0]um [expr {[lindex $bounds 1] + $shift}]um
     select clear
+    # An end that comes within a track's pitch of its own net's track in
+    # the cap row joins that track's via, since two vias 60 nm apart make
+    # one shape of the wrong size (V2.a)
     foreach {end net} {R2 node R1 node_mean} {
         lassign [pin rf_mean $end] rx ry
         pad metal2 $rx $ry
-        hwire metal2 $rx $bus($net) $ry 0.3
-        via metal2 metal3 $bus($net) $ry
-        lappend reach($net) $ry
+        set join $ry
+        if {[dict exists $track $net] && abs([dict get $track $net] - $ry) < 0.8} {
+            set join [dict get $track $net]
+            vwire metal2 $rx $ry $join 0.3
+        }
+        hwire metal2 $rx $bus($net) $join 0.3
+        via metal2 metal3 $bus($net) $join
+        lappend reach($net) $join
     }
     lassign [pin rf_mean B] bx by
     via metal1 metal2 $bx $by

@@ -99,17 +99,16 @@ for 1.8 um between wells on different nets).
 Results
 -------
 
-The figures below come from ``signoff run signoff/rectifier_core.toml -j 2``
-on the drawn core with two-stage offset units (extracted, C only). The
-capacitance of a net is the sum of the wiring capacitors on it in the
-extracted netlist of that run
-(``build/signoff/rectifier_core/netlists/rectifier_core.spice``), whoever
-the other end is.
+The figures below come from ``signoff run signoff/rectifier_core.toml --only
+drc,lvs`` and ``make extracted`` on the drawn core with two-stage offset
+units and the pumped nets drawn short (extracted, C only). The capacitance
+of a net is the sum of the wiring capacitors on it in the extracted netlist
+(``build/extracted/rectifier_core.spice``), whoever the other end is.
 
 ===================  ==========  ====  ===================  ===========
 Cell                 Area        DRC   LVS                  Wiring
 ===================  ==========  ====  ===================  ===========
-``rectifier_core``   67312 um²   none  match, 160 devices   1231.3 fF
+``rectifier_core``   65727 um²   none  match, 160 devices   1199.5 fF
 ===================  ==========  ====  ===================  ===========
 
 The wire budget is the set of wire loads that the core's schematic is to
@@ -119,35 +118,35 @@ of each stage.
 ==========================  ========  ==========  ==============================
 Net                         Budget    Extracted   Of it to ``vss``
 ==========================  ========  ==========  ==============================
-``rf``                      40 fF     91.7 fF     63.8 fF
-``node``                    15 fF     26.1 fF     12.6 to 16.6 fF
-``node_mean``               10 fF     17.0 fF     7.8 to 12.1 fF
-``gate_clamp``              8 fF      13.2 fF     8.2 to 8.8 fF
-``gate_rect``               8 fF      11.8 fF     6.9 to 7.1 fF
-``tune``                    8 fF      20.1 to     11.0 to 13.0 fF
-                                      20.8 fF
-``x1``                      8 fF      10.3 to     3.9 to 5.3 fF
-                                      10.8 fF
-``x2``                      8 fF      12.2 to     4.6 to 5.2 fF
-                                      12.8 fF
-``y1``                      5 fF      18.3 to     5.9 to 6.9 fF
-                                      18.7 fF
-``cal``                     5 fF      18.8 to     7.0 to 7.6 fF
-                                      19.3 fF
-``z1``                      5 fF      11.8 to     5.3 to 6.5 fF
-                                      12.3 fF
+``rf``                      40 fF     90.1 fF     62.6 fF
+``node``                    15 fF     31.6 fF     15.4 to 21.0 fF
+``node_mean``               10 fF     18.2 fF     7.9 to 11.0 fF
+``gate_clamp``              8 fF      14.8 fF     9.4 to 10.4 fF
+``gate_rect``               8 fF      12.8 fF     7.6 to 7.9 fF
+``tune``                    8 fF      19.6 to     9.2 to 11.0 fF
+                                      20.3 fF
+``x1``                      8 fF      7.5 to      3.5 to 4.6 fF
+                                      7.7 fF
+``x2``                      8 fF      7.2 to      2.7 to 3.1 fF
+                                      7.5 fF
+``y1``                      5 fF      16.2 to     5.5 to 7.2 fF
+                                      16.6 fF
+``cal``                     5 fF      19.7 to     6.7 to 8.0 fF
+                                      20.2 fF
+``z1``                      5 fF      6.7 to      2.6 to 4.2 fF
+                                      6.9 fF
 ==========================  ========  ==========  ==============================
 
-The second generator stage added a pump cap per unit on ``rf`` (5.2 fF
-more on ``rf`` than the one-stage drawing) and two more pumped nets per
-unit in the channel. The pumped nets (``x1``, ``x2``, ``z1``) stand apart
-from the stores (``y1``, ``cal``) in the channel, with the wider gap of
-the spaced nets; next to each other, ``z1`` coupled 6.6 fF into ``cal``,
-and apart 2.5 fF. Held runs of this extracted core give almost no current
-from zero offset (``doc/failures/rectifier.rst``, Extracted core that
-starts too slowly), so the pumped nets' wiring is the next thing to cut.
+The pumped nets (``x1``, ``x2``, ``z1``) take the highest tracks of the
+channel, next to the devices, and their diodes stand at the right end of
+the row beside their pumps. Before, each pumped column ran about 16 um of
+metal1 down past the other tracks, and the pumped nets carried 10.3 to
+12.8 fF. The gate cap now stands beyond the pumps, so ``follow`` runs
+further and the stage node carries 31.6 fF against 26.1 fF before.
+The pumped nets still stop the generators' start at the product's coil
+(``doc/failures/rectifier.rst``, Pumped nodes drawn short).
 
-The one-stage drawing before it (the last row of the drawing table below) gave:
+The one-stage drawing (the last row of the drawing table below) gave:
 
 ==========================  ========  ==========  ==============================
 Net                         Budget    Extracted   Largest part
@@ -255,15 +254,15 @@ diodes took 3.4 fF off each ``x1``, 2.2 fF off each ``tune`` and 1.3 fF off
 each ``node``, mostly side coupling between parallel S/D columns, and the
 deeper channel added 0.2 to 0.5 fF to ``node_mean``, ``cal`` and ``z1``.
 
-``node`` stays near 26 fF because it must reach the clamp device's drain
+``node`` stays near 26 to 32 fF because it must reach the clamp device's drain
 and the gate cap in the clamp channel, the rectifying device's source at
 the bottom, the coupling cap and the drain-mean resistor, so its bus line
 spans 45 um of the stage. ``node_mean`` runs from the drain-mean cap above
 the clamp branch down to the clamp unit's ``ref`` port and the resistor's
-far end. The offset units' own nets (``gate``, ``tune``, ``x1``, ``cal``, ``z1``) run from their devices
-on the left of the row to their caps on the right, as long as the channel.
-Meeting their budgets needs a branch with the caps over the devices, which
-was not drawn here.
+far end. The offset units' stores and gates (``gate``, ``tune``, ``y1``, ``cal``)
+run from their devices on the left of the row to their caps on the right,
+as long as the channel. Meeting their budgets needs a branch with the caps
+over the devices, which was not drawn here.
 
 Earlier drawings
 ----------------
@@ -409,3 +408,9 @@ Open points
 - The branches keep their caps to the right of the device row, which sets
   the length of every offset unit net.
 - CI must draw the core before it runs this configuration.
+
+Two vias 60 nm apart
+   With the shorter channel, the drain-mean resistor's ``node_mean`` end
+   landed 60 nm from the ``node_mean`` track of the cap row, and the two
+   via2 cuts merged into one shape of the wrong size (V2.a). An end within
+   a track's pitch of its own net's track now joins that track's via.

@@ -347,9 +347,66 @@ The dummy load makes no difference during the start, so the generators'
 own current is what limits it: their diodes work in weak inversion at the
 swing that reaches the pumped nodes, so their current falls
 exponentially with each femtofarad that the wiring takes from that swing.
-This is open; the next attempt is a drawing whose pumped nodes carry
-their wiring budget (the pump caps beside their diodes, not at the end
-of the channel), weighed against a weaker calibrator during the start.
+
+Pumped nodes drawn short
+------------------------
+
+Magic's node areas showed where the pumped nodes' wiring sat: each
+pumped column ran about 16 um of metal1 down past the other tracks of the
+channel to its own, with side capacitance along the whole length. The
+drawing now puts ``x1``, ``x2`` and ``z1`` on the highest tracks, next to
+the devices, and stands the generator and calibrator diodes at the right
+end of the row with their pumps first right of it
+(``layout/rectifier_core.tcl``, committed). Each step was extracted
+(``make extracted``) and run in the same held run (tt, -10 dBm, 1.0 V,
+2.5 us from zero offset, outside the repository):
+
+==========================================  =============  ==========  ==========
+Drawing                                     Pumped nodes   Coil        Current
+==========================================  =============  ==========  ==========
+diodes beside the pumps, tracks as before   9.5 to 10.9 fF 9 nH        2.62 uA
+                                                           12 nH       0.005 uA
+pumped tracks highest, diodes beside the    6.7 to 7.7 fF  9 nH        5.89 uA
+pumps (the committed drawing)                              12 nH       0.49 uA
+                                                           14 nH       0.008 uA
+as committed, calibrator diodes first       6.0 to 9.1 fF  10.5 nH     5.39 uA
+                                                           12 nH       0.62 uA
+as committed, 7 um pumps                    7.2 to 8.3 fF  12 nH       0.15 uA
+calibrator diodes first, 7 um pumps         6.5 to 9.4 fF  10.5 nH     4.11 uA
+                                                           12 nH       0.17 uA
+==========================================  =============  ==========  ==========
+
+The committed drawing brings the pumped nodes within their 5 to 8 fF
+budget, and doubles the current at 9 nH, but the core is still far below
+the 17.3 uA that ``core_m10`` needs. Leaving parts of its wiring out of
+the same runs shows that the pumped nodes still decide it:
+
+=====================================================  =======  ==========
+Wiring left out of the committed drawing               Coil     Current
+=====================================================  =======  ==========
+none                                                   12 nH    0.49 uA
+every capacitor on a pumped node                       9 nH     7.58 uA
+every capacitor on a pumped node                       12 nH    15.39 uA
+``x1`` and ``x2`` only                                 12 nH    12.87 uA
+``z1`` only                                            12 nH    3.20 uA
+pumped nodes to ``vss``, ``rf`` and the stage nodes    12 nH    12.15 uA
+pumped nodes to the other unit nodes                   12 nH    4.03 uA
+``rf`` (90.1 fF)                                       9 nH     5.95 uA
+the stage nodes (31.6 fF)                              9 nH     5.90 uA
+=====================================================  =======  ==========
+
+With its pumped wiring left out, the drawn core gives 15.39 uA at 12 nH,
+settled, about what its schematic gave with the wire budget (15.08 uA).
+About 3 fF to the substrate on each generator node is enough to stop it,
+and bigger pumps add more on ``rf`` than they win on the pumped nodes. The
+generator's offset is four diode drops short of four times the pumped
+swing, so a two-stage generator loses about four times what its pumped
+node loses, and at 12 nH its diodes then fall into deep weak inversion.
+The few femtofarads that a kit diode and its via stack bring can't be
+drawn away, so this is out of reach for the two-stage generator with small
+pumps, whatever the drawing. Four drawings are recorded here and in the
+table above. The next step is in the circuit: a generator whose offset
+depends less on its pumped swing, not another drawing.
 
 Rectifier mismatch
 ------------------

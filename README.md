@@ -128,11 +128,14 @@ device generators (`make layout`). `signoff/rectifier_core.toml` finds it DRC
 clean and LVS matched (160 devices), and LVS catches its planted fault. The
 drawn core holds the next core (`layout/rectifier_core.sp`): offset units with
 two-stage generators and one bleed diode, which settle in about 1.5 us in
-held runs of the schematic. It extracts 91.7 fF of wiring on `rf` and 10 to
-13 fF on each pumped node of the units (extracted, capacitance only), and
-with that wiring it gives at most 0.31 uA at -10 dBm and 1.0 V from zero
-offset, so the product's rows still run on the first core's schematic
-(`doc/failures/rectifier.rst`).
+held runs of the schematic. It extracts 90.1 fF of wiring on `rf` and 6.7 to
+7.7 fF on each pumped node of the units (extracted, capacitance only). Even
+that much on the pumped nodes stops the generators' start at the product's
+coil: held runs of the extracted core give at most 5.89 uA at -10 dBm and
+1.0 V after 2.5 us (9 nH, tt) and 0.49 uA at 12 nH, against 15.39 uA at
+12 nH with the pumped nodes' wiring left out. So the product's rows still run
+on the first core's schematic (`doc/failures/rectifier.rst`, Pumped nodes
+drawn short).
 
 `signoff/rectifier_core.toml` also holds the drawn core's own row,
 `core_m10`: a held-rail run of the extracted core with the product's match
