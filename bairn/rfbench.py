@@ -1,6 +1,7 @@
 """RF benches of the Bairn front end."""
 
 import math
+import os
 import re
 import resource
 import subprocess
@@ -591,8 +592,10 @@ def crossing(setup, bench, dbm, load, held):
     for phase in phases[1:]:
         unwrapped.append(unwrapped[-1] + (phase - unwrapped[-1] + 180.0) % 360.0 - 180.0)
     phase = state_at(actual, [{"phase": p} for p in unwrapped], point)["phase"] % 360.0
+    held_points = sorted(zip(actual, core))
     return (point, state_at(actual, states, point), phase,
-            load_at(points, line, point, log_load), load_at(points, rail_loads, point, log_load))
+            load_at(points, line, point, log_load), load_at(points, rail_loads, point, log_load),
+            held_points)
 
 
 def match_losses(setup, prefix, rf):
@@ -696,11 +699,26 @@ def rail_capacitance(setup):
 
 # Benches
 
+def power(dbm):
+    """The bench's own power, or the one that signoff sim --at dbm=X gives."""
+    given = os.environ.get("SIGNOFF_DBM")
+    if given is None:
+        return dbm
+    try:
+        value = float(given)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_DBM is {given!r}, not a power in dBm") from None
+    if not math.isfinite(value):
+        raise BenchError(f"SIGNOFF_DBM is {given!r}, not a power in dBm")
+    say(f"power set to {value:g} dBm by SIGNOFF_DBM, in place of {dbm:g} dBm")
+    return value
+
+
 def rf_bench(setup, bench):
     settings = BENCHES[bench]
-    dbm, load = settings["dbm"], settings["load"]
+    dbm, load = power(settings["dbm"]), settings["load"]
     say(f"{bench}: {dbm} dBm available, load {load if load else 'limiter and monitor only'}")
-    point, start, phase, load_current, neighbour_current = crossing(
+    point, start, phase, load_current, neighbour_current, held = crossing(
         setup, bench, dbm, load, settings["held"])
     say(f"crossing at {point:.5g} V, where the load takes {load_current * 1e6:.4g} uA")
 
@@ -741,15 +759,18 @@ def rf_bench(setup, bench):
     output_power = resistor_power + rail * neighbour_current
     report_budget(waves, core, coil, resistors, dbm, output_power)
 
+    result = {"rail": point, "state": start, "phase": phase, "held": held}
     if settings["figure"] == "pce":
         available = measure.available_power(dbm)
-        figure("pce_pct", measure.pce(time, waves["v(rail)"], waves["v(rail)"] / load,
-                                      available, PERIOD, CYCLES))
+        result["pce"] = measure.pce(time, waves["v(rail)"], waves["v(rail)"] / load,
+                                    available, PERIOD, CYCLES)
+        figure("pce_pct", result["pce"])
     elif settings["figure"] == "vout":
         figure("vout_v", rail)
     else:
         figure("rail_v", rail)
         report_stress(waves, main, core.devices)
+    return result
 
 
 def report_stress(waves, main, devices):

@@ -157,3 +157,20 @@ def test_core_alone_takes_a_schematic_and_still_needs_signoff(monkeypatch, capsy
 def test_a_stray_option_is_refused(capsys):
     assert rfbench.main(["core_m10", "--other", "x"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_power_is_the_bench_own_without_override(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DBM", raising=False)
+    assert rfbench.power(-10) == -10
+
+
+def test_power_override_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DBM", "6")
+    assert rfbench.power(0) == 6.0
+
+
+@pytest.mark.parametrize("given", ["6dBm", "", "nan", "inf"])
+def test_garbled_power_override_fails(monkeypatch, given):
+    monkeypatch.setenv("SIGNOFF_DBM", given)
+    with pytest.raises(rfbench.BenchError):
+        rfbench.power(0)

@@ -1,0 +1,138 @@
+# Datasheet curves
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bairn import rectmodel  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "#1f5fa8", "ss_cold": "#2a9d8f", "ff_hot": "#c0392b"}
+POWERS = np.linspace(-20, 5, 251)
+SIZE = (6.0, 3.8)
+DPI = 100
+LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def figures(folder, bench, corner):
+    """Every figure that a bench printed at a corner, or None if it did not run."""
+    log = folder / bench / corner / "command.log"
+    if not log.is_file():
+        return None
+    values = {}
+    for line in log.read_text().splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SystemExit(f"plots: error: {log}: {line.strip()!r} is not a number")
+    return values
+
+
+def fitted(values):
+    names = ("gain_v_rtw", "v_stage_v", "r_ref_kohm", "beta")
+    if values is None or any(name not in values for name in names):
+        return None
+    return rectmodel.Parameters(gain=values["gain_v_rtw"], v_stage=values["v_stage_v"],
+                                r_ref=1e3 * values["r_ref_kohm"], beta=values["beta"])
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"plots: wrote {path}")
+
+
+def pce_curve(folder, models, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, params in models.items():
+        for load, style in ((50e3, "-"), (10e3, "--")):
+            pce = [rectmodel.pce(p, load, params) for p in POWERS]
+            axes.plot(POWERS, pce, style, color=COLOURS[corner],
+                      label=f"model {corner}, {load / 1e3:g} kohm")
+
+    # Mark the transistor runs
+    for bench, dbm, load in (("pce_m10", -10, 50e3), ("pce_0dbm", 0, 10e3)):
+        for corner in CORNERS:
+            values = figures(folder, bench, corner)
+            if values and "pce_pct" in values:
+                axes.plot(dbm, values["pce_pct"], "o", color=COLOURS[corner],
+                          markerfacecolor="white" if load == 10e3 else COLOURS[corner])
+    axes.set_xlabel("Available power at the port (dBm)")
+    axes.set_ylabel("PCE (%)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out / "pce_vs_power.png")
+
+
+def vout_curve(folder, models, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, params in models.items():
+        volts = [rectmodel.operating_voltage(p, 1e6, params) for p in POWERS]
+        axes.plot(POWERS, volts, color=COLOURS[corner], label=f"model {corner}")
+        values = figures(folder, "sens_m16", corner)
+        if values and "vout_v" in values:
+            axes.plot(-16, values["vout_v"], "o", color=COLOURS[corner])
+    axes.set_xlabel("Available power at the port (dBm)")
+    axes.set_ylabel("Output into 1 Mohm (V)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out / "vout_vs_power.png")
+
+
+def charge_curve(folder, models, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, params in models.items():
+        values = figures(folder, "model", corner)
+        threshold = values["pg_threshold_v"]
+
+        # Integrate C dV / I up to the threshold
+        volts = np.linspace(0.0, threshold, 400)
+        current = rectmodel.current(-10, volts, params)
+        if np.any(current <= 0):
+            print(f"plots: the model at {corner} stalls below {threshold:.3g} V, not drawn")
+            continue
+        steps = np.diff(volts) * 100e-9 * 0.5 * (1 / current[1:] + 1 / current[:-1])
+        time = np.concatenate(([0.0], np.cumsum(steps)))
+        axes.plot(1e3 * time, volts, color=COLOURS[corner], label=f"model {corner}")
+        axes.axhline(threshold, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+    axes.set_xlabel("Time (ms)")
+    axes.set_ylabel("Rail on 100 nF at -10 dBm (V)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out / "rail_charge.png")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 doc/plots.py SPEC_FOLDER OUT_FOLDER", file=sys.stderr)
+        return 2
+    folder, out = Path(arguments[0]), Path(arguments[1])
+    models = {}
+    for corner in CORNERS:
+        params = fitted(figures(folder, "model", corner))
+        if params is not None:
+            models[corner] = params
+        else:
+            print(f"plots: no fitted model at {corner} in {folder}")
+    if not models:
+        print(f"plots: error: no model bench in {folder} gave a fit", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    pce_curve(folder, models, out)
+    vout_curve(folder, models, out)
+    charge_curve(folder, models, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

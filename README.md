@@ -6,7 +6,9 @@ rail of 1.0 to 2.0 V and a power-good flag that the patch's sensor logic can
 trust. The rectifier is a four-stage PMOS Dickson chain whose gate bias comes
 from auxiliary rectifiers beside each device (self-calibrated threshold
 compensation). A coil L-match, a shunt limiter, a nanowatt reference and a
-hysteretic power-good comparator complete it.
+hysteretic power-good comparator complete it. The datasheet,
+[`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, the application
+circuit, the operating modes, every figure and the curves.
 
 ```
  50 Ω port ──pad──┬── coil 14 nH, Q 20 ──┬── rf ──┬── rectifier_core ─────────────┬── rail ──┬── limiter
@@ -83,6 +85,9 @@ everything:
     make sim     # the whole front end at the typical corner (bench frontend)
     make test    # the Python tests and the whole sign-off run
 
+`make sim` prints the bench's progress as it runs (about five minutes on one
+core) and ends with its figures and what each means for your design.
+
 Both install the Python packages of `requirements.txt` into `build/venv`
 first. CI runs `.ci/run`, which installs the Debian packages it needs, runs
 `make test`, prints `signoff/pending` and fails unless both sign-off
@@ -120,6 +125,28 @@ the limiter and monitor as the only load (`clamp_0dbm`), their load is run at
 run. `frontend` also settles the monitor alone for 100 us from a low flag
 at the lowest rail of its RF run, so a flag that should fall can't pass on
 its starting state.
+
+## Rectifier model
+
+`model/bairn_rectifier.va` is a Verilog-A model of the rectifier with its
+match: the averaged current into the rail against the available port power
+(the voltage on its `pav` pin, in dBm) and the rail voltage. It is a
+compensated Dickson: each of the four stages gives twice the amplitude that
+the match brings to the core, less what a compensated stage still loses,
+behind an output resistance that falls with power. `make model` compiles it
+with OpenVAF, and `bairn/rectmodel.py` holds the same equations in Python and
+the fit.
+
+The `model` bench (`bairn/modelbench.py`) fits the model at each corner. It
+measures the transistor monitor's rising threshold on a slow ramp, runs
+`pce_m10` on transistors (two held rails and a free run at -10 dBm into
+50 kohm), and holds the rail at two voltages at -16 and at 0 dBm, each power
+warm-started from the -10 dBm state. It prints the fitted parameters and the
+model's error at each of the six points, then runs the compiled model in
+ngspice: its PCE at -10 dBm into 50 kohm against the transistors'
+(`model_agreement`), and the time to charge 100 nF from 0 V to the measured
+threshold at -10 dBm, with the limiter and monitor on the rail
+(`model_charge`).
 
 ## Layout
 
