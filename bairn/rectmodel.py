@@ -18,14 +18,17 @@ RANGES = {
     "stages": (1, math.inf, True, False),
     "gain": (0, math.inf, False, False),
     "v_stage": (-1, 1, True, True),
+    "p_sat": (0, math.inf, False, False),
     "r_ref": (0, math.inf, False, False),
     "beta": (0, 2, True, True),
     "p_ref": (0, math.inf, False, False),
     "v_soft": (0, math.inf, False, False),
 }
 
-BETA_GRID = np.linspace(0.0, 1.5, 1501)
-BETA_TOLERANCE = 1e-12
+BETA_GRID = np.linspace(0.0, 1.5, 76)
+P_SAT_GRID = np.logspace(-6, 0, 31)
+SIMPLEX_ITERATIONS = 2000
+REFINE_TOLERANCE = 1e-12
 KNEE_PASSES = 30
 CHARGE_INTERVALS = 4000
 
@@ -43,6 +46,7 @@ class Parameters:
     stages: int = 4
     gain: float = 45.0
     v_stage: float = 0.1
+    p_sat: float = 1.0
     r_ref: float = 130e3
     beta: float = 0.5
     p_ref: float = 100e-6
@@ -106,7 +110,8 @@ def power_watts(dbm):
 
 def open_voltage(dbm, params):
     params = check(params)
-    amplitude = params.gain * np.sqrt(power_watts(dbm))
+    power = power_watts(dbm)
+    amplitude = params.gain * np.sqrt(power) / (1 + np.sqrt(power / params.p_sat))
     return params.stages * (2 * amplitude - params.v_stage)
 
 
@@ -157,18 +162,19 @@ def _table(points):
     if table.ndim != 2 or table.shape[1] != 3:
         raise FitError(f"held points must be (dbm, rail, current) triples, got shape {table.shape}")
 
-    # Ask for four points for the four unknowns, and two powers for gain and beta
-    if table.shape[0] < 4:
+    # Ask for five points for the five unknowns, and three powers for gain, p_sat and beta
+    if table.shape[0] < 5:
         raise FitError(
-            f"{table.shape[0]} held points, at least 4 are needed for gain, v_stage, "
-            "r_ref and beta")
+            f"{table.shape[0]} held points, at least 5 are needed for gain, v_stage, "
+            "p_sat, r_ref and beta")
     bad = np.argwhere(~np.isfinite(table))
     if bad.size:
         row = bad[0][0]
         raise FitError(f"held point {row + 1} holds nan or inf: {table[row].tolist()}")
     powers = np.unique(table[:, 0])
-    if powers.size < 2:
-        raise FitError(f"held points cover {powers.size} power, at least 2 are needed")
+    if powers.size < 3:
+        plural = "" if powers.size == 1 else "s"
+        raise FitError(f"held points cover {powers.size} power{plural}, at least 3 are needed")
 
     # Refuse a reversed sign rather than fit a negative gain to it
     for dbm, rail, value in table:
@@ -179,7 +185,7 @@ def _table(points):
     return table
 
 
-def _solve(table, beta, stages, p_ref, v_soft):
+def _solve(table, beta, p_sat, stages, p_ref, v_soft):
     """Linear part of the fit at one beta: solution, score and rank.
 
     Each equation is divided by r_ref and by the current's own scale, so the
@@ -194,7 +200,8 @@ def _solve(table, beta, stages, p_ref, v_soft):
     correction = np.zeros_like(rails)
     for _ in range(KNEE_PASSES):
         design = np.column_stack([
-            2 * stages * np.sqrt(power), -stages * np.ones_like(power), -(rails + correction),
+            2 * stages * np.sqrt(power) / (1 + np.sqrt(power / p_sat)),
+            -stages * np.ones_like(power), -(rails + correction),
         ]) * weight[:, None]
         solution, _, rank, _ = np.linalg.lstsq(design, target, rcond=None)
         if solution[2] <= 0:
@@ -211,26 +218,47 @@ def _solve(table, beta, stages, p_ref, v_soft):
     return solution, float(residual @ residual), rank
 
 
-def _refine(score, low, high):
-    """Golden-section search for the least score between low and high."""
-    ratio = (math.sqrt(5) - 1) / 2
-    left = high - ratio * (high - low)
-    right = low + ratio * (high - low)
-    left_score, right_score = score(left), score(right)
-    while high - low > BETA_TOLERANCE:
-        if left_score <= right_score:
-            high, right, right_score = right, left, left_score
-            left = high - ratio * (high - low)
-            left_score = score(left)
+def _simplex(score, start, steps):
+    """Nelder-Mead search for the least score, from a start and a step in each direction."""
+    points = [np.array(start, dtype=float)]
+    for index, step in enumerate(steps):
+        point = np.array(start, dtype=float)
+        point[index] += step
+        points.append(point)
+    values = [score(point) for point in points]
+    for _ in range(SIMPLEX_ITERATIONS):
+        order = np.argsort(values)
+        points = [points[i] for i in order]
+        values = [values[i] for i in order]
+        if np.max(np.abs(np.array(points[1:]) - points[0])) < REFINE_TOLERANCE:
+            break
+
+        # Reflect the worst point through the others, then expand or contract
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = score(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            expanded_value = score(expanded)
+            points[-1], values[-1] = ((expanded, expanded_value) if expanded_value < value
+                                      else (reflected, value))
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
         else:
-            low, left, left_score = left, right, right_score
-            right = low + ratio * (high - low)
-            right_score = score(right)
-    return (low + high) / 2
+            contracted = centre + 0.5 * (points[-1] - centre)
+            contracted_value = score(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                # Shrink towards the best point
+                points = [points[0]] + [points[0] + 0.5 * (p - points[0]) for p in points[1:]]
+                values = [values[0]] + [score(p) for p in points[1:]]
+    best = int(np.argmin(values))
+    return points[best]
 
 
 def fit(points, stages=4, p_ref=100e-6, v_soft=0.02):
-    """Fit gain, v_stage, r_ref and beta to held-rail points (dbm, rail, current)."""
+    """Fit gain, v_stage, p_sat, r_ref and beta to held-rail points (dbm, rail, current)."""
     try:
         fixed = check(Parameters(stages=stages, p_ref=p_ref, v_soft=v_soft))
     except ModelError as error:
@@ -238,24 +266,34 @@ def fit(points, stages=4, p_ref=100e-6, v_soft=0.02):
     stages, p_ref, v_soft = fixed.stages, fixed.p_ref, fixed.v_soft
     table = _table(points)
 
-    def score(beta):
-        return _solve(table, beta, stages, p_ref, v_soft)[1]
+    # Score only solutions inside the model's ranges, since with a small p_sat
+    # the gain and v_stage trade against each other far past any real stage
+    def score(beta, p_sat):
+        solution, residual, _ = _solve(table, beta, p_sat, stages, p_ref, v_soft)
+        if solution[2] <= 0 or solution[0] <= 0:
+            return math.inf
+        low, high, _, _ = RANGES["v_stage"]
+        if not low <= solution[1] / solution[2] <= high:
+            return math.inf
+        return residual
 
-    # Scan beta, then refine between the best point's neighbours
-    scores = np.array([score(beta) for beta in BETA_GRID])
-    best = int(np.argmin(scores))
-    low = BETA_GRID[max(best - 1, 0)]
-    high = BETA_GRID[min(best + 1, BETA_GRID.size - 1)]
-    beta = _refine(score, low, high)
-    if score(beta) > scores[best]:
-        beta = float(BETA_GRID[best])
+    # Scan beta and p_sat, then refine both from the best grid point
+    scores = np.array([[score(beta, p_sat) for beta in BETA_GRID] for p_sat in P_SAT_GRID])
+    row, column = np.unravel_index(int(np.argmin(scores)), scores.shape)
+    start = np.array([BETA_GRID[column], math.log(P_SAT_GRID[row])])
+    steps = np.array([BETA_GRID[1] - BETA_GRID[0], math.log(P_SAT_GRID[1] / P_SAT_GRID[0])])
+    low, high = RANGES["beta"][0], RANGES["beta"][1]
+    beta, log_p_sat = _simplex(
+        lambda x: score(x[0], math.exp(x[1])) if low <= x[0] <= high else math.inf,
+        start, steps)
+    p_sat = math.exp(log_p_sat)
 
     # Check the solution
-    solution, _, rank = _solve(table, beta, stages, p_ref, v_soft)
+    solution, _, rank = _solve(table, beta, p_sat, stages, p_ref, v_soft)
     if rank < 3:
         raise FitError(
             "the points do not separate gain, v_stage and r_ref "
-            "(hold at least two rails, and two powers)")
+            "(hold at least two rails, and three powers)")
     if solution[2] <= 0:
         raise FitError(f"fitted r_ref is not positive (1/r_ref = {solution[2]:.4g} 1/ohm)")
     r_ref = 1 / solution[2]
@@ -264,7 +302,8 @@ def fit(points, stages=4, p_ref=100e-6, v_soft=0.02):
         raise FitError(f"fitted gain {gain:.4g} V/sqrt(W) is not positive")
     try:
         params = check(Parameters(stages=stages, gain=gain, v_stage=solution[1] * r_ref,
-                                  r_ref=r_ref, beta=beta, p_ref=p_ref, v_soft=v_soft))
+                                  p_sat=p_sat, r_ref=r_ref, beta=beta, p_ref=p_ref,
+                                  v_soft=v_soft))
     except ModelError as error:
         raise FitError(f"fitted {error}") from None
 

@@ -203,6 +203,35 @@ Flag summary
    * - Rail below the falling threshold
      - Low
 
+Absolute maximum ratings
+------------------------
+
+The highest available power at ``rf_in`` is +4 dBm. Up to it, no gate-source,
+gate-drain or gate-bulk voltage of a thin-oxide rectifier device exceeds
+1.65 V at any corner, with only the monitor as load and the 100 nF storage
+capacitor on the rail. The figures come from the ``clamp_0dbm`` bench at
+higher powers (``make ratings``: ``signoff sim signoff/bairn.toml clamp_0dbm
+--corner CORNER --at dbm=3,6,10``, and ``--at dbm=4,5`` at tt and ss_cold),
+on the schematic.
+
+===========  ==============  ==============  ==============
+Power        tt              ss_cold         ff_hot
+===========  ==============  ==============  ==============
+0 dBm        1.406 V         1.489 V         1.322 V
++3 dBm       1.523 V         1.603 V         1.440 V
++4 dBm       1.567 V         1.646 V
++5 dBm       1.615 V         1.692 V
++6 dBm       1.667 V         1.742 V         1.590 V
++10 dBm      1.942 V         1.999 V         1.848 V
+===========  ==============  ==============  ==============
+
+Above +4 dBm the limiter still holds the rail (1.77 to 1.85 V at +10 dBm),
+but the RF swing at ``rf`` grows with the power, and the largest stress of a
+thin-oxide device rises by about 0.05 V a dB. At the slow and cold corner
+the 1.65 V rating is passed between +4 and +5 dBm, and at +10 dBm every
+corner is over it. Keep the antenna's available power at +4 dBm or less.
+The 0 dBm row comes from the sign-off run under Results.
+
 Logic, testbench and digital flow
 ---------------------------------
 

@@ -10,6 +10,7 @@ module bairn_rectifier(pav, out, vss);
     parameter integer stages = 4 from [1:inf);
     parameter real gain = 45 from (0:inf);
     parameter real v_stage = 0.1 from [-1:1];
+    parameter real p_sat = 1 from (0:inf);
 
     // Output resistance
     parameter real r_ref = 130e3 from (0:inf);
@@ -26,7 +27,9 @@ module bairn_rectifier(pav, out, vss);
         power = 1e-3 * pow(10, V(pav, vss) / 10);
 
         // Find the open-circuit voltage and output resistance
-        amplitude = gain * sqrt(power);
+        // The core's input loads the match harder as the power rises, so the
+        // amplitude at the core grows more slowly than the root of the power.
+        amplitude = gain * sqrt(power) / (1 + sqrt(power / p_sat));
         v_open = stages * (2 * amplitude - v_stage);
         resistance = r_ref * pow(p_ref / power, beta);
 

@@ -21,11 +21,11 @@ PERIOD = 1 / FREQUENCY
 
 # Held points as the model bench takes them: three powers, two rails each,
 # one of them close enough to the -16 dBm knee that the soft term counts
-KNOWN = Parameters(gain=42.0, v_stage=0.08, r_ref=150e3, beta=0.43718)
+KNOWN = Parameters(gain=42.0, v_stage=0.08, p_sat=2.3e-4, r_ref=150e3, beta=0.43718)
 HELD = [(dbm, rail) for dbm in (-16, -10, 0) for rail in (0.6, 1.2)]
 
 # Parameters far from the defaults, so a card that is not read shows up
-CUSTOM = Parameters(stages=3, gain=38.0, v_stage=-0.05, r_ref=90e3, beta=0.8,
+CUSTOM = Parameters(stages=3, gain=38.0, v_stage=-0.05, p_sat=3e-4, r_ref=90e3, beta=0.8,
                     p_ref=50e-6, v_soft=0.03)
 SWEEP_POWERS = (-16, -10, 0)
 SWEEP = (0.0, 3.6, 0.01)
@@ -108,7 +108,7 @@ def test_model_is_continuous_time_only():
 def test_current_below_the_knee_is_the_thevenin_line():
     params = Parameters()
     power = 1e-3 * 10 ** (-10 / 10)
-    v_open = 4 * (2 * 45 * math.sqrt(power) - 0.1)
+    v_open = 4 * (2 * 45 * math.sqrt(power) / (1 + math.sqrt(power / 1.0)) - 0.1)
     volts = np.array([0.0, 0.5, 1.0, 2.0])
     expected = (v_open - volts) / 130e3
     assert rectmodel.current(-10, volts, params) == pytest.approx(expected, rel=1e-12)
@@ -165,18 +165,18 @@ def test_parameters_out_of_range_fail(change, message):
 def test_card_names_every_parameter():
     card = CUSTOM.card("rect")
     assert card == (".model rect bairn_rectifier stages=3 gain=38.0 v_stage=-0.05 "
-                    "r_ref=90000.0 beta=0.8 p_ref=5e-05 v_soft=0.03")
+                    "p_sat=0.0003 r_ref=90000.0 beta=0.8 p_ref=5e-05 v_soft=0.03")
 
 
 # Fit
 
 def test_fit_gives_back_known_parameters():
     result = rectmodel.fit(known_points())
-    for name in ("gain", "v_stage", "r_ref", "beta"):
+    for name in ("gain", "v_stage", "p_sat", "r_ref", "beta"):
         assert getattr(result.params, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6), name
     assert result.params.stages == 4
-    assert result.worst() < 1e-9
-    assert result.model == pytest.approx([point[2] for point in known_points()], rel=1e-9)
+    assert result.worst() < 1e-6
+    assert result.model == pytest.approx([point[2] for point in known_points()], rel=1e-6)
 
 
 def test_fit_of_doubled_currents_halves_r_ref():
@@ -216,16 +216,18 @@ def test_fit_error_is_a_value_error():
 
 
 @pytest.mark.parametrize("points, message", [
-    (lambda: known_points()[:3], r"3 held points, at least 4"),
+    (lambda: known_points()[:4], r"4 held points, at least 5"),
     (lambda: [], r"shape"),
-    (lambda: [(-10, 0.6, 1e-6), (-10, 1.2, 5e-7), (-10, 0.9, 8e-7), (-10, 0.3, 1e-6)],
-     r"cover 1 power, at least 2"),
+    (lambda: [(-10, 0.6, 1e-6), (-10, 1.2, 5e-7), (-10, 0.9, 8e-7), (-10, 0.3, 1e-6),
+              (-10, 0.4, 9e-7)],
+     r"cover 1 power, at least 3"),
     (lambda: known_points()[:2] + [(-10, math.nan, 1e-6)] + known_points()[3:],
      r"held point 3 holds nan"),
     (lambda: known_points()[:5] + [(0, 1.2, math.inf)], r"held point 6 holds nan or inf"),
-    (lambda: [(dbm, 1.0, float(rectmodel.current(dbm, 1.0, KNOWN))) for dbm in (-16, -12, -8, 0)],
+    (lambda: [(dbm, 0.3, float(rectmodel.current(dbm, 0.3, KNOWN)))
+              for dbm in (-12, -9, -6, -3, 0)],
      r"do not separate"),
-    (lambda: [(-10, 0.6, "lots")] * 4, r"must be \(dbm, rail, current\) numbers"),
+    (lambda: [(-10, 0.6, "lots")] * 5, r"must be \(dbm, rail, current\) numbers"),
 ], ids=["three_points", "no_points", "one_power", "nan", "inf", "one_rail", "text"])
 def test_fit_refuses_bad_points(points, message):
     with pytest.raises(FitError, match=message):

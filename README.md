@@ -133,7 +133,8 @@ match: the averaged current into the rail against the available port power
 (the voltage on its `pav` pin, in dBm) and the rail voltage. It is a
 compensated Dickson: each of the four stages gives twice the amplitude that
 the match brings to the core, less what a compensated stage still loses,
-behind an output resistance that falls with power. `make model` compiles it
+behind an output resistance that falls with power. The amplitude grows more
+slowly than the root of the power once the core loads the match (`p_sat`). `make model` compiles it
 with OpenVAF, and `bairn/rectmodel.py` holds the same equations in Python and
 the fit.
 
@@ -141,7 +142,9 @@ The `model` bench (`bairn/modelbench.py`) fits the model at each corner. It
 measures the transistor monitor's rising threshold on a slow ramp, runs
 `pce_m10` on transistors (two held rails and a free run at -10 dBm into
 50 kohm), and holds the rail at two voltages at -16 and at 0 dBm, each power
-warm-started from the -10 dBm state. It prints the fitted parameters and the
+warm-started from the -10 dBm state. It holds the rail at -13 dBm rather than
+-16 dBm, because at -16 dBm the core's offsets still creep after four
+continuations at tt (`doc/failures/model.rst`). It prints the fitted parameters and the
 model's error at each of the six points, then runs the compiled model in
 ngspice: its PCE at -10 dBm into 50 kohm against the transistors'
 (`model_agreement`), and the time to charge 100 nF from 0 V to the measured
