@@ -145,7 +145,7 @@ measures the transistor monitor's rising threshold on a slow ramp, runs
 warm-started from the -10 dBm state. It holds the rail at -13 dBm rather than
 -16 dBm, because at -16 dBm the core's offsets still creep after four
 continuations at tt (`doc/failures/model.rst`). It prints the fitted parameters and the
-model's error at each of the six points, then runs the compiled model in
+model's error at each fitted point, then runs the compiled model in
 ngspice: its PCE at -10 dBm into 50 kohm against the transistors'
 (`model_agreement`), and the time to charge 100 nF from 0 V to the measured
 threshold at -10 dBm, with the limiter and monitor on the rail
