@@ -1,8 +1,6 @@
 # Rectifier model bench
 
 import math
-import resource
-import subprocess
 import sys
 
 from . import measure, netlist, rectmodel, rfbench
@@ -71,7 +69,7 @@ def rising_threshold(setup):
              "end\n"
              "print threshold\n"
              ".endc\n.end\n")
-    threshold = printed(spice(setup, "threshold", deck), "threshold", "threshold")
+    threshold = printed(rfbench.spice(setup, "threshold", deck), "threshold", "threshold")
     if threshold < 0:
         raise BenchError(f"the flag never rose on a ramp to {top} V, so the model has no "
                          "threshold to charge to")
@@ -91,7 +89,7 @@ def model_pce(setup, params, dbm, load):
     deck += (f"Vpav pav 0 {dbm}\n"
              f"Rload rail 0 {load:.6g}\n"
              ".control\nop\nprint v(rail)\n.endc\n.end\n")
-    output = spice(setup, "model_pce", deck)
+    output = rfbench.spice(setup, "model_pce", deck)
     rail = printed(output, "v(rail)", "model_pce")
     pce = 100 * rail ** 2 / load / measure.available_power(dbm)
     say(f"model into {load / 1e3:.3g} kohm at {dbm} dBm: rail {rail:.4g} V, PCE {pce:.4g} %")
@@ -114,7 +112,7 @@ def model_charge(setup, params, threshold):
              f"meas tran flagged when v(pgood)={FLAG_LEVEL} rise=1\n"
              "print reached flagged\n"
              ".endc\n.end\n")
-    output = spice(setup, "model_charge", deck)
+    output = rfbench.spice(setup, "model_charge", deck)
     reached = printed(output, "reached", "model_charge")
     flagged = printed(output, "flagged", "model_charge")
     if reached < 0:
@@ -124,27 +122,6 @@ def model_charge(setup, params, threshold):
         + (f"the flag rises at {flagged * 1e3:.4g} ms" if flagged > 0 else
            f"the flag does not rise within {stop * 1e3:g} ms"))
     return reached
-
-
-def spice(setup, name, deck):
-    """Run a deck that prints its own results, and give its output."""
-    path = setup.folder / f"{name}.sp"
-    log = setup.folder / f"{name}.log"
-    path.write_text(deck)
-    say(f"running {name}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    rfbench.CPU["total"] += cpu
-    log.write_text(result.stdout + result.stderr)
-    say(f"{name} took {cpu:.1f} CPU s")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if "error" in line.lower() and "errors" not in line.lower():
-            raise BenchError(f"ngspice reported an error on {name}: {line.strip()}, see {log}")
-    return result.stdout
 
 
 def printed(output, name, run):

@@ -133,7 +133,6 @@ def run(setup, name, deck, vectors, tran, ends=(), restart=None):
 
     With restart, an expression that crosses zero, the end values are taken
     at its last rising crossing, and the instant is given as "restart"."""
-    path = setup.folder / f"{name}.sp"
     data = setup.folder / f"{name}.txt"
     log = setup.folder / f"{name}.log"
     if data.exists():
@@ -152,6 +151,20 @@ def run(setup, name, deck, vectors, tran, ends=(), restart=None):
         deck += "let last = length(time) - 1\n"
         deck += "".join(f"print {netlist.vector(n)}[last]\n" for n in ends)
     deck += ".endc\n.end\n"
+    output = spice(setup, name, deck)
+    waves = measure.read_waveforms(data, ["time"] + list(vectors))
+    if restart:
+        names = {f"end_{number}": net for number, net in enumerate(ends)}
+        names["restart"] = "restart"
+        return waves, end_values(output, names, r"^(\w+)\s*=\s*(\S+)", log)
+    names = {net.lower(): net for net in ends}
+    return waves, end_values(output, names, r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", log)
+
+
+def spice(setup, name, deck):
+    """Run a whole deck in the run folder and give what ngspice printed."""
+    path = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
     path.write_text(deck)
     say(f"running {name}")
 
@@ -169,13 +182,7 @@ def run(setup, name, deck, vectors, tran, ends=(), restart=None):
     for line in (result.stdout + result.stderr).splitlines():
         if "error" in line.lower() and "errors" not in line.lower():
             raise BenchError(f"ngspice reported an error on {name}: {line.strip()}, see {log}")
-    waves = measure.read_waveforms(data, ["time"] + list(vectors))
-    if restart:
-        names = {f"end_{number}": net for number, net in enumerate(ends)}
-        names["restart"] = "restart"
-        return waves, end_values(result.stdout, names, r"^(\w+)\s*=\s*(\S+)", log)
-    names = {net.lower(): net for net in ends}
-    return waves, end_values(result.stdout, names, r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", log)
+    return result.stdout
 
 
 def end_values(text, names, pattern, log):
