@@ -32,6 +32,7 @@ from bairn.measure import (
     worst,
     VOLTAGE_LIMITS,
 )
+from wrdata import write_wrdata
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 2.45e9
@@ -49,14 +50,6 @@ def jittered_time(cycles, points_per_cycle=40, seed=7):
     steps = rng.uniform(0.5, 1.5, int(cycles * points_per_cycle))
     time = np.concatenate(([0.0], np.cumsum(steps)))
     return time * (cycles * PERIOD / time[-1])
-
-
-def write_wrdata(path, time, columns):
-    names = ["time", *columns]
-    data = np.column_stack([time, *columns.values()])
-    lines = [" ".join(f"{name:<24}" for name in names)]
-    lines += [" ".join(f"{value: .9e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # Waveform files

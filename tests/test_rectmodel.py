@@ -13,6 +13,7 @@ import pytest
 from bairn import rectmodel
 from bairn.measure import MeasureError
 from bairn.rectmodel import FitError, ModelError, Parameters
+from wrdata import write_wrdata
 
 ROOT = Path(__file__).parent.parent
 SOURCE = ROOT / "model" / "bairn_rectifier.va"
@@ -37,14 +38,6 @@ CURRENT_FLOOR = 1e-18
 
 def known_points(params=KNOWN):
     return [(dbm, rail, float(rectmodel.current(dbm, rail, params))) for dbm, rail in HELD]
-
-
-def write_wrdata(path, time, columns):
-    names = ["time", *columns]
-    data = np.column_stack([time, *columns.values()])
-    lines = [" ".join(f"{name:<24}" for name in names)]
-    lines += [" ".join(f"{value: .9e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def held_waveform(path, mean, cycles=230, points_per_cycle=40):
