@@ -166,9 +166,11 @@ def bench(setup):
         raise BenchError(f"the model can't be fitted: {error}") from None
     params = fitted.params
     say(f"fitted: gain {params.gain:.4g} V/sqrt(W), v_stage {params.v_stage:.4g} V, "
-        f"r_ref {params.r_ref / 1e3:.4g} kohm, beta {params.beta:.4g}")
+        f"p_sat {params.p_sat * 1e6:.4g} uW, r_ref {params.r_ref / 1e3:.4g} kohm, "
+        f"beta {params.beta:.4g}")
     figure("gain_v_rtw", params.gain)
     figure("v_stage_v", params.v_stage)
+    figure("p_sat_uw", params.p_sat * 1e6)
     figure("r_ref_kohm", params.r_ref / 1e3)
     figure("beta", params.beta)
     for (power, rail, current), model, error in zip(fitted.points, fitted.model, fitted.errors):

@@ -203,6 +203,139 @@ Flag summary
    * - Rail below the falling threshold
      - Low
 
+Performance
+-----------
+
+Every figure below comes from one ``signoff run signoff/bairn.toml`` in
+``.ci/run`` on a clean clone of commit 141a483, at the three corners: tt
+(27 C), ss_cold (0 C, resistors and capacitors wcs) and ff_hot (70 C, bcs).
+The transistor figures are from the schematic, since the product's rows do
+not run on an extracted core yet. The threshold rows hold over 20
+fixed-seed mismatch samples (mean ± 3 sigma). "No figure" means that the
+bench's compensation nodes were still moving after four continuations, so
+no steady state was signed off.
+
+=======================  =================  ================  ================  ================  ==========
+Row                      Limit              tt                ss_cold           ff_hot            View
+=======================  =================  ================  ================  ================  ==========
+``pce_m10``              15 % or more       15.64 %           no figure         12.98 %           schematic
+``pce_0dbm``             20 % or more       10.21 %           no figure         no crossing       schematic
+``vout_m16``             1.0 V or more      no figure         no figure         0.883 V           schematic
+``rail_0dbm``            2.0 V or less      1.778 V           1.833 V           1.746 V           schematic
+``oxide_0dbm``           1.65 V or less     1.406 V           1.489 V           1.322 V           schematic
+``function_charge``      0 uA or more       10.10 uA          no figure         2.68 uA           schematic
+``function_flag``        0.9 or more        1.00              no figure         1.00              schematic
+``iq``                   300 nA or less     124.1 nA                                              schematic
+``pg_rise``              1.1 to 1.5 V       1.276 to 1.367 V  1.356 to 1.447 V  1.184 to 1.274 V  schematic
+``pg_hyst``              40 to 100 mV       75 to 78 mV       81 to 84 mV       68 to 71 mV       schematic
+``pg_low_start``         0.2 V or less      2.1 mV            2.7 mV            5.3 mV            schematic
+``pg_ripple``            0.9 or more        0.973             0.974             0.970             schematic
+``ref_startup``          1 % or less        0.0 %             0.0 %             0.0 %             schematic
+``limiter_stability``    45 deg or more     77.5 deg          66.3 deg          84.5 deg          schematic
+``limiter_clamp``        1.97 V or less     1.847 V           1.868 V           1.892 V           schematic
+``limiter_leak``         10 uA or less      0.008 uA          0.003 uA          0.021 uA          schematic
+``ref_drift`` (goal)     150 ppm/C or less  206 ppm/C         206 ppm/C         207 ppm/C         schematic
+``model_agreement``      15 % or less       1.2 %             no figure         3.3 %             model
+``model_charge``         50 ms or less      7.06 ms           no figure         7.26 ms           model
+=======================  =================  ================  ================  ================  ==========
+
+``limiter_stability`` gives the lowest phase margin over shunt currents of
+1, 10, 100 and 500 uA. ``oxide_0dbm``, ``limiter_clamp``, ``limiter_leak``
+and ``limiter_idle`` (6.08 nA at tt, 20 nA or less) are the design's own
+rows. At -10 dBm into 50 kohm (tt), 2.7 % of the available power is
+reflected at the port, 29.3 % is lost in the coil, and the core turns 23.2 %
+of what reaches it into DC.
+
+The open rows, each with its cause, are listed in ``signoff/pending``. The
+PCE rows are limited by the core's own efficiency, and the slow and cold
+corner by the slow start of the offset units.
+
+Curves
+~~~~~~
+
+The curves are drawn by ``doc/plots.py`` from the same sign-off run
+(``make plots``). The model curves use the model refitted to the held points
+that the ``model`` bench printed at each corner. ss_cold has no fitted
+model. The shaded band is the range of fitted powers (-13 to 0 dBm), and a
+curve stops where the model's rail would pass 1.75 V, where the limiter,
+which the model leaves out, takes the surplus.
+
+.. figure:: pce_vs_power.png
+
+   PCE against available power, model (lines) and transistor runs of
+   ``pce_m10`` (filled, 50 kohm) and ``pce_0dbm`` (open, 10 kohm).
+
+.. figure:: vout_vs_power.png
+
+   Output into 1 Mohm against available power, model (lines) and the
+   transistor run of ``sens_m16`` (dot). The dotted line is the 1.0 V limit.
+
+.. figure:: rail_charge.png
+
+   The 100 nF storage capacitor charging from 0 V at -10 dBm, model with
+   the rectifier alone, up to the rising threshold measured on the
+   transistor monitor (dotted). The ``model_charge`` figure comes from
+   ngspice with the limiter and monitor on the rail as well.
+
+.. figure:: rectifier_core.png
+
+   The drawn rectifier core (65727 um², DRC clean, LVS matched). It is not
+   yet the product's core.
+
+Rectifier model
+---------------
+
+``model/bairn_rectifier.va`` gives the averaged current into the rail
+against the available power at ``rf_in`` (the voltage on pin ``pav``, in
+dBm) and the rail voltage, with the match folded in. You can use it to
+size the storage capacitor and the load of your patch over milliseconds,
+where transistor runs of the RF front end take hours.
+
+.. math::
+
+   A = \frac{g\sqrt{P}}{1 + \sqrt{P / P_{sat}}}, \qquad
+   V_{oc} = N\,(2A - v_{stage}), \qquad
+   R = r_{ref} \left(\frac{P_{ref}}{P}\right)^{\beta}, \qquad
+   I = \frac{v_{soft}}{R} \ln\left(1 + e^{(V_{oc} - V)/v_{soft}}\right)
+
+The ``model`` bench fits g, v_stage, P_sat, r_ref and beta at each corner
+(N = 4, P_ref = 100 uW, v_soft = 20 mV) from held-rail runs of the
+transistors: two rails each at -13, -10 and 0 dBm. Fitted in the sign-off
+run above:
+
+===========  ===========  =========  ==========  ==========  =======
+Corner       g            v_stage    P_sat       r_ref       beta
+===========  ===========  =========  ==========  ==========  =======
+tt           117.8 V/√W   1.000 V    1869 uW     157.9 kohm  0.110
+ff_hot       337.2 V/√W   1.000 V    7.8 uW      69.5 kohm   0.315
+===========  ===========  =========  ==========  ==========  =======
+
+v_stage lies at the top of its range at both corners, so g, P_sat and
+v_stage are effective values that fit the output, not the amplitude that
+reaches the core.
+
+The model's error against the transistors, at each fitted point:
+
+=====================  ====================  ====================
+Point                  tt                    ff_hot
+=====================  ====================  ====================
+-13 dBm, 0.70 V        +0.5 % (6.03 uA)      +5.0 % (7.78 uA)
+-13 dBm, 1.00 V        -0.2 % (4.31 uA)      -2.3 % (4.81 uA)
+-10 dBm, 0.70 V                              -5.9 % (18.23 uA)
+-10 dBm, 0.85 V        -1.8 % (18.09 uA)     -2.3 % (15.37 uA)
+-10 dBm, 1.00 V        +1.1 % (16.63 uA)     +3.5 % (12.42 uA)
+0 dBm, 0.95 V          -4.7 % (105.1 uA)     -5.8 % (62.41 uA)
+0 dBm, 1.10 V          +4.7 % (94.53 uA)     +6.3 % (51.10 uA)
+=====================  ====================  ====================
+
+At ff_hot the -10 dBm crossing needed a third rail (0.70 V). Against a
+free-running transistor run at -10 dBm into 50 kohm, the model's PCE is
+15.45 % against 15.64 % at tt (1.2 % apart) and 12.55 % against 12.98 % at
+ff_hot (3.3 % apart). Budget about ±6 % on the current within the fitted
+rails and powers, and more outside them: the model has not been checked
+against transistors below -13 dBm or above 0 dBm, nor at rails outside
+0.7 to 1.1 V.
+
 Absolute maximum ratings
 ------------------------
 

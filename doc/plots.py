@@ -17,8 +17,13 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fa8", "ss_cold": "#2a9d8f", "ff_hot": "#c0392b"}
 POWERS = np.linspace(-20, 5, 251)
 SIZE = (6.0, 3.8)
+
+# Above this rail the limiter takes the surplus, which the model leaves out
+CLAMP = 1.75
+FITTED = (-13, 0)
 DPI = 100
 LINE = re.compile(r"^(\w+) = (\S+)$")
+POINT = re.compile(r"^rfbench: (\S+) dBm at (\S+) V: transistors (\S+) uA", re.MULTILINE)
 
 
 def figures(folder, bench, corner):
@@ -37,12 +42,16 @@ def figures(folder, bench, corner):
     return values
 
 
-def fitted(values):
-    names = ("gain_v_rtw", "v_stage_v", "r_ref_kohm", "beta")
-    if values is None or any(name not in values for name in names):
+def fitted(folder, corner):
+    """The model refitted to the held points that the model bench printed, or None."""
+    log = folder / "model" / corner / "command.log"
+    if not log.is_file():
         return None
-    return rectmodel.Parameters(gain=values["gain_v_rtw"], v_stage=values["v_stage_v"],
-                                r_ref=1e3 * values["r_ref_kohm"], beta=values["beta"])
+    points = [(float(dbm), float(rail), 1e-6 * float(current))
+              for dbm, rail, current in POINT.findall(log.read_text())]
+    if not points:
+        return None
+    return rectmodel.fit(points).params
 
 
 def save(figure, path):
@@ -52,12 +61,25 @@ def save(figure, path):
     print(f"plots: wrote {path}")
 
 
+def limited(powers, values, volts):
+    """Values only where the model's rail stays below the limiter's clamp."""
+    values = np.array(values, dtype=float)
+    values[np.array(volts) > CLAMP] = np.nan
+    return values
+
+
+def fitted_span(axes):
+    axes.axvspan(*FITTED, color="#eeeeee", zorder=0, label="fitted powers")
+
+
 def pce_curve(folder, models, out):
     figure, axes = plt.subplots(figsize=SIZE)
+    fitted_span(axes)
     for corner, params in models.items():
         for load, style in ((50e3, "-"), (10e3, "--")):
+            volts = [rectmodel.operating_voltage(p, load, params) for p in POWERS]
             pce = [rectmodel.pce(p, load, params) for p in POWERS]
-            axes.plot(POWERS, pce, style, color=COLOURS[corner],
+            axes.plot(POWERS, limited(POWERS, pce, volts), style, color=COLOURS[corner],
                       label=f"model {corner}, {load / 1e3:g} kohm")
 
     # Mark the transistor runs
@@ -76,14 +98,19 @@ def pce_curve(folder, models, out):
 
 def vout_curve(folder, models, out):
     figure, axes = plt.subplots(figsize=SIZE)
+    fitted_span(axes)
     for corner, params in models.items():
         volts = [rectmodel.operating_voltage(p, 1e6, params) for p in POWERS]
-        axes.plot(POWERS, volts, color=COLOURS[corner], label=f"model {corner}")
+        axes.plot(POWERS, limited(POWERS, volts, volts), color=COLOURS[corner],
+                  label=f"model {corner}")
+    for corner in CORNERS:
         values = figures(folder, "sens_m16", corner)
         if values and "vout_v" in values:
             axes.plot(-16, values["vout_v"], "o", color=COLOURS[corner])
+    axes.axhline(1.0, color="black", linestyle=":", linewidth=0.8)
     axes.set_xlabel("Available power at the port (dBm)")
     axes.set_ylabel("Output into 1 Mohm (V)")
+    axes.set_ylim(0, 2.0)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     save(figure, out / "vout_vs_power.png")
@@ -119,7 +146,7 @@ def main(arguments):
     folder, out = Path(arguments[0]), Path(arguments[1])
     models = {}
     for corner in CORNERS:
-        params = fitted(figures(folder, "model", corner))
+        params = fitted(folder, corner)
         if params is not None:
             models[corner] = params
         else:

@@ -21,11 +21,12 @@ circuit, the operating modes, every figure and the curves.
 
 ## Results
 
-Every figure below comes from the schematic at the three locked corners, from
-one `signoff run signoff/bairn.toml` of this design, in `.ci/run` on a clean
-clone (the threshold rows over 20 fixed-seed mismatch samples, mean and 3
-sigma). No row of this table runs on an extracted layout yet; the drawn
-core's own row is under Layout.
+Every figure below comes from one `signoff run signoff/bairn.toml` in
+`.ci/run` on a clean clone of commit 141a483, at the three locked corners:
+the transistor rows from the schematic (the threshold rows over 20
+fixed-seed mismatch samples, mean and 3 sigma), the model rows from the
+Verilog-A model against the schematic. No row of this table runs on an
+extracted layout yet; the drawn core's own row is under Layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -48,7 +49,8 @@ core's own row is under Layout.
 | `limiter_leak` (own row) | 10 uA or less | 0.008 uA | 0.003 uA | 0.021 uA | met |
 | `limiter_clamp` (own row) | 1.97 V or less | 1.847 V | 1.868 V | 1.892 V | met |
 | `ref_drift` | 150 ppm/C or less | 206 ppm/C | 206 ppm/C | 207 ppm/C | stretch, missed |
-| `model_agreement`, `model_charge` | | not built yet | | | open |
+| `model_agreement` | 15 % or less | 1.2 % | no figure, unsettled | 3.3 % | open |
+| `model_charge` | 50 ms or less | 7.06 ms | no figure, unsettled | 7.26 ms | open |
 
 At -10 dBm into 50 kohm (tt) the power splits into 2.7 % reflected, 29.3 %
 lost in the coil, and a core efficiency of 23.2 %. `signoff/pending` gives the
@@ -171,10 +173,10 @@ drawn short).
 `core_m10`: a held-rail run of the extracted core with the product's match
 at -10 dBm, where the core must give 17.3 uA into a rail held at 0.866 V
 (the current at which 50 kohm takes 15 % of the available power). It gave
-0.41 uA at ff_hot and no figure at tt and ss_cold (`signoff run
-signoff/rectifier_core.toml`, extracted), because the extracted core's
-offsets rise from zero over several microseconds, and it is listed in
-`signoff/pending`.
+1.23 uA at ff_hot and no figure at tt and ss_cold (`signoff run
+signoff/rectifier_core.toml` in the same `.ci/run`, extracted), because the
+extracted core's offsets rise from zero over several microseconds, and it
+is listed in `signoff/pending`.
 
 `make extracted` writes the drawn core's netlist for simulation: Magic's
 extraction from `signoff extract`, with the fingers of each device joined by
@@ -189,6 +191,10 @@ Magic's capacitance.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with the figures of the sign-off run,
+  the curves (`make plots` draws them from the last sign-off run), the
+  absolute maximum ratings (`make ratings`, outside CI) and the model's error
+  budget.
 - `doc/design_review.rst`: the review of the plan, each finding with its fix
   and the run that covers it.
 - `doc/failures/`: design failures of each block, with cause, fix and every
