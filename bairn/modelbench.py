@@ -108,8 +108,14 @@ def model_charge(setup, params, threshold):
              f"tran {CHARGE['step']} {stop:.6g} uic\n"
              "let reached = -1\n"
              "let flagged = -1\n"
-             f"meas tran reached when v(rail)={threshold:.6g} rise=1\n"
-             f"meas tran flagged when v(pgood)={FLAG_LEVEL} rise=1\n"
+             "let top = vecmax(v(rail))\n"
+             f"if top > {threshold:.6g}\n"
+             f"  meas tran reached when v(rail)={threshold:.6g} rise=1\n"
+             "end\n"
+             "let top = vecmax(v(pgood))\n"
+             f"if top > {FLAG_LEVEL}\n"
+             f"  meas tran flagged when v(pgood)={FLAG_LEVEL} rise=1\n"
+             "end\n"
              "print reached flagged\n"
              ".endc\n.end\n")
     output = rfbench.spice(setup, "model_charge", deck)
