@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bairn import rectmodel  # noqa: E402
+from bairn import rectmodel, simview  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fa8", "ss_cold": "#2a9d8f", "ff_hot": "#c0392b"}
@@ -22,7 +22,6 @@ SIZE = (6.0, 3.8)
 CLAMP = 1.75
 FITTED = (-13, 0)
 DPI = 100
-LINE = re.compile(r"^(\w+) = (\S+)$")
 POINT = re.compile(r"^rfbench: (\S+) dBm at (\S+) V: transistors (\S+) uA", re.MULTILINE)
 
 
@@ -31,15 +30,11 @@ def figures(folder, bench, corner):
     log = folder / bench / corner / "command.log"
     if not log.is_file():
         return None
-    values = {}
-    for line in log.read_text().splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SystemExit(f"plots: error: {log}: {line.strip()!r} is not a number")
-    return values
+    printed = simview.read_figures(log.read_text().splitlines())
+    try:
+        return {name: simview.figure_value(printed, name) for name in printed}
+    except simview.FigureError as error:
+        raise SystemExit(f"plots: error: {log}: {error}")
 
 
 def fitted(folder, corner):
@@ -61,7 +56,7 @@ def save(figure, path):
     print(f"plots: wrote {path}")
 
 
-def limited(powers, values, volts):
+def limited(values, volts):
     """Values only where the model's rail stays below the limiter's clamp."""
     values = np.array(values, dtype=float)
     values[np.array(volts) > CLAMP] = np.nan
@@ -79,7 +74,7 @@ def pce_curve(folder, models, out):
         for load, style in ((50e3, "-"), (10e3, "--")):
             volts = [rectmodel.operating_voltage(p, load, params) for p in POWERS]
             pce = [rectmodel.pce(p, load, params) for p in POWERS]
-            axes.plot(POWERS, limited(POWERS, pce, volts), style, color=COLOURS[corner],
+            axes.plot(POWERS, limited(pce, volts), style, color=COLOURS[corner],
                       label=f"model {corner}, {load / 1e3:g} kohm")
 
     # Mark the transistor runs
@@ -101,7 +96,7 @@ def vout_curve(folder, models, out):
     fitted_span(axes)
     for corner, params in models.items():
         volts = [rectmodel.operating_voltage(p, 1e6, params) for p in POWERS]
-        axes.plot(POWERS, limited(POWERS, volts, volts), color=COLOURS[corner],
+        axes.plot(POWERS, limited(volts, volts), color=COLOURS[corner],
                   label=f"model {corner}")
     for corner in CORNERS:
         values = figures(folder, "sens_m16", corner)
