@@ -186,7 +186,7 @@ def _table(points):
 
 
 def _solve(table, beta, p_sat, stages, p_ref, v_soft):
-    """Linear part of the fit at one beta: solution, score and rank.
+    """Linear part of the fit at one beta and p_sat: solution, score and rank.
 
     Each equation is divided by r_ref and by the current's own scale, so the
     unknowns are gain/r_ref, v_stage/r_ref and 1/r_ref and each residual is
