@@ -10,6 +10,7 @@ Xcc node rf cap_cmim w=18u l=18u                 $ 0.5 pF coupling, small loss t
 Xmc node gate_clamp lower upper sg13_lv_pmos w=24u l=0.13u ng=12   $ W for 141 uA at 0 dBm with a low R_in
 Xmr upper gate_rect node upper sg13_lv_pmos w=24u l=0.13u ng=12
 Xcs upper vss cap_cmim w=30u l=30u               $ 1.4 pF store, 10 mV ripple at 24 uA
+Xgs gate_rect upper cap_cmim w=18u l=18u         $ 0.5 pF, holds the gate still against the node's swing through C_gs
 
 * clamp gate, coupled to the node
 Xcg node gate_clamp cap_cmim w=18u l=18u         $ 0.5 pF, carries about 93 % of the swing past the gate's 35 fF
@@ -24,8 +25,9 @@ Cw3 gate_clamp vss 2f $ wire estimate
 * The replica sits in its main device's n-well and passes the mirror's
 * current, so its source-gate voltage is the offset.
 .subckt rect_replica upper gate vbn vss
-Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=0.75u   $ narrow and long for the optimum density at nanoamps
-Xsink gate vbn vss vss sg13_lv_nmos w=0.5u l=2u          $ mirror output, L long for matching
+Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=4u    $ about 80 mV under the main device's threshold at 5 to 15 nA, at every corner
+Xsink gate vbn foot vss sg13_lv_nmos w=1u l=2u         $ mirror output, one to one, L long for matching
+Xdeg foot vss vss rhigh w=0.5u l=1100u b=0       $ 3 MOhm, so the sink grows with the log of the mirror current above 5 nA
 Cw1 gate vss 2f $ wire estimate
 .ends rect_replica
 
@@ -35,58 +37,94 @@ Cw1 gate vss 2f $ wire estimate
 .subckt clamp_replica node lower upper bias vbn vss
 Xrm node mean vss rhigh w=0.5u l=400u b=0        $ about 1 MOhm, 5 mV drop at 5 nA
 Xcm mean lower cap_cmim w=8u l=8u                $ 100 fF, 100 ns with the resistor
-Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=0.75u
-Xsink bias vbn vss vss sg13_lv_nmos w=0.5u l=2u
+Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=4u
+Xsink bias vbn foot vss sg13_lv_nmos w=1u l=2u
+Xdeg foot vss vss rhigh w=0.5u l=1100u b=0
 Cw1 bias vss 2f $ wire estimate
 Cw2 mean vss 2f $ wire estimate
 .ends clamp_replica
 
+* Replicas of stage 1, fed by the generator
+* The generator's current is their only bias, so they set hold_1 and vneg
+* one offset under the stage and pull both back as the power rises.
+.subckt rect_tap upper gate
+Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=2u
+.ends rect_tap
+
+.subckt clamp_tap node lower upper bias vss
+Xrm node mean vss rhigh w=0.5u l=400u b=0
+Xcm mean lower cap_cmim w=8u l=8u
+Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=2u
+Cw1 mean vss 2f $ wire estimate
+.ends clamp_tap
+
 * Offset generator and calibrator
-* The generator pumps vneg below vss for the gates that must sit there. Its
-* only DC load is the dummy load, which the calibrator turns on as the power
-* rises. The calibrator's small pump caps limit its current, which the
-* mirror input carries and every replica's sink copies.
-.subckt offset_bias rf vneg vbn vss
+* The generator pumps vneg below vss for the gates that must sit there, and
+* hold_1 is its midpoint. Its only DC loads are the stage 1 replicas. The
+* calibrator's small pump caps limit its current, which the mirror input
+* carries and every replica's sink copies, so the offsets rise slowly with
+* the power. Every n-well of the generator is on vss, and the calibrator's
+* on vbn, so no junction is forward biased.
+.subckt offset_bias rf hold_1 vneg vbn vss
 
-* generator, two negative stages, every n-well on vss
-Xgp1 gen_1 rf cap_cmim w=5u l=5u                 $ 38 fF pump
-Xga1 hold_1 hold_1 gen_1 vss sg13_lv_pmos w=1u l=0.13u
-Xgb1 gen_1 vss vss vss sg13_lv_pmos w=1u l=0.13u
-Xgs1 hold_1 vss cap_cmim w=8u l=8u               $ 100 fF stage store
+* generator, four negative stages
+Xgp1 gen_1 rf cap_cmim w=5u l=5u                 $ 38 fF pumps
+Xga1 gen_1 gen_1 step_1 vss sg13_lv_pmos w=1u l=0.13u
+Xgb1 vss vss gen_1 vss sg13_lv_pmos w=1u l=0.13u
+Xgs1 step_1 vss cap_cmim w=5u l=5u               $ 38 fF stage stores
 Xgp2 gen_2 rf cap_cmim w=5u l=5u
-Xga2 vneg vneg gen_2 vss sg13_lv_pmos w=1u l=0.13u
-Xgb2 gen_2 hold_1 hold_1 vss sg13_lv_pmos w=1u l=0.13u
-Xgs2 vneg vss cap_cmim w=12u l=12u               $ 220 fF, holds vneg while the gates swing
+Xga2 gen_2 gen_2 hold_1 vss sg13_lv_pmos w=1u l=0.13u
+Xgb2 step_1 step_1 gen_2 vss sg13_lv_pmos w=1u l=0.13u
+Xgs2 hold_1 vss cap_cmim w=5u l=5u
+Xgp3 gen_3 rf cap_cmim w=5u l=5u
+Xga3 gen_3 gen_3 step_3 vss sg13_lv_pmos w=1u l=0.13u
+Xgb3 hold_1 hold_1 gen_3 vss sg13_lv_pmos w=1u l=0.13u
+Xgs3 step_3 vss cap_cmim w=5u l=5u
+Xgp4 gen_4 rf cap_cmim w=5u l=5u
+Xga4 gen_4 gen_4 vneg vss sg13_lv_pmos w=1u l=0.13u
+Xgb4 step_3 step_3 gen_4 vss sg13_lv_pmos w=1u l=0.13u
+Xgs4 vneg vss cap_cmim w=8u l=8u                 $ 100 fF, holds vneg while the clamp gates swing
 
-* calibrator, one stage into the mirror input, its n-well on vbn
-Xcp cal rf cap_cmim w=2.6u l=2.6u                $ 10 fF pump, so the current grows with the swing and not exponentially
-Xca cal cal vss vbn sg13_lv_pmos w=1u l=0.13u
-Xcb vbn vbn cal vbn sg13_lv_pmos w=1u l=0.13u
-Xcs vbn vss cap_cmim w=5u l=5u                   $ 38 fF store
-
-* mirror input and dummy load
-Xmi vbn vbn vss vss sg13_lv_nmos w=2u l=2u
-Xdl vss vbn vneg vss sg13_lv_nmos w=0.15u l=10u  $ pulls vneg up as vbn rises
+* calibrator, two stages into the mirror input
+Xcp1 cal_1 rf cap_cmim w=3.2u l=3.2u             $ 15 fF pumps, about 10 nA at -10 dBm
+Xca1 cal_1 cal_1 vss vbn sg13_lv_pmos w=1u l=0.13u
+Xcb1 step_cal step_cal cal_1 vbn sg13_lv_pmos w=1u l=0.13u
+Xcs1 step_cal vss cap_cmim w=3.2u l=3.2u
+Xcp2 cal_2 rf cap_cmim w=3.2u l=3.2u
+Xca2 cal_2 cal_2 step_cal vbn sg13_lv_pmos w=1u l=0.13u
+Xcb2 vbn vbn cal_2 vbn sg13_lv_pmos w=1u l=0.13u
+Xcs2 vbn vss cap_cmim w=5u l=5u                  $ 38 fF store
+Xmi vbn vbn vss vss sg13_lv_nmos w=1u l=2u       $ mirror input, one to one with each sink
 
 Cw1 gen_1 vss 1f $ wire estimate
 Cw2 gen_2 vss 1f $ wire estimate
-Cw3 cal vss 1f $ wire estimate
-Cw4 vneg vss 5f $ wire estimate, runs along the row
-Cw5 vbn vss 5f $ wire estimate, runs along the row
+Cw3 gen_3 vss 1f $ wire estimate
+Cw4 gen_4 vss 1f $ wire estimate
+Cw5 cal_1 vss 1f $ wire estimate
+Cw6 cal_2 vss 1f $ wire estimate
+Cw7 vneg vss 5f $ wire estimate, runs along the row
+Cw8 vbn vss 5f $ wire estimate, runs along the row
+
+* dummy loads, which pull the generator's taps back as the calibrator's current rises
+Xdh vss vbn hold_1 vss sg13_lv_nmos w=0.15u l=6u   $ W/L sets the power where stage 1's offsets stop growing
+Xdn vss vbn vneg vss sg13_lv_nmos w=0.15u l=6u
 .ends offset_bias
 
-* Stages 1 and 2 hold their clamp gates, and stage 1 its rectifying gate,
-* on vneg, since their offsets put them below vss where no sink can reach.
+* Stage 1's gates sit below vss, where no sink can reach, so they take
+* their DC from the generator's taps, set by the stage 1 replicas.
 .subckt rectifier_core rf rail vss
-Xs1 rf vss b1 node_1 vneg vneg vss rectifier_stage
-Xs2 rf b1 b2 node_2 gate_rect_2 vneg vss rectifier_stage
+Xs1 rf vss b1 node_1 hold_1 vneg vss rectifier_stage
+Xs2 rf b1 b2 node_2 gate_rect_2 bias_clamp_2 vss rectifier_stage
 Xs3 rf b2 b3 node_3 gate_rect_3 bias_clamp_3 vss rectifier_stage
 Xs4 rf b3 rail node_4 gate_rect_4 bias_clamp_4 vss rectifier_stage
 Xr2 b2 gate_rect_2 vbn vss rect_replica
 Xr3 b3 gate_rect_3 vbn vss rect_replica
 Xr4 rail gate_rect_4 vbn vss rect_replica
+Xc2 node_2 b1 b2 bias_clamp_2 vbn vss clamp_replica
 Xc3 node_3 b2 b3 bias_clamp_3 vbn vss clamp_replica
 Xc4 node_4 b3 rail bias_clamp_4 vbn vss clamp_replica
-Xbias rf vneg vbn vss offset_bias
+Xt1 b1 hold_1 rect_tap
+Xk1 node_1 vss b1 vneg vss clamp_tap
+Xbias rf hold_1 vneg vbn vss offset_bias
 Cw1 rf vss 20f $ wire estimate, rf trunk
 .ends rectifier_core
