@@ -27,7 +27,7 @@ Cw3 gate_clamp vss 2f $ wire estimate
 .subckt rect_replica upper gate vbn vss
 Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=4u    $ about 80 mV under the main device's threshold at 5 to 15 nA, at every corner
 Xsink gate vbn foot vss sg13_lv_nmos w=1u l=2u         $ mirror output, one to one, L long for matching
-Xdeg foot vss vss rhigh w=0.5u l=1100u b=0       $ 3 MOhm, so the sink grows with the log of the mirror current above 5 nA
+Xdeg foot vss vss rhigh w=0.5u l=4400u b=0       $ 12 MOhm, so the sink grows with the log of the mirror current above 2 nA
 Cw1 gate vss 2f $ wire estimate
 .ends rect_replica
 
@@ -39,51 +39,67 @@ Xrm node mean vss rhigh w=0.5u l=400u b=0        $ about 1 MOhm, 5 mV drop at 5 
 Xcm mean lower cap_cmim w=8u l=8u                $ 100 fF, 100 ns with the resistor
 Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=4u
 Xsink bias vbn foot vss sg13_lv_nmos w=1u l=2u
-Xdeg foot vss vss rhigh w=0.5u l=1100u b=0
+Xdeg foot vss vss rhigh w=0.5u l=4400u b=0
 Cw1 bias vss 2f $ wire estimate
 Cw2 mean vss 2f $ wire estimate
 .ends clamp_replica
 
-* Replicas of stage 1, fed by the generator
-* The generator's current is their only bias, so they set hold_1 and vneg
-* one offset under the stage and pull both back as the power rises.
-.subckt rect_tap upper gate
-Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=2u
-.ends rect_tap
+* Bias of stage 1
+* Stage 1's gates sit below vss, so their replicas sink into vneg. A copy of
+* the mirror current, taken through the rail, sets their current, which the
+* generator returns. The copy's devices are hv, because they see the whole
+* rail from gate to drain.
+.subckt negative_bias b1 node_1 rail gate_rect_1 bias_clamp_1 vbn vneg vss
+Xtake pmirror vbn foot vss sg13_lv_nmos w=1u l=2u    $ one more mirror output, as in each replica
+Xdeg foot vss vss rhigh w=0.5u l=4400u b=0
+Xpin pmirror pmirror rail rail sg13_hv_pmos w=1u l=2u
+Xpout nmirror pmirror rail rail sg13_hv_pmos w=1u l=2u
+Xnin nmirror nmirror vneg vss sg13_lv_nmos w=1u l=2u $ mirror input referred to vneg
 
-.subckt clamp_tap node lower upper bias vss
-Xrm node mean vss rhigh w=0.5u l=400u b=0
-Xcm mean lower cap_cmim w=8u l=8u
-Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=2u
-Cw1 mean vss 2f $ wire estimate
-.ends clamp_tap
+* rectifying replica
+Xrr gate_rect_1 gate_rect_1 b1 b1 sg13_lv_pmos w=0.15u l=4u
+Xsr gate_rect_1 nmirror vneg vss sg13_lv_nmos w=1u l=2u
+
+* clamp replica on the node's RC mean
+Xrm node_1 mean vss rhigh w=0.5u l=400u b=0
+Xcm mean vss cap_cmim w=8u l=8u
+Xrc bias_clamp_1 bias_clamp_1 mean b1 sg13_lv_pmos w=0.15u l=4u
+Xsc bias_clamp_1 nmirror vneg vss sg13_lv_nmos w=1u l=2u
+
+Cw1 gate_rect_1 vss 2f $ wire estimate
+Cw2 bias_clamp_1 vss 2f $ wire estimate
+Cw3 nmirror vss 2f $ wire estimate
+Cw4 pmirror vss 2f $ wire estimate
+Cw5 mean vss 2f $ wire estimate
+.ends negative_bias
 
 * Offset generator and calibrator
 * The generator pumps vneg below vss for the gates that must sit there, and
-* hold_1 is its midpoint. Its only DC loads are the stage 1 replicas. The
+* step_2 is its midpoint. Its only DC loads are the stage 1 replicas. The
 * calibrator's small pump caps limit its current, which the mirror input
 * carries and every replica's sink copies, so the offsets rise slowly with
 * the power. Every n-well of the generator is on vss, and the calibrator's
 * on vbn, so no junction is forward biased.
-.subckt offset_bias rf hold_1 vneg vbn vss
+.subckt offset_bias rf vneg vbn vss
 
 * generator, four negative stages
-Xgp1 gen_1 rf cap_cmim w=5u l=5u                 $ 38 fF pumps
+Xgp1 gen_1 rf cap_cmim w=3.6u l=3.6u             $ 20 fF pumps, for three replica currents at -10 dBm
 Xga1 gen_1 gen_1 step_1 vss sg13_lv_pmos w=1u l=0.13u
 Xgb1 vss vss gen_1 vss sg13_lv_pmos w=1u l=0.13u
 Xgs1 step_1 vss cap_cmim w=5u l=5u               $ 38 fF stage stores
-Xgp2 gen_2 rf cap_cmim w=5u l=5u
-Xga2 gen_2 gen_2 hold_1 vss sg13_lv_pmos w=1u l=0.13u
+Xgp2 gen_2 rf cap_cmim w=3.6u l=3.6u
+Xga2 gen_2 gen_2 step_2 vss sg13_lv_pmos w=1u l=0.13u
 Xgb2 step_1 step_1 gen_2 vss sg13_lv_pmos w=1u l=0.13u
-Xgs2 hold_1 vss cap_cmim w=5u l=5u
-Xgp3 gen_3 rf cap_cmim w=5u l=5u
+Xgs2 step_2 vss cap_cmim w=5u l=5u
+Xgp3 gen_3 rf cap_cmim w=3.6u l=3.6u
 Xga3 gen_3 gen_3 step_3 vss sg13_lv_pmos w=1u l=0.13u
-Xgb3 hold_1 hold_1 gen_3 vss sg13_lv_pmos w=1u l=0.13u
+Xgb3 step_2 step_2 gen_3 vss sg13_lv_pmos w=1u l=0.13u
 Xgs3 step_3 vss cap_cmim w=5u l=5u
-Xgp4 gen_4 rf cap_cmim w=5u l=5u
+Xgp4 gen_4 rf cap_cmim w=3.6u l=3.6u
 Xga4 gen_4 gen_4 vneg vss sg13_lv_pmos w=1u l=0.13u
 Xgb4 step_3 step_3 gen_4 vss sg13_lv_pmos w=1u l=0.13u
 Xgs4 vneg vss cap_cmim w=8u l=8u                 $ 100 fF, holds vneg while the clamp gates swing
+Xdl vneg vneg vss vss sg13_lv_pmos w=0.15u l=2u   $ dummy load, keeps vneg within about one threshold of vss at 0 dBm
 
 * calibrator, two stages into the mirror input
 Xcp1 cal_1 rf cap_cmim w=3.2u l=3.2u             $ 15 fF pumps, about 10 nA at -10 dBm
@@ -105,15 +121,10 @@ Cw6 cal_2 vss 1f $ wire estimate
 Cw7 vneg vss 5f $ wire estimate, runs along the row
 Cw8 vbn vss 5f $ wire estimate, runs along the row
 
-* dummy loads, which pull the generator's taps back as the calibrator's current rises
-Xdh vss vbn hold_1 vss sg13_lv_nmos w=0.15u l=6u   $ W/L sets the power where stage 1's offsets stop growing
-Xdn vss vbn vneg vss sg13_lv_nmos w=0.15u l=6u
 .ends offset_bias
 
-* Stage 1's gates sit below vss, where no sink can reach, so they take
-* their DC from the generator's taps, set by the stage 1 replicas.
 .subckt rectifier_core rf rail vss
-Xs1 rf vss b1 node_1 hold_1 vneg vss rectifier_stage
+Xs1 rf vss b1 node_1 gate_rect_1 bias_clamp_1 vss rectifier_stage
 Xs2 rf b1 b2 node_2 gate_rect_2 bias_clamp_2 vss rectifier_stage
 Xs3 rf b2 b3 node_3 gate_rect_3 bias_clamp_3 vss rectifier_stage
 Xs4 rf b3 rail node_4 gate_rect_4 bias_clamp_4 vss rectifier_stage
@@ -123,8 +134,7 @@ Xr4 rail gate_rect_4 vbn vss rect_replica
 Xc2 node_2 b1 b2 bias_clamp_2 vbn vss clamp_replica
 Xc3 node_3 b2 b3 bias_clamp_3 vbn vss clamp_replica
 Xc4 node_4 b3 rail bias_clamp_4 vbn vss clamp_replica
-Xt1 b1 hold_1 rect_tap
-Xk1 node_1 vss b1 vneg vss clamp_tap
-Xbias rf hold_1 vneg vbn vss offset_bias
+Xn1 b1 node_1 rail gate_rect_1 bias_clamp_1 vbn vneg vss negative_bias
+Xbias rf vneg vbn vss offset_bias
 Cw1 rf vss 20f $ wire estimate, rf trunk
 .ends rectifier_core
