@@ -232,6 +232,10 @@ SHRINK_RATIO = 0.8
 TREND_POINTS = 5
 TREND_CYCLES = 10
 
+# A move left is extrapolated with the latest ratio of steps, but never above
+# this one, so a trend that doesn't shrink still gets a finite move left
+RATIO_CAP = 0.9
+
 
 @dataclass
 class Settling:
@@ -243,12 +247,37 @@ class Settling:
     settled: bool
     score: float
     unit: str
+    limits: dict = None
+
+    def scaled(self):
+        return (1e3, "mV") if self.unit == "V" else (1e2, "%")
+
+    def failures(self):
+        """What failed, each with its number and limit."""
+        if self.limits is None:
+            return []
+        scale, unit = self.scaled()
+        found = []
+        if not self.drift < self.limits["drift"]:
+            found.append(f"drift {scale * self.drift:.3g} {unit} (limit "
+                         f"{scale * self.limits['drift']:.3g} {unit})")
+        if self.trend not in ("flat", "shrinking"):
+            means = ", ".join(f"{scale * m:.4g}" for m in self.means)
+            found.append(f"trend {self.trend} ({means} {unit})")
+        if not abs(self.remaining) < self.limits["remaining"]:
+            found.append(f"{scale * self.remaining:.3g} {unit} left (limit "
+                         f"{scale * self.limits['remaining']:.3g} {unit})")
+        return found
 
     def describe(self):
-        scale, unit = (1e3, "mV") if self.unit == "V" else (1e2, "%")
+        scale, unit = self.scaled()
         means = ", ".join(f"{scale * m:.4g}" for m in self.means)
-        return (f"{self.name}: drift {scale * self.drift:.3g} {unit}, trend {self.trend} "
+        text = (f"{self.name}: drift {scale * self.drift:.3g} {unit}, trend {self.trend} "
                 f"({means}), {scale * self.remaining:.3g} {unit} left")
+        failed = self.failures()
+        if failed:
+            text += f"; failed on {', '.join(failed)}"
+        return text
 
 
 def trend_means(time, values, period, points=TREND_POINTS, cycles=TREND_CYCLES, skip=0.25):
@@ -299,14 +328,17 @@ def judge_trend(means, limits):
             if np.all(ratios < SHRINK_RATIO):
                 return "shrinking", True, 0.0
             return ("flat", True, 0.0) if flat else ("uneven", False, 0.0)
+
         # The latest ratio extrapolates, because the slowest pole rules the end of a run
         latest = float(ratios[-1])
-        if latest >= 1:
-            left = math.copysign(math.inf, head[-1])
-        else:
-            left = float(head[-1] * latest / (1 - latest))
+        ratio = min(latest, RATIO_CAP)
+        left = float(head[-1] * ratio / (1 - ratio))
         if np.all(ratios < SHRINK_RATIO):
             return "shrinking", True, left
+
+        # Steps that grow every time are never flat, however small
+        if np.all(ratios > 1):
+            return "growing", False, left
         if flat:
             return "flat", True, left
         return ("slowing" if latest >= SHRINK_RATIO else "uneven"), False, left
@@ -331,7 +363,8 @@ def judge_node(name, time, values, period, limits, cycles=200, unit="V", scale=1
     settled = (spread < limits["drift"] and trend_ok and abs(left) < limits["remaining"])
     score = max(spread / limits["drift"], abs(left) / limits["remaining"],
                 1.0 if not trend_ok else 0.0)
-    return Settling(name, spread, means.tolist(), trend, left, settled, score, unit)
+    return Settling(name, spread, means.tolist(), trend, left, settled, score, unit,
+                    dict(limits))
 
 
 def judge_settling(time, nodes, period, currents=None, cycles=200):
@@ -468,6 +501,61 @@ def power_budget(time, source, port, rf, series_current, resistor_drops, output_
     return {"reflected": reflected / available, "coil": coil / available,
             "core_in": core, "core_efficiency": output_power / core,
             "residual": residual / available}
+
+
+# Core input
+
+def fundamental(time, values, frequency, cycles=200, name="values"):
+    """Complex amplitude of one DFT bin at frequency over the last cycles.
+
+    The record is taken as linear between samples, as the cycle means take
+    it, and each segment is integrated exactly, so a constant leaks nothing
+    into the bin. A cosine A cos(wt + p) gives A exp(jp)."""
+    time = _check_time(time)
+    values = _check_values(time, values, name)
+    frequency = _check_number(frequency, "frequency")
+    if frequency <= 0:
+        raise MeasureError(f"frequency must be positive, got {frequency}")
+    t0, t1 = window(time, 1 / frequency, cycles)
+
+    # Samples inside the window and its interpolated edges
+    inside = (time > t0) & (time < t1)
+    points = np.concatenate(([t0], time[inside], [t1]))
+    samples = np.interp(points, time, values)
+
+    # Each linear segment against exp(-jwt), in closed form
+    omega = 2 * math.pi * frequency
+    turn = np.exp(-1j * omega * (points - t0))
+    start, end = turn[:-1], turn[1:]
+    low, rise = samples[:-1], np.diff(samples)
+    width = np.diff(points)
+    area = np.sum(1j * low * (end - start) / omega + 1j * rise * end / omega
+                  + rise * (end - start) / (width * omega ** 2))
+    return complex(2 * area * np.exp(-1j * omega * t0) / (t1 - t0))
+
+
+def core_input(time, voltage, current, frequency, shunt=0.0, cycles=200):
+    """R_in and C_in in parallel, from the fundamentals of the input voltage and
+    of the current into the input, less the current of a shunt capacitance
+    that sits between the current's meter and the input.
+
+    A negative R_in means the input gives power back at the fundamental, or
+    that the current's sign is swapped."""
+    shunt = _check_number(shunt, "shunt capacitance")
+    if shunt < 0:
+        raise MeasureError(f"shunt capacitance must not be negative, got {shunt}")
+    phasor = fundamental(time, voltage, frequency, cycles, "input voltage")
+    flow = fundamental(time, current, frequency, cycles, "input current")
+    omega = 2 * math.pi * frequency
+    flow -= 1j * omega * shunt * phasor
+    if abs(phasor) < 1e-9:
+        raise MeasureError(f"input voltage has no fundamental at {frequency:.4g} Hz "
+                           f"({abs(phasor):.3g} V)")
+    admittance = flow / phasor
+    if admittance.real == 0:
+        raise MeasureError("input conductance is zero, so R_in is unbounded")
+    return {"r_in": 1 / admittance.real, "c_in": admittance.imag / omega,
+            "v_peak": abs(phasor), "i_peak": abs(flow)}
 
 
 # Held-rail operating point

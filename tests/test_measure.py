@@ -12,9 +12,12 @@ from bairn.measure import (
     available_power,
     check_settled,
     confirm,
+    core_input,
     cycle_mean,
     cycle_means,
     drift,
+    fundamental,
+    judge_node,
     judge_settling,
     judge_trend,
     largest,
@@ -569,3 +572,101 @@ def test_power_budget_with_missing_input_fails():
 def test_trend_classes(means, trend, passes):
     found, ok, _ = judge_trend([m * 1e-3 for m in means], VOLTAGE_LIMITS)
     assert (found, ok) == (trend, passes)
+
+
+def test_flat_ramp_has_a_finite_move_left():
+    # Means of a node at pce_m10 ss_cold that printed as 280.1, 280.1, 280.0,
+    # 279.9 and 279.9 mV with -inf mV left
+    means = [280.13, 280.07, 280.00, 279.94, 279.88]
+    found, ok, left = judge_trend([m * 1e-3 for m in means], VOLTAGE_LIMITS)
+    assert (found, ok) == ("flat", True)
+    assert math.isfinite(left)
+    assert -0.6e-3 < left < 0
+
+
+def test_growing_steps_are_not_flat():
+    means = np.cumsum([300.0, 0.23, 0.25, 0.27, 0.29])
+    for sign in (1, -1):
+        found, ok, left = judge_trend(sign * means * 1e-3, VOLTAGE_LIMITS)
+        assert (found, ok) == ("growing", False)
+        assert math.isfinite(left)
+        assert left * sign > 0
+
+
+def test_an_unsettled_node_names_what_failed():
+    time = run_time()
+    drifting = with_ripple(time, 0.3 + 3e-3 * time / RUN)
+    result = judge_node("xcore.vneg", time, drifting, PERIOD, VOLTAGE_LIMITS)
+    assert not result.settled
+    failed = result.failures()
+    assert any(f.startswith("trend slowing") for f in failed), failed
+    assert any(re.fullmatch(r"\d\.\d+ mV left \(limit 5 mV\)", f) for f in failed), failed
+    assert "failed on" in result.describe()
+    moving = with_ripple(time, 0.3 + 0.05 * time / RUN)
+    result = judge_node("xcore.vbn", time, moving, PERIOD, VOLTAGE_LIMITS)
+    assert any(re.fullmatch(r"drift 6\.\d+ mV \(limit 2 mV\)", f) for f in result.failures())
+
+
+def test_a_settled_node_names_no_failure():
+    time = run_time()
+    result = judge_node("xcore.vbn", time, with_ripple(time, 0.3 + 0 * time), PERIOD,
+                        VOLTAGE_LIMITS)
+    assert result.settled
+    assert result.failures() == []
+    assert "failed" not in result.describe()
+
+
+# Core input
+
+def parallel_case(resistance, capacitance, shunt=0.0, amplitude=0.35, phase=0.6):
+    time = jittered_time(230)
+    omega = 2 * math.pi * FREQUENCY
+    voltage = amplitude * np.cos(omega * time + phase) + 0.02
+    slope = -amplitude * omega * np.sin(omega * time + phase)
+    current = voltage / resistance + (capacitance + shunt) * slope
+    return time, voltage, current
+
+
+def test_fundamental_of_a_cosine_is_its_amplitude_and_phase():
+    # The linear interpolant loses (w h)^2 / 12 of the amplitude, 0.05 % at 80 points a cycle
+    time = jittered_time(230, points_per_cycle=80)
+    values = 0.5 + 0.2 * np.cos(2 * math.pi * FREQUENCY * time + 0.7)
+    assert fundamental(time, values, FREQUENCY) == pytest.approx(0.2 * np.exp(0.7j), rel=1e-3)
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(850.0, 125e-15), (20e3, 40e-15)])
+def test_core_input_gives_back_a_parallel_r_and_c(resistance, capacitance):
+    time, voltage, current = parallel_case(resistance, capacitance)
+    found = core_input(time, voltage, current, FREQUENCY)
+    assert found["r_in"] == pytest.approx(resistance, rel=0.01)
+    assert found["c_in"] == pytest.approx(capacitance, rel=0.01)
+    assert found["v_peak"] == pytest.approx(0.35, rel=0.01)
+
+
+def test_core_input_takes_off_the_shunt_current():
+    time, voltage, current = parallel_case(850.0, 125e-15, shunt=150e-15)
+    found = core_input(time, voltage, current, FREQUENCY, shunt=150e-15)
+    assert found["r_in"] == pytest.approx(850.0, rel=0.01)
+    assert found["c_in"] == pytest.approx(125e-15, rel=0.01)
+    unshunted = core_input(time, voltage, current, FREQUENCY)
+    assert unshunted["c_in"] == pytest.approx(275e-15, rel=0.01)
+
+
+def test_swapped_current_sign_gives_a_negative_r_in():
+    time, voltage, current = parallel_case(850.0, 125e-15)
+    found = core_input(time, voltage, -current, FREQUENCY)
+    assert found["r_in"] == pytest.approx(-850.0, rel=0.01)
+    assert found["c_in"] == pytest.approx(-125e-15, rel=0.01)
+
+
+def test_core_input_with_a_missing_or_dead_waveform_fails():
+    time, voltage, current = parallel_case(850.0, 125e-15)
+    with pytest.raises(MeasureError, match="input current has 0 samples"):
+        core_input(time, voltage, [], FREQUENCY)
+    with pytest.raises(MeasureError, match="input voltage holds nan"):
+        core_input(time, np.full_like(time, math.nan), current, FREQUENCY)
+    with pytest.raises(MeasureError, match="no fundamental"):
+        core_input(time, 0.3 + 0 * time, current, FREQUENCY)
+    with pytest.raises(MeasureError, match="needs 200"):
+        short = jittered_time(150)
+        core_input(short, short * 0, short * 0, FREQUENCY)
