@@ -36,6 +36,8 @@ class Device:
     gate: str
     source: str
     bulk: str
+    parameters: dict = field(default_factory=dict)
+    scope: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -226,7 +228,8 @@ def flatten(subcircuits, top, prefix, nets=None, parameters=None):
             if len(connections) != 4:
                 raise MeasureError(f"{path}: {model} needs 4 nets, has {len(connections)}")
             drain, gate, source, bulk = (net(c) for c in connections)
-            devices.append(Device(path, model, MOS_MODELS[model], drain, gate, source, bulk))
+            devices.append(Device(path, model, MOS_MODELS[model], drain, gate, source, bulk,
+                                  named, scope))
         elif model in subcircuits:
             child = subcircuits[model]
             if len(connections) != len(child.ports):
@@ -324,6 +327,109 @@ def grounded_capacitance(elements, net, density):
     for element in elements:
         if element.kind in ("c", "cap_cmim") and set(element.nets) == {net, "0"}:
             total += capacitance(element, density)
+    return total
+
+
+# Kit gate oxide
+
+# Each kit MOS model's corner library, PSP parameter library and card name
+PSP_CARDS = {
+    "sg13_lv_nmos": ("cornerMOSlv.lib", "sg13g2_moslv_parm.lib", "sg13g2_lv_nmos"),
+    "sg13_lv_pmos": ("cornerMOSlv.lib", "sg13g2_moslv_parm.lib", "sg13g2_lv_pmos"),
+    "sg13_hv_nmos": ("cornerMOShv.lib", "sg13g2_moshv_parm.lib", "sg13g2_hv_nmos"),
+    "sg13_hv_pmos": ("cornerMOShv.lib", "sg13g2_moshv_parm.lib", "sg13g2_hv_pmos"),
+}
+OXIDE_PERMITTIVITY = 3.9 * 8.8541878128e-12
+
+
+def _corner_section(header, library):
+    """The file and section of the header's .lib line for one corner library."""
+    header = Path(header)
+    if not header.is_file():
+        raise MeasureError(f"{header}: model header is missing")
+    found = None
+    for line in header.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].lower() == ".lib" and Path(fields[1]).name.lower() == library.lower():
+            found = (Path(fields[1]), fields[2].lower())
+    if found is None:
+        raise MeasureError(f"{header}: no .lib line for {library}")
+    if not found[0].is_file():
+        raise MeasureError(f"{found[0]}: corner library is missing")
+    return found
+
+
+def _section_parameter(path, section, name):
+    inside = False
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".lib" and len(fields) == 2:
+            inside = fields[1].lower() == section
+        elif word == ".endl":
+            inside = False
+        elif inside and word == ".param":
+            match = re.fullmatch(rf"\.param\s+{name}\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+            if match:
+                return number(match.group(1))
+    raise MeasureError(f"{path}: section {section} sets no {name}")
+
+
+def gate_oxide(header, model):
+    """Oxide capacitance per area (F/m^2) of a kit MOS model at the header's corner.
+
+    The thickness is TOXO of the model's PSP card in sg13g2_moslv_parm.lib or
+    sg13g2_moshv_parm.lib (2.2404 nm lv NMOS, 1.9704 nm lv PMOS at 1.0), times
+    the corner's factor sg13g2_<model>_toxo in cornerMOSlv.lib or cornerMOShv.lib."""
+    model = model.lower()
+    if model not in PSP_CARDS:
+        raise MeasureError(f"{model} is not a kit MOS model")
+    corners, library, name = PSP_CARDS[model]
+    card = f"{name}_psp"
+    corner, section = _corner_section(header, corners)
+    factor = _section_parameter(corner, section, f"{name}_toxo")
+    path = corner.parent / library
+    if not path.is_file():
+        raise MeasureError(f"{path}: MOS parameter library is missing")
+    text = path.read_text()
+    start = re.search(rf"^\.model\s+{card}\s", text, re.IGNORECASE | re.MULTILINE)
+    if start is None:
+        raise MeasureError(f"{path}: no .model {card}")
+    following = re.search(r"^\.model\s", text[start.end():], re.IGNORECASE | re.MULTILINE)
+    body = text[start.end():start.end() + following.start()] if following else text[start.end():]
+    thickness = re.search(r"\btoxo\s*=\s*'?\s*([0-9.eE+-]+)", body, re.IGNORECASE)
+    if thickness is None:
+        raise MeasureError(f"{path}: .model {card} has no toxo")
+    tox = float(thickness.group(1)) * factor
+    if not 0.5e-9 < tox < 50e-9:
+        raise MeasureError(f"{path}: toxo of {card} reads {tox:.4g} m, not an oxide thickness")
+    return OXIDE_PERMITTIVITY / tox
+
+
+def gate_area(device):
+    """Drawn gate area in m^2. The kit passes w to PSP as the total width of
+    all ng fingers, so the area is w * l whatever ng is."""
+    width = number(device.parameters.get("w", "0"), device.scope)
+    length = number(device.parameters.get("l", "0"), device.scope)
+    if width <= 0 or length <= 0:
+        raise MeasureError(f"{device.path}: no w and l for its gate area")
+    return width * length
+
+
+def net_capacitance(net, elements, devices, density, oxide):
+    """Capacitance on a net: every C element and cap_cmim on it, and the gate
+    oxide of every MOS whose gate is on it. oxide maps a model to F/m^2."""
+    total = 0.0
+    for element in elements:
+        if element.kind in ("c", "cap_cmim") and net in element.nets and len(set(element.nets)) == 2:
+            total += capacitance(element, density)
+    for device in devices:
+        if device.gate == net:
+            if device.model not in oxide:
+                raise MeasureError(f"{device.path}: no oxide capacitance for {device.model}")
+            total += gate_area(device) * oxide[device.model]
     return total
 
 

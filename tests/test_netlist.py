@@ -131,3 +131,45 @@ def test_grounded_capacitance_counts_only_caps_to_ground():
                                      {"rail": "rail", "vss": "0"})
     value = netlist.grounded_capacitance(elements, "rail", (1.5e-15, 40e-18))
     assert value == pytest.approx(100 * 1.5e-15 + 40 * 40e-18 + 50e-15)
+
+
+# Gate oxide
+
+def mos_header(tmp_path, section):
+    path = tmp_path / "header.spice"
+    path.write_text(f"* tt\n.lib {CASES / 'kit' / 'cornerMOSlv.lib'} {section}\n")
+    return path
+
+
+def test_gate_oxide_reads_the_thin_oxide_and_its_corner(tmp_path):
+    permittivity = 3.9 * 8.8541878128e-12
+    typical = mos_header(tmp_path, "mos_tt")
+    assert netlist.gate_oxide(typical, "sg13_lv_pmos") == pytest.approx(permittivity / 1.9704e-9)
+    assert netlist.gate_oxide(typical, "sg13_lv_nmos") == pytest.approx(permittivity / 2.2404e-9)
+    assert netlist.gate_oxide(mos_header(tmp_path, "mos_ss"), "sg13_lv_pmos") == pytest.approx(
+        permittivity / (1.04 * 1.9704e-9))
+
+
+def test_gate_oxide_without_its_corner_or_model_fails(tmp_path):
+    with pytest.raises(MeasureError, match="sets no sg13g2_lv_pmos_toxo"):
+        netlist.gate_oxide(mos_header(tmp_path, "mos_none"), "sg13_lv_pmos")
+    with pytest.raises(MeasureError, match="not a kit MOS model"):
+        netlist.gate_oxide(mos_header(tmp_path, "mos_tt"), "nokit_pmos")
+    with pytest.raises(MeasureError, match="no .lib line for cornerMOShv.lib"):
+        netlist.gate_oxide(mos_header(tmp_path, "mos_tt"), "sg13_hv_nmos")
+
+
+def test_net_capacitance_counts_caps_and_gates_on_the_net():
+    text = (".subckt top a vss\n"
+            "Xc a vss cap_cmim w=10u l=10u\n"
+            "C1 a b 5f\n"
+            "Xm b a vss vss sg13_lv_nmos w=2u l=0.5u ng=4\n"
+            "Xn a b vss vss sg13_lv_nmos w=2u l=0.5u\n"
+            ".ends top\n")
+    devices, _, elements = netlist.flatten(netlist.parse(text), "top", "x", {"a": "a", "vss": "0"})
+    value = netlist.net_capacitance("a", elements, devices, (1.5e-15, 40e-18),
+                                    {"sg13_lv_nmos": 0.015})
+    # The kit's w is the width of all fingers together, so ng adds nothing
+    assert value == pytest.approx(100 * 1.5e-15 + 40 * 40e-18 + 5e-15 + 1e-12 * 0.015)
+    with pytest.raises(MeasureError, match="no oxide capacitance"):
+        netlist.net_capacitance("a", elements, devices, (1.5e-15, 40e-18), {})
