@@ -3,17 +3,14 @@
 import math
 import sys
 
-from . import measure, netlist, rectmodel, rfbench
-from .rfbench import BenchError, figure, say
+from . import coremap, held, measure, rectmodel, rfbench, rfrun
+from .freerun import RAIL_NEIGHBOURS
+from .rfrun import BenchError, figure, say
 
 # Held rails of the fit at each power, besides the two that pce_m10's
 # crossing holds at -10 dBm. The low power is -13 dBm, because at -16 dBm the
 # offsets still creep after four continuations at tt, as in sens_m16.
 FIT_RAILS = {-13: (0.7, 1.0), 0: (0.95, 1.1)}
-
-# Start each power's offsets at this share of the -10 dBm offsets, about
-# where held runs at tt ended
-OFFSET_SHARE = {-13: 0.8, 0: 1.0}
 
 AGREEMENT = {"bench": "pce_m10", "dbm": -10, "load": 50e3}
 
@@ -27,24 +24,19 @@ FLAG_LEVEL = 0.6
 MODEL_NAME = "rectifier"
 
 
-def scale_offsets(core, state, share):
-    """Carry a state to another power with every offset scaled by share."""
-    scaled = dict(state)
-    for reference, node in core.compensation().values():
-        base = 0.0 if reference in netlist.GLOBAL_NETS else state[reference]
-        scaled[node] = base - share * (base - state[node])
-    return scaled
-
-
 def held_points(setup, dbm, rails, state, rail, phase, index):
-    """Settle the core at each rail of one power, warm-started from a state."""
-    core = setup.core("xcore", "rf", "rail")
-    state = scale_offsets(core, state, OFFSET_SHARE[dbm])
+    """Settle the core at each rail of one power, warm-started from a state.
+
+    The slow nodes are solved again at the power's first rail, from the
+    state's values shifted to that rail, since vneg and the calibrator move
+    with the power."""
+    core = coremap.find(setup, "xcore", "rf", "rail")
     points = []
     for number, target in enumerate(rails):
-        start = rfbench.shift_state(core, state, rail, target)
-        current, state, phase, actual = rfbench.settle(
-            setup, "model", dbm, None, target, f"{index}_{number}", start, phase)
+        start = held.shift_state(core, state, rail, target)
+        current, state, phase, actual = held.settle(
+            setup, "model", dbm, None, target, f"{index}_{number}", start, phase,
+            solve_first=number == 0)
         say(f"{dbm} dBm, rail held at {actual:.4g} V: the core gives {current * 1e6:.4g} uA")
         points.append((dbm, actual, current))
         rail = target
@@ -58,7 +50,7 @@ def rising_threshold(setup):
     deck = setup.preamble("monitor threshold on a slow rail ramp")
     deck += (f"Vsrc src 0 pwl(0 0 {stop:.6g} {top:.6g})\n"
              f"Rsrc src rail {THRESHOLD['source_ohms']}\n"
-             + rfbench.RAIL_NEIGHBOURS
+             + RAIL_NEIGHBOURS
              + ".control\nset num_threads=1\n"
              f"tran {THRESHOLD['step']} {stop:.6g}\n"
              "let threshold = -1\n"
@@ -69,7 +61,7 @@ def rising_threshold(setup):
              "end\n"
              "print threshold\n"
              ".endc\n.end\n")
-    threshold = printed(rfbench.spice(setup, "threshold", deck), "threshold", "threshold")
+    threshold = printed(rfrun.spice(setup, "threshold", deck), "threshold", "threshold")
     if threshold < 0:
         raise BenchError(f"the flag never rose on a ramp to {top} V, so the model has no "
                          "threshold to charge to")
@@ -89,7 +81,7 @@ def model_pce(setup, params, dbm, load):
     deck += (f"Vpav pav 0 {dbm}\n"
              f"Rload rail 0 {load:.6g}\n"
              ".control\nop\nprint v(rail)\n.endc\n.end\n")
-    output = rfbench.spice(setup, "model_pce", deck)
+    output = rfrun.spice(setup, "model_pce", deck)
     rail = printed(output, "v(rail)", "model_pce")
     pce = 100 * rail ** 2 / load / measure.available_power(dbm)
     say(f"model into {load / 1e3:.3g} kohm at {dbm} dBm: rail {rail:.4g} V, PCE {pce:.4g} %")
@@ -102,7 +94,7 @@ def model_charge(setup, params, threshold):
     deck = model_deck(setup, f"model charging {CHARGE['store']}F at {dbm} dBm", params)
     deck += (f"Vpav pav 0 {dbm}\n"
              f"Cstore rail 0 {CHARGE['store']}\n"
-             + rfbench.RAIL_NEIGHBOURS
+             + RAIL_NEIGHBOURS
              + ".ic v(rail)=0\n"
              ".control\nset num_threads=1\n"
              f"tran {CHARGE['step']} {stop:.6g} uic\n"
@@ -118,7 +110,7 @@ def model_charge(setup, params, threshold):
              "end\n"
              "print reached flagged\n"
              ".endc\n.end\n")
-    output = rfbench.spice(setup, "model_charge", deck)
+    output = rfrun.spice(setup, "model_charge", deck)
     reached = printed(output, "reached", "model_charge")
     flagged = printed(output, "flagged", "model_charge")
     if reached < 0:
@@ -200,13 +192,13 @@ def main(argv):
         print("usage: python3 -m bairn.modelbench", file=sys.stderr)
         return 2
     try:
-        bench(rfbench.Setup())
+        bench(rfrun.Setup())
     except (BenchError, measure.MeasureError) as error:
         print(f"modelbench: error: {error}", file=sys.stderr)
         return 1
     finally:
-        say(f"ngspice used {rfbench.CPU['total']:.1f} CPU s in all")
-    figure("cpu_s", rfbench.CPU["total"])
+        say(f"ngspice used {rfrun.CPU['total']:.1f} CPU s in all")
+    figure("cpu_s", rfrun.CPU["total"])
     return 0
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from bairn import modelbench
-from bairn.rfbench import BenchError
+from bairn.rfrun import BenchError
 
 OUTPUT = """Circuit: model charging 100nF at -10 dBm
 reached             =  6.897747e-03 targ=  6.897747e-03 trig=  0.000000e+00
@@ -32,17 +32,3 @@ def test_points_are_named_by_power_and_rail():
     assert modelbench.point_name(-10, 0.8512) == "error_m10dbm_851mv_pct"
     assert modelbench.point_name(0, 1.1) == "error_p0dbm_1100mv_pct"
 
-
-def test_offsets_scale_about_their_reference():
-    from pathlib import Path
-    from bairn import netlist, rfbench
-    cases = Path(__file__).parent / "cases"
-    core = rfbench.Core(netlist.parse((cases / "small_core.sp").read_text()), "xcore", "rf", "rail")
-    state = rfbench.core_start(core, 1.0)
-    pairs = core.compensation()
-    for reference, node in pairs.values():
-        state[node] = state.get(reference, 0.0) - 0.3
-    scaled = modelbench.scale_offsets(core, state, 0.5)
-    for reference, node in pairs.values():
-        assert state.get(reference, 0.0) - scaled[node] == pytest.approx(0.15)
-    assert scaled["rail"] == state["rail"]

@@ -3,79 +3,221 @@ from pathlib import Path
 
 import pytest
 
-from bairn import netlist, rfbench
+from bairn import coremap, freerun, held, netlist, rfbench
+from bairn.rfrun import BenchError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
+SMALL = CASES / "small_core.sp"
 
 
 def core(path=ROOT / "circuits" / "rectifier_core.sp"):
     subcircuits = netlist.parse(Path(path).read_text())
-    return rfbench.Core(subcircuits, "xcore", "rf", "rail")
+    return coremap.Core(subcircuits, "xcore", "rf", "rail")
 
 
-def test_compensation_nodes_start_at_zero_offset():
+def short_names(walk, nets):
+    return sorted(walk.short(n) for n in nets)
+
+
+# Core walk
+
+def test_stages_chain_from_vss_whatever_their_order():
+    walk = core(SMALL)
+    assert [s.path for s in walk.stages] == ["xcore.xs1", "xcore.xs2"]
+    assert [s.path for s in core().stages][0] == "xcore.xs1"
+
+
+def test_slow_nodes_are_the_core_level_nets_of_the_patterns():
+    walk = core(SMALL)
+    assert short_names(walk, walk.matching(held.SLOW_NODES)) == [
+        "bias_clamp_2", "gate_rect_2", "vbn", "vneg"]
+    real = core()
+    found = short_names(real, real.matching(held.SLOW_NODES))
+    assert {"vneg", "vbn"} <= set(found)
+    assert any(n.startswith("gate_rect_") for n in found)
+    assert any(n.startswith("bias_clamp_") for n in found)
+    assert not any("." in n for n in found)
+
+
+def test_main_devices_are_found_by_their_nets():
+    walk = core(SMALL)
+    found = {(m.stage.path, m.role): (m.device.path, walk.short(m.bias)) for m in walk.main}
+    assert found == {
+        ("xcore.xs1", "clamp"): ("xcore.xs1.xmc", "vneg"),
+        ("xcore.xs1", "rectifying"): ("xcore.xs1.xmr", "vneg"),
+        ("xcore.xs2", "clamp"): ("xcore.xs2.xmc", "bias_clamp_2"),
+        ("xcore.xs2", "rectifying"): ("xcore.xs2.xmr", "gate_rect_2"),
+    }
+    real = core()
+    assert sorted(m.device.path.rsplit(".", 1)[1] for m in real.main) == sorted(
+        ["xmc", "xmr"] * len(real.stages))
+    assert all(m.device.oxide == "thin" for m in real.main)
+
+
+def test_a_stage_with_two_rectifying_devices_fails():
+    text = SMALL.read_text().replace(
+        "Xmr upper gate_rect node upper sg13_lv_pmos w=6u l=0.13u ng=3\n",
+        "Xmr upper gate_rect node upper sg13_lv_pmos w=6u l=0.13u ng=3\n"
+        "Xmr2 node gate_rect upper upper sg13_lv_pmos w=6u l=0.13u ng=3\n")
+    with pytest.raises(BenchError, match="2 rectifying devices"):
+        coremap.Core(netlist.parse(text), "xcore", "rf", "rail")
+
+
+def test_a_core_without_its_offset_bias_fails():
+    text = SMALL.read_text().replace("Xbias rf vneg vbn vss offset_bias\n", "")
+    with pytest.raises(BenchError, match="no offset_bias"):
+        coremap.Core(netlist.parse(text), "xcore", "rf", "rail")
+
+
+def test_a_broken_chain_fails():
+    text = SMALL.read_text().replace("Xs2 rf b1 rail", "Xs2 rf b9 rail")
+    with pytest.raises(BenchError, match="0 stages sit on xcore.b1"):
+        coremap.Core(netlist.parse(text), "xcore", "rf", "rail")
+
+
+def test_replicas_pair_with_the_gates_they_bias():
+    walk = core(SMALL)
+    assert walk.replica_of("xcore.gate_rect_2").path == "xcore.xr2.xrep"
+    assert walk.replica_of("xcore.bias_clamp_2").path == "xcore.xc2.xrep"
+    assert walk.replica_of("xcore.vneg") is None
+    assert walk.sink_vectors() == ["@n.xcore.xc2.xsink.nsg13_lv_nmos[ids]",
+                                   "@n.xcore.xr2.xsink.nsg13_lv_nmos[ids]"]
+    real = core()
+    assert len(real.sink_vectors()) == len(real.replicas)
+
+
+def test_judged_nets_are_slow_nodes_clamp_gates_and_stores():
+    walk = core(SMALL)
+    assert short_names(walk, held.judged(walk)) == [
+        "b1", "bias_clamp_2", "gate_rect_2", "vbn", "vneg", "xs1.gate_clamp", "xs2.gate_clamp"]
+
+
+def test_node_capacitance_counts_caps_and_gates():
+    walk = core(SMALL)
+    density = (1.5e-15, 40e-18)
+    oxide = {"sg13_lv_pmos": 0.0175, "sg13_lv_nmos": 0.0154}
+    gates = (6e-6 * 0.13e-6 + 0.15e-6 * 0.75e-6) * 0.0175
+    assert walk.capacitance("xcore.gate_rect_2", density, oxide) == pytest.approx(gates + 2e-15)
+    # vneg: the generator store and one gate, stage 1's rectifying device
+    store = 144 * 1.5e-15 + 48 * 40e-18
+    assert walk.capacitance("xcore.vneg", density, oxide) == pytest.approx(
+        store + (6e-6 * 0.13e-6 + 1e-6 * 0.13e-6) * 0.0175)
+
+
+# Starting state
+
+def test_core_starts_on_an_even_split_with_its_guesses():
+    walk = core(SMALL)
+    start = held.core_start(walk, 1.0)
+    expected = {
+        "xcore.b1": 0.5, "rail": 1.0, "xcore.node_1": 0.05, "xcore.node_2": 0.55,
+        "xcore.gate_rect_2": 1.0 - 0.35, "xcore.bias_clamp_2": 0.75 - 0.35,
+        "xcore.vneg": -0.25, "xcore.vbn": 0.3,
+        "xcore.xs1.gate_clamp": -0.25, "xcore.xs2.gate_clamp": 0.75 - 0.35,
+        "xcore.xs1.tap": 0.05, "xcore.xs2.tap": 0.55, "xcore.xc2.mean": 0.55,
+    }
+    assert start == pytest.approx(expected)
+
+
+def test_every_slow_node_of_the_real_core_has_a_guess():
     walk = core()
-    conditions = rfbench.core_start(walk, 1.2)
-    pairs = walk.compensation()
-    names = {name.rsplit(".", 1)[1] for name in pairs}
-    assert {"gate", "tune", "cal"} <= names
-    assert len([n for n in pairs if n.endswith(".tune")]) == 4 * 2
-    for name, (ref, node) in pairs.items():
-        assert conditions[node] == pytest.approx(conditions[ref]), name
+    start = held.core_start(walk, 1.2)
+    assert set(walk.matching(held.SLOW_NODES)) <= set(start)
+    assert [start[s.nets["upper"]] for s in walk.stages] == pytest.approx(
+        [1.2 * (i + 1) / len(walk.stages) for i in range(len(walk.stages))])
+    assert set(walk.ends()) >= set(start) - {"rail"}
 
 
-def test_pumped_nodes_are_not_judged():
-    walk = core(CASES / "small_core.sp")
-    pairs = walk.compensation()
-    assert sorted(pairs) == sorted(f"xcore.xs{stage}.xu.{net}" for stage in (1, 2)
-                                   for net in ("gate", "store", "tune", "cal"))
-    assert pairs["xcore.xs2.xu.gate"] == ("xcore.xs2.mid", "xcore.xs2.gate_c")
-
-
-def test_stage_outputs_split_the_rail():
-    walk = core()
-    conditions = rfbench.core_start(walk, 1.2)
-    assert [conditions[f"xcore.b{i}"] for i in (1, 2, 3)] == pytest.approx([0.3, 0.6, 0.9])
-    assert conditions["rail"] == pytest.approx(1.2)
-
-
-def test_a_core_with_other_inner_nets_still_starts():
-    walk = core(CASES / "small_core.sp")
-    conditions = rfbench.core_start(walk, 1.0)
-    assert conditions["xcore.b1"] == pytest.approx(0.5)
-    assert conditions["xcore.xs2.node"] == pytest.approx(0.55)
-    assert conditions["xcore.xs2.mid"] == pytest.approx(0.55)
-    assert conditions["xcore.xs2.xu.pumped"] == pytest.approx(0.55)
-    assert set(walk.ends()) >= set(conditions) - {"rail"}
+def test_a_slow_node_without_a_guess_fails():
+    text = SMALL.read_text().replace("vbn", "vbias")
+    walk = coremap.Core(netlist.parse(text.replace("Xbias rf vneg vbias vss offset_bias",
+                                                   "Xbias rf vneg vbias vss offset_bias\n"
+                                                   "Cx bias_clamp_9 vss 1f")),
+                        "xcore", "rf", "rail")
+    with pytest.raises(BenchError, match="bias_clamp_9 has no start guess"):
+        held.core_start(walk, 1.0)
 
 
 def test_shifted_state_keeps_every_offset():
-    walk = core(CASES / "small_core.sp")
+    walk = core(SMALL)
     state = {net: 0.0 for net in walk.ends()}
-    state.update({"rail": 1.0, "xcore.b1": 0.5, "xcore.xs2.node": 0.6, "xcore.xs2.mid": 0.6,
-                  "xcore.xs2.gate_c": 0.35, "xcore.xs2.xu.tune": 0.4, "rf": 0.1})
-    shifted = rfbench.shift_state(walk, state, 1.0, 1.2)
+    state.update({"rail": 1.0, "xcore.b1": 0.5, "xcore.node_2": 0.6, "xcore.xs2.tap": 0.6,
+                  "xcore.gate_rect_2": 0.62, "xcore.bias_clamp_2": 0.38,
+                  "xcore.xs2.gate_clamp": 0.37, "xcore.xc2.mean": 0.61,
+                  "xcore.xs1.gate_clamp": -0.27, "xcore.vneg": -0.28, "xcore.vbn": 0.31,
+                  "rf": 0.1})
+    shifted = held.shift_state(walk, state, 1.0, 1.2)
     assert shifted["xcore.b1"] == pytest.approx(0.6)
-    assert shifted["xcore.xs2.mid"] == pytest.approx(0.6 + 0.1 + 0.2 * 0.1)
-    assert shifted["xcore.xs2.mid"] - shifted["xcore.xs2.gate_c"] == pytest.approx(0.25)
-    assert shifted["xcore.xs2.mid"] - shifted["xcore.xs2.xu.tune"] == pytest.approx(0.2)
-    assert shifted["rf"] == pytest.approx(0.1)
+    assert shifted["xcore.node_2"] == pytest.approx(0.6 + 0.1 + 0.2 * 0.1)
+    assert shifted["xcore.xs2.tap"] == pytest.approx(shifted["xcore.node_2"])
+    assert shifted["rail"] - shifted["xcore.gate_rect_2"] == pytest.approx(0.38)
+    assert shifted["xcore.xc2.mean"] - shifted["xcore.bias_clamp_2"] == pytest.approx(0.23)
+    assert shifted["xcore.node_2"] - shifted["xcore.bias_clamp_2"] == pytest.approx(0.22)
+    assert shifted["xcore.bias_clamp_2"] - shifted["xcore.xs2.gate_clamp"] == pytest.approx(0.01)
+    for net in ("xcore.vneg", "xcore.vbn", "xcore.xs1.gate_clamp", "rf"):
+        assert shifted[net] == pytest.approx(state[net]), net
 
 
-def test_unit_without_cal_fails():
-    text = re.sub(r"\bcal\b", "cap", (CASES / "small_core.sp").read_text())
-    with pytest.raises(rfbench.BenchError, match="no net cal"):
-        rfbench.Core(netlist.parse(text), "xcore", "rf", "rail")
+# Extracted core
+
+def extracted_core():
+    flat = netlist.parse((CASES / "small_core_flat.sp").read_text())
+    names = netlist.inner_nets(flat, "rectifier_core")
+    topology = netlist.parse(SMALL.read_text())
+    return coremap.Core(topology, "xcore", "rf", "rail", names, flat), flat
 
 
-def test_main_devices_are_two_per_stage():
-    devices = core().devices
-    main = rfbench.main_devices(devices)
-    assert sorted(d.path for d in main) == sorted(
-        f"xcore.xs{i}.{name}" for i in range(1, 5) for name in ("xmc", "xmr"))
-    assert all(d.oxide == "thin" for d in main)
+def test_an_extracted_core_is_told_from_the_schematic():
+    _, flat = extracted_core()
+    assert netlist.is_flat(flat, "rectifier_core")
+    assert not netlist.is_flat(netlist.parse(SMALL.read_text()), "rectifier_core")
 
+
+def test_an_extracted_core_is_judged_on_its_own_net_names():
+    walk, _ = extracted_core()
+    schematic = core(SMALL)
+    assert held.judged(walk) == sorted(netlist.flat_name(n, "xcore") for n in held.judged(schematic))
+    assert "xcore.xs1_gate_clamp" in walk.nets
+    assert walk.short("xcore.xs1_gate_clamp") == "xs1.gate_clamp"
+    assert short_names(walk, walk.matching(held.SLOW_NODES)) == short_names(
+        schematic, schematic.matching(held.SLOW_NODES))
+    assert [g for g, _ in walk.clamp_gates()] == ["xcore.xs1_gate_clamp", "xcore.xs2_gate_clamp"]
+    assert all(walk.original[n].startswith("xcore.") for n in walk.nets)
+
+
+def test_an_extracted_core_starts_as_the_schematic_does():
+    walk, _ = extracted_core()
+    flat_start = held.core_start(walk, 1.0)
+    for net, value in held.core_start(core(SMALL), 1.0).items():
+        assert flat_start[netlist.flat_name(net, "xcore")] == pytest.approx(value)
+
+
+def test_an_extracted_core_finds_its_sinks_by_their_nets():
+    walk, _ = extracted_core()
+    assert walk.sink_vectors() == ["@n.xcore.xsink_7.nsg13_lv_nmos[ids]",
+                                   "@n.xcore.xsink_4.nsg13_lv_nmos[ids]"]
+    assert walk.replica_of("xcore.gate_rect_2").path == "xcore.xr2.xrep"
+
+
+def test_an_extracted_core_without_a_schematic_net_fails():
+    text = (CASES / "small_core_flat.sp").read_text().replace("xs2_gate_clamp", "xs2_other")
+    flat = netlist.parse(text)
+    names = netlist.inner_nets(flat, "rectifier_core")
+    with pytest.raises(BenchError, match="xs2_gate_clamp"):
+        coremap.Core(netlist.parse(SMALL.read_text()), "xcore", "rf", "rail", names, flat)
+
+
+def test_an_extracted_core_without_a_sink_fails():
+    text = re.sub(r"Xsink_7 .*\n", "", (CASES / "small_core_flat.sp").read_text())
+    flat = netlist.parse(text)
+    walk = coremap.Core(netlist.parse(SMALL.read_text()), "xcore", "rf", "rail",
+                        netlist.inner_nets(flat, "rectifier_core"), flat)
+    with pytest.raises(BenchError, match="no sg13_lv_nmos for xcore.xc2.xsink"):
+        walk.sink_vectors()
+
+
+# Bench entry and crossing
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
@@ -89,62 +231,20 @@ def test_unknown_bench_fails():
 
 def test_state_is_interpolated_between_the_bracketing_runs():
     states = [{"a": 1.0, "b": 0.0}, {"a": 2.0, "b": 4.0}, {"a": 0.0, "b": 0.0}]
-    state = rfbench.state_at([1.0, 1.2, 0.8], states, 1.05)
+    state = freerun.state_at([1.0, 1.2, 0.8], states, 1.05)
     assert state == pytest.approx({"a": 1.25, "b": 1.0})
-    state = rfbench.state_at([1.0, 1.2, 0.8], states, 0.9)
+    state = freerun.state_at([1.0, 1.2, 0.8], states, 0.9)
     assert state == pytest.approx({"a": 0.5, "b": 0.0})
 
 
 def test_state_outside_the_held_rails_fails():
-    with pytest.raises(rfbench.BenchError, match="outside the held rails"):
-        rfbench.state_at([1.0, 1.2], [{"a": 1.0}, {"a": 2.0}], 1.3)
+    with pytest.raises(BenchError, match="outside the held rails"):
+        freerun.state_at([1.0, 1.2], [{"a": 1.0}, {"a": 2.0}], 1.3)
 
 
 def test_along_interpolates_and_extrapolates():
-    values = rfbench.along([1.0, 1.1, 1.3], [10.0, 8.0, 2.0], [0.95, 1.05, 1.2, 1.35])
+    values = freerun.along([1.0, 1.1, 1.3], [10.0, 8.0, 2.0], [0.95, 1.05, 1.2, 1.35])
     assert values == pytest.approx([11.0, 9.0, 5.0, 0.5])
-
-
-def extracted_core():
-    flat = netlist.parse((CASES / "small_core_flat.sp").read_text())
-    names = netlist.inner_nets(flat, "rectifier_core")
-    topology = netlist.parse((CASES / "small_core.sp").read_text())
-    return rfbench.Core(topology, "xcore", "rf", "rail", names), flat
-
-
-def test_an_extracted_core_is_told_from_the_schematic():
-    _, flat = extracted_core()
-    assert netlist.is_flat(flat, "rectifier_core")
-    assert not netlist.is_flat(netlist.parse((CASES / "small_core.sp").read_text()),
-                               "rectifier_core")
-
-
-def test_an_extracted_core_is_judged_on_its_own_net_names():
-    walk, _ = extracted_core()
-    schematic = core(CASES / "small_core.sp")
-    flat_pairs = walk.compensation()
-    assert set(flat_pairs) == set(schematic.compensation())
-    for label, (ref, node) in schematic.compensation().items():
-        assert flat_pairs[label] == (netlist.flat_name(ref, "xcore"),
-                                     netlist.flat_name(node, "xcore"))
-    assert "xcore.xs1_xu_tune" in walk.nets
-    assert all(walk.original[n].startswith("xcore.") for n in walk.nets)
-
-
-def test_an_extracted_core_starts_as_the_schematic_does():
-    walk, _ = extracted_core()
-    schematic = core(CASES / "small_core.sp")
-    flat_start = rfbench.core_start(walk, 1.0)
-    for net, value in rfbench.core_start(schematic, 1.0).items():
-        assert flat_start[netlist.flat_name(net, "xcore")] == pytest.approx(value)
-
-
-def test_an_extracted_core_without_a_schematic_net_fails():
-    flat = netlist.parse((CASES / "small_core_flat.sp").read_text().replace("xs2_xu_cal", "xs2_xu_other"))
-    names = netlist.inner_nets(flat, "rectifier_core")
-    topology = netlist.parse((CASES / "small_core.sp").read_text())
-    with pytest.raises(rfbench.BenchError, match="xs2_xu_cal"):
-        rfbench.Core(topology, "xcore", "rf", "rail", names)
 
 
 def test_core_alone_takes_a_schematic_and_still_needs_signoff(monkeypatch, capsys):
@@ -172,5 +272,5 @@ def test_power_override_from_signoff(monkeypatch):
 @pytest.mark.parametrize("given", ["6dBm", "", "nan", "inf"])
 def test_garbled_power_override_fails(monkeypatch, given):
     monkeypatch.setenv("SIGNOFF_DBM", given)
-    with pytest.raises(rfbench.BenchError):
+    with pytest.raises(BenchError):
         rfbench.power(0)

@@ -1,30 +1,47 @@
-* Two-stage core with an extra midpoint net, for the netlist walk
+* Two-stage replica core with an extra inner net, for the netlist walk
+* Stage 2 is listed first, so the walk must chain the stages from vss.
 
-.subckt offset_unit ref supply pump gate follow vss
-Xp pumped pump cap_cmim w=4u l=4u
-Xd1 supply supply pumped ref sg13_lv_pmos w=1u l=0.13u
-Xd2 pumped pumped store ref sg13_lv_pmos w=1u l=0.13u
-Xs supply store cap_cmim w=3u l=3u
-Xd3 store store tune ref sg13_lv_pmos w=1u l=0.13u
-Xb tune tune ref ref sg13_lv_pmos w=1u l=0.13u
-Xc cal cal ref ref sg13_lv_pmos w=1u l=0.13u
-Xcs supply cal cap_cmim w=2u l=2u
-XR tune gate vss rhigh w=0.5u l=50u b=0
-Xcg follow gate cap_cmim w=5u l=5u
-.ends offset_unit
-
-.subckt rectifier_stage rf lower upper vss
+.subckt rectifier_stage rf lower upper node gate_rect bias_clamp vss
 Xcc node rf cap_cmim w=10u l=10u
-Xmc node gate_c lower upper sg13_lv_pmos w=6u l=0.13u
-Xmr upper upper node upper sg13_lv_pmos w=6u l=0.13u
-Xra node mid vss rhigh w=0.5u l=50u b=0
-Xrb mid lower vss rhigh w=0.5u l=50u b=0
-Xu mid lower rf gate_c node vss offset_unit
-Cw1 upper vss 2f
+Xmc node gate_clamp lower upper sg13_lv_pmos w=6u l=0.13u ng=3
+Xmr upper gate_rect node upper sg13_lv_pmos w=6u l=0.13u ng=3
+Xcs upper vss cap_cmim w=20u l=20u
+Xcg node gate_clamp cap_cmim w=10u l=10u
+Xrg bias_clamp gate_clamp vss rhigh w=0.5u l=100u b=0
+Xrt node tap vss rhigh w=0.5u l=50u b=0
+Cw1 tap vss 1f
 .ends rectifier_stage
 
+.subckt rect_replica upper gate vbn vss
+Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=0.75u
+Xsink gate vbn vss vss sg13_lv_nmos w=0.5u l=2u
+Cw1 gate vss 2f
+.ends rect_replica
+
+.subckt clamp_replica node lower upper bias vbn vss
+Xrm node mean vss rhigh w=0.5u l=400u b=0
+Xcm mean lower cap_cmim w=8u l=8u
+Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=0.75u
+Xsink bias vbn vss vss sg13_lv_nmos w=0.5u l=2u
+.ends clamp_replica
+
+.subckt offset_bias rf vneg vbn vss
+Xgp gen rf cap_cmim w=5u l=5u
+Xga vneg vneg gen vss sg13_lv_pmos w=1u l=0.13u
+Xgb gen vss vss vss sg13_lv_pmos w=1u l=0.13u
+Xgs vneg vss cap_cmim w=12u l=12u
+Xcp cal rf cap_cmim w=2.6u l=2.6u
+Xca cal cal vss vbn sg13_lv_pmos w=1u l=0.13u
+Xcb vbn vbn cal vbn sg13_lv_pmos w=1u l=0.13u
+Xmi vbn vbn vss vss sg13_lv_nmos w=2u l=2u
+Xdl vss vbn vneg vss sg13_lv_nmos w=0.15u l=10u
+.ends offset_bias
+
 .subckt rectifier_core rf rail vss
-Xs1 rf vss b1 vss rectifier_stage
-Xs2 rf b1 rail vss rectifier_stage
+Xs2 rf b1 rail node_2 gate_rect_2 bias_clamp_2 vss rectifier_stage
+Xs1 rf vss b1 node_1 vneg vneg vss rectifier_stage
+Xr2 rail gate_rect_2 vbn vss rect_replica
+Xc2 node_2 b1 rail bias_clamp_2 vbn vss clamp_replica
+Xbias rf vneg vbn vss offset_bias
 Cw1 rf vss 10f
 .ends rectifier_core

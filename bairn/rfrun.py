@@ -1,0 +1,233 @@
+"""Runs of the RF benches."""
+
+import math
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from . import measure, netlist
+
+FREQUENCY = 2.45e9
+PERIOD = 1 / FREQUENCY
+SOURCE_OHMS = 50
+CYCLES = 200
+
+# A run is a whole number of RF cycles, so a continued run keeps the source phase
+RUN_CYCLES = 1470
+STOP = RUN_CYCLES * PERIOD
+MAX_STEP = "8p"
+
+CONTROL_HEAD = (".control\n"
+                "set num_threads=1\n"
+                "set wr_singlescale\n"
+                "set wr_vecnames\n"
+                "option numdgt=7\n")
+
+CPU = {"total": 0.0}
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"rfbench: {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# Netlist and run folder
+
+class Setup:
+    """The run folder and netlists of a bench.
+
+    With alone, the cells are the rectifier core only (its own analog
+    configuration), and the match comes from circuits/lmatch.sp in place of
+    the front end's top. schematic names the file whose hierarchy a flat,
+    extracted core is read by."""
+
+    def __init__(self, alone=False, schematic="circuits/rectifier_core.sp"):
+        self.header, self.cells, self.folder = netlist.signoff_paths(BenchError)
+        self.top = Path.cwd() / "circuits" / ("lmatch.sp" if alone else "bairn.sp")
+        if not self.top.is_file():
+            raise BenchError(f"{self.top} is missing")
+        text = self.cells.read_text() + "\n" + self.top.read_text()
+        self.subcircuits = netlist.parse(text)
+
+        # An extracted core is flat, so its slow nodes and devices are found in
+        # the schematic and named as the extraction names them
+        self.topology, self.extracted, self.flat = self.subcircuits, None, None
+        if netlist.is_flat(self.subcircuits, "rectifier_core"):
+            schematic = Path.cwd() / schematic
+            if not schematic.is_file():
+                raise BenchError(f"{schematic} is missing, and the extracted core needs it")
+            self.topology = dict(self.subcircuits)
+            self.topology.update(netlist.parse(schematic.read_text()))
+            self.extracted = netlist.inner_nets(self.subcircuits, "rectifier_core")
+            self.flat = self.subcircuits
+
+    def preamble(self, title):
+        return (f"* {title}\n"
+                f".include {self.header}\n"
+                f".include {self.cells}\n"
+                f".include {self.top}\n")
+
+    def oxide(self):
+        """Oxide capacitance per area of every kit MOS model at this corner."""
+        try:
+            return {model: netlist.gate_oxide(self.header, model) for model in netlist.MOS_MODELS}
+        except measure.MeasureError as error:
+            raise BenchError(f"the kit's gate oxide can't be read: {error}") from None
+
+
+def rf_tran(step=MAX_STEP, keep_from=0.0):
+    return f"tran 1p {STOP:.6g} {keep_from:.6g} {step}"
+
+
+def last_cycles():
+    """Keep only the judged window and two cycles before it."""
+    return STOP - (CYCLES + 2) * PERIOD
+
+
+def run(setup, name, deck, vectors, tran, ends=(), restart=None):
+    """Run a deck, save only the vectors named, and give the waves and end values.
+
+    With restart, an expression that crosses zero, the end values are taken
+    at its last rising crossing, and the instant is given as "restart"."""
+    data = setup.folder / f"{name}.txt"
+    log = setup.folder / f"{name}.log"
+    if data.exists():
+        data.unlink()
+    vectors = list(dict.fromkeys(vectors))
+    saved = sorted(set(vectors) | {netlist.vector(n) for n in ends})
+    deck += "".join(f".save {' '.join(saved[i:i + 8])}\n" for i in range(0, len(saved), 8))
+    deck += CONTROL_HEAD + tran + "\n"
+    deck += f"wrdata {data} {' '.join(vectors)}\n"
+    if restart:
+        deck += f"let mismatch = {restart}\n"
+        deck += "meas tran restart when mismatch=0 rise=last\n"
+        deck += "".join(f"meas tran end_{number} find {netlist.vector(n)} at=$&restart\n"
+                        for number, n in enumerate(ends))
+    elif ends:
+        deck += "let last = length(time) - 1\n"
+        deck += "".join(f"print {netlist.vector(n)}[last]\n" for n in ends)
+    deck += ".endc\n.end\n"
+    output = spice(setup, name, deck)
+    waves = measure.read_waveforms(data, ["time"] + list(vectors))
+    if restart:
+        names = {f"end_{number}": net for number, net in enumerate(ends)}
+        names["restart"] = "restart"
+        return waves, end_values(output, names, r"^(\w+)\s*=\s*(\S+)", log)
+    names = {net.lower(): net for net in ends}
+    return waves, end_values(output, names, r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", log)
+
+
+def spice(setup, name, deck):
+    """Run a whole deck in the run folder and give what ngspice printed."""
+    path = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
+    path.write_text(deck)
+    say(f"running {name}")
+
+    # Take the CPU time of the ngspice process itself
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU["total"] += cpu
+    log.write_text(result.stdout + result.stderr)
+    say(f"{name} took {cpu:.1f} CPU s")
+
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if "error" in line.lower() and "errors" not in line.lower():
+            raise BenchError(f"ngspice reported an error on {name}: {line.strip()}, see {log}")
+    return result.stdout
+
+
+def end_values(text, names, pattern, log):
+    """Read the printed values, keyed by the net each one belongs to."""
+    printed = {}
+    for match in re.finditer(pattern, text, re.MULTILINE):
+        printed[match.group(1).lower()] = match.group(2)
+    values = {}
+    for key, net in names.items():
+        if key not in printed:
+            raise BenchError(f"no end value of {net} in the output, see {log}")
+        try:
+            value = float(printed[key])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"end value of {net} is {printed[key]!r}, see {log}")
+        values[net] = value
+    return values
+
+
+def ic_line(conditions):
+    if not conditions:
+        return ""
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(conditions.items())) + "\n"
+
+
+def voltage(waves, net):
+    if net in netlist.GLOBAL_NETS:
+        return 0 * waves["time"]
+    return waves[netlist.vector(net)]
+
+
+# Source and match
+
+def source(dbm, phase=0.0):
+    amplitude = measure.source_amplitude(dbm)
+    return (f"Vsource src 0 sin(0 {amplitude:.6g} {FREQUENCY:.6g} 0 0 {phase:.6g})\n"
+            f"Rsource src rf_in {SOURCE_OHMS}\n")
+
+
+def match_losses(setup, prefix, rf):
+    """The match's inductor and its lossy resistors, from the netlist walk."""
+    coil, resistors, _ = match_parts(setup, prefix, rf)
+    return coil, resistors
+
+
+def match_parts(setup, prefix, rf):
+    """The match's series coil, its lossy resistors with their ohms, and its
+    capacitance from rf to ground, which sits between the coil and the core."""
+    _, _, elements = netlist.flatten(setup.subcircuits, "lmatch", prefix,
+                                     {"rf_in": "rf_in", "rf": rf, "vss": "0"})
+    coils = [e for e in elements if e.kind == "l"]
+    resistors = [e for e in elements if e.kind == "r"]
+    if len(coils) != 1 or not resistors:
+        raise BenchError(f"the match has {len(coils)} inductors and {len(resistors)} "
+                         "resistors, where the budget needs one series coil and its loss")
+    ohms = [(r, netlist.number(r.value, r.scope)) for r in resistors]
+    try:
+        shunt = netlist.grounded_capacitance(elements, rf, netlist.cmim_density(setup.header))
+    except measure.MeasureError as error:
+        raise BenchError(f"the match's shunt capacitance can't be read: {error}") from None
+    return coils[0], ohms, shunt
+
+
+def coil_current(coil):
+    # ngspice names a device inside a subcircuit by its letter, then the path
+    return f"i({coil.kind}.{coil.path})"
+
+
+def restart_mismatch(setup, prefix, rf):
+    """Zero where the operating point gives the coil its running current.
+
+    ngspice starts a run from the operating point with every listed node
+    held, where the coil is a short and carries (v(src) - v(rf)) over the
+    series resistance. At any other instant the coil starts with the wrong
+    current, up to 8 mA at -10 dBm, which kicks every pump of the core."""
+    coil, resistors = match_losses(setup, prefix, rf)
+    series = SOURCE_OHMS + sum(ohms for _, ohms in resistors)
+    return f"v(src) - v({rf}) - {series:.6g} * {coil_current(coil)}"
+
+
+def phase_after(phase, instant):
+    return (phase + 360.0 * instant / PERIOD) % 360.0
