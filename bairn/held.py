@@ -14,10 +14,12 @@ SLOW_NODES = ("vneg", "vbn", "gate_rect_*", "bias_clamp_*")
 FIXED_GUESSES = {"vneg": -0.25, "vbn": 0.3}
 OFFSET_GUESS = 0.35
 
-# The second point of the solve moves each node this far towards
-# over-compensation, since a replica pulls an over-compensated node back
-# exponentially fast but an under-compensated one only at its bias current
-SECOND_POINT = {"vneg": -0.03, "vbn": 0.03, "gate_rect_*": -0.03, "bias_clamp_*": -0.03}
+# The second point of the solve moves each node this far down. A replica
+# gate then sits over-compensated, where its replica pulls it back
+# exponentially fast and not only at its bias current; vbn moves down with
+# them, so the weaker sinks push the gates the same way and their secants
+# don't fight
+SECOND_POINT = {"vneg": -0.03, "vbn": -0.03, "gate_rect_*": -0.03, "bias_clamp_*": -0.03}
 
 # Held runs of the solve, and the move over the judged window that a node's
 # held current must stay below
@@ -27,7 +29,7 @@ SOLVE_MOVE = 2e-3
 # A secant step is capped, because a replica's current is exponential, and
 # the secant is taken on asinh(current / (SECANT_SCALE * limit)); a scale of
 # ten limits is about a replica's bias current, where the exponential bends
-STEP_CAP = 0.05
+STEP_CAP = 0.08
 SECANT_SCALE = 10
 
 CONTINUATIONS = 4
