@@ -164,22 +164,22 @@ class Core:
         return found
 
     def sink_vectors(self):
-        """The ngspice vector of each sink's drain current.
+        """Each sink's schematic path with the ngspice vectors of its drain current.
 
         The kit's MOS is a subcircuit around one PSP device named by the
         model, so a schematic sink xr2.xsink is n.<path>.xsink.nsg13_lv_nmos.
         An extracted core's sinks are found by their model and nets."""
-        vectors = []
+        found = []
         for sink in self.sinks():
             if self.flat_devices is None:
-                vectors.append(device_current(sink))
+                found.append((sink.path, [device_current(sink)]))
                 continue
             flat = [d for d in self.flat_devices if d.model == sink.model
                     and (d.drain, d.gate, d.source) == (sink.drain, sink.gate, sink.source)]
             if not flat:
                 raise BenchError(f"the extracted core has no {sink.model} for {sink.path}")
-            vectors += [device_current(d) for d in flat]
-        return vectors
+            found.append((sink.path, [device_current(d) for d in flat]))
+        return found
 
     def shares(self, rail):
         count = len(self.stages)

@@ -188,7 +188,8 @@ def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=N
     nets |= {"src", "rf_in", core.rf}
     nets -= netlist.GLOBAL_NETS | {"rail"}
     vectors = ["v(rail)", "v(pgood)", coil_current(coil)] + list(extra_vectors)
-    vectors += [netlist.vector(n) for n in sorted(nets)] + core.sink_vectors()
+    vectors += [netlist.vector(n) for n in sorted(nets)]
+    vectors += [v for _, currents in core.sink_vectors() for v in currents]
     waves, _ = run(setup, "free", deck, vectors, rf_tran(MAX_STEP, last_cycles()))
     measure.check_settled(waves["time"], {core.label(n): waves[netlist.vector(n)]
                                           for n in held.judged(core)}, PERIOD, cycles=CYCLES)

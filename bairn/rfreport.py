@@ -1,7 +1,7 @@
 """Reports of a free run."""
 
 from . import measure, netlist
-from .rfrun import CYCLES, FREQUENCY, PERIOD, coil_current, figure, say, voltage
+from .rfrun import CYCLES, FREQUENCY, PERIOD, BenchError, coil_current, figure, say, voltage
 
 # A free run must close its power budget within this share of the available power
 BUDGET_TOLERANCE = 0.01
@@ -12,6 +12,12 @@ THICK_OXIDE_V = 3.3
 
 def mean(waves, values):
     return measure.cycle_mean(waves["time"], values, PERIOD, CYCLES)
+
+
+def wave(waves, name):
+    if name not in waves:
+        raise BenchError(f"the free run saved no {name}")
+    return waves[name]
 
 
 def device_name(path):
@@ -42,14 +48,14 @@ def report_devices(waves, core):
 
 def report_bias(waves, core, load_current):
     """The replicas' total current, read from each sink's drain current, and vneg and vbn."""
-    vectors = core.sink_vectors()
-    currents = {vector: mean(waves, waves[vector]) for vector in vectors}
+    currents = {path: sum(mean(waves, wave(waves, v)) for v in vectors)
+                for path, vectors in core.sink_vectors()}
     total = sum(currents.values())
     share = 100 * total / load_current if load_current else float("nan")
-    say(f"replicas take {total * 1e9:.4g} nA in all through {len(vectors)} sinks"
+    say(f"replicas take {total * 1e9:.4g} nA in all through {len(currents)} sinks"
         + (f", {share:.3g} % of the load current" if load_current else "")
-        + ": " + ", ".join(f"{vector.split('.')[-2]} {1e9 * value:.3g} nA"
-                           for vector, value in currents.items()))
+        + ": " + ", ".join(f"{device_name(path)} {1e9 * value:.3g} nA"
+                           for path, value in currents.items()))
     figure("replica_total_na", total * 1e9)
     if load_current:
         figure("replica_share_pct", share)
@@ -65,8 +71,8 @@ def report_input(waves, core, coil, shunt):
     The current into the core is the coil's current less that of the
     match's capacitance at rf (its shunt cap and coil end), computed from
     their values."""
-    found = measure.core_input(waves["time"], voltage(waves, core.rf), waves[coil_current(coil)],
-                               FREQUENCY, shunt, CYCLES)
+    found = measure.core_input(waves["time"], wave(waves, f"v({core.rf})"),
+                               wave(waves, coil_current(coil)), FREQUENCY, shunt, CYCLES)
     resistance, capacitance = found["r_in"], found["c_in"]
     say(f"core input at {FREQUENCY / 1e9:.3g} GHz: R_in {resistance / 1e3:.4g} kohm parallel "
         f"C_in {capacitance * 1e15:.4g} fF at {found['v_peak']:.3g} V peak, from the coil "

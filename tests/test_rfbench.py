@@ -81,8 +81,9 @@ def test_replicas_pair_with_the_gates_they_bias():
     assert walk.replica_of("xcore.gate_rect_2").path == "xcore.xr2.xrep"
     assert walk.replica_of("xcore.bias_clamp_2").path == "xcore.xc2.xrep"
     assert walk.replica_of("xcore.vneg") is None
-    assert walk.sink_vectors() == ["@n.xcore.xc2.xsink.nsg13_lv_nmos[ids]",
-                                   "@n.xcore.xr2.xsink.nsg13_lv_nmos[ids]"]
+    assert walk.sink_vectors() == [
+        ("xcore.xc2.xsink", ["@n.xcore.xc2.xsink.nsg13_lv_nmos[ids]"]),
+        ("xcore.xr2.xsink", ["@n.xcore.xr2.xsink.nsg13_lv_nmos[ids]"])]
     real = core()
     assert len(real.sink_vectors()) == len(real.replicas)
 
@@ -195,8 +196,9 @@ def test_an_extracted_core_starts_as_the_schematic_does():
 
 def test_an_extracted_core_finds_its_sinks_by_their_nets():
     walk, _ = extracted_core()
-    assert walk.sink_vectors() == ["@n.xcore.xsink_7.nsg13_lv_nmos[ids]",
-                                   "@n.xcore.xsink_4.nsg13_lv_nmos[ids]"]
+    assert walk.sink_vectors() == [
+        ("xcore.xc2.xsink", ["@n.xcore.xsink_7.nsg13_lv_nmos[ids]"]),
+        ("xcore.xr2.xsink", ["@n.xcore.xsink_4.nsg13_lv_nmos[ids]"])]
     assert walk.replica_of("xcore.gate_rect_2").path == "xcore.xr2.xrep"
 
 
