@@ -108,25 +108,46 @@ corner:
     signoff sim signoff/bairn.toml pce_m10 --corner tt
 
 The RF rows (`pce_m10`, `pce_0dbm`, `sens_m16`, `clamp_0dbm`) and
-`frontend` are command benches in `bairn/rfbench.py`. Each holds the rail at
-two voltages that bracket the operating point, takes the limiter and monitor
-current from a short run at the same voltages, crosses the core's current
-with the load line, and confirms the crossing within 1 % with a free run of
-the whole front end. The first held run starts every compensation node at
-zero offset from its reference, and a run that is not settled is continued
-from its own end state, at most four times, with the count printed. Settled
-means that every node an offset unit drives, and the core's current, drifts
-by under 2 mV (0.5 %) over the last 200 RF cycles, has a flat or monotone,
-shrinking trend, and has under 5 mV left to go by extrapolation. A continued
-run restarts where the coil's current is continuous. The free run also fails
-if the rail's net current is more than 2 % of the load current, and every RF
-bench prints its power budget and the CPU seconds of each ngspice run. With
-the limiter and monitor as the only load (`clamp_0dbm`), their load is run at
-17 rails across the bracket and crossed on a log scale, and the free run carries the
-100 nF storage capacitor, because the limiter's loop is far slower than the
-run. `frontend` also settles the monitor alone for 100 us from a low flag
-at the lowest rail of its RF run, so a flag that should fall can't pass on
-its starting state.
+`frontend` are command benches, started by `bairn/rfbench.py`: the held
+runs and the slow-node solve are in `bairn/held.py`, the crossing and the
+free run in `bairn/freerun.py`, the reports in `bairn/rfreport.py`, and the
+core is found by `bairn/coremap.py` from its subcircuits' names and ports.
+Each bench holds the rail at two voltages that bracket the operating point,
+takes the limiter and monitor current from a short run at the same
+voltages, crosses the core's current with the load line, and confirms the
+crossing within 1 % with a free run of the whole front end.
+
+The core's slow nodes (`vneg`, `vbn`, `gate_rect_*` and `bias_clamp_*`,
+`held.SLOW_NODES`) are solved, not waited for. The first held rail holds
+each of them with a voltage source and moves each on its own secant
+towards zero mean source current over the last 200 RF cycles, all at
+once, for at most eight runs; it ends when every current is below what
+would move its node 2 mV over those cycles, on the node's capacitance in
+the netlist (capacitors and cap_cmim on the net, and w times l times the
+kit's oxide capacitance for each gate on it). A solve that doesn't end
+there gives no figure. The nodes are then released from their solved
+values, and the run is continued from its own end state, at most four
+times, until it is settled: every slow node, every clamp gate, every stage
+store and the core's current drifts by under 2 mV (0.5 %) over the last
+200 RF cycles, has a flat or monotone, shrinking trend, and has under 5 mV
+left to go by extrapolation. An unsettled run names what failed, with its
+numbers. The later held rail starts from the settled state of the first,
+with every offset kept. A continued run restarts where the coil's current
+is continuous.
+
+The free run also fails if the rail's net current is more than 2 % of the
+load current. Every RF bench prints its power budget, the core's input as
+R_in parallel C_in at 2.45 GHz (from the coil current less the match's
+capacitance at `rf`), each main device's mean drain-to-gate voltage beside
+its replica's source-gate voltage (or `vneg`), the replicas' total current
+read from their sinks' drain currents, `vneg`, `vbn`, and the CPU seconds
+of each ngspice run. With the limiter and monitor as the only load
+(`clamp_0dbm`), their load is run at 17 rails across the bracket and
+crossed on a log scale, and the free run carries the 100 nF storage
+capacitor, because the limiter's loop is far slower than the run.
+`frontend` also settles the monitor alone for 100 us from a low flag at the
+lowest rail of its RF run, so a flag that should fall can't pass on its
+starting state.
 
 ## Rectifier model
 
@@ -182,8 +203,9 @@ is listed in `signoff/pending`.
 extraction from `signoff extract`, with the fingers of each device joined by
 `bairn/fingers.py` (120 fingers into 80 devices), so a held run costs about
 what the schematic does. The RF benches accept such a flat core: they find
-its compensation nodes in `circuits/rectifier_core.sp` and name them as the
-extraction does (`xs1/xoc/tune` becomes `xs1_xoc_tune`). `core_m10` signs off on
+its slow nodes and devices in the schematic (`--schematic`) and name them as
+the extraction does (`xs1/gate_clamp` becomes `xs1_gate_clamp`), and a
+replica's sink by its model and nets. `core_m10` signs off on
 this netlist (the configuration's `extracted` key), which keeps all of
 Magic's capacitance.
 
