@@ -330,7 +330,9 @@ def settle(setup, bench, dbm, load, rail, index, conditions, phase, solve_first=
             return current, end, end_phase, actual
         if continuation == CONTINUATIONS:
             figure(f"continuations_{index}", continuation)
-            named = "; ".join(v.describe() for v in sorted(unsettled, key=lambda v: -v.score))
+            ranked = sorted(unsettled, key=lambda v: -v.score)
+            named = "; ".join(v.describe() for v in ranked[:3])
+            more = f"; and {len(ranked) - 3} more" if len(ranked) > 3 else ""
             raise BenchError(f"held {rail:.4g} V is not settled after {continuation} "
-                             f"continuations: {named}")
+                             f"continuations: {named}{more}")
         conditions, phase = end, end_phase

@@ -282,3 +282,63 @@ nets of every core device for its oxide figure. A held run keeps every
 node of the core in memory, because the restart values are read from them,
 but writes out only the judged nodes, the hold current and the source and
 coil vectors.
+
+Slow nodes of the replica core
+------------------------------
+
+The replica core feeds its bias nodes with nanoamps, so the bench solves
+them in held runs instead of waiting for them (``bairn/held.py``). The first
+``signoff sim`` of ``pce_m10`` at tt on the first-cut sizes held seven
+nodes, with these capacitances on the nets themselves and the held-current
+limits that move a node 2 mV over 200 cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Capacitance
+     - Limit
+   * - ``vneg``
+     - 279.9 fF
+     - 6.86 nA
+   * - ``vbn``
+     - 207.4 fF
+     - 5.08 nA
+   * - ``gate_rect_2`` to ``_4``
+     - 58.65 fF each
+     - 1.44 nA
+   * - ``bias_clamp_3``, ``_4``
+     - 3.97 fF each
+     - 0.097 nA
+
+The gate capacitance is w times l times the oxide capacitance of the kit's
+TOXO (1.9704 nm lv PMOS, 2.2404 nm lv NMOS in ``sg13g2_moslv_parm.lib``,
+times the corner's factor in ``cornerMOSlv.lib``). The kit passes w to PSP
+as the width of all fingers, so ng adds nothing: a 24/0.13 um device gave
+nearly the same C_gg with ng 12 and ng 1 in an operating point (12.6 and 12.3 fF). C_gg of that
+device is about 13 fF against 55 fF from w times l, so the limits of the
+rectifying gates are about four times looser than the gate's real load.
+
+From the guesses (``vbn`` 0.3 V, ``vneg`` -0.25 V, replica gates 0.35 V
+below their stores) every node pushed hundreds of nanoamps: at 0.3 V the
+mirror pulled 1.36 uA from ``vbn`` and each sink about 300 nA from its
+gate. After eight held runs ``vbn`` (92 mV), ``vneg`` and the three
+rectifying gates were within or near their limits, but ``bias_clamp_3``
+and ``_4`` still carried 5.4 and 6.4 nA against 0.097 nA, so the solve
+failed and the row had no figure (298 CPU s). Sixteen runs by hand did not
+end either: run to run, each node's current moves by several nanoamps as
+``vbn`` and the stores move, so a node with a 0.1 nA limit chases that
+scatter. A ``bias_clamp`` net carries only its replica's gate and wiring;
+its DC goes on through 0.5 Mohm into the clamp gate's 0.5 pF, so a held
+current of I would move it about I times 0.66 Mohm over 200 cycles, or
+2 mV at 3 nA. Which capacitance that limit should count is open.
+
+With every limit loosened by hand to let the solve end after two runs, the
+released 0.85 V rail was not settled after four continuations (the clamp
+gates and ``bias_clamp_3`` still rose about 1.5 mV a trend step, 12 to
+14 mV left), and its message named each failure with its numbers. A free
+run of the whole front end from the core's start at 0.87 V printed every
+report: the sinks' drain currents (``@n.<path>.xsink.nsg13_lv_nmos[ids]``,
+saved in the transient) summed to 7.7 nA, ``vneg`` -152 mV, ``vbn`` 95 mV,
+and the core's input 0.92 kohm parallel 237 fF at 0.35 V peak, from the
+coil current less the match's 175.6 fF at ``rf``.
