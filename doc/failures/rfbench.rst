@@ -315,9 +315,10 @@ The gate capacitance is w times l times the oxide capacitance of the kit's
 TOXO (1.9704 nm lv PMOS, 2.2404 nm lv NMOS in ``sg13g2_moslv_parm.lib``,
 times the corner's factor in ``cornerMOSlv.lib``). The kit passes w to PSP
 as the width of all fingers, so ng adds nothing: a 24/0.13 um device gave
-nearly the same C_gg with ng 12 and ng 1 in an operating point (12.6 and 12.3 fF). C_gg of that
-device is about 13 fF against 55 fF from w times l, so the limits of the
-rectifying gates are about four times looser than the gate's real load.
+nearly the same C_gg with ng 12 and ng 1 in an operating point (12.6 and
+12.3 fF). C_gg of that device is about 13 fF against 55 fF from w times l,
+so the limits of the rectifying gates are about four times looser than the
+gate's real load.
 
 From the guesses (``vbn`` 0.3 V, ``vneg`` -0.25 V, replica gates 0.35 V
 below their stores) every node pushed hundreds of nanoamps: at 0.3 V the
