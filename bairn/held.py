@@ -27,8 +27,9 @@ SOLVE_RUNS = 8
 SOLVE_MOVE = 2e-3
 
 # A secant step is capped, because a replica's current is exponential, and
-# the secant is taken on asinh(current / (SECANT_SCALE * limit)); a scale of
-# ten limits is about a replica's bias current, where the exponential bends
+# the secant is taken on asinh(current / (SECANT_SCALE * limit)). Ten limits
+# solved a model replica node, 1 to 20 nA of bias with guesses up to 100 mV
+# either side, in the fewest runs
 STEP_CAP = 0.08
 SECANT_SCALE = 10
 
