@@ -8,6 +8,7 @@ from .rfrun import BenchError
 
 STAGE = "rectifier_stage"
 OFFSET_BIAS = "offset_bias"
+NEGATIVE_BIAS = "negative_bias"
 
 # Each replica's output port, and the port whose voltage its offset is taken from
 REPLICAS = {"rect_replica": ("gate", "upper"), "clamp_replica": ("bias", "node")}

@@ -7,12 +7,24 @@ from . import coremap, measure, netlist
 from .rfrun import (CYCLES, MAX_STEP, PERIOD, BenchError, figure, ic_line, match_losses,
                     coil_current, phase_after, restart_mismatch, rf_tran, run, say, source)
 
-# Core-level nets held by sources and solved in the first held run
-SLOW_NODES = ("vneg", "vbn", "gate_rect_*", "bias_clamp_*")
+# Core-level nets held by sources and solved in the first held run. A clamp
+# replica's output carries only a few femtofarads of its own, so it follows
+# its replica in tens of nanoseconds and is not held; its gate follows it
+# through the gate resistor.
+SLOW_NODES = ("vneg", "vbn", "gate_rect_*")
 
-# Start guesses: fixed ones by name, and replica gates this far below their stage
-FIXED_GUESSES = {"vneg": -0.25, "vbn": 0.3}
+# Start guesses: fixed ones by name, and replica outputs this far below their stage
+FIXED_GUESSES = {"vneg": -0.4, "vbn": 0.15, "vbn_neg": -0.25}
 OFFSET_GUESS = 0.35
+
+# Nets inside the offset generator and calibrator, as fractions of vneg and
+# vbn. Their pumped nodes have no DC path, so without a start value the
+# operating point fails at ss_cold and the run starts with the stores empty.
+BIAS_GUESSES = {"gen_1": ("vneg", 0.125), "step_1": ("vneg", 0.25),
+                "gen_2": ("vneg", 0.375), "step_2": ("vneg", 0.5),
+                "gen_3": ("vneg", 0.625), "step_3": ("vneg", 0.75),
+                "gen_4": ("vneg", 0.875),
+                "cal_1": ("vbn", 0.25), "step_cal": ("vbn", 0.5), "cal_2": ("vbn", 0.75)}
 
 # The second point of the solve moves each node this far down. A replica
 # gate then sits over-compensated, where its replica pulls it back
@@ -128,15 +140,35 @@ def core_start(core, rail):
             if net not in clamp_gates:
                 conditions[net] = conditions[stage.nets["node"]]
 
-    # Slow nodes at their guesses
-    for net in core.matching(SLOW_NODES):
+    # Slow nodes and replica outputs at their guesses
+    for net in core.matching(SLOW_NODES + ("bias_clamp_*", "vbn_neg")):
         conditions[net] = guess(core, net, conditions)
     for gate, bias in core.clamp_gates():
         conditions[gate] = value(conditions, bias, core)
+
+    # A replica's inner nets at its reference, and its sink's foot at the return
     for replica in core.replicas:
         reference = replica.nets[coremap.REPLICAS[replica.subcircuit][1]]
         for net in core.inner(replica):
             conditions[net] = value(conditions, reference, core)
+            if core.short(net).endswith(".foot"):
+                conditions[net] = value(conditions, replica.nets["return"], core)
+
+    # Every other net of the bias blocks
+    for instance in core.instances:
+        if instance.subcircuit not in (coremap.OFFSET_BIAS, coremap.NEGATIVE_BIAS):
+            continue
+        for net in core.inner(instance):
+            name = core.short(net).rsplit(".", 1)[-1]
+            if name in BIAS_GUESSES:
+                reference, share = BIAS_GUESSES[name]
+                conditions[net] = share * FIXED_GUESSES[reference]
+            elif name == "pmirror":
+                conditions[net] = 0.7 * rail
+            elif name == "nfoot":
+                conditions[net] = FIXED_GUESSES["vneg"]
+            else:
+                conditions[net] = 0.0
     return conditions
 
 

@@ -23,54 +23,41 @@ Cw3 gate_clamp vss 2f $ wire estimate
 
 * Replica of a rectifying device
 * The replica sits in its main device's n-well and passes the mirror's
-* current, so its source-gate voltage is the offset.
-.subckt rect_replica upper gate vbn vss
-Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=4u    $ about 80 mV under the main device's threshold at 5 to 15 nA, at every corner
+* current, so its source-gate voltage is the offset. The sink returns to
+* vss, or to vneg in stage 1, whose gates sit below vss.
+.subckt rect_replica upper gate vbn return vss
+Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=4u    $ about 80 mV under the main device's threshold at 2 to 15 nA, at every corner
 Xsink gate vbn foot vss sg13_lv_nmos w=1u l=2u         $ mirror output, one to one, L long for matching
-Xdeg foot vss vss rhigh w=0.5u l=4400u b=0       $ 12 MOhm, so the sink grows with the log of the mirror current above 2 nA
+Xdeg foot return vss rhigh w=0.5u l=4400u b=0    $ 12 MOhm, so the sink grows with the log of the mirror current above 2 nA
 Cw1 gate vss 2f $ wire estimate
 .ends rect_replica
 
 * Replica of a clamp device
 * The replica is fed from the node's RC mean, whose resistor carries only
 * the replica's current.
-.subckt clamp_replica node lower upper bias vbn vss
+.subckt clamp_replica node lower upper bias vbn return vss
 Xrm node mean vss rhigh w=0.5u l=400u b=0        $ about 1 MOhm, 5 mV drop at 5 nA
 Xcm mean lower cap_cmim w=8u l=8u                $ 100 fF, 100 ns with the resistor
 Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=4u
 Xsink bias vbn foot vss sg13_lv_nmos w=1u l=2u
-Xdeg foot vss vss rhigh w=0.5u l=4400u b=0
+Xdeg foot return vss rhigh w=0.5u l=4400u b=0
 Cw1 bias vss 2f $ wire estimate
 Cw2 mean vss 2f $ wire estimate
 .ends clamp_replica
 
-* Bias of stage 1
-* Stage 1's gates sit below vss, so their replicas sink into vneg. A copy of
-* the mirror current, taken through the rail, sets their current, which the
-* generator returns. The copy's devices are hv, because they see the whole
-* rail from gate to drain.
-.subckt negative_bias b1 node_1 rail gate_rect_1 bias_clamp_1 vbn vneg vss
+* Mirror copy for stage 1
+* Stage 1's replicas sink into vneg, so a copy of the mirror current, taken
+* through the rail, sets a mirror input referred to vneg. The copy's PMOS
+* are hv, because they see the whole rail from gate to drain.
+.subckt negative_bias rail vbn vneg vbn_neg vss
 Xtake pmirror vbn foot vss sg13_lv_nmos w=1u l=2u    $ one more mirror output, as in each replica
 Xdeg foot vss vss rhigh w=0.5u l=4400u b=0
 Xpin pmirror pmirror rail rail sg13_hv_pmos w=1u l=2u
-Xpout nmirror pmirror rail rail sg13_hv_pmos w=1u l=2u
-Xnin nmirror nmirror vneg vss sg13_lv_nmos w=1u l=2u $ mirror input referred to vneg
-
-* rectifying replica
-Xrr gate_rect_1 gate_rect_1 b1 b1 sg13_lv_pmos w=0.15u l=4u
-Xsr gate_rect_1 nmirror vneg vss sg13_lv_nmos w=1u l=2u
-
-* clamp replica on the node's RC mean
-Xrm node_1 mean vss rhigh w=0.5u l=400u b=0
-Xcm mean vss cap_cmim w=8u l=8u
-Xrc bias_clamp_1 bias_clamp_1 mean b1 sg13_lv_pmos w=0.15u l=4u
-Xsc bias_clamp_1 nmirror vneg vss sg13_lv_nmos w=1u l=2u
-
-Cw1 gate_rect_1 vss 2f $ wire estimate
-Cw2 bias_clamp_1 vss 2f $ wire estimate
-Cw3 nmirror vss 2f $ wire estimate
-Cw4 pmirror vss 2f $ wire estimate
-Cw5 mean vss 2f $ wire estimate
+Xpout vbn_neg pmirror rail rail sg13_hv_pmos w=1u l=2u
+Xnin vbn_neg vbn_neg nfoot vss sg13_lv_nmos w=1u l=2u $ mirror input referred to vneg, degenerated as the sinks are
+Xndeg nfoot vneg vss rhigh w=0.5u l=4400u b=0
+Cw1 pmirror vss 2f $ wire estimate
+Cw2 vbn_neg vss 5f $ wire estimate, runs to stage 1
 .ends negative_bias
 
 * Offset generator and calibrator
@@ -128,13 +115,15 @@ Xs1 rf vss b1 node_1 gate_rect_1 bias_clamp_1 vss rectifier_stage
 Xs2 rf b1 b2 node_2 gate_rect_2 bias_clamp_2 vss rectifier_stage
 Xs3 rf b2 b3 node_3 gate_rect_3 bias_clamp_3 vss rectifier_stage
 Xs4 rf b3 rail node_4 gate_rect_4 bias_clamp_4 vss rectifier_stage
-Xr2 b2 gate_rect_2 vbn vss rect_replica
-Xr3 b3 gate_rect_3 vbn vss rect_replica
-Xr4 rail gate_rect_4 vbn vss rect_replica
-Xc2 node_2 b1 b2 bias_clamp_2 vbn vss clamp_replica
-Xc3 node_3 b2 b3 bias_clamp_3 vbn vss clamp_replica
-Xc4 node_4 b3 rail bias_clamp_4 vbn vss clamp_replica
-Xn1 b1 node_1 rail gate_rect_1 bias_clamp_1 vbn vneg vss negative_bias
+Xr1 b1 gate_rect_1 vbn_neg vneg vss rect_replica
+Xr2 b2 gate_rect_2 vbn vss vss rect_replica
+Xr3 b3 gate_rect_3 vbn vss vss rect_replica
+Xr4 rail gate_rect_4 vbn vss vss rect_replica
+Xc1 node_1 vss b1 bias_clamp_1 vbn_neg vneg vss clamp_replica
+Xc2 node_2 b1 b2 bias_clamp_2 vbn vss vss clamp_replica
+Xc3 node_3 b2 b3 bias_clamp_3 vbn vss vss clamp_replica
+Xc4 node_4 b3 rail bias_clamp_4 vbn vss vss clamp_replica
+Xn1 rail vbn vneg vbn_neg vss negative_bias
 Xbias rf vneg vbn vss offset_bias
 Cw1 rf vss 20f $ wire estimate, rf trunk
 .ends rectifier_core

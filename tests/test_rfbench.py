@@ -31,12 +31,12 @@ def test_stages_chain_from_vss_whatever_their_order():
 def test_slow_nodes_are_the_core_level_nets_of_the_patterns():
     walk = core(SMALL)
     assert short_names(walk, walk.matching(held.SLOW_NODES)) == [
-        "bias_clamp_2", "gate_rect_2", "vbn", "vneg"]
+        "gate_rect_2", "vbn", "vneg"]
     real = core()
     found = short_names(real, real.matching(held.SLOW_NODES))
     assert {"vneg", "vbn"} <= set(found)
     assert any(n.startswith("gate_rect_") for n in found)
-    assert any(n.startswith("bias_clamp_") for n in found)
+    assert not any(n.startswith("bias_clamp_") for n in found)
     assert not any("." in n for n in found)
 
 
@@ -91,7 +91,7 @@ def test_replicas_pair_with_the_gates_they_bias():
 def test_judged_nets_are_slow_nodes_clamp_gates_and_stores():
     walk = core(SMALL)
     assert short_names(walk, held.judged(walk)) == [
-        "b1", "bias_clamp_2", "gate_rect_2", "vbn", "vneg", "xs1.gate_clamp", "xs2.gate_clamp"]
+        "b1", "gate_rect_2", "vbn", "vneg", "xs1.gate_clamp", "xs2.gate_clamp"]
 
 
 def test_node_capacitance_counts_caps_and_gates():
@@ -114,9 +114,10 @@ def test_core_starts_on_an_even_split_with_its_guesses():
     expected = {
         "xcore.b1": 0.5, "rail": 1.0, "xcore.node_1": 0.05, "xcore.node_2": 0.55,
         "xcore.gate_rect_2": 1.0 - 0.35, "xcore.bias_clamp_2": 0.75 - 0.35,
-        "xcore.vneg": -0.25, "xcore.vbn": 0.3,
-        "xcore.xs1.gate_clamp": -0.25, "xcore.xs2.gate_clamp": 0.75 - 0.35,
+        "xcore.vneg": -0.4, "xcore.vbn": 0.15,
+        "xcore.xs1.gate_clamp": -0.4, "xcore.xs2.gate_clamp": 0.75 - 0.35,
         "xcore.xs1.tap": 0.05, "xcore.xs2.tap": 0.55, "xcore.xc2.mean": 0.55,
+        "xcore.xbias.gen": 0.0, "xcore.xbias.cal": 0.0,
     }
     assert start == pytest.approx(expected)
 

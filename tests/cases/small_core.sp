@@ -12,17 +12,17 @@ Xrt node tap vss rhigh w=0.5u l=50u b=0
 Cw1 tap vss 1f
 .ends rectifier_stage
 
-.subckt rect_replica upper gate vbn vss
+.subckt rect_replica upper gate vbn return vss
 Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=0.75u
-Xsink gate vbn vss vss sg13_lv_nmos w=0.5u l=2u
+Xsink gate vbn return vss sg13_lv_nmos w=0.5u l=2u
 Cw1 gate vss 2f
 .ends rect_replica
 
-.subckt clamp_replica node lower upper bias vbn vss
+.subckt clamp_replica node lower upper bias vbn return vss
 Xrm node mean vss rhigh w=0.5u l=400u b=0
 Xcm mean lower cap_cmim w=8u l=8u
 Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=0.75u
-Xsink bias vbn vss vss sg13_lv_nmos w=0.5u l=2u
+Xsink bias vbn return vss sg13_lv_nmos w=0.5u l=2u
 .ends clamp_replica
 
 .subckt offset_bias rf vneg vbn vss
@@ -40,8 +40,8 @@ Xdl vss vbn vneg vss sg13_lv_nmos w=0.15u l=10u
 .subckt rectifier_core rf rail vss
 Xs2 rf b1 rail node_2 gate_rect_2 bias_clamp_2 vss rectifier_stage
 Xs1 rf vss b1 node_1 vneg vneg vss rectifier_stage
-Xr2 rail gate_rect_2 vbn vss rect_replica
-Xc2 node_2 b1 rail bias_clamp_2 vbn vss clamp_replica
+Xr2 rail gate_rect_2 vbn vss vss rect_replica
+Xc2 node_2 b1 rail bias_clamp_2 vbn vss vss clamp_replica
 Xbias rf vneg vbn vss offset_bias
 Cw1 rf vss 10f
 .ends rectifier_core
