@@ -95,7 +95,7 @@ def crossing(setup, bench, dbm, load, bracket):
             start = held.shift_state(core_map, states[-1], rails[-1], rail)
             phase = phases[-1]
         else:
-            start, phase = held.core_start(core_map, rail), 0.0
+            start, phase = held.core_start(core_map, rail, dbm), 0.0
         current, state, phase, measured = held.settle(setup, bench, dbm, load, rail, len(rails),
                                                       start, phase, solve_first=not states)
         rails.append(rail)
@@ -161,7 +161,7 @@ def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=N
     shunt capacitance at rf."""
     core = coremap.find(setup, "xfrontend.xcore", "xfrontend.rf", "rail")
     if start is None:
-        conditions = held.core_start(core, rail)
+        conditions = held.core_start(core, rail, dbm)
     else:
         conditions = {net if net == "rail" else f"xfrontend.{net}": value
                       for net, value in start.items()}

@@ -3,18 +3,20 @@
 import fnmatch
 import math
 
+import numpy as np
+
 from . import coremap, measure, netlist
 from .rfrun import (CYCLES, MAX_STEP, PERIOD, BenchError, figure, ic_line, match_losses,
                     coil_current, phase_after, restart_mismatch, rf_tran, run, say, source)
 
-# Core-level nets held by sources and solved in the first held run. A clamp
-# replica's output carries only a few femtofarads of its own, so it follows
-# its replica in tens of nanoseconds and is not held; its gate follows it
-# through the gate resistor.
-SLOW_NODES = ("vneg", "vbn", "gate_rect_*")
+# Core-level nets held by sources and solved in the first held run
+SLOW_NODES = ("vneg", "vbn", "gate_rect_*", "bias_clamp_*")
 
-# Start guesses: fixed ones by name, and replica outputs this far below their stage
-FIXED_GUESSES = {"vneg": -0.4, "vbn": 0.15, "vbn_neg": -0.25}
+# Start guesses: the bias nets against available power in dBm, interpolated,
+# and replica outputs this far below their stage
+POWER_GUESSES = {"vneg": {-16: -0.33, -10: -0.35, 0: -0.6},
+                 "vbn": {-16: 0.11, -10: 0.13, 0: 0.26},
+                 "vbn_neg": {-16: -0.2, -10: -0.2, 0: -0.35}}
 OFFSET_GUESS = 0.35
 
 # Nets inside the offset generator and calibrator, as fractions of vneg and
@@ -34,9 +36,11 @@ BIAS_GUESSES = {"gen_1": ("vneg", 0.125), "step_1": ("vneg", 0.25),
 SECOND_POINT = {"vneg": -0.03, "vbn": -0.03, "gate_rect_*": -0.03, "bias_clamp_*": -0.03}
 
 # Held runs of the solve, and the move over the judged window that a node's
-# held current must stay below
+# held current must stay below. The move is a quarter of the 2 mV that the
+# released run is judged by, because a node solved to 2 mV still drifts
+# that far each run once released, and its trend is then judged as slowing
 SOLVE_RUNS = 8
-SOLVE_MOVE = 2e-3
+SOLVE_MOVE = 0.5e-3
 
 # A secant step is capped, because a replica's current is exponential, and
 # the secant is taken on asinh(current / (SECANT_SCALE * limit)). Ten limits
@@ -123,7 +127,15 @@ def second_point(name):
 
 # Starting state
 
-def core_start(core, rail):
+def power_guess(name, dbm):
+    """The start guess of a bias net at the available power, in V."""
+    table = sorted(POWER_GUESSES[name].items())
+    powers = [p for p, _ in table]
+    volts = [v for _, v in table]
+    return float(np.interp(dbm, powers, volts))
+
+
+def core_start(core, rail, dbm):
     """Stages on an even split of the rail, every slow node at its guess, each
     clamp gate at its bias and each replica's inner net at its reference."""
     conditions = {}
@@ -141,8 +153,8 @@ def core_start(core, rail):
                 conditions[net] = conditions[stage.nets["node"]]
 
     # Slow nodes and replica outputs at their guesses
-    for net in core.matching(SLOW_NODES + ("bias_clamp_*", "vbn_neg")):
-        conditions[net] = guess(core, net, conditions)
+    for net in core.matching(SLOW_NODES + ("vbn_neg",)):
+        conditions[net] = guess(core, net, conditions, dbm)
     for gate, bias in core.clamp_gates():
         conditions[gate] = value(conditions, bias, core)
 
@@ -162,20 +174,20 @@ def core_start(core, rail):
             name = core.short(net).rsplit(".", 1)[-1]
             if name in BIAS_GUESSES:
                 reference, share = BIAS_GUESSES[name]
-                conditions[net] = share * FIXED_GUESSES[reference]
+                conditions[net] = share * power_guess(reference, dbm)
             elif name == "pmirror":
                 conditions[net] = 0.7 * rail
             elif name == "nfoot":
-                conditions[net] = FIXED_GUESSES["vneg"]
+                conditions[net] = power_guess("vneg", dbm)
             else:
                 conditions[net] = 0.0
     return conditions
 
 
-def guess(core, net, conditions):
+def guess(core, net, conditions, dbm):
     name = core.short(net)
-    if name in FIXED_GUESSES:
-        return FIXED_GUESSES[name]
+    if name in POWER_GUESSES:
+        return power_guess(name, dbm)
     for stage in core.stages:
         lower = value(conditions, stage.nets["lower"], core)
         upper = value(conditions, stage.nets["upper"], core)
@@ -184,7 +196,7 @@ def guess(core, net, conditions):
         if stage.nets["bias_clamp"] == net:
             return (lower + upper) / 2 - OFFSET_GUESS
     raise BenchError(f"slow node {name} has no start guess: it is no stage's gate_rect "
-                     f"or bias_clamp and not in {sorted(FIXED_GUESSES)}")
+                     f"or bias_clamp and not in {sorted(POWER_GUESSES)}")
 
 
 def value(conditions, net, core):
@@ -278,7 +290,10 @@ def limits(setup, core, nets):
     oxide = setup.oxide()
     found = {}
     for net in nets:
+        # A clamp bias moves with the clamp gate that it feeds through the gate resistor
         capacitance = core.capacitance(net, density, oxide)
+        capacitance += sum(core.capacitance(gate, density, oxide)
+                           for gate, bias in core.clamp_gates() if bias == net)
         if capacitance <= 0:
             raise BenchError(f"slow node {core.label(net)} has no capacitance in the netlist")
         found[net] = capacitance * SOLVE_MOVE / (CYCLES * PERIOD)

@@ -206,7 +206,7 @@ def core_alone(setup):
         f"{load / 1e3:.3g} kohm takes {100 * share:.3g} % of the available power")
     core = coremap.find(setup, "xcore", "rf", "rail")
     current, _, _, _ = held.settle(setup, "core_m10", dbm, load, rail, 0,
-                                   held.core_start(core, rail), 0.0)
+                                   held.core_start(core, rail, dbm), 0.0)
     figure("core_ua", current * 1e6)
 
 

@@ -31,12 +31,12 @@ def test_stages_chain_from_vss_whatever_their_order():
 def test_slow_nodes_are_the_core_level_nets_of_the_patterns():
     walk = core(SMALL)
     assert short_names(walk, walk.matching(held.SLOW_NODES)) == [
-        "gate_rect_2", "vbn", "vneg"]
+        "bias_clamp_2", "gate_rect_2", "vbn", "vneg"]
     real = core()
     found = short_names(real, real.matching(held.SLOW_NODES))
     assert {"vneg", "vbn"} <= set(found)
     assert any(n.startswith("gate_rect_") for n in found)
-    assert not any(n.startswith("bias_clamp_") for n in found)
+    assert any(n.startswith("bias_clamp_") for n in found)
     assert not any("." in n for n in found)
 
 
@@ -91,7 +91,7 @@ def test_replicas_pair_with_the_gates_they_bias():
 def test_judged_nets_are_slow_nodes_clamp_gates_and_stores():
     walk = core(SMALL)
     assert short_names(walk, held.judged(walk)) == [
-        "b1", "gate_rect_2", "vbn", "vneg", "xs1.gate_clamp", "xs2.gate_clamp"]
+        "b1", "bias_clamp_2", "gate_rect_2", "vbn", "vneg", "xs1.gate_clamp", "xs2.gate_clamp"]
 
 
 def test_node_capacitance_counts_caps_and_gates():
@@ -110,21 +110,29 @@ def test_node_capacitance_counts_caps_and_gates():
 
 def test_core_starts_on_an_even_split_with_its_guesses():
     walk = core(SMALL)
-    start = held.core_start(walk, 1.0)
+    start = held.core_start(walk, 1.0, -10)
     expected = {
         "xcore.b1": 0.5, "rail": 1.0, "xcore.node_1": 0.05, "xcore.node_2": 0.55,
         "xcore.gate_rect_2": 1.0 - 0.35, "xcore.bias_clamp_2": 0.75 - 0.35,
-        "xcore.vneg": -0.4, "xcore.vbn": 0.15,
-        "xcore.xs1.gate_clamp": -0.4, "xcore.xs2.gate_clamp": 0.75 - 0.35,
+        "xcore.vneg": -0.35, "xcore.vbn": 0.13,
+        "xcore.xs1.gate_clamp": -0.35, "xcore.xs2.gate_clamp": 0.75 - 0.35,
         "xcore.xs1.tap": 0.05, "xcore.xs2.tap": 0.55, "xcore.xc2.mean": 0.55,
         "xcore.xbias.gen": 0.0, "xcore.xbias.cal": 0.0,
     }
     assert start == pytest.approx(expected)
 
 
+def test_bias_guesses_follow_the_power():
+    assert held.power_guess("vneg", -10) == pytest.approx(-0.35)
+    assert held.power_guess("vneg", -5) == pytest.approx(-0.475)
+    assert held.power_guess("vbn", -13) == pytest.approx(0.12)
+    assert held.power_guess("vbn", 10) == pytest.approx(0.26)
+    assert held.power_guess("vbn", -30) == pytest.approx(0.11)
+
+
 def test_every_slow_node_of_the_real_core_has_a_guess():
     walk = core()
-    start = held.core_start(walk, 1.2)
+    start = held.core_start(walk, 1.2, -10)
     assert set(walk.matching(held.SLOW_NODES)) <= set(start)
     assert [start[s.nets["upper"]] for s in walk.stages] == pytest.approx(
         [1.2 * (i + 1) / len(walk.stages) for i in range(len(walk.stages))])
@@ -138,7 +146,7 @@ def test_a_slow_node_without_a_guess_fails():
                                                    "Cx bias_clamp_9 vss 1f")),
                         "xcore", "rf", "rail")
     with pytest.raises(BenchError, match="bias_clamp_9 has no start guess"):
-        held.core_start(walk, 1.0)
+        held.core_start(walk, 1.0, -10)
 
 
 def test_shifted_state_keeps_every_offset():
@@ -190,8 +198,8 @@ def test_an_extracted_core_is_judged_on_its_own_net_names():
 
 def test_an_extracted_core_starts_as_the_schematic_does():
     walk, _ = extracted_core()
-    flat_start = held.core_start(walk, 1.0)
-    for net, value in held.core_start(core(SMALL), 1.0).items():
+    flat_start = held.core_start(walk, 1.0, -10)
+    for net, value in held.core_start(core(SMALL), 1.0, -10).items():
         assert flat_start[netlist.flat_name(net, "xcore")] == pytest.approx(value)
 
 
