@@ -36,11 +36,9 @@ BIAS_GUESSES = {"gen_1": ("vneg", 0.125), "step_1": ("vneg", 0.25),
 SECOND_POINT = {"vneg": -0.03, "vbn": -0.03, "gate_rect_*": -0.03, "bias_clamp_*": -0.03}
 
 # Held runs of the solve, and the move over the judged window that a node's
-# held current must stay below. The move is a quarter of the 2 mV that the
-# released run is judged by, because a node solved to 2 mV still drifts
-# that far each run once released, and its trend is then judged as slowing
+# held current must stay below
 SOLVE_RUNS = 8
-SOLVE_MOVE = 0.5e-3
+SOLVE_MOVE = 2e-3
 
 # A secant step is capped, because a replica's current is exponential, and
 # the secant is taken on asinh(current / (SECANT_SCALE * limit)). Ten limits

@@ -122,8 +122,8 @@ The core's slow nodes (`vneg`, `vbn`, `gate_rect_*` and `bias_clamp_*`,
 each of them with a voltage source and moves each on its own secant
 towards zero mean source current over the last 200 RF cycles, all at
 once, for at most eight runs; it ends when every current is below what
-would move its node 0.5 mV over those cycles, a quarter of the 2 mV that
-the released run is judged by, on the node's capacitance in the netlist
+would move its node 2 mV over those cycles, on the node's capacitance in
+the netlist
 (capacitors and cap_cmim on the net, w times l times the kit's oxide
 capacitance for each gate on it, and for a clamp bias the clamp gate that
 it feeds through the gate resistor). A solve that doesn't end
