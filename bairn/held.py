@@ -9,8 +9,11 @@ from . import coremap, measure, netlist
 from .rfrun import (CYCLES, MAX_STEP, PERIOD, BenchError, figure, ic_line, match_losses,
                     coil_current, phase_after, restart_mismatch, rf_tran, run, say, source)
 
-# Core-level nets held by sources and solved in the first held run
-SLOW_NODES = ("vneg", "vbn", "gate_rect_*", "bias_clamp_*")
+# Core-level nets held by sources and solved in the first held run. vneg is
+# not held: it carries only 20 fF against the generator's and dummy load's
+# currents, so it follows them within a run, and its steep current can't be
+# solved to the few hundred picoamps that 2 mV on 20 fF allows.
+SLOW_NODES = ("vbn", "gate_rect_*", "bias_clamp_*")
 
 # Start guesses: the bias nets against available power in dBm, interpolated,
 # and replica outputs this far below their stage
@@ -33,7 +36,7 @@ BIAS_GUESSES = {"gen_1": ("vneg", 0.125), "step_1": ("vneg", 0.25),
 # exponentially fast and not only at its bias current; vbn moves down with
 # them, so the weaker sinks push the gates the same way and their secants
 # don't fight
-SECOND_POINT = {"vneg": -0.03, "vbn": -0.03, "gate_rect_*": -0.03, "bias_clamp_*": -0.03}
+SECOND_POINT = {"vbn": -0.03, "gate_rect_*": -0.03, "bias_clamp_*": -0.03}
 
 # Held runs of the solve, and the move over the judged window that a node's
 # held current must stay below
@@ -151,7 +154,7 @@ def core_start(core, rail, dbm):
                 conditions[net] = conditions[stage.nets["node"]]
 
     # Slow nodes and replica outputs at their guesses
-    for net in core.matching(SLOW_NODES + ("vbn_neg",)):
+    for net in core.matching(SLOW_NODES + ("vneg", "vbn_neg")):
         conditions[net] = guess(core, net, conditions, dbm)
     for gate, bias in core.clamp_gates():
         conditions[gate] = value(conditions, bias, core)
@@ -248,7 +251,7 @@ def shift_state(core, state, old_rail, new_rail):
 
 def judged(core):
     """Every net that a released run is judged on."""
-    nets = set(core.matching(SLOW_NODES)) | {gate for gate, _ in core.clamp_gates()}
+    nets = set(core.matching(SLOW_NODES + ("vneg",))) | {gate for gate, _ in core.clamp_gates()}
     nets |= set(core.stores())
     return sorted(nets - netlist.GLOBAL_NETS)
 

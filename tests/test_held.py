@@ -93,9 +93,10 @@ def test_a_secant_step_is_capped():
 
 
 def test_second_points_start_over_compensated():
-    assert held.second_point("vneg") < 0
     assert held.second_point("vbn") < 0
     assert held.second_point("gate_rect_3") < 0
     assert held.second_point("bias_clamp_4") < 0
     with pytest.raises(held.BenchError, match="no second point"):
         held.second_point("node_1")
+    with pytest.raises(held.BenchError, match="no second point"):
+        held.second_point("vneg")

@@ -31,10 +31,10 @@ def test_stages_chain_from_vss_whatever_their_order():
 def test_slow_nodes_are_the_core_level_nets_of_the_patterns():
     walk = core(SMALL)
     assert short_names(walk, walk.matching(held.SLOW_NODES)) == [
-        "bias_clamp_2", "gate_rect_2", "vbn", "vneg"]
+        "bias_clamp_2", "gate_rect_2", "vbn"]
     real = core()
     found = short_names(real, real.matching(held.SLOW_NODES))
-    assert {"vneg", "vbn"} <= set(found)
+    assert "vbn" in found and "vneg" not in found
     assert any(n.startswith("gate_rect_") for n in found)
     assert any(n.startswith("bias_clamp_") for n in found)
     assert not any("." in n for n in found)

@@ -117,8 +117,10 @@ takes the limiter and monitor current from a short run at the same
 voltages, crosses the core's current with the load line, and confirms the
 crossing within 1 % with a free run of the whole front end.
 
-The core's slow nodes (`vneg`, `vbn`, `gate_rect_*` and `bias_clamp_*`,
-`held.SLOW_NODES`) are solved, not waited for. The first held rail holds
+The core's slow nodes (`vbn`, `gate_rect_*` and `bias_clamp_*`,
+`held.SLOW_NODES`) are solved, not waited for. `vneg` carries only 20 fF
+against the generator's current and follows it within a run, so it is
+started from a guess and judged, but not held. The first held rail holds
 each of them with a voltage source and moves each on its own secant
 towards zero mean source current over the last 200 RF cycles, all at
 once, for at most eight runs; it ends when every current is below what
@@ -130,7 +132,7 @@ it feeds through the gate resistor). A solve that doesn't end
 there gives no figure. The nodes are then released from their solved
 values, and the run is continued from its own end state, at most four
 times, until it is settled: every slow node, every clamp gate, every stage
-store and the core's current drifts by under 2 mV (0.5 %) over the last
+store, `vneg` and the core's current drifts by under 2 mV (0.5 %) over the last
 200 RF cycles, has a flat or monotone, shrinking trend, and has under 5 mV
 left to go by extrapolation. An unsettled run names what failed, with its
 numbers. The later held rail starts from the settled state of the first,
