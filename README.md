@@ -3,41 +3,44 @@
 Bairn is a 2.45 GHz RF energy-harvesting front end on IHP SG13G2 for a
 battery-free wearable patch. It turns the signal at a 50 Ω port into a storage
 rail of 1.0 to 2.0 V and a power-good flag that the patch's sensor logic can
-trust. The rectifier is a four-stage PMOS Dickson chain whose gate bias comes
-from auxiliary rectifiers beside each device (self-calibrated threshold
-compensation). A coil L-match, a shunt limiter, a nanowatt reference and a
+trust. The rectifier is a four-stage PMOS Dickson chain. Each main device's
+gate bias comes from a narrow replica of it, whose bias current two
+auxiliary rectifiers set: a calibrator that drives the replicas' mirror,
+and an offset generator that pumps a rail below vss for stage 1 (the
+self-calibrated threshold compensation). A coil L-match, a shunt limiter, a nanowatt reference and a
 hysteretic power-good comparator complete it. The datasheet,
 [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, the application
 circuit, the operating modes, every figure and the curves.
 
 ```
- 50 Ω port ──pad──┬── coil 14 nH, Q 20 ──┬── rf ──┬── rectifier_core ─────────────┬── rail ──┬── limiter
-                  │                       │        │  4 lv PMOS stages, each main  │  100 nF  ├── reference ── vref, nbias
-               150 fF                   30 fF      │  device with its own offset   │ external ├── pgood ── pgood
-              (pad, ESD)           (coil, wires)   │  generator, calibrator and    │          │   (rhigh divider, hysteresis)
-                                                   │  dummy load                   │          └── 20 pF cap_cmim
-                                                   └───────────────────────────────┘
+ 50 Ω port ──pad──┬── coil 11.7 nH, Q 20 ──┬── rf ──┬── rectifier_core ──────────────┬── rail ──┬── limiter
+                  │                         │        │  4 lv PMOS stages, each main   │  100 nF  ├── reference ── vref, nbias
+               150 fF              20 fF cap_cmim    │  device biased by its own      │ external ├── pgood ── pgood
+              (pad, ESD)           and 30 fF wires   │  replica; offset generator     │          │   (rhigh divider, hysteresis)
+                                                     │  (vneg), calibrator (vbn)      │          └── 20 pF cap_cmim
+                                                     └────────────────────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bairn.toml` in
-`.ci/run` on a clean clone of commit 141a483, at the three locked corners:
-the transistor rows from the schematic (the threshold rows over 20
-fixed-seed mismatch samples, mean and 3 sigma), the model rows from the
-Verilog-A model against the schematic. No row of this table runs on an
-extracted layout yet; the drawn core's own row is under Layout.
+The rectifier core was rebuilt on replica offsets (`circuits/rectifier_core.sp`)
+and the match completed by a shunt cap. The monitor and limiter rows below
+did not change with it. They come from one `signoff run
+signoff/bairn.toml` in `.ci/run` on a clean clone of commit 141a483 (the
+threshold rows over 20 fixed-seed mismatch samples, mean and 3 sigma,
+schematic). The RF, function and model rows of the replica core come from
+`signoff sim` runs of single benches on this repository's last commits
+(schematic), listed with their state in `signoff/pending`. No row of this
+table runs on an extracted layout; the drawn core is the earlier one (see
+Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| `pce_m10` | 15 % or more | 15.64 % | no figure, unsettled | 12.98 % | open |
-| `pce_m10_stretch` | 20 % or more | 15.64 % | | | stretch, missed |
-| `pce_0dbm` | 20 % or more | 10.21 % | no figure, unsettled | no crossing | open |
-| `vout_m16` | 1.0 V or more | no figure, unsettled | no figure, unsettled | 0.883 V | open |
-| `rail_0dbm` | 2.0 V or less | 1.778 V | 1.833 V | 1.746 V | met |
-| `oxide_0dbm` (own row) | 1.65 V or less | 1.406 V | 1.489 V | 1.322 V | met |
-| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 10.10 uA, 1.00 | | | met |
-| `function_charge`, `function_flag` | 0 uA, 0.9 | 10.10 uA, 1.00 | no figure, unsettled | 2.68 uA, 1.00 | open |
+| `pce_m10` | 15 % or more | no figure, solve open | no figure, unsettled | no figure, solve open | open |
+| `pce_0dbm` | 20 % or more | no figure, solve open | not run | not run | open |
+| `vout_m16` | 1.0 V or more | no figure, unsettled | not run | not run | open |
+| `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, solve open | not run | not run | open |
+| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 8.54 uA, 1.00 | | | met |
 | `iq` | 300 nA or less | 124.1 nA | | | met |
 | `pg_rise` | 1.1 to 1.5 V | 1.276 to 1.367 V | 1.356 to 1.447 V | 1.184 to 1.274 V | met |
 | `pg_hyst` | 40 to 100 mV | 75 to 78 mV | 81 to 84 mV | 68 to 71 mV | met |
@@ -49,24 +52,25 @@ extracted layout yet; the drawn core's own row is under Layout.
 | `limiter_leak` (own row) | 10 uA or less | 0.008 uA | 0.003 uA | 0.021 uA | met |
 | `limiter_clamp` (own row) | 1.97 V or less | 1.847 V | 1.868 V | 1.892 V | met |
 | `ref_drift` | 150 ppm/C or less | 206 ppm/C | 206 ppm/C | 207 ppm/C | stretch, missed |
-| `model_agreement` | 15 % or less | 1.2 % | no figure, unsettled | 3.3 % | open |
-| `model_charge` | 50 ms or less | 7.06 ms | no figure, unsettled | 7.26 ms | open |
+| `model_agreement`, `model_charge` | 15 %, 50 ms | no figure | no figure | no figure | open, the model bench needs `pce_m10` |
 
-At -10 dBm into 50 kohm (tt) the power splits into 2.7 % reflected, 29.3 %
-lost in the coil, and a core efficiency of 23.2 %. `signoff/pending` gives the
-reason for each open row.
+In the held runs of the replica core at -10 dBm and 0.85 V the core gives
+23.7 uA at tt, 18.2 uA at ss_cold and 22.8 uA at ff_hot, against the
+17.3 uA at which 50 kohm takes 15 %. These currents are not figures: the
+solve or the settling of those runs did not end. At -10 dBm and 1.55 V
+(`frontend`, tt) the power splits into 20.7 % reflected, 27.9 % lost in the
+coil and a core efficiency of 26.3 %, with the core's input at 2.5 kohm
+parallel 267 fF.
 
-Rectifier mismatch is outside CI (`make mismatch`, about 110 CPU minutes):
-`pce_m10` at tt over ten fixed-seed samples of the schematic gave 15.53 to
-15.76 % (sigma 0.085 %), every sample above the 15 % limit
-(`doc/failures/rectifier.rst`, Rectifier mismatch).
+Rectifier mismatch (`make mismatch`) was last run on the earlier core and
+not on the replica core.
 
 ## Blocks
 
 | Block | Ports | File |
 |---|---|---|
 | `bairn` | `rf_in rail pgood vss` | `circuits/bairn.sp`, the top with 20 pF of rail decoupling |
-| `lmatch` | `rf_in rf vss` | `circuits/lmatch.sp`, series coil of Q 20 with pad and coil estimates |
+| `lmatch` | `rf_in rf vss` | `circuits/lmatch.sp`, L-match: series coil of Q 20 and a shunt cap_cmim, with pad and coil estimates |
 | `rectifier_core` | `rf rail vss` | `circuits/rectifier_core.sp` |
 | `limiter` | `rail vss` | `circuits/limiter.sp` |
 | `reference` | `rail vref nbias vss` | `circuits/reference.sp` |
@@ -180,7 +184,11 @@ threshold at -10 dBm, with the limiter and monitor on the rail
 
 ## Layout
 
-The rectifier core is drawn by `layout/rectifier_core.tcl` with the kit's Magic
+The product's replica core is not drawn yet. What `layout/` draws is the
+earlier core with per-device offset units, kept with its tools for the
+replica core's drawing.
+
+The earlier rectifier core is drawn by `layout/rectifier_core.tcl` with the kit's Magic
 device generators (`make layout`). `signoff/rectifier_core.toml` finds it DRC
 clean and LVS matched (160 devices), and LVS catches its planted fault. The
 drawn core holds the next core (`layout/rectifier_core.sp`): offset units with
