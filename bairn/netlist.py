@@ -265,38 +265,8 @@ def core_nets(devices, instances, elements, inside):
 
 def cmim_density(header):
     """Area and edge capacitance of cap_cmim (F/um^2, F/um) at the header's corner."""
-    header = Path(header)
-    if not header.is_file():
-        raise MeasureError(f"{header}: model header is missing")
-    library = None
-    for line in header.read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0].lower() == ".lib" and Path(fields[1]).name.lower() == "cornercap.lib":
-            library = (Path(fields[1]), fields[2].lower())
-    if library is None:
-        raise MeasureError(f"{header}: no .lib line for cornerCAP.lib")
-    path, section = library
-    if not path.is_file():
-        raise MeasureError(f"{path}: capacitor corner library is missing")
-
-    # Read the corner's area parameter
-    area = None
-    inside = False
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        word = fields[0].lower()
-        if word == ".lib" and len(fields) == 2:
-            inside = fields[1].lower() == section
-        elif word == ".endl":
-            inside = False
-        elif inside and word == ".param":
-            match = re.fullmatch(r"\.param\s+cap_carea\s*=\s*(.+)", line.strip(), re.IGNORECASE)
-            if match:
-                area = number(match.group(1).strip())
-    if area is None:
-        raise MeasureError(f"{path}: section {section} sets no cap_carea")
+    path, section = _corner_section(header, "cornerCAP.lib")
+    area = _section_parameter(path, section, "cap_carea")
 
     # Read the edge term of the model
     models = path.parent / "capacitors_mod.lib"
