@@ -15,6 +15,9 @@ from .rfrun import (CYCLES, MAX_STEP, PERIOD, BenchError, figure, ic_line, match
 # solved to the few hundred picoamps that 2 mV on 20 fF allows.
 SLOW_NODES = ("vbn", "gate_rect_*", "bias_clamp_*")
 
+# Core-level nets that are started from a guess and judged, but never held
+FREE_NODES = ("vneg",)
+
 # Start guesses: the bias nets against available power in dBm, interpolated,
 # and replica outputs this far below their stage
 POWER_GUESSES = {"vneg": {-16: -0.33, -10: -0.35, 0: -0.6},
@@ -154,7 +157,7 @@ def core_start(core, rail, dbm):
                 conditions[net] = conditions[stage.nets["node"]]
 
     # Slow nodes and replica outputs at their guesses
-    for net in core.matching(SLOW_NODES + ("vneg", "vbn_neg")):
+    for net in core.matching(SLOW_NODES + FREE_NODES + ("vbn_neg",)):
         conditions[net] = guess(core, net, conditions, dbm)
     for gate, bias in core.clamp_gates():
         conditions[gate] = value(conditions, bias, core)
@@ -251,7 +254,7 @@ def shift_state(core, state, old_rail, new_rail):
 
 def judged(core):
     """Every net that a released run is judged on."""
-    nets = set(core.matching(SLOW_NODES + ("vneg",))) | {gate for gate, _ in core.clamp_gates()}
+    nets = set(core.matching(SLOW_NODES + FREE_NODES)) | {gate for gate, _ in core.clamp_gates()}
     nets |= set(core.stores())
     return sorted(nets - netlist.GLOBAL_NETS)
 
