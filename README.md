@@ -24,23 +24,21 @@ circuit, the operating modes, every figure and the curves.
 ## Results
 
 The rectifier core was rebuilt on replica offsets (`circuits/rectifier_core.sp`)
-and the match completed by a shunt cap. The monitor and limiter rows below
-did not change with it. They come from one `signoff run
-signoff/bairn.toml` in `.ci/run` on a clean clone of commit 141a483 (the
-threshold rows over 20 fixed-seed mismatch samples, mean and 3 sigma,
-schematic). The RF, function and model rows of the replica core come from
-`signoff sim` runs of single benches on this repository's last commits
-(schematic), listed with their state in `signoff/pending`. No row of this
-table runs on an extracted layout; the drawn core is the earlier one (see
+and the match completed by a shunt cap. Every figure in this table comes
+from `.ci/run` on a clean clone of commit e33fbfb, schematic; the threshold
+rows run over 20 fixed-seed mismatch samples (mean and 3 sigma). The
+monitor and limiter rows did not change with the core. No row of this table
+runs on an extracted layout; the drawn core is the earlier one (see
 Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| `pce_m10` | 15 % or more | no figure, solve open | no figure, unsettled | no figure, solve open | open |
-| `pce_0dbm` | 20 % or more | no figure, solve open | not run | not run | open |
-| `vout_m16` | 1.0 V or more | no figure, unsettled | not run | not run | open |
-| `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, solve open | not run | not run | open |
-| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 8.54 uA, 1.00 | | | met |
+| `pce_m10` | 15 % or more | no figure, unsettled | no figure, unsettled | no figure, second rail unsettled | open |
+| `pce_0dbm` | 20 % or more | no figure, unsettled | no figure, unsettled | no figure, solve open | open |
+| `vout_m16` | 1.0 V or more | no figure, second rail unsettled | missed, below 0.9 V | no figure, unsettled | open |
+| `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, solve open | no figure, solve open | no figure, solve open | open |
+| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 8.53 uA, 1.00 | | | met |
+| `function_charge`, `function_flag` | 0 uA, 0.9 | 8.53 uA, 1.00 | no figure, free run drifts | no figure, free run drifts | open |
 | `iq` | 300 nA or less | 124.1 nA | | | met |
 | `pg_rise` | 1.1 to 1.5 V | 1.276 to 1.367 V | 1.356 to 1.447 V | 1.184 to 1.274 V | met |
 | `pg_hyst` | 40 to 100 mV | 75 to 78 mV | 81 to 84 mV | 68 to 71 mV | met |
@@ -54,12 +52,14 @@ Layout).
 | `ref_drift` | 150 ppm/C or less | 206 ppm/C | 206 ppm/C | 207 ppm/C | stretch, missed |
 | `model_agreement`, `model_charge` | 15 %, 50 ms | no figure | no figure | no figure | open, the model bench needs `pce_m10` |
 
-In the held runs of the replica core at -10 dBm and 0.85 V the core gives
-23.7 uA at tt, 18.2 uA at ss_cold and 22.8 uA at ff_hot, against the
-17.3 uA at which 50 kohm takes 15 %. These currents are not figures: the
-solve or the settling of those runs did not end. At -10 dBm and 1.55 V
-(`frontend`, tt) the power splits into 20.7 % reflected, 27.9 % lost in the
-coil and a core efficiency of 26.3 %, with the core's input at 2.5 kohm
+In the same CI run, the held 0.85 V run of `pce_m10` settled at ff_hot at
+21.55 uA, against the 17.3 uA at which 50 kohm takes 15 %, and the held
+0.9 V run of `sens_m16` settled at tt at 1.677 uA, above what 1 Mohm and
+the monitor take there. These are held-run currents, not row figures,
+because a later rail of each bench did not settle. `signoff/pending` gives
+every open row with its reason. At -10 dBm and 1.55 V
+(`frontend`, tt, same run) the power splits into 20.9 % reflected, 27.9 % lost in the
+coil and a core efficiency of 26.3 %, with the core's input at 2.52 kohm
 parallel 267 fF.
 
 Rectifier mismatch (`make mismatch`) was last run on the earlier core and
