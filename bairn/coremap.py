@@ -152,6 +152,16 @@ class Core:
             return diodes[0]
         return None
 
+    def sinks_of(self, net):
+        """The sink devices that draw a replica output's current."""
+        found = []
+        for instance in self.replicas:
+            if instance.nets[REPLICAS[instance.subcircuit][0]] != net:
+                continue
+            found += [d for d in self.devices if d.path.startswith(f"{instance.path}.")
+                      and d.drain == net and d.gate != net]
+        return found
+
     def sinks(self):
         """Every replica's sink: the devices that draw its output's current."""
         found = []
@@ -165,21 +175,54 @@ class Core:
         return found
 
     def sink_vectors(self):
-        """Each sink's schematic path with the ngspice vectors of its drain current.
+        """Each sink's schematic path with the ngspice vectors of its drain current."""
+        return [(sink.path, self.current_vectors(sink)) for sink in self.sinks()]
+
+    def current_vectors(self, device):
+        """The ngspice vectors of a device's drain current.
 
         The kit's MOS is a subcircuit around one PSP device named by the
         model, so a schematic sink xr2.xsink is n.<path>.xsink.nsg13_lv_nmos.
-        An extracted core's sinks are found by their model and nets."""
+        An extracted core's devices are found by their model and nets, and a
+        device drawn as several fingers gives one vector a finger."""
+        if self.flat_devices is None:
+            return [device_current(device)]
+        flat = [d for d in self.flat_devices if d.model == device.model
+                and (d.drain, d.gate, d.source) == (device.drain, device.gate, device.source)]
+        if not flat:
+            raise BenchError(f"the extracted core has no {device.model} for {device.path}")
+        return [device_current(d) for d in flat]
+
+    def mirror_input(self):
+        """The offset calibrator's mirror input: the diode-connected device on vbn
+        whose source is vss, which every sink copies."""
+        vbn = self.bias_net("vbn")
+        found = [d for d in self.devices if d.gate == vbn and d.drain == vbn
+                 and d.source in netlist.GLOBAL_NETS
+                 and any(d.path.startswith(f"{b.path}.") for b in self.biases)]
+        if len(found) != 1:
+            raise BenchError(f"the core has {len(found)} diode-connected devices from "
+                             f"{self.label(vbn)} to vss, where the mirror input is one")
+        return found[0]
+
+    def vneg_returns(self):
+        """The devices whose current returns into vneg from the bias chain: the
+        sinks of replicas that return there, and the mirror input of each
+        negative_bias, which carries its copy down to vneg."""
+        vneg = self.bias_net("vneg")
         found = []
-        for sink in self.sinks():
-            if self.flat_devices is None:
-                found.append((sink.path, [device_current(sink)]))
+        for instance in self.replicas:
+            if instance.nets.get("return") != vneg:
                 continue
-            flat = [d for d in self.flat_devices if d.model == sink.model
-                    and (d.drain, d.gate, d.source) == (sink.drain, sink.gate, sink.source)]
-            if not flat:
-                raise BenchError(f"the extracted core has no {sink.model} for {sink.path}")
-            found.append((sink.path, [device_current(d) for d in flat]))
+            output = instance.nets[REPLICAS[instance.subcircuit][0]]
+            found += [d for d in self.devices if d.path.startswith(f"{instance.path}.")
+                      and d.drain == output and d.gate != output]
+        for instance in self.instances:
+            if instance.subcircuit != NEGATIVE_BIAS or instance.nets.get("vneg") != vneg:
+                continue
+            copy = instance.nets["vbn_neg"]
+            found += [d for d in self.devices if d.path.startswith(f"{instance.path}.")
+                      and d.drain == copy and d.gate == copy]
         return found
 
     def shares(self, rail):

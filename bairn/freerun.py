@@ -89,15 +89,15 @@ def crossing(setup, bench, dbm, load, bracket):
     core_map = coremap.find(setup, "xcore", "rf", "rail")
 
     def hold(rail):
-        # Solve the slow nodes at the first rail, and start each later one
-        # from the settled end state of the run before
+        # Solve the slow nodes at every rail, starting each later one from the
+        # settled end state of the run before
         if states:
             start = held.shift_state(core_map, states[-1], rails[-1], rail)
             phase = phases[-1]
         else:
             start, phase = held.core_start(core_map, rail, dbm), 0.0
         current, state, phase, measured = held.settle(setup, bench, dbm, load, rail, len(rails),
-                                                      start, phase, solve_first=not states)
+                                                      start, phase)
         rails.append(rail)
         actual.append(measured)
         core.append(current)

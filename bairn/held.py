@@ -2,6 +2,8 @@
 
 import fnmatch
 import math
+import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -9,14 +11,23 @@ from . import coremap, measure, netlist
 from .rfrun import (CYCLES, MAX_STEP, PERIOD, BenchError, figure, ic_line, match_losses,
                     coil_current, phase_after, restart_mismatch, rf_tran, run, say, source)
 
-# Core-level nets held by sources and solved in the first held run. vneg is
-# not held: it carries only 20 fF against the generator's and dummy load's
-# currents, so it follows them within a run, and its steep current can't be
-# solved to the few hundred picoamps that 2 mV on 20 fF allows.
-SLOW_NODES = ("vbn", "gate_rect_*", "bias_clamp_*")
+# Core-level nets held by sources and solved in the held runs
+SLOW_NODES = ("vbn", "vneg", "gate_rect_*", "bias_clamp_*")
 
 # Core-level nets that are started from a guess and judged, but never held
-FREE_NODES = ("vneg",)
+FREE_NODES = ()
+
+# How each slow node is solved. A replica's output and the mirror input are
+# each set by one diode-connected device whose current is exponential in the
+# node: "log" moves the node by the log of the ratio of what that device
+# carries to what the rest of the node asks of it, so the sinks' currents,
+# which follow vbn, never enter a slope. The calibrator's current into vbn
+# falls as vbn rises, so vbn's slope counts the rest of the node too
+# ("log, rest"). vneg's own current (pump and dummy load) is taken as the held
+# current less the returns of the replicas and copies that sink into it, and
+# is solved on a secant ("linear").
+SOLVE_KINDS = {"gate_rect_*": "log", "bias_clamp_*": "log", "vbn": "log, rest",
+               "vneg": "linear"}
 
 # Start guesses: the bias nets against available power in dBm, interpolated,
 # and replica outputs this far below their stage
@@ -28,30 +39,38 @@ OFFSET_GUESS = 0.35
 # Nets inside the offset generator and calibrator, as fractions of vneg and
 # vbn. Their pumped nodes have no DC path, so without a start value the
 # operating point fails at ss_cold and the run starts with the stores empty.
+# When the solve moves vneg or vbn, these nets move by the same fractions.
 BIAS_GUESSES = {"gen_1": ("vneg", 0.125), "step_1": ("vneg", 0.25),
                 "gen_2": ("vneg", 0.375), "step_2": ("vneg", 0.5),
                 "gen_3": ("vneg", 0.625), "step_3": ("vneg", 0.75),
                 "gen_4": ("vneg", 0.875),
                 "cal_1": ("vbn", 0.25), "step_cal": ("vbn", 0.5), "cal_2": ("vbn", 0.75)}
 
-# The second point of the solve moves each node this far down. A replica
-# gate then sits over-compensated, where its replica pulls it back
-# exponentially fast and not only at its bias current; vbn moves down with
-# them, so the weaker sinks push the gates the same way and their secants
-# don't fight
-SECOND_POINT = {"vbn": -0.03, "gate_rect_*": -0.03, "bias_clamp_*": -0.03}
+# The first move of a linear node, towards where its current points, before
+# it has a secant
+FIRST_MOVE = 0.03
 
-# Held runs of the solve, and the move over the judged window that a node's
-# held current must stay below
+# Held runs of the solve, the move over the judged window that a node's held
+# current must stay below, and the step that every node's last run must still
+# call for at most. The held current alone would let a replica node end tens
+# of mV from its zero, since its own conductance is a few tens of nS; after
+# release such a node drifts over microseconds.
 SOLVE_RUNS = 8
 SOLVE_MOVE = 2e-3
+SOLVE_STEP = 1e-3
 
-# A secant step is capped, because a replica's current is exponential, and
-# the secant is taken on asinh(current / (SECANT_SCALE * limit)). Ten limits
-# solved a model replica node, 1 to 20 nA of bias with guesses up to 100 mV
-# either side, in the fewest runs
+# A step is capped, because a replica's current is exponential
 STEP_CAP = 0.08
-SECANT_SCALE = 10
+
+# Emission coefficient of a diode-connected device in weak inversion, for the
+# first log step; later steps take the slope that the node's own device shows
+EMISSION = 1.4
+SLOPE_RANGE = (0.5, 2.0)
+
+# A measured slope is taken only over a move at least this large
+SLOPE_MOVE = 2e-3
+
+BOLTZMANN_OVER_Q = 8.617333e-5
 
 CONTINUATIONS = 4
 
@@ -60,73 +79,142 @@ class SolveError(BenchError):
     pass
 
 
-# Secant solve
+# Slow-node solve
 
-def secant(currents, start, second, limits, runs=SOLVE_RUNS):
-    """Move every node on its own secant until each current is within its limit.
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_Q * (celsius + 273.15)
 
-    currents maps {node: voltage} to {node: current pushed into the node}.
-    The first run is at start and the second at start moved by second; after
-    that each node takes the secant of its own last two runs, all nodes at
-    once. The secant is taken on asinh of the current over SECANT_SCALE
-    limits, which has the same zero, is linear in the current near it, and is
-    linear in the voltage where a replica's current grows exponentially, so
-    the secant does not crawl down an exponential. A node whose secant is flat
-    or rises, as coupling can make it, moves by its second-point step
-    towards where its current points.
-    Gives the voltages and currents of the first run that met every limit and
-    the list of runs, and raises SolveError when none did within runs."""
+
+def kind_of(name):
+    for pattern, kind in SOLVE_KINDS.items():
+        if fnmatch.fnmatchcase(name, pattern):
+            return kind
+    raise BenchError(f"slow node {name} has no way to be solved in SOLVE_KINDS")
+
+
+@dataclass
+class Reading:
+    """What one held run shows of a slow node.
+
+    push is the current that the circuit pushes into the held node and own
+    the part of it that the node's own device carries (the diode on a log
+    node, the pump and dummy load on a linear one). On a log node, rest is
+    what the own diode must balance where it is read from devices (else
+    None, and it is push less own), across is the diode's forward voltage,
+    and sense is +1 where that voltage rises with the node, -1 where it falls."""
+    push: float
+    own: float
+    rest: float = None
+    across: float = None
+    sense: float = None
+    voltage: float = None
+
+    def values(self):
+        return [v for v in (self.push, self.own, self.rest, self.across, self.sense)
+                if v is not None]
+
+
+def log_step(rest_moves, now, before, thermal):
+    """The move of a log node and its slope, from this run's Reading and the
+    run before's (or None). The own diode's slope is taken against its own
+    forward voltage, so a store that moves under it does not bend it."""
+    push, own = now.push, now.own
+    wanted = own - push if now.rest is None else -now.rest
+    if own == 0 or wanted == 0 or math.copysign(1, wanted) != math.copysign(1, own):
+        return math.copysign(STEP_CAP, push), None
+    default = 1 / (EMISSION * thermal)
+    slope = default
+    rest_slope = 0.0
+    if before is not None and before.own != 0 and \
+            math.copysign(1, before.own) == math.copysign(1, own):
+        move = now.across - before.across
+        if abs(move) >= SLOPE_MOVE:
+            found = (math.log(abs(own)) - math.log(abs(before.own))) / move
+            if SLOPE_RANGE[0] <= found / default <= SLOPE_RANGE[1]:
+                slope = found
+        node_move = now.voltage - before.voltage
+        old_rest, rest_now = before.push - before.own, push - own
+        if rest_moves and abs(node_move) >= SLOPE_MOVE and old_rest != 0 and \
+                math.copysign(1, old_rest) == math.copysign(1, rest_now):
+            # The rest of the node must work against the own diode, at most
+            # twice as steeply
+            found = (math.log(abs(rest_now)) - math.log(abs(old_rest))) / node_move
+            if found * now.sense < 0:
+                rest_slope = math.copysign(min(abs(found), 2 * slope), found)
+    # The residual ln|own| - ln|wanted| against the node's voltage
+    node_slope = slope * now.sense - rest_slope
+    residual = math.log(abs(own)) - math.log(abs(wanted))
+    return -residual / node_slope, node_slope
+
+
+def linear_step(now, before):
+    """The move of a linear node on the secant of its own current, and its slope."""
+    if before is not None:
+        move = now.voltage - before.voltage
+        if move != 0:
+            slope = (now.own - before.own) / move
+            if slope < 0:
+                return -now.push / slope, slope
+    return math.copysign(FIRST_MOVE, now.push), None
+
+
+def solve_nodes(currents, start, kinds, limits, thermal, runs=SOLVE_RUNS):
+    """Move every slow node to where its held current is zero.
+
+    currents maps {node: voltage} to {node: Reading}. kinds gives each node
+    "log", "log, rest" (where the rest of the node moves with it, as the
+    calibrator's current does with vbn) or "linear".
+    A node is solved when its held current is within its limit and the step
+    it still calls for is within SOLVE_STEP; a linear node needs a secant for
+    that. Gives the voltages and currents of the first run that solved every
+    node, with the list of runs, and raises SolveError when none did."""
     nodes = sorted(start)
-    for table, name in ((second, "second point"), (limits, "limit")):
+    for table, name in ((kinds, "kind"), (limits, "limit")):
         missing = [n for n in nodes if n not in table]
         if missing:
             raise SolveError(f"no {name} for {', '.join(missing)}")
+    unknown = sorted({kinds[n] for n in nodes} - {"log", "log, rest", "linear"})
+    if unknown:
+        raise SolveError(f"unknown kind {', '.join(unknown)} of slow node")
     voltages = {n: float(start[n]) for n in nodes}
-    history, slopes = [], {}
+    history = []
     for count in range(1, runs + 1):
         found = currents(dict(voltages))
-        missing = [n for n in nodes if n not in found or not math.isfinite(found[n])]
+        missing = [n for n in nodes if n not in found
+                   or not all(math.isfinite(x) for x in found[n].values())
+                   or (kinds[n] != "linear" and (found[n].across is None
+                                                 or found[n].sense is None))]
         if missing:
             raise SolveError(f"run {count} of the solve gave no current for {', '.join(missing)}")
+        for n in nodes:
+            found[n].voltage = voltages[n]
         history.append((dict(voltages), dict(found)))
-        if all(abs(found[n]) < limits[n] for n in nodes):
+        steps, known = {}, {}
+        for n in nodes:
+            now = found[n]
+            before = history[-2][1][n] if len(history) > 1 else None
+            if kinds[n] == "linear":
+                steps[n], slope = linear_step(now, before)
+            else:
+                steps[n], slope = log_step(kinds[n] == "log, rest", now, before, thermal)
+            known[n] = slope is not None
+        if all(abs(found[n].push) < limits[n] and known[n] and abs(steps[n]) < SOLVE_STEP
+               for n in nodes):
             return voltages, found, history
         if count == runs:
             break
+        voltages = {n: voltages[n] + max(-STEP_CAP, min(STEP_CAP, steps[n])) for n in nodes}
 
-        # Next point of each node
-        following = {}
-        for n in nodes:
-            if count == 1:
-                following[n] = voltages[n] + second[n]
-                continue
-            before, pushed = history[-2]
-            level, previous = (math.asinh(i / (SECANT_SCALE * limits[n]))
-                               for i in (found[n], pushed[n]))
-            move, change = voltages[n] - before[n], level - previous
-            if move != 0 and change != 0:
-                slopes[n] = change / move
-            slope = slopes.get(n)
-            if slope is None or slope >= 0:
-                step = math.copysign(abs(second[n]), found[n])
-            else:
-                step = -level / slope
-            following[n] = voltages[n] + max(-STEP_CAP, min(STEP_CAP, step))
-        voltages = following
-
-    voltages, found = history[-1]
-    open_nodes = [f"{n} at {1e3 * voltages[n]:.1f} mV pushes {1e9 * found[n]:.4g} nA "
-                  f"(limit {1e9 * limits[n]:.3g} nA)"
-                  for n in nodes if not abs(found[n]) < limits[n]]
+    open_nodes = []
+    for n in nodes:
+        push = found[n].push
+        if abs(push) < limits[n] and known[n] and abs(steps[n]) < SOLVE_STEP:
+            continue
+        step = f"{1e3 * steps[n]:+.3g} mV to go" if known[n] else "no slope yet"
+        open_nodes.append(f"{n} at {1e3 * voltages[n]:.1f} mV pushes {1e9 * push:.4g} nA "
+                          f"(limit {1e9 * limits[n]:.3g} nA), {step}")
     raise SolveError(f"the slow nodes are not solved after {runs} held runs: "
                      + "; ".join(open_nodes))
-
-
-def second_point(name):
-    for pattern, move in SECOND_POINT.items():
-        if fnmatch.fnmatchcase(name, pattern):
-            return move
-    raise BenchError(f"slow node {name} has no second point in SECOND_POINT")
 
 
 # Starting state
@@ -263,7 +351,7 @@ def held_source(core, net):
     return f"vslow_{netlist.safe_name(core.short(net))}"
 
 
-def held_run(setup, core, bench, dbm, rail, name, conditions, phase, held=None):
+def held_run(setup, core, bench, dbm, rail, name, conditions, phase, held=None, extra=()):
     """One run with the rail held, and the slow nodes too where held gives them."""
     held = held or {}
     deck = setup.preamble(f"{bench} rail held at {rail:.4g} V")
@@ -276,7 +364,7 @@ def held_run(setup, core, bench, dbm, rail, name, conditions, phase, held=None):
                     for net, volts in sorted(held.items()))
     deck += ic_line({net: volts for net, volts in conditions.items() if net not in held})
     vectors = ["i(vhold)"] + [f"i({held_source(core, net)})" for net in sorted(held)]
-    vectors += [netlist.vector(n) for n in judged(core)]
+    vectors += [netlist.vector(n) for n in judged(core)] + list(extra)
     coil, _ = match_losses(setup, "xmatch", "rf")
     vectors += ["v(src)", "v(rail)", coil_current(coil)]
     mismatch = restart_mismatch(setup, "xmatch", "rf")
@@ -306,42 +394,148 @@ def limits(setup, core, nets):
     return found
 
 
+def own_devices(core, net):
+    """The devices whose current a slow node's solve reads: a log node's own
+    diode, or the returns into a linear node, which are taken out of its held
+    current. Each comes with the sign that its channel current counts with
+    into the node when it flows from source to drain. The kit's MOS reports
+    the channel current's size, so its direction is read from the drain's
+    and source's voltages."""
+    name = core.short(net)
+    kind = kind_of(name)
+    if kind == "linear":
+        if net != core.bias_net("vneg"):
+            raise BenchError(f"slow node {name} is linear, and only vneg has returns to read")
+        # A return flows from its drain down to vneg
+        return [(device, -1.0) for device in core.vneg_returns()]
+    replica = core.replica_of(net)
+    if replica is not None:
+        return [(replica, 1.0)]
+    if net == core.bias_net("vbn"):
+        return [(core.mirror_input(), 1.0)]
+    raise BenchError(f"slow node {name} has no diode-connected device of its own")
+
+
+def rest_devices(core, net):
+    """The devices that a log node's own diode must balance, where they can be
+    read: a replica's sinks, whose drain is the node. The held current of a
+    clamp bias also carries the clamp gate's charging through the gate
+    resistor for a few hundred ns after a move, which the sinks' current does
+    not."""
+    if kind_of(core.short(net)) == "linear" or core.replica_of(net) is None:
+        return []
+    sinks = core.sinks_of(net)
+    if not sinks:
+        raise BenchError(f"replica output {core.label(net)} has no sink")
+    return [(device, 1.0) for device in sinks]
+
+
+def corner_temperature(header):
+    found = re.findall(r"^\s*\.temp\s+(\S+)", header.read_text(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"{header} gives {len(found)} .temp lines, where one is needed")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{header} gives the temperature {found[0]!r}") from None
+    return value
+
+
+def move_bias_nets(core, conditions, moves):
+    """Move the generator's and calibrator's inner nets with vneg and vbn."""
+    moved = dict(conditions)
+    for instance in core.biases:
+        for net in core.inner(instance):
+            name = core.short(net).rsplit(".", 1)[-1]
+            if name not in BIAS_GUESSES or net not in moved:
+                continue
+            reference, share = BIAS_GUESSES[name]
+            moved[net] += share * moves.get(core.bias_net(reference), 0.0)
+    return moved
+
+
 def solve(setup, core, bench, dbm, rail, index, conditions, phase):
     """Hold the slow nodes and move each to where its source carries no current.
 
-    Gives the state at the end of the run that met every limit, with the slow
-    nodes at their solved values, and the source phase there."""
+    Gives the state at the end of the run that solved every node, with the
+    slow nodes at their solved values, and the source phase there."""
     slow = core.matching(SLOW_NODES)
     if not slow:
         raise BenchError(f"the core has no slow node named by {', '.join(SLOW_NODES)}")
     bounds = limits(setup, core, slow)
+    kinds = {net: kind_of(core.short(net)) for net in slow}
+    owners = {net: own_devices(core, net) for net in slow}
+    others = {net: rest_devices(core, net) for net in slow}
+    thermal = thermal_voltage(corner_temperature(setup.header))
     start = {net: value(conditions, net, core) for net in slow}
-    second = {net: second_point(core.short(net)) for net in slow}
     state = {"conditions": dict(conditions), "phase": phase, "held": dict(start), "count": 0}
+    read = [device for table in (owners, others) for parts in table.values()
+            for device, _ in parts]
+    extra = sorted({v for device in read for v in core.current_vectors(device)}
+                   | {netlist.vector(n) for device in read for n in (device.drain, device.source)
+                      if n not in netlist.GLOBAL_NETS})
 
     def currents(voltages):
         state["count"] += 1
         name = f"solve_{index}_{state['count']}"
 
-        # Clamp gates follow the move of their held bias
+        # Clamp gates follow the move of their held bias, and the bias blocks'
+        # inner nets the move of vneg and vbn
         begin = dict(state["conditions"])
+        moves = {net: voltages[net] - state["held"][net] for net in voltages}
         for gate, bias in core.clamp_gates():
             if bias in voltages and gate in begin:
-                begin[gate] += voltages[bias] - state["held"][bias]
+                begin[gate] += moves[bias]
+        begin = move_bias_nets(core, begin, moves)
         waves, end, end_phase = held_run(setup, core, bench, dbm, rail, name, begin,
-                                         state["phase"], voltages)
+                                         state["phase"], voltages, extra)
         time = waves["time"]
-        found = {net: measure.cycle_mean(time, waves[f"i({held_source(core, net)})"], PERIOD,
-                                         CYCLES)
-                 for net in slow}
+
+        def mean(vector):
+            return measure.cycle_mean(time, waves[vector], PERIOD, CYCLES)
+
+        def level(net):
+            return 0.0 if net in netlist.GLOBAL_NETS else mean(netlist.vector(net))
+
+        def read(parts):
+            total = 0.0
+            for device, sign in parts:
+                size = abs(sum(mean(v) for v in core.current_vectors(device)))
+                flow = 1.0 if level(device.source) > level(device.drain) else -1.0
+                total += sign * flow * size
+            return total
+
+        found = {}
+        for net in slow:
+            push = mean(f"i({held_source(core, net)})")
+            own = read(owners[net])
+            if kinds[net] == "linear":
+                found[net] = Reading(push, push - own)
+                continue
+            ((diode, _),) = owners[net]
+            drain, source = level(diode.drain), level(diode.source)
+            found[net] = Reading(push, own, read(others[net]) if others[net] else None,
+                                 abs(drain - source), 1.0 if drain > source else -1.0)
         state.update(conditions=end, phase=end_phase, held=dict(voltages))
-        current = measure.cycle_mean(time, waves["i(vhold)"], PERIOD, CYCLES)
+        current = mean("i(vhold)")
+
+        def describe(net, volts, reading):
+            text = (f"{core.short(net)} {1e3 * volts:.1f} mV pushes {1e9 * reading.push:+.3g} nA "
+                    f"(limit {1e9 * bounds[net]:.2g}), own {1e9 * reading.own:+.3g} nA")
+            if reading.rest is not None:
+                text += f", rest {1e9 * reading.rest:+.3g} nA"
+            if reading.across is not None:
+                text += f" at {1e3 * reading.across:.1f} mV"
+            return text
+
         say(f"{name}: core gives {current * 1e6:.4g} uA; "
-            + ", ".join(f"{core.short(n)} {1e3 * voltages[n]:.1f} mV pushes "
-                        f"{1e9 * found[n]:+.3g} nA (limit {1e9 * bounds[n]:.2g})" for n in slow))
+            + ", ".join(describe(n, voltages[n], found[n]) for n in slow))
         return found
 
-    voltages, _, history = secant(currents, start, second, bounds, SOLVE_RUNS)
+    try:
+        voltages, _, history = solve_nodes(currents, start, kinds, bounds, thermal, SOLVE_RUNS)
+    except SolveError as error:
+        raise SolveError(f"held {rail:.4g} V: {error}") from None
     say(f"slow nodes solved in {len(history)} held runs: "
         + ", ".join(f"{core.short(n)} {1e3 * voltages[n]:.1f} mV" for n in slow))
     figure(f"solve_runs_{index}", len(history))

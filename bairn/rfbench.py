@@ -141,6 +141,11 @@ def frontend(setup):
                          f"(flag {live['pgood']:.4g} V), so it can't start live")
     neighbours = load_run(setup, "frontend", [rail])[0][0]
 
+    # Solve the core's slow nodes on the held rail, and start the free run there
+    core_map = coremap.find(setup, "xcore", "rf", "rail")
+    solved, phase = held.solve(setup, core_map, "frontend", dbm, rail, 0,
+                               held.core_start(core_map, rail, dbm), 0.0)
+
     # Run the whole front end from the precharged rail
     store = ("Vstore rail store 0\n"
              f"Cstore store 0 {FRONTEND['store']}\n")
@@ -149,7 +154,8 @@ def frontend(setup):
         if name.startswith(("xreference.", "xpgood.")) or name in ("vref", "nbias"):
             conditions[f"xfrontend.{name}"] = value
     waves, core, coil, resistors, shunt = free_run(setup, "frontend", dbm, None, rail, store,
-                                                   conditions, extra_vectors=["i(vstore)"])
+                                                   conditions, extra_vectors=["i(vstore)"],
+                                                   start=solved, phase=phase)
     time = waves["time"]
     t0 = time[-1] - CYCLES * PERIOD
     charge = measure.cycle_mean(time, waves["i(vstore)"], PERIOD, CYCLES)

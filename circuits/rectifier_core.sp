@@ -24,7 +24,9 @@ Cw3 gate_clamp vss 2f $ wire estimate
 * Replica of a rectifying device
 * The replica sits in its main device's n-well and passes the mirror's
 * current, so its source-gate voltage is the offset. The sink returns to
-* vss, or to vneg in stage 1, whose gates sit below vss.
+* vss, or to vneg where the gate sits below vss at low rails (stage 1's
+* gates and stage 2's clamp bias): a sink into vss can't pull a node below
+* it, and turns round and pushes once the node is there.
 .subckt rect_replica upper gate vbn return vss
 Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=4u    $ about 80 mV under the main device's threshold at 2 to 15 nA, at every corner
 Xsink gate vbn foot vss sg13_lv_nmos w=1u l=2u         $ mirror output, one to one, L long for matching
@@ -45,10 +47,11 @@ Cw1 bias vss 2f $ wire estimate
 Cw2 mean vss 2f $ wire estimate
 .ends clamp_replica
 
-* Mirror copy for stage 1
-* Stage 1's replicas sink into vneg, so a copy of the mirror current, taken
-* through the rail, sets a mirror input referred to vneg. The copy's PMOS
-* are hv, because they see the whole rail from gate to drain.
+* Mirror copy for the gates below vss
+* Stage 1's replicas and stage 2's clamp replica sink into vneg, so a copy
+* of the mirror current, taken through the rail, sets a mirror input
+* referred to vneg. The copy's PMOS are hv, because they see the whole rail
+* from gate to drain.
 .subckt negative_bias rail vbn vneg vbn_neg vss
 Xtake pmirror vbn foot vss sg13_lv_nmos w=1u l=2u    $ one more mirror output, as in each replica
 Xdeg foot vss vss rhigh w=0.5u l=4400u b=0
@@ -120,7 +123,7 @@ Xr2 b2 gate_rect_2 vbn vss vss rect_replica
 Xr3 b3 gate_rect_3 vbn vss vss rect_replica
 Xr4 rail gate_rect_4 vbn vss vss rect_replica
 Xc1 node_1 vss b1 bias_clamp_1 vbn_neg vneg vss clamp_replica
-Xc2 node_2 b1 b2 bias_clamp_2 vbn vss vss clamp_replica
+Xc2 node_2 b1 b2 bias_clamp_2 vbn_neg vneg vss clamp_replica
 Xc3 node_3 b2 b3 bias_clamp_3 vbn vss vss clamp_replica
 Xc4 node_4 b3 rail bias_clamp_4 vbn vss vss clamp_replica
 Xn1 rail vbn vneg vbn_neg vss negative_bias

@@ -31,10 +31,10 @@ def test_stages_chain_from_vss_whatever_their_order():
 def test_slow_nodes_are_the_core_level_nets_of_the_patterns():
     walk = core(SMALL)
     assert short_names(walk, walk.matching(held.SLOW_NODES)) == [
-        "bias_clamp_2", "gate_rect_2", "vbn"]
+        "bias_clamp_2", "gate_rect_2", "vbn", "vneg"]
     real = core()
     found = short_names(real, real.matching(held.SLOW_NODES))
-    assert "vbn" in found and "vneg" not in found
+    assert "vbn" in found and "vneg" in found
     assert any(n.startswith("gate_rect_") for n in found)
     assert any(n.startswith("bias_clamp_") for n in found)
     assert not any("." in n for n in found)
@@ -285,3 +285,33 @@ def test_garbled_power_override_fails(monkeypatch, given):
     monkeypatch.setenv("SIGNOFF_DBM", given)
     with pytest.raises(BenchError):
         rfbench.power(0)
+
+
+# Devices that the slow-node solve reads
+
+def test_each_slow_node_reads_its_own_diode_and_sinks():
+    real = core()
+    for net in real.matching(held.SLOW_NODES):
+        name = real.short(net)
+        parts = held.own_devices(real, net)
+        if name == "vneg":
+            # the stage 1 replicas' sinks and the copy's mirror input return into vneg
+            assert sorted((d.path, sign) for d, sign in parts) == [
+                ("xcore.xc1.xsink", -1.0), ("xcore.xc2.xsink", -1.0), ("xcore.xn1.xnin", -1.0),
+                ("xcore.xr1.xsink", -1.0)]
+            assert held.rest_devices(real, net) == []
+        elif name == "vbn":
+            assert [(d.path, sign) for d, sign in parts] == [("xcore.xbias.xmi", 1.0)]
+            assert held.rest_devices(real, net) == []
+        else:
+            ((device, sign),) = parts
+            assert device.gate == device.drain == net and sign == 1.0
+            assert [d.path.rsplit(".", 1)[1] for d, _ in held.rest_devices(real, net)] == [
+                "xsink"]
+
+
+def test_a_mirror_input_that_is_not_there_fails():
+    text = SMALL.read_text().replace("Xmi vbn vbn vss vss", "Xmi vbn vbn foot vss")
+    walk = coremap.Core(netlist.parse(text), "xcore", "rf", "rail")
+    with pytest.raises(BenchError, match="0 diode-connected devices from xcore.vbn to vss"):
+        walk.mirror_input()
