@@ -18,15 +18,17 @@ SLOW_NODES = ("vbn", "vneg", "gate_rect_*", "bias_clamp_*")
 FREE_NODES = ()
 
 # How each slow node is solved. A replica's output and the mirror input are
-# each set by one diode-connected device whose current is exponential in the
-# node: "log" moves the node by the log of the ratio of what that device
-# carries to what the rest of the node asks of it, so the sinks' currents,
-# which follow vbn, never enter a slope. The calibrator's current into vbn
-# falls as vbn rises, so vbn's slope counts the rest of the node too
-# ("log, rest"). vneg's own current (pump and dummy load) is taken as the held
-# current less the returns of the replicas and copies that sink into it, and
-# is solved on a secant ("linear").
-SOLVE_KINDS = {"gate_rect_*": "log", "bias_clamp_*": "log", "vbn": "log, rest",
+# each set by one diode-connected device whose current is exponential in its
+# voltage: "log" moves the node by the log of the ratio of what that device
+# carries to what the rest of the node asks of it (a replica's sinks, read
+# from the devices). A replica output is held against its replica's source,
+# so the stage stores, which move as every offset moves, don't bend its
+# slope. With "rest", the slope also counts how the rest of the node moves
+# with it: the calibrator's current falls as vbn rises, and a stage 1 sink
+# loses its headroom as its node nears vneg. vneg's own current (pump and
+# dummy load) is taken as the held current less the returns of the replicas
+# and copies that sink into it, and is solved on a secant ("linear").
+SOLVE_KINDS = {"gate_rect_*": "log, rest", "bias_clamp_*": "log, rest", "vbn": "log, rest",
                "vneg": "linear"}
 
 # Start guesses: the bias nets against available power in dBm, interpolated,
@@ -57,7 +59,7 @@ FIRST_MOVE = 0.03
 # release such a node drifts over microseconds.
 SOLVE_RUNS = 8
 SOLVE_MOVE = 2e-3
-SOLVE_STEP = 1e-3
+SOLVE_STEP = 2e-3
 
 # A step is capped, because a replica's current is exponential
 STEP_CAP = 0.08
@@ -147,14 +149,20 @@ def log_step(rest_moves, now, before, thermal):
     return -residual / node_slope, node_slope
 
 
-def linear_step(now, before):
-    """The move of a linear node on the secant of its own current, and its slope."""
+def linear_step(now, before, known=None):
+    """The move of a linear node on the secant of its own current, and its slope.
+
+    A secant that does not fall, as noise can make it over a small move,
+    gives way to the last one that did (known), and only a node that never
+    had one moves by FIRST_MOVE."""
     if before is not None:
         move = now.voltage - before.voltage
-        if move != 0:
+        if abs(move) >= SLOPE_MOVE:
             slope = (now.own - before.own) / move
             if slope < 0:
                 return -now.push / slope, slope
+    if known is not None:
+        return -now.push / known, known
     return math.copysign(FIRST_MOVE, now.push), None
 
 
@@ -177,7 +185,7 @@ def solve_nodes(currents, start, kinds, limits, thermal, runs=SOLVE_RUNS):
     if unknown:
         raise SolveError(f"unknown kind {', '.join(unknown)} of slow node")
     voltages = {n: float(start[n]) for n in nodes}
-    history = []
+    history, slopes = [], {}
     for count in range(1, runs + 1):
         found = currents(dict(voltages))
         missing = [n for n in nodes if n not in found
@@ -194,7 +202,9 @@ def solve_nodes(currents, start, kinds, limits, thermal, runs=SOLVE_RUNS):
             now = found[n]
             before = history[-2][1][n] if len(history) > 1 else None
             if kinds[n] == "linear":
-                steps[n], slope = linear_step(now, before)
+                steps[n], slope = linear_step(now, before, slopes.get(n))
+                if slope is not None:
+                    slopes[n] = slope
             else:
                 steps[n], slope = log_step(kinds[n] == "log, rest", now, before, thermal)
             known[n] = slope is not None
@@ -286,7 +296,8 @@ def guess(core, net, conditions, dbm):
         if stage.nets["gate_rect"] == net:
             return upper - OFFSET_GUESS
         if stage.nets["bias_clamp"] == net:
-            return (lower + upper) / 2 - OFFSET_GUESS
+            # The clamp replica's source is the node's mean, which starts at the node
+            return value(conditions, stage.nets["node"], core) - OFFSET_GUESS
     raise BenchError(f"slow node {name} has no start guess: it is no stage's gate_rect "
                      f"or bias_clamp and not in {sorted(POWER_GUESSES)}")
 
@@ -351,16 +362,21 @@ def held_source(core, net):
     return f"vslow_{netlist.safe_name(core.short(net))}"
 
 
-def held_run(setup, core, bench, dbm, rail, name, conditions, phase, held=None, extra=()):
-    """One run with the rail held, and the slow nodes too where held gives them."""
+def held_run(setup, core, bench, dbm, rail, name, conditions, phase, held=None, extra=(),
+             references=None):
+    """One run with the rail held, and the slow nodes too where held gives them.
+
+    A held node is held against its net in references (else vss), so that
+    its value is V(node) - V(reference)."""
     held = held or {}
+    references = references or {}
     deck = setup.preamble(f"{bench} rail held at {rail:.4g} V")
     deck += source(dbm, phase)
     deck += ("Xmatch rf_in rf 0 lmatch\n"
              "Xcore rf rail 0 rectifier_core\n"
              f"Vhold hold 0 {rail:.6g}\n"
              "Rhold hold rail 10\n")
-    deck += "".join(f"{held_source(core, net)} {net} 0 {volts:.6g}\n"
+    deck += "".join(f"{held_source(core, net)} {net} {references.get(net, '0')} {volts:.6g}\n"
                     for net, volts in sorted(held.items()))
     deck += ic_line({net: volts for net, volts in conditions.items() if net not in held})
     vectors = ["i(vhold)"] + [f"i({held_source(core, net)})" for net in sorted(held)]
@@ -467,7 +483,20 @@ def solve(setup, core, bench, dbm, rail, index, conditions, phase):
     owners = {net: own_devices(core, net) for net in slow}
     others = {net: rest_devices(core, net) for net in slow}
     thermal = thermal_voltage(corner_temperature(setup.header))
-    start = {net: value(conditions, net, core) for net in slow}
+
+    # A log node is held against its own diode's source, so that its held
+    # value is the diode's voltage whatever the stage store below it does
+    references = {}
+    for net in slow:
+        if kinds[net] != "linear":
+            ((diode, _),) = owners[net]
+            if diode.source not in netlist.GLOBAL_NETS:
+                references[net] = diode.source
+
+    def relative(levels, net):
+        return value(levels, net, core) - (levels[references[net]] if net in references else 0.0)
+
+    start = {net: relative(conditions, net) for net in slow}
     state = {"conditions": dict(conditions), "phase": phase, "held": dict(start), "count": 0}
     read = [device for table in (owners, others) for parts in table.values()
             for device, _ in parts]
@@ -488,7 +517,7 @@ def solve(setup, core, bench, dbm, rail, index, conditions, phase):
                 begin[gate] += moves[bias]
         begin = move_bias_nets(core, begin, moves)
         waves, end, end_phase = held_run(setup, core, bench, dbm, rail, name, begin,
-                                         state["phase"], voltages, extra)
+                                         state["phase"], voltages, extra, references)
         time = waves["time"]
 
         def mean(vector):
@@ -537,10 +566,12 @@ def solve(setup, core, bench, dbm, rail, index, conditions, phase):
     except SolveError as error:
         raise SolveError(f"held {rail:.4g} V: {error}") from None
     say(f"slow nodes solved in {len(history)} held runs: "
-        + ", ".join(f"{core.short(n)} {1e3 * voltages[n]:.1f} mV" for n in slow))
+        + ", ".join(f"{core.short(n)} {1e3 * voltages[n]:.1f} mV" for n in slow)
+        + "; each replica output against its replica's source")
     figure(f"solve_runs_{index}", len(history))
     solved = dict(state["conditions"])
-    solved.update(voltages)
+    for net, volts in voltages.items():
+        solved[net] = volts + (solved[references[net]] if net in references else 0.0)
     return solved, state["phase"]
 
 

@@ -30,7 +30,7 @@ def test_a_node_with_a_known_zero_is_found():
     voltages, found, history = held.solve_nodes(currents, {"gate": 0.7}, {"gate": "log"},
                                                 limits, THERMAL)
     assert abs(found["gate"].push) < limits["gate"]
-    assert voltages["gate"] == pytest.approx(0.625, abs=1e-3)
+    assert voltages["gate"] == pytest.approx(0.625, abs=held.SOLVE_STEP)
     assert calls[0] == {"gate": 0.7}
     assert len(history) == len(calls) <= 4
 
@@ -68,7 +68,7 @@ def test_a_clamp_bias_steps_by_its_sinks_through_a_charging_transient():
     voltages, _, _ = held.solve_nodes(currents, {"bias": 0.45}, {"bias": "log"},
                                       {"bias": 5e-9}, THERMAL)
     assert calls[1] < calls[0]
-    assert voltages["bias"] == pytest.approx(0.4, abs=1e-3)
+    assert voltages["bias"] == pytest.approx(0.4, abs=held.SOLVE_STEP)
 
 
 def test_coupled_nodes_are_found():
@@ -145,8 +145,8 @@ def test_a_step_is_capped():
 def test_every_slow_node_has_a_kind():
     assert held.kind_of("vbn") == "log, rest"
     assert held.kind_of("vneg") == "linear"
-    assert held.kind_of("gate_rect_3") == "log"
-    assert held.kind_of("bias_clamp_4") == "log"
+    assert held.kind_of("gate_rect_3") == "log, rest"
+    assert held.kind_of("bias_clamp_4") == "log, rest"
     with pytest.raises(held.BenchError, match="no way to be solved"):
         held.kind_of("node_1")
 
@@ -171,3 +171,18 @@ def test_a_store_that_moves_under_a_replica_does_not_bend_its_slope():
                                             {"gate": 0.2e-9}, THERMAL)
     assert voltages["gate"] == pytest.approx(0.655, abs=1e-3)
     assert len(history) <= 4
+
+
+def test_a_linear_node_keeps_its_last_falling_secant():
+    # A small, noisy move gives a rising secant; the step then takes the last
+    # falling secant, and only a node that never had one moves blindly
+    known = -0.3e-6
+    now = held.Reading(0.5e-9, -9e-9, voltage=-0.3195)
+    before = held.Reading(-6e-9, -10e-9, voltage=-0.32)
+    assert held.linear_step(now, before, known) == (pytest.approx(-0.5e-9 / known), known)
+    assert held.linear_step(now, before) == (held.FIRST_MOVE, None)
+    rising = held.Reading(0.5e-9, -5e-9, voltage=-0.31)
+    assert held.linear_step(rising, before, known) == (pytest.approx(-0.5e-9 / known), known)
+    falling = held.Reading(0.5e-9, -13e-9, voltage=-0.31)
+    step, slope = held.linear_step(falling, before, known)
+    assert slope == pytest.approx(-0.3e-6) and step == pytest.approx(0.5e-9 / 0.3e-6)

@@ -113,9 +113,9 @@ def test_core_starts_on_an_even_split_with_its_guesses():
     start = held.core_start(walk, 1.0, -10)
     expected = {
         "xcore.b1": 0.5, "rail": 1.0, "xcore.node_1": 0.05, "xcore.node_2": 0.55,
-        "xcore.gate_rect_2": 1.0 - 0.35, "xcore.bias_clamp_2": 0.75 - 0.35,
+        "xcore.gate_rect_2": 1.0 - 0.35, "xcore.bias_clamp_2": 0.55 - 0.35,
         "xcore.vneg": -0.35, "xcore.vbn": 0.13,
-        "xcore.xs1.gate_clamp": -0.35, "xcore.xs2.gate_clamp": 0.75 - 0.35,
+        "xcore.xs1.gate_clamp": -0.35, "xcore.xs2.gate_clamp": 0.55 - 0.35,
         "xcore.xs1.tap": 0.05, "xcore.xs2.tap": 0.55, "xcore.xc2.mean": 0.55,
         "xcore.xbias.gen": 0.0, "xcore.xbias.cal": 0.0,
     }
