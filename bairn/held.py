@@ -41,7 +41,6 @@ OFFSET_GUESS = 0.35
 # Nets inside the offset generator and calibrator, as fractions of vneg and
 # vbn. Their pumped nodes have no DC path, so without a start value the
 # operating point fails at ss_cold and the run starts with the stores empty.
-# When the solve moves vneg or vbn, these nets move by the same fractions.
 BIAS_GUESSES = {"gen_1": ("vneg", 0.125), "step_1": ("vneg", 0.25),
                 "gen_2": ("vneg", 0.375), "step_2": ("vneg", 0.5),
                 "gen_3": ("vneg", 0.625), "step_3": ("vneg", 0.75),
@@ -54,12 +53,13 @@ FIRST_MOVE = 0.03
 
 # Held runs of the solve, the move over the judged window that a node's held
 # current must stay below, and the step that every node's last run must still
-# call for at most. The held current alone would let a replica node end tens
-# of mV from its zero, since its own conductance is a few tens of nS; after
-# release such a node drifts over microseconds.
+# call for at most, which is the move left that the settling judgement allows.
+# The held current alone would let a replica node end tens of mV from its
+# zero, since its own conductance is a few tens of nS; after release such a
+# node drifts over microseconds.
 SOLVE_RUNS = 8
 SOLVE_MOVE = 2e-3
-SOLVE_STEP = 2e-3
+SOLVE_STEP = 5e-3
 
 # A step is capped, because a replica's current is exponential
 STEP_CAP = 0.08
@@ -457,19 +457,6 @@ def corner_temperature(header):
     return value
 
 
-def move_bias_nets(core, conditions, moves):
-    """Move the generator's and calibrator's inner nets with vneg and vbn."""
-    moved = dict(conditions)
-    for instance in core.biases:
-        for net in core.inner(instance):
-            name = core.short(net).rsplit(".", 1)[-1]
-            if name not in BIAS_GUESSES or net not in moved:
-                continue
-            reference, share = BIAS_GUESSES[name]
-            moved[net] += share * moves.get(core.bias_net(reference), 0.0)
-    return moved
-
-
 def solve(setup, core, bench, dbm, rail, index, conditions, phase):
     """Hold the slow nodes and move each to where its source carries no current.
 
@@ -508,14 +495,15 @@ def solve(setup, core, bench, dbm, rail, index, conditions, phase):
         state["count"] += 1
         name = f"solve_{index}_{state['count']}"
 
-        # Clamp gates follow the move of their held bias, and the bias blocks'
-        # inner nets the move of vneg and vbn
+        # Clamp gates follow the move of their held bias. The generator's and
+        # calibrator's inner nets go on from where they ended: moved with vneg
+        # and vbn by fixed fractions, they started each run off their own
+        # balance, and their pumps took microseconds to settle back
         begin = dict(state["conditions"])
         moves = {net: voltages[net] - state["held"][net] for net in voltages}
         for gate, bias in core.clamp_gates():
             if bias in voltages and gate in begin:
                 begin[gate] += moves[bias]
-        begin = move_bias_nets(core, begin, moves)
         waves, end, end_phase = held_run(setup, core, bench, dbm, rail, name, begin,
                                          state["phase"], voltages, extra, references)
         time = waves["time"]
@@ -536,15 +524,22 @@ def solve(setup, core, bench, dbm, rail, index, conditions, phase):
 
         found = {}
         for net in slow:
-            push = mean(f"i({held_source(core, net)})")
-            own = read(owners[net])
+            vector = f"i({held_source(core, net)})"
+            push, own = mean(vector), read(owners[net])
             if kinds[net] == "linear":
                 found[net] = Reading(push, push - own)
                 continue
             ((diode, _),) = owners[net]
             drain, source = level(diode.drain), level(diode.source)
-            found[net] = Reading(push, own, read(others[net]) if others[net] else None,
-                                 abs(drain - source), 1.0 if drain > source else -1.0)
+            # What the held current carries beyond the own diode and the
+            # sinks is left out: the main devices' gate leakage is a fraction
+            # of a nanoamp (0.3 nA at 1.6 V across the gate, ss_cold), and the
+            # rest is displacement current, of a clamp gate still charging
+            # through its resistor or of a stage whose store still moves,
+            # which is gone in the steady state
+            rest = read(others[net]) if others[net] else None
+            found[net] = Reading(push, own, rest, abs(drain - source),
+                                 1.0 if drain > source else -1.0)
         state.update(conditions=end, phase=end_phase, held=dict(voltages))
         current = mean("i(vhold)")
 
