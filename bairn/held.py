@@ -48,8 +48,10 @@ BIAS_GUESSES = {"gen_1": ("vneg", 0.125), "step_1": ("vneg", 0.25),
                 "cal_1": ("vbn", 0.25), "step_cal": ("vbn", 0.5), "cal_2": ("vbn", 0.75)}
 
 # The first move of a linear node, towards where its current points, before
-# it has a secant
+# it has a secant, which is also its largest step; and how far a new secant
+# may differ from the last one taken
 FIRST_MOVE = 0.03
+SECANT_RANGE = (0.25, 4.0)
 
 # Held runs of the solve, the move over the judged window that a node's held
 # current must stay below, and the step that every node's last run must still
@@ -152,18 +154,26 @@ def log_step(rest_moves, now, before, thermal):
 def linear_step(now, before, known=None):
     """The move of a linear node on the secant of its own current, and its slope.
 
-    A secant that does not fall, as noise can make it over a small move,
-    gives way to the last one that did (known), and only a node that never
-    had one moves by FIRST_MOVE."""
+    A secant that does not fall, or one more than SECANT_RANGE off the last
+    one taken (known), as the pump's slow settling can make it, gives way
+    to the last one, and only a node that never had one moves by
+    FIRST_MOVE."""
     if before is not None:
         move = now.voltage - before.voltage
         if abs(move) >= SLOPE_MOVE:
             slope = (now.own - before.own) / move
-            if slope < 0:
-                return -now.push / slope, slope
+            fits = known is None or SECANT_RANGE[0] <= slope / known <= SECANT_RANGE[1]
+            if slope < 0 and fits:
+                return capped(-now.push / slope), slope
     if known is not None:
-        return -now.push / known, known
+        return capped(-now.push / known), known
     return math.copysign(FIRST_MOVE, now.push), None
+
+
+def capped(step):
+    """A linear node's step, within its first move: the pump behind vneg
+    settles over microseconds, so one run's secant can be far off."""
+    return max(-FIRST_MOVE, min(FIRST_MOVE, step))
 
 
 def solve_nodes(currents, start, kinds, limits, thermal, runs=SOLVE_RUNS):

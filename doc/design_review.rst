@@ -302,10 +302,11 @@ Findings
      - serious
      - Stage 1's gates and stage 2's clamp bias must sit below vss at low
        rails, or the core collapses.
-     - The offset generator pumps ``vneg``. Stage 1's two replicas sink into
-       it at a copy of the mirror current (``negative_bias``), so their
-       outputs can sit below vss. Stage 2's clamp bias stays on a sink to
-       vss, about 0.05 V above its optimum at 0.866 V.
+     - The offset generator pumps ``vneg``. Stage 1's two replicas and
+       stage 2's clamp replica sink into it at a copy of the mirror current
+       (``negative_bias``), so their outputs can sit below vss; a sink into
+       vss turned round below vss and pushed 7.7 nA into stage 2's clamp
+       bias (``doc/failures/rectifier.rst``, Slow-node solve).
      - ``pce_m10`` and ``sens_m16`` print ``vneg`` and every offset.
        Exists.
    * - R27
@@ -348,13 +349,18 @@ Findings
    * - R32
      - serious
      - Compensation nodes fed by nanoamps can't settle in a 0.6 us run.
-     - The held runs hold ``vneg``, ``vbn`` and every ``gate_rect`` by
-       sources and move each on its own secant to zero current, then
-       release them and judge the released run. The clamp replicas'
-       outputs carry a few femtofarads and follow their replicas, so they
-       are not held.
-     - ``tests/test_held.py`` (a known zero, coupled nodes, no
-       convergence). Exists.
+     - The held runs hold ``vneg``, ``vbn``, every ``gate_rect`` and every
+       ``bias_clamp`` by sources, each replica output against its replica's
+       source. A replica output and ``vbn`` move by the log of their own
+       diode's current over what the rest of the node asks of it (a
+       replica's sinks, read from the devices), ``vneg`` on the secant of
+       its own current less the returns into it. The solve ends when every
+       held current is within the plan's limit and every node's step is
+       5 mV or less, then the nodes are released and the released run is
+       judged.
+     - ``tests/test_held.py`` (a known zero, a small held current that is
+       not enough, a clamp bias through a charging transient, coupled
+       nodes, a moving store, no convergence). Exists.
    * - R33
      - serious
      - With 12 um devices no match closes all three powers at every corner,

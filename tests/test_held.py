@@ -186,3 +186,17 @@ def test_a_linear_node_keeps_its_last_falling_secant():
     falling = held.Reading(0.5e-9, -13e-9, voltage=-0.31)
     step, slope = held.linear_step(falling, before, known)
     assert slope == pytest.approx(-0.3e-6) and step == pytest.approx(0.5e-9 / 0.3e-6)
+
+
+def test_a_linear_secant_far_off_the_last_one_gives_way_to_it():
+    # A secant a tenth of the last one, as the pump behind vneg can give
+    # while it settles, would step 84 mV; the last secant steps within the
+    # first move
+    known = -0.3e-6
+    now = held.Reading(-2e-9, -10.3e-9, voltage=-0.3)
+    before = held.Reading(-2.5e-9, -10e-9, voltage=-0.31)
+    step, slope = held.linear_step(now, before, known)
+    assert slope == known
+    assert step == pytest.approx(-2e-9 / 0.3e-6)
+    assert abs(held.linear_step(held.Reading(-50e-9, -60e-9, voltage=-0.3), None, known)[0]) \
+        == pytest.approx(held.FIRST_MOVE)
