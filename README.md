@@ -121,26 +121,30 @@ takes the limiter and monitor current from a short run at the same
 voltages, crosses the core's current with the load line, and confirms the
 crossing within 1 % with a free run of the whole front end.
 
-The core's slow nodes (`vbn`, `gate_rect_*` and `bias_clamp_*`,
-`held.SLOW_NODES`) are solved, not waited for. `vneg` carries only 20 fF
-against the generator's current and follows it within a run, so it is
-started from a guess and judged, but not held. The first held rail holds
-each of them with a voltage source and moves each on its own secant
-towards zero mean source current over the last 200 RF cycles, all at
-once, for at most eight runs; it ends when every current is below what
-would move its node 2 mV over those cycles, on the node's capacitance in
-the netlist
-(capacitors and cap_cmim on the net, w times l times the kit's oxide
-capacitance for each gate on it, and for a clamp bias the clamp gate that
-it feeds through the gate resistor). A solve that doesn't end
-there gives no figure. The nodes are then released from their solved
-values, and the run is continued from its own end state, at most four
-times, until it is settled: every slow node, every clamp gate, every stage
-store, `vneg` and the core's current drifts by under 2 mV (0.5 %) over the last
-200 RF cycles, has a flat or monotone, shrinking trend, and has under 5 mV
-left to go by extrapolation. An unsettled run names what failed, with its
-numbers. The later held rail starts from the settled state of the first,
-with every offset kept. A continued run restarts where the coil's current
+The core's slow nodes (`vbn`, `vneg`, `gate_rect_*` and `bias_clamp_*`,
+`held.SLOW_NODES`) are solved, not waited for. Every held rail holds each
+of them with a voltage source, a replica output against its replica's
+source so that the held value is the offset itself. A replica output and
+`vbn` move by the log of their own diode's current over what the rest of
+the node asks of it (a replica's sinks, read from the devices' drain
+currents with the direction taken from their terminals), and `vneg` on the
+secant of its own current less the returns of the sinks into it. The solve
+runs at most eight times and ends when every mean source current over the
+last 200 RF cycles is below what would move its node 2 mV over those
+cycles, on the node's capacitance in the netlist (capacitors and cap_cmim
+on the net, w times l times the kit's oxide capacitance for each gate on
+it, and for a clamp bias the clamp gate that it feeds through the gate
+resistor), and every node's next step would be 5 mV or less. A solve that
+doesn't end there gives no figure. The nodes are then released from their
+solved values, and the run is continued from its own end state, at most
+four times, until it is settled: every slow node, every clamp gate, every
+stage store and the core's current drifts by under 2 mV (0.5 %) over the
+last 200 RF cycles, has a flat or monotone, shrinking trend, and has under
+5 mV left to go by extrapolation. An unsettled run names what failed, with
+its numbers. The later held rail starts from the settled state of the
+first, with every offset kept, and is solved again. `frontend` solves the
+slow nodes on a held 1.55 V rail before its free run.
+A continued run restarts where the coil's current
 is continuous.
 
 The free run also fails if the rail's net current is more than 2 % of the
