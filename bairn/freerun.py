@@ -3,8 +3,8 @@
 import numpy as np
 
 from . import coremap, held, measure, netlist
-from .rfrun import (CYCLES, MAX_STEP, PERIOD, BenchError, coil_current, ic_line, last_cycles,
-                    match_parts, rf_tran, run, say, source)
+from .rfrun import (CYCLES, PERIOD, BenchError, coil_current, ic_line, last_cycles,
+                    match_parts, max_step, rf_tran, run, say, source)
 
 # Rails at which a clamp's load is run across the held bracket
 CLAMP_GRID = 17
@@ -190,7 +190,7 @@ def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=N
     vectors = ["v(rail)", "v(pgood)", coil_current(coil)] + list(extra_vectors)
     vectors += [netlist.vector(n) for n in sorted(nets)]
     vectors += [v for _, currents in core.sink_vectors() for v in currents]
-    waves, _ = run(setup, "free", deck, vectors, rf_tran(MAX_STEP, last_cycles()))
+    waves, _ = run(setup, "free", deck, vectors, rf_tran(max_step(dbm), last_cycles()))
     measure.check_settled(waves["time"], {core.label(n): waves[netlist.vector(n)]
                                           for n in held.judged(core)}, PERIOD, cycles=CYCLES)
     return waves, core, coil, resistors, shunt

@@ -8,8 +8,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import coremap, measure, netlist
-from .rfrun import (CYCLES, MAX_STEP, PERIOD, BenchError, figure, ic_line, match_losses,
-                    coil_current, phase_after, restart_mismatch, rf_tran, run, say, source)
+from .rfrun import (CYCLES, PERIOD, BenchError, figure, ic_line, match_losses,
+                    coil_current, max_step, phase_after, restart_mismatch, rf_tran, run, say,
+                    source)
 
 # Core-level nets held by sources and solved in the held runs
 SLOW_NODES = ("vbn", "vneg", "gate_rect_*", "bias_clamp_*")
@@ -70,6 +71,7 @@ STEP_CAP = 0.08
 # first log step; later steps take the slope that the node's own device shows
 EMISSION = 1.4
 SLOPE_RANGE = (0.5, 2.0)
+REST_SLOPE = 10.0
 
 # A measured slope is taken only over a move at least this large
 SLOPE_MOVE = 2e-3
@@ -125,7 +127,9 @@ def log_step(rest_moves, now, before, thermal):
     push, own = now.push, now.own
     wanted = own - push if now.rest is None else -now.rest
     if own == 0 or wanted == 0 or math.copysign(1, wanted) != math.copysign(1, own):
-        return math.copysign(STEP_CAP, push), None
+        # The own diode can't balance what the node asks (a sink that has
+        # turned round): move where the held current points
+        return math.copysign(FIRST_MOVE, push), None
     default = 1 / (EMISSION * thermal)
     slope = default
     rest_slope = 0.0
@@ -141,10 +145,11 @@ def log_step(rest_moves, now, before, thermal):
         if rest_moves and abs(node_move) >= SLOPE_MOVE and old_rest != 0 and \
                 math.copysign(1, old_rest) == math.copysign(1, rest_now):
             # The rest of the node must work against the own diode, at most
-            # twice as steeply
+            # REST_SLOPE times as steeply: a sink near the floor of its
+            # headroom is far steeper than the diode
             found = (math.log(abs(rest_now)) - math.log(abs(old_rest))) / node_move
             if found * now.sense < 0:
-                rest_slope = math.copysign(min(abs(found), 2 * slope), found)
+                rest_slope = math.copysign(min(abs(found), REST_SLOPE * slope), found)
     # The residual ln|own| - ln|wanted| against the node's voltage
     node_slope = slope * now.sense - rest_slope
     residual = math.log(abs(own)) - math.log(abs(wanted))
@@ -394,7 +399,7 @@ def held_run(setup, core, bench, dbm, rail, name, conditions, phase, held=None, 
     coil, _ = match_losses(setup, "xmatch", "rf")
     vectors += ["v(src)", "v(rail)", coil_current(coil)]
     mismatch = restart_mismatch(setup, "xmatch", "rf")
-    waves, end = run(setup, name, deck, vectors, rf_tran(MAX_STEP), core.ends(), mismatch)
+    waves, end = run(setup, name, deck, vectors, rf_tran(max_step(dbm)), core.ends(), mismatch)
     instant = end.pop("restart")
     say(f"{name} restarts at {instant * 1e9:.4f} ns, where the coil current matches "
         "the operating point")

@@ -18,6 +18,19 @@ RUN_CYCLES = 1470
 STOP = RUN_CYCLES * PERIOD
 MAX_STEP = "8p"
 
+# At high power the gates' RF displacement currents are large, and an 8 ps
+# step leaves a mean error in them: at 0 dBm, tt, the held gate_rect nodes
+# of a held 0.95 V run read -17 to -22 nA at 8 ps, +2.6 to +3.5 nA at 4 ps,
+# +0.7 to +1.5 nA at 3 ps and +0.9 to +1.7 nA at 2 ps, with the core's
+# current at 171, 172, 173 and 173 uA (one held run each, outside CI)
+HIGH_POWER_DBM = -5
+HIGH_POWER_STEP = "3p"
+
+
+def max_step(dbm):
+    """The largest time step of an RF run at the available power."""
+    return HIGH_POWER_STEP if dbm >= HIGH_POWER_DBM else MAX_STEP
+
 CONTROL_HEAD = (".control\n"
                 "set num_threads=1\n"
                 "set wr_singlescale\n"

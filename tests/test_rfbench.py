@@ -315,3 +315,9 @@ def test_a_mirror_input_that_is_not_there_fails():
     walk = coremap.Core(netlist.parse(text), "xcore", "rf", "rail")
     with pytest.raises(BenchError, match="0 diode-connected devices from xcore.vbn to vss"):
         walk.mirror_input()
+
+
+def test_high_power_runs_take_a_finer_step():
+    from bairn import rfrun
+    assert rfrun.max_step(-16) == rfrun.max_step(-10) == "8p"
+    assert rfrun.max_step(0) == rfrun.HIGH_POWER_STEP == "3p"
