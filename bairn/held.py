@@ -60,7 +60,7 @@ SECANT_RANGE = (0.25, 4.0)
 # The held current alone would let a replica node end tens of mV from its
 # zero, since its own conductance is a few tens of nS; after release such a
 # node drifts over microseconds.
-SOLVE_RUNS = 8
+SOLVE_RUNS = 10
 SOLVE_MOVE = 2e-3
 SOLVE_STEP = 5e-3
 
@@ -120,7 +120,7 @@ class Reading:
                 if v is not None]
 
 
-def log_step(rest_moves, now, before, thermal):
+def log_step(rest_moves, now, before, thermal, across=None):
     """The move of a log node and its slope, from this run's Reading and the
     run before's (or None). The own diode's slope is taken against its own
     forward voltage, so a store that moves under it does not bend it."""
@@ -153,7 +153,39 @@ def log_step(rest_moves, now, before, thermal):
     # The residual ln|own| - ln|wanted| against the node's voltage
     node_slope = slope * now.sense - rest_slope
     residual = math.log(abs(own)) - math.log(abs(wanted))
+
+    # Where an earlier run (across, the latest on the other side) lies on
+    # the other side of the zero, as it does when a sink works near the
+    # floor of its headroom and the node swings across, the step stays
+    # between the two on their secant
+    if across is not None and abs(now.voltage - across.voltage) >= SLOPE_MOVE / 2:
+        earlier = balance(across)
+        if earlier is not None and earlier * residual < 0:
+            bracket = (residual - earlier) / (now.voltage - across.voltage)
+            return -residual / bracket, bracket
     return -residual / node_slope, node_slope
+
+
+def other_side(now, earlier):
+    """The latest of the earlier readings whose balance has the other sign."""
+    residual = balance(now)
+    if residual is None:
+        return None
+    for reading in reversed(earlier):
+        found = balance(reading)
+        if found is not None and found * residual < 0:
+            return reading
+    return None
+
+
+def balance(reading):
+    """ln|own| - ln|wanted| of a log node's reading, or None where the own
+    diode can't balance what the node asks."""
+    wanted = reading.own - reading.push if reading.rest is None else -reading.rest
+    if reading.own == 0 or wanted == 0 or \
+            math.copysign(1, wanted) != math.copysign(1, reading.own):
+        return None
+    return math.log(abs(reading.own)) - math.log(abs(wanted))
 
 
 def linear_step(now, before, known=None):
@@ -221,7 +253,8 @@ def solve_nodes(currents, start, kinds, limits, thermal, runs=SOLVE_RUNS):
                 if slope is not None:
                     slopes[n] = slope
             else:
-                steps[n], slope = log_step(kinds[n] == "log, rest", now, before, thermal)
+                steps[n], slope = log_step(kinds[n] == "log, rest", now, before, thermal,
+                                           other_side(now, [run[1][n] for run in history[:-1]]))
             known[n] = slope is not None
         if all(abs(found[n].push) < limits[n] and known[n] and abs(steps[n]) < SOLVE_STEP
                for n in nodes):

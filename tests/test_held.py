@@ -200,3 +200,22 @@ def test_a_linear_secant_far_off_the_last_one_gives_way_to_it():
     assert step == pytest.approx(-2e-9 / 0.3e-6)
     assert abs(held.linear_step(held.Reading(-50e-9, -60e-9, voltage=-0.3), None, known)[0]) \
         == pytest.approx(held.FIRST_MOVE)
+
+
+def test_a_replica_whose_sink_nears_its_floor_is_bracketed():
+    # The sink loses its headroom as the node falls towards vneg, so its
+    # current collapses just below the node's zero, and a step from the
+    # diode's slope lands on the floor; later steps stay between the runs
+    # on either side of the zero
+    def currents(voltages):
+        v = voltages["bias"]
+        replica = 2e-9 * math.exp((-0.33 - v) / 0.037)
+        sink = 2.5e-9 * (1 - math.exp(-(v + 0.33) / 0.006)) if v > -0.33 else 1e-13
+        return {"bias": held.Reading(replica - sink, replica, -sink, -v, -1.0)}
+
+    voltages, found, history = held.solve_nodes(currents, {"bias": -0.25},
+                                                {"bias": "log, rest"}, {"bias": 13e-9}, THERMAL)
+    visited = [run[0]["bias"] for run in history]
+    assert visited[1] == pytest.approx(-0.33)
+    assert all(-0.33 < v < -0.25 for v in visited[2:])
+    assert len(history) <= held.SOLVE_RUNS
