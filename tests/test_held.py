@@ -169,7 +169,7 @@ def test_a_store_that_moves_under_a_replica_does_not_bend_its_slope():
 
     voltages, _, history = held.solve_nodes(currents, {"gate": 0.7}, {"gate": "log"},
                                             {"gate": 0.2e-9}, THERMAL)
-    assert voltages["gate"] == pytest.approx(0.655, abs=1e-3)
+    assert voltages["gate"] == pytest.approx(0.655, abs=held.SOLVE_STEP)
     assert len(history) <= 4
 
 
