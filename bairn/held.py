@@ -156,14 +156,16 @@ def log_step(rest_moves, now, before, thermal, across=None):
 
     # Where an earlier run (across, the latest on the other side) lies on
     # the other side of the zero, as it does when a sink works near the
-    # floor of its headroom and the node swings across, the step stays
-    # between the two on their secant
+    # floor of its headroom and the node swings across, a step that would
+    # leave the two takes their secant instead
+    step = -residual / node_slope
     if across is not None and abs(now.voltage - across.voltage) >= SLOPE_MOVE / 2:
         earlier = balance(across)
-        if earlier is not None and earlier * residual < 0:
+        low, high = sorted((0.0, across.voltage - now.voltage))
+        if earlier is not None and earlier * residual < 0 and not low < step < high:
             bracket = (residual - earlier) / (now.voltage - across.voltage)
             return -residual / bracket, bracket
-    return -residual / node_slope, node_slope
+    return step, node_slope
 
 
 def other_side(now, earlier):
