@@ -13,10 +13,17 @@ from .rfrun import (CYCLES, PERIOD, BenchError, figure, ic_line, match_losses,
                     source)
 
 # Core-level nets held by sources and solved in the held runs
-SLOW_NODES = ("vbn", "vneg", "gate_rect_*", "bias_clamp_*")
+SLOW_NODES = ("vbn", "gate_rect_*", "bias_clamp_*")
 
-# Core-level nets that are started from a guess and judged, but never held
-FREE_NODES = ()
+# Core-level nets that are started from a guess and judged, but never held.
+# vneg settles by itself in 0.1 to 0.3 us (30 fF against 0.1 to 0.8 uS of
+# pump and dummy load); what keeps it moving is the generator's pumps behind
+# it, which settle over microseconds whether vneg is held or not. Held, its
+# source current carried that settling, 1 to 9 nA run to run at -10 dBm and
+# 44 to 88 nA at 0 dBm against its 0.74 nA limit, and no solve ended; free,
+# the pumps settle in the background of the solve's runs. Its "linear" way
+# of solving below is kept for a core whose vneg is slow by itself.
+FREE_NODES = ("vneg",)
 
 # How each slow node is solved. A replica's output and the mirror input are
 # each set by one diode-connected device whose current is exponential in its

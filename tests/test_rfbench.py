@@ -31,10 +31,10 @@ def test_stages_chain_from_vss_whatever_their_order():
 def test_slow_nodes_are_the_core_level_nets_of_the_patterns():
     walk = core(SMALL)
     assert short_names(walk, walk.matching(held.SLOW_NODES)) == [
-        "bias_clamp_2", "gate_rect_2", "vbn", "vneg"]
+        "bias_clamp_2", "gate_rect_2", "vbn"]
     real = core()
     found = short_names(real, real.matching(held.SLOW_NODES))
-    assert "vbn" in found and "vneg" in found
+    assert "vbn" in found and "vneg" not in found
     assert any(n.startswith("gate_rect_") for n in found)
     assert any(n.startswith("bias_clamp_") for n in found)
     assert not any("." in n for n in found)
@@ -291,7 +291,7 @@ def test_garbled_power_override_fails(monkeypatch, given):
 
 def test_each_slow_node_reads_its_own_diode_and_sinks():
     real = core()
-    for net in real.matching(held.SLOW_NODES):
+    for net in real.matching(held.SLOW_NODES + held.FREE_NODES):
         name = real.short(net)
         parts = held.own_devices(real, net)
         if name == "vneg":
