@@ -349,18 +349,21 @@ Findings
    * - R32
      - serious
      - Compensation nodes fed by nanoamps can't settle in a 0.6 us run.
-     - The held runs hold ``vneg``, ``vbn``, every ``gate_rect`` and every
+     - The held runs hold ``vbn``, every ``gate_rect`` and every
        ``bias_clamp`` by sources, each replica output against its replica's
-       source. A replica output and ``vbn`` move by the log of their own
-       diode's current over what the rest of the node asks of it (a
-       replica's sinks, read from the devices), ``vneg`` on the secant of
-       its own current less the returns into it. The solve ends when every
-       held current is within the plan's limit and every node's step is
-       5 mV or less, then the nodes are released and the released run is
-       judged.
+       source. Each moves by the log of its own diode's current over what
+       the rest of the node asks of it (a replica's sinks, read from the
+       devices), kept between the runs on either side of its zero. The
+       solve ends when every held current is within the plan's limit and
+       every node's step is 5 mV or less, then the nodes are released and
+       the released run is judged. ``vneg`` is not held, against the plan:
+       it settles by itself in 0.1 to 0.3 us, and held it carried its
+       pumps' microsecond settling (1 to 9 nA run to run at -10 dBm, 44 to
+       88 nA at 0 dBm, against its 0.74 nA limit), so no solve ended.
      - ``tests/test_held.py`` (a known zero, a small held current that is
        not enough, a clamp bias through a charging transient, coupled
-       nodes, a moving store, no convergence). Exists.
+       nodes, a moving store, a sink near its floor, no convergence).
+       Exists.
    * - R33
      - serious
      - With 12 um devices no match closes all three powers at every corner,

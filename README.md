@@ -121,15 +121,16 @@ takes the limiter and monitor current from a short run at the same
 voltages, crosses the core's current with the load line, and confirms the
 crossing within 1 % with a free run of the whole front end.
 
-The core's slow nodes (`vbn`, `vneg`, `gate_rect_*` and `bias_clamp_*`,
+The core's slow nodes (`vbn`, `gate_rect_*` and `bias_clamp_*`,
 `held.SLOW_NODES`) are solved, not waited for. Every held rail holds each
 of them with a voltage source, a replica output against its replica's
-source so that the held value is the offset itself. A replica output and
-`vbn` move by the log of their own diode's current over what the rest of
-the node asks of it (a replica's sinks, read from the devices' drain
-currents with the direction taken from their terminals), and `vneg` on the
-secant of its own current less the returns of the sinks into it. The solve
-runs at most eight times and ends when every mean source current over the
+source so that the held value is the offset itself. Each moves by the log
+of its own diode's current over what the rest of the node asks of it (a
+replica's sinks, read from the devices' drain currents with the direction
+taken from their terminals), kept between the runs on either side of its
+zero. `vneg` settles by itself within 0.3 us and follows the generator's
+pumps, so it is started from a guess and judged, but not held. The solve
+runs at most ten times and ends when every mean source current over the
 last 200 RF cycles is below what would move its node 2 mV over those
 cycles, on the node's capacitance in the netlist (capacitors and cap_cmim
 on the net, w times l times the kit's oxide capacitance for each gate on
