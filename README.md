@@ -25,7 +25,7 @@ circuit, the operating modes, every figure and the curves.
 
 The rectifier core was rebuilt on replica offsets (`circuits/rectifier_core.sp`)
 and the match completed by a shunt cap. Every figure in this table comes
-from `.ci/run` on a clean clone of commit e33fbfb, schematic; the threshold
+from `.ci/run` on a clean clone of commit abb7f62, schematic; the threshold
 rows run over 20 fixed-seed mismatch samples (mean and 3 sigma). The
 monitor and limiter rows did not change with the core. No row of this table
 runs on an extracted layout; the drawn core is the earlier one (see
@@ -33,12 +33,12 @@ Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| `pce_m10` | 15 % or more | no figure, unsettled | no figure, unsettled | no figure, second rail unsettled | open |
-| `pce_0dbm` | 20 % or more | no figure, unsettled | no figure, unsettled | no figure, solve open | open |
-| `vout_m16` | 1.0 V or more | no figure, second rail unsettled | missed, below 0.9 V | no figure, unsettled | open |
+| `pce_m10` | 15 % or more | no figure, solve open | no figure, second rail's solve open | no figure, unsettled | open |
+| `pce_0dbm` | 20 % or more | no figure, solve open | no figure, solve open | no figure, solve open | open |
+| `vout_m16` | 1.0 V or more | no figure, second rail's solve open | missed, below 0.9 V | no figure, solve open | open |
 | `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, solve open | no figure, solve open | no figure, solve open | open |
-| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 8.53 uA, 1.00 | | | met |
-| `function_charge`, `function_flag` | 0 uA, 0.9 | 8.53 uA, 1.00 | no figure, free run drifts | no figure, free run drifts | open |
+| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 10.45 uA, 1.00 | | | met |
+| `function_charge`, `function_flag` | 0 uA, 0.9 | 10.45 uA, 1.00 | no figure, solve open | no figure, solve open | open |
 | `iq` | 300 nA or less | 124.1 nA | | | met |
 | `pg_rise` | 1.1 to 1.5 V | 1.276 to 1.367 V | 1.356 to 1.447 V | 1.184 to 1.274 V | met |
 | `pg_hyst` | 40 to 100 mV | 75 to 78 mV | 81 to 84 mV | 68 to 71 mV | met |
@@ -52,15 +52,24 @@ Layout).
 | `ref_drift` | 150 ppm/C or less | 206 ppm/C | 206 ppm/C | 207 ppm/C | stretch, missed |
 | `model_agreement`, `model_charge` | 15 %, 50 ms | no figure | no figure | no figure | open, the model bench needs `pce_m10` |
 
-In the same CI run, the held 0.85 V run of `pce_m10` settled at ff_hot at
-21.55 uA, against the 17.3 uA at which 50 kohm takes 15 %, and the held
-0.9 V run of `sens_m16` settled at tt at 1.677 uA, above what 1 Mohm and
-the monitor take there. These are held-run currents, not row figures,
-because a later rail of each bench did not settle. `signoff/pending` gives
-every open row with its reason. At -10 dBm and 1.55 V
-(`frontend`, tt, same run) the power splits into 20.9 % reflected, 27.9 % lost in the
-coil and a core efficiency of 26.3 %, with the core's input at 2.52 kohm
-parallel 267 fF.
+In the same CI run, "solve open" means that the slow-node solve of a held
+rail did not end within its ten runs, and "unsettled" that the released run
+still crept after four continuations. Held-run currents, which are not row
+figures: `pce_m10` at 0.85 V gave 21.3 uA at tt (unsolved), 22.41 uA at
+ss_cold (solved and settled) and 20.9 uA at ff_hot (solved, unsettled),
+against the 17.3 uA at which 50 kohm takes 15 %; `pce_0dbm` at 0.95 V gave
+171.5, 88.6 and 115.6 uA (unsolved), against 141 uA at 1.414 V; `sens_m16`
+at 0.9 V settled at 1.539 uA at tt and 0.648 uA at ss_cold, against about
+1.0 uA of load and monitor there. `frontend` at tt solved the slow nodes on
+its held 1.55 V rail in seven runs before its free run. `signoff/pending`
+gives every open row with its reason. At -10 dBm and 1.55 V (`frontend`,
+tt, same run) the power splits into 8.6 % reflected, 22.4 % lost in the
+coil and a core efficiency of 23.9 % (68.8 uW into the core, 16.4 uW out),
+with the core's input at 1.45 kohm parallel 270 fF. Each main device's
+drain-to-gate mean sits within 6 mV of its replica's source-gate voltage
+(clamp devices 387 to 395 mV, rectifying devices 343 to 350 mV), the eight
+replicas take 32.8 nA (0.31 % of the core's current), `vneg` is -319.5 mV
+and `vbn` 152.0 mV.
 
 Rectifier mismatch (`make mismatch`) was last run on the earlier core and
 not on the replica core.
