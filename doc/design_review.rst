@@ -334,8 +334,10 @@ Findings
      - serious
      - The first core's RF runs were too costly for CI on two cores.
      - The replica core has 49 MOS devices. A 0.6 us held run costs 45 to
-       60 CPU seconds, above the plan's 30, so the CPU table is not met
-       yet.
+       60 CPU seconds at -10 and -16 dBm and about 165 at 0 dBm, where the
+       step is 3 ps, above the plan's 30; the clean-clone CI of commit
+       abb7f62 spent 347 CPU minutes in the RF and model benches, so the CPU
+       table is not met.
      - ``cpu_s`` of every RF bench. Open.
    * - R31
      - serious
