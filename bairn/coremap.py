@@ -152,24 +152,25 @@ class Core:
             return diodes[0]
         return None
 
+    def sinks_in(self, instance):
+        """The devices of a replica instance that draw its output's current."""
+        output = instance.nets[REPLICAS[instance.subcircuit][0]]
+        return [d for d in self.devices if d.path.startswith(f"{instance.path}.")
+                and d.drain == output and d.gate != output]
+
     def sinks_of(self, net):
         """The sink devices that draw a replica output's current."""
-        found = []
-        for instance in self.replicas:
-            if instance.nets[REPLICAS[instance.subcircuit][0]] != net:
-                continue
-            found += [d for d in self.devices if d.path.startswith(f"{instance.path}.")
-                      and d.drain == net and d.gate != net]
-        return found
+        return [d for instance in self.replicas
+                if instance.nets[REPLICAS[instance.subcircuit][0]] == net
+                for d in self.sinks_in(instance)]
 
     def sinks(self):
         """Every replica's sink: the devices that draw its output's current."""
         found = []
         for instance in self.replicas:
-            output = instance.nets[REPLICAS[instance.subcircuit][0]]
-            sinks = [d for d in self.devices if d.path.startswith(f"{instance.path}.")
-                     and d.drain == output and d.gate != output]
+            sinks = self.sinks_in(instance)
             if not sinks:
+                output = instance.nets[REPLICAS[instance.subcircuit][0]]
                 raise BenchError(f"{instance.path} has no sink on {self.label(output)}")
             found += sinks
         return found
@@ -212,11 +213,8 @@ class Core:
         vneg = self.bias_net("vneg")
         found = []
         for instance in self.replicas:
-            if instance.nets.get("return") != vneg:
-                continue
-            output = instance.nets[REPLICAS[instance.subcircuit][0]]
-            found += [d for d in self.devices if d.path.startswith(f"{instance.path}.")
-                      and d.drain == output and d.gate != output]
+            if instance.nets.get("return") == vneg:
+                found += self.sinks_in(instance)
         for instance in self.instances:
             if instance.subcircuit != NEGATIVE_BIAS or instance.nets.get("vneg") != vneg:
                 continue

@@ -127,13 +127,14 @@ class Reading:
                 if v is not None]
 
 
-def log_step(rest_moves, now, before, thermal, across=None):
-    """The move of a log node and its slope, from this run's Reading and the
-    run before's (or None). The own diode's slope is taken against its own
+def log_step(rest_moves, now, before, thermal, opposite=None):
+    """The move of a log node and its slope, from this run's Reading, the
+    run before's (or None) and the latest earlier one on the other side of
+    the zero (or None). The own diode's slope is taken against its own
     forward voltage, so a store that moves under it does not bend it."""
     push, own = now.push, now.own
-    wanted = own - push if now.rest is None else -now.rest
-    if own == 0 or wanted == 0 or math.copysign(1, wanted) != math.copysign(1, own):
+    residual = balance(now)
+    if residual is None:
         # The own diode can't balance what the node asks (a sink that has
         # turned round): move where the held current points
         return math.copysign(FIRST_MOVE, push), None
@@ -157,20 +158,18 @@ def log_step(rest_moves, now, before, thermal, across=None):
             found = (math.log(abs(rest_now)) - math.log(abs(old_rest))) / node_move
             if found * now.sense < 0:
                 rest_slope = math.copysign(min(abs(found), REST_SLOPE * slope), found)
-    # The residual ln|own| - ln|wanted| against the node's voltage
+    # The residual against the node's voltage
     node_slope = slope * now.sense - rest_slope
-    residual = math.log(abs(own)) - math.log(abs(wanted))
 
-    # Where an earlier run (across, the latest on the other side) lies on
-    # the other side of the zero, as it does when a sink works near the
-    # floor of its headroom and the node swings across, a step that would
-    # leave the two takes their secant instead
+    # Where an earlier run lies on the other side of the zero, as it does
+    # when a sink works near the floor of its headroom and the node swings
+    # across, a step that would leave the two takes their secant instead
     step = -residual / node_slope
-    if across is not None and abs(now.voltage - across.voltage) >= SLOPE_MOVE / 2:
-        earlier = balance(across)
-        low, high = sorted((0.0, across.voltage - now.voltage))
+    if opposite is not None and abs(now.voltage - opposite.voltage) >= SLOPE_MOVE / 2:
+        earlier = balance(opposite)
+        low, high = sorted((0.0, opposite.voltage - now.voltage))
         if earlier is not None and earlier * residual < 0 and not low < step < high:
-            bracket = (residual - earlier) / (now.voltage - across.voltage)
+            bracket = (residual - earlier) / (now.voltage - opposite.voltage)
             return -residual / bracket, bracket
     return step, node_slope
 
