@@ -11,11 +11,18 @@ from .freerun import RAIL_NEIGHBOURS, crossing, free_run, load_run, rail_capacit
 from .rfrun import (CPU, CYCLES, PERIOD, BenchError, Setup, figure, ic_line, run, say)
 
 # Held rails bracket the expected operating point, and a third extends the
-# bracket once in the direction that the first two point to.
+# bracket once in the direction that the first two point to. sens_m16's
+# upper rail is 1.1 V: at 1.3 V the core gave about 0 uA at tt, where the
+# slow nodes have no current to settle on and the solve did not end in 10
+# runs (gate_rect_3 41 mV from its zero; single-bench run), while the load
+# and monitor take about 1.3 uA at 1.1 V. pce_0dbm's rails are 1.4 and
+# 1.6 V: the core gave 135 to 168 uA at 0.95 V (clean-clone CI of commit
+# 7837d79), so 10 kohm crosses it near 1.5 V, out of reach of the earlier
+# 0.95 and 1.1 V and their one extension.
 BENCHES = {
     "pce_m10": {"dbm": -10, "load": 50e3, "held": (0.85, 1.0), "figure": "pce"},
-    "pce_0dbm": {"dbm": 0, "load": 10e3, "held": (0.95, 1.1), "figure": "pce"},
-    "sens_m16": {"dbm": -16, "load": 1e6, "held": (0.9, 1.3), "figure": "vout"},
+    "pce_0dbm": {"dbm": 0, "load": 10e3, "held": (1.4, 1.6), "figure": "pce"},
+    "sens_m16": {"dbm": -16, "load": 1e6, "held": (0.9, 1.1), "figure": "vout"},
     "clamp_0dbm": {"dbm": 0, "load": None, "held": (1.72, 1.8), "figure": "clamp"},
 }
 FRONTEND = {"dbm": -10, "rail": 1.55, "store": "100n", "monitor_stop": 100e-6}

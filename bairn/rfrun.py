@@ -16,6 +16,11 @@ CYCLES = 200
 # A run is a whole number of RF cycles, so a continued run keeps the source phase
 RUN_CYCLES = 1470
 STOP = RUN_CYCLES * PERIOD
+# At -10 dBm (held 0.85 V, tt) the held gates read 2.8 to 3.0 nA at 8 ps and
+# 1.9 to 2.1 nA at 4 ps, with the sinks at about 2 nA. The whole pce_m10
+# bench at 4 ps solved the same offsets within 0.1 mV as at 8 ps, gave the
+# same core current within 0.1 uA and the same creep after release, at tt
+# and ss_cold (single-bench runs of both), so -10 and -16 dBm keep 8 ps.
 MAX_STEP = "8p"
 
 # At high power the gates' RF displacement currents are large, and an 8 ps
@@ -30,6 +35,24 @@ HIGH_POWER_STEP = "3p"
 def max_step(dbm):
     """The largest time step of an RF run at the available power."""
     return HIGH_POWER_STEP if dbm >= HIGH_POWER_DBM else MAX_STEP
+
+# Every held run starts from its initial conditions, and ngspice reaches them
+# by an operating point with those nodes held. Without a path to ground on
+# the pumped nodes of the generator and calibrator, that operating point
+# failed in 1 to 6 of every 10 held runs of the clean-clone CI of commit
+# abb7f62 (dynamic gmin, true gmin and source stepping all failed), and
+# ngspice's transient fallback then started the run far from the conditions
+# (pce_m10, tt, solve_0_6: vneg -0.091 V against -0.274 V, b1 0.399 V against
+# 0.210 V), which sent the solve off course. A shunt from every node to
+# ground lets it converge, but no one value does on every deck: in single-
+# bench runs of every RF bench at three corners, 10 pS fell back in 30 of
+# about 200 held runs, 100 pS in 6 of those 30, and 1 pS in 2 of those 6. So
+# each held run first tries its operating point alone with each shunt in
+# turn, and runs with the first that converges. 10 pS draws 5 pA from a
+# replica output at 0.5 V, 0.25 % of a 2 nA replica current; 100 pS, the
+# largest, 2.5 %.
+SHUNTS = ("1e11", "3e10", "1e10", "3e11", "1e12")
+FALLBACK = "Transient op started"
 
 CONTROL_HEAD = (".control\n"
                 "set num_threads=1\n"
@@ -139,7 +162,34 @@ def run(setup, name, deck, vectors, tran, ends=(), restart=None):
 
 
 def spice(setup, name, deck):
-    """Run a whole deck in the run folder and give what ngspice printed."""
+    """Run a whole deck in the run folder and give what ngspice printed.
+
+    A deck with initial conditions gets a shunt from every node to ground:
+    the first of SHUNTS whose operating point reaches the conditions, found
+    by running the operating point alone."""
+    held = any(line.startswith(".ic ") for line in deck.splitlines())
+    if not held:
+        return spice_once(setup, name, deck)[0]
+    head = deck[:deck.index(".control\n")]
+    for shunt in SHUNTS:
+        option = f".option rshunt={shunt}\n"
+        probe = head + option + CONTROL_HEAD + "tran 1p 2p\n.endc\n.end\n"
+        if FALLBACK in spice_once(setup, f"{name}_op", probe)[1]:
+            say(f"{name}: the operating point at the initial conditions falls back "
+                f"with rshunt={shunt}")
+            continue
+        output, everything = spice_once(setup, name, head + option + deck[len(head):])
+        if FALLBACK not in everything:
+            return output
+    log = setup.folder / f"{name}.log"
+    raise BenchError(f"the operating point at the initial conditions of {name} did not "
+                     f"converge with any shunt ({', '.join(SHUNTS)} ohm), and ngspice's "
+                     f"transient fallback starts the run away from them, see {log}")
+
+
+def spice_once(setup, name, deck):
+    """One ngspice run of a deck; gives its standard output, and that with its
+    messages."""
     path = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     path.write_text(deck)
@@ -159,7 +209,7 @@ def spice(setup, name, deck):
     for line in (result.stdout + result.stderr).splitlines():
         if "error" in line.lower() and "errors" not in line.lower():
             raise BenchError(f"ngspice reported an error on {name}: {line.strip()}, see {log}")
-    return result.stdout
+    return result.stdout, result.stdout + result.stderr
 
 
 def end_values(text, names, pattern, log):

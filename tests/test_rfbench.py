@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from bairn import coremap, freerun, held, netlist, rfbench
+from bairn import coremap, freerun, held, netlist, rfbench, rfrun
 from bairn.rfrun import BenchError
 
 ROOT = Path(__file__).parent.parent
@@ -321,3 +321,64 @@ def test_high_power_runs_take_a_finer_step():
     from bairn import rfrun
     assert rfrun.max_step(-16) == rfrun.max_step(-10) == "8p"
     assert rfrun.max_step(0) == rfrun.HIGH_POWER_STEP == "3p"
+
+
+# The log lines are ngspice's, as it prints them when the operating point at
+# the initial conditions fails (held run solve_0_6 of pce_m10 at tt, clean-clone
+# CI of commit abb7f62)
+FALLBACK_LOG = ("Note: Starting dynamic gmin stepping\n"
+                "Warning: Dynamic gmin stepping failed\n"
+                "Note: Starting source stepping\n"
+                "Warning: source stepping failed\n"
+                "Note: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+HELD_DECK = "* held\n.ic v(rail)=0.85 v(xcore.vneg)=-0.27\n.control\ntran 1p 1n\n.endc\n"
+
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+def fake_ngspice(monkeypatch, outcomes):
+    """ngspice whose operating point falls back or not, shunt by shunt, and
+    records each deck that is run in full."""
+    decks = []
+
+    def once(setup, name, deck):
+        shunt = deck.split("rshunt=")[1].split()[0] if "rshunt=" in deck else None
+        fell_back = outcomes.get(shunt, False)
+        if name.endswith("_op"):
+            return "", FALLBACK_LOG if fell_back else ""
+        decks.append(deck)
+        return "end_0 = 1\n", "end_0 = 1\n" + (FALLBACK_LOG if fell_back else "")
+
+    monkeypatch.setattr(rfrun, "spice_once", once)
+    return decks
+
+
+def test_a_held_run_gets_a_shunt_to_ground(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, {})
+    assert rfrun.spice(Folder(tmp_path), "solve_0_1", HELD_DECK) == "end_0 = 1\n"
+    assert len(decks) == 1
+    assert f".option rshunt={rfrun.SHUNTS[0]}\n.control" in decks[0]
+
+
+def test_a_run_takes_the_first_shunt_that_reaches_its_conditions(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, {rfrun.SHUNTS[0]: True, rfrun.SHUNTS[1]: True})
+    rfrun.spice(Folder(tmp_path), "solve_0_6", HELD_DECK)
+    assert len(decks) == 1
+    assert f"rshunt={rfrun.SHUNTS[2]}" in decks[0]
+
+
+def test_a_run_that_falls_back_with_every_shunt_fails(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, {shunt: True for shunt in rfrun.SHUNTS})
+    with pytest.raises(BenchError, match="transient fallback"):
+        rfrun.spice(Folder(tmp_path), "solve_0_6", HELD_DECK)
+    assert decks == []
+
+
+def test_a_run_without_conditions_gets_no_shunt(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, {None: True})
+    rfrun.spice(Folder(tmp_path), "model_pce", "* model\n.control\ntran 1n 1u\n.endc\n")
+    assert len(decks) == 1 and "rshunt" not in decks[0]
