@@ -336,8 +336,10 @@ Findings
      - The replica core has 49 MOS devices. A 0.6 us held run costs 45 to
        60 CPU seconds at -10 and -16 dBm and about 165 at 0 dBm, where the
        step is 3 ps, above the plan's 30; the clean-clone CI of commit
-       abb7f62 spent 347 CPU minutes in the RF and model benches, so the CPU
-       table is not met.
+       abb7f62 spent 347 CPU minutes in the RF and model benches; that of
+       commit 7837d79 spent 288 in the sixteen that ended, and two more
+       (``pce_0dbm`` and ``clamp_0dbm`` at tt) were stopped at signoff's
+       60 minutes, so the CPU table is not met.
      - ``cpu_s`` of every RF bench. Open.
    * - R31
      - serious
@@ -362,16 +364,28 @@ Findings
        it settles by itself in 0.1 to 0.3 us, and held it carried its
        pumps' microsecond settling (1 to 9 nA run to run at -10 dBm, 44 to
        88 nA at 0 dBm, against its 0.74 nA limit), so no solve ended.
+       Every held run starts from its conditions: it has a shunt of 10 pS
+       from each node to ground, and runs again with the next shunt while
+       ngspice's operating point falls back to the transient one, which
+       ignores the conditions (it had in 1 to 6 of every 10 held runs of
+       the clean-clone CI of commit abb7f62).
      - ``tests/test_held.py`` (a known zero, a small held current that is
        not enough, a clamp bias through a charging transient, coupled
-       nodes, a moving store, a sink near its floor, no convergence).
-       Exists.
+       nodes, a moving store, a sink near its floor, no convergence);
+       ``tests/test_rfbench.py`` (the shunt, the first shunt whose
+       operating point converges, a run that falls back with every shunt,
+       no shunt without conditions). The start-up run from zero
+       offset at -10 dBm, tt, outside CI, reached the solved core current
+       in about 50 us (``doc/failures/rectifier.rst``, Start-up from zero
+       offset). Exists.
    * - R33
      - serious
      - With 12 um devices no match closes all three powers at every corner,
        and the compensation may lose only about 4 % at 0 dBm, ff_hot.
-     - 24 um devices. The held-offset table at the chosen match is in
-       ``doc/failures/rectifier.rst``. At 0 dBm, ff_hot, the exploration
-       runs left stage 1 about 0.13 V over the optimum, 102 uA against
-       152 uA with ideal-level offsets, so the 4 % is not met.
+     - 24 um devices. The comparison with ideal offsets at the chosen
+       match, at -16, -10 and 0 dBm and three corners, is in
+       ``doc/failures/rectifier.rst`` (Compared with ideal offsets): at
+       0 dBm, ff_hot, the compensation gives 150.8 uA against 164.5 uA
+       (8 % short), so the 4 % is not met; ss_cold and ff_hot lose most,
+       from the bias current's spread over corners.
      - ``pce_0dbm`` at every corner. Open.

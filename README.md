@@ -25,7 +25,7 @@ circuit, the operating modes, every figure and the curves.
 
 The rectifier core was rebuilt on replica offsets (`circuits/rectifier_core.sp`)
 and the match completed by a shunt cap. Every figure in this table comes
-from `.ci/run` on a clean clone of commit abb7f62, schematic; the threshold
+from `.ci/run` on a clean clone of the sources committed as dcd3eef, schematic; the threshold
 rows run over 20 fixed-seed mismatch samples (mean and 3 sigma). The
 monitor and limiter rows did not change with the core. No row of this table
 runs on an extracted layout; the drawn core is the earlier one (see
@@ -33,12 +33,12 @@ Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| `pce_m10` | 15 % or more | no figure, solve open | no figure, second rail's solve open | no figure, unsettled | open |
-| `pce_0dbm` | 20 % or more | no figure, solve open | no figure, solve open | no figure, solve open | open |
-| `vout_m16` | 1.0 V or more | no figure, second rail's solve open | missed, below 0.9 V | no figure, solve open | open |
-| `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, solve open | no figure, solve open | no figure, solve open | open |
-| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 10.45 uA, 1.00 | | | met |
-| `function_charge`, `function_flag` | 0 uA, 0.9 | 10.45 uA, 1.00 | no figure, solve open | no figure, solve open | open |
+| `pce_m10` | 15 % or more | no figure, unsettled | no figure, solve open | no figure, second rail's solve open | open |
+| `pce_0dbm` | 20 % or more | no figure, operating point failed on the second rail | no figure, solve open | no figure, stopped at 90 min (crossing near 1.3 V, about 17 %) | open |
+| `vout_m16` | 1.0 V or more | no figure, second rail unsettled | no figure, solve open | missed, below 0.9 V | open |
+| `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, held crossing 1.811 V, free run still moving | no figure, second rail's solve open | no figure, solve open | open |
+| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 10.43 uA, 1.00 | | | met |
+| `function_charge`, `function_flag` | 0 uA, 0.9 | 10.43 uA, 1.00 | 13.20 uA, 1.00 | no figure, solve open | open |
 | `iq` | 300 nA or less | 124.1 nA | | | met |
 | `pg_rise` | 1.1 to 1.5 V | 1.276 to 1.367 V | 1.356 to 1.447 V | 1.184 to 1.274 V | met |
 | `pg_hyst` | 40 to 100 mV | 75 to 78 mV | 81 to 84 mV | 68 to 71 mV | met |
@@ -53,23 +53,31 @@ Layout).
 | `model_agreement`, `model_charge` | 15 %, 50 ms | no figure | no figure | no figure | open, the model bench needs `pce_m10` |
 
 In the same CI run, "solve open" means that the slow-node solve of a held
-rail did not end within its ten runs, and "unsettled" that the released run
-still crept after four continuations. Held-run currents, which are not row
-figures: `pce_m10` at 0.85 V gave 21.3 uA at tt (unsolved), 22.41 uA at
-ss_cold (solved and settled) and 20.9 uA at ff_hot (solved, unsettled),
-against the 17.3 uA at which 50 kohm takes 15 %; `pce_0dbm` at 0.95 V gave
-171.5, 88.6 and 115.6 uA (unsolved), against 141 uA at 1.414 V; `sens_m16`
-at 0.9 V settled at 1.539 uA at tt and 0.648 uA at ss_cold, against about
-1.0 uA of load and monitor there. `frontend` at tt solved the slow nodes on
-its held 1.55 V rail in seven runs before its free run. `signoff/pending`
+rail did not end within its ten runs, "unsettled" that the released run
+still crept after four continuations, and "stopped at 90 min" that the
+bench had not finished within its time limit in signoff. Held-run currents,
+which are not row figures: `pce_m10` at 0.85 V settled at 24.9 uA at tt
+(solved, then creeping 0.1 mV a trend step) and 20.54 uA at ff_hot, and
+gave 22.7 uA at ss_cold (unsolved), against the 17.3 uA at which 50 kohm
+takes 15 %; `pce_0dbm` at 1.4 V solved at 148.4 uA at tt and settled at
+120.8 uA at ff_hot, against the 140 uA that 10 kohm takes there, and gave
+162.4 uA at ss_cold (unsolved);
+`sens_m16` at 0.9 V settled at 1.537 uA at tt and gave -0.10 uA at ff_hot
+(solved), so the crossing lies below 0.9 V there. The ss_cold and ff_hot
+misses come from the bias current's spread over corners, which leaves
+ss_cold under- and ff_hot over-compensated
+([`doc/failures/rectifier.rst`](doc/failures/rectifier.rst), Bias
+current over corners, and Compared with ideal offsets). `signoff/pending`
 gives every open row with its reason. At -10 dBm and 1.55 V (`frontend`,
-tt, same run) the power splits into 8.6 % reflected, 22.4 % lost in the
-coil and a core efficiency of 23.9 % (68.8 uW into the core, 16.4 uW out),
-with the core's input at 1.45 kohm parallel 270 fF. Each main device's
-drain-to-gate mean sits within 6 mV of its replica's source-gate voltage
-(clamp devices 387 to 395 mV, rectifying devices 343 to 350 mV), the eight
-replicas take 32.8 nA (0.31 % of the core's current), `vneg` is -319.5 mV
-and `vbn` 152.0 mV.
+same run) the power splits into 8.6 % reflected, 22.4 % lost in the coil
+and a core efficiency of 23.8 % at tt (68.8 uW into the core, 16.4 uW
+out), and 12.5 %, 26.2 % and 33.8 % at ss_cold, with the core's input at
+1.45 kohm parallel 270 fF at tt. The eight replicas take 32.8 nA at tt
+(0.31 % of the core's current) and 8.6 nA at ss_cold; `vneg` is -319 and
+-338 mV and `vbn` 152 and 156 mV. From zero offset, at -10 dBm and tt
+with the rail held at 0.85 V, the compensation reaches the solved core
+current in about 50 us (one run outside CI, same failure notes, Start-up
+from zero offset).
 
 Rectifier mismatch (`make mismatch`) was last run on the earlier core and
 not on the replica core.
@@ -155,7 +163,12 @@ its numbers. The later held rail starts from the settled state of the
 first, with every offset kept, and is solved again. `frontend` solves the
 slow nodes on a held 1.55 V rail before its free run.
 A continued run restarts where the coil's current
-is continuous.
+is continuous. Every held run starts from its initial conditions through an
+operating point with those nodes held. Each gets a shunt from every node to
+ground, the first of 10, 33, 100, 3.3 and 1 pS with which that operating
+point, run alone, converges; if none does, or the run's own operating point
+still falls back to ngspice's transient one, which ignores the conditions,
+the bench stops.
 
 The free run also fails if the rail's net current is more than 2 % of the
 load current. Every RF bench prints its power budget, the core's input as
