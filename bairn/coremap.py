@@ -34,10 +34,11 @@ class Core:
     between lower and node, its rectifying device the one between node and
     upper, and a replica's output is the port of REPLICAS."""
 
-    def __init__(self, subcircuits, prefix, rf, rail, extracted=None, flat=None):
+    def __init__(self, subcircuits, prefix, rf, rail, extracted=None, flat=None, nbias="nbias"):
         self.prefix, self.rf, self.rail = prefix, rf, rail
+        ports = {"rf": rf, "rail": rail, "nbias": nbias, "vss": "0"}
         self.devices, self.instances, self.elements = netlist.flatten(
-            subcircuits, "rectifier_core", prefix, {"rf": rf, "rail": rail, "vss": "0"})
+            subcircuits, "rectifier_core", prefix, ports)
         self.stages = chain([i for i in self.instances if i.subcircuit == STAGE])
         self.replicas = sorted((i for i in self.instances if i.subcircuit in REPLICAS),
                                key=lambda i: i.path)
@@ -52,8 +53,7 @@ class Core:
         if extracted is not None:
             self.rename(extracted)
             if flat is not None:
-                self.flat_devices = netlist.flatten(flat, "rectifier_core", prefix,
-                                                    {"rf": rf, "rail": rail, "vss": "0"})[0]
+                self.flat_devices = netlist.flatten(flat, "rectifier_core", prefix, ports)[0]
 
     def main_device(self, stage, role):
         node, lower, upper = stage.nets["node"], stage.nets["lower"], stage.nets["upper"]
@@ -261,5 +261,9 @@ def device_current(device):
 
 
 def find(setup, prefix, rf, rail):
-    """The core of a bench's netlists under the instance path prefix."""
-    return Core(setup.topology, prefix, rf, rail, setup.extracted, setup.flat)
+    """The core of a bench's netlists under the instance path prefix.
+
+    The core takes its bias from the reference's nbias, a net beside rf."""
+    parent = rf.rpartition(".")[0]
+    nbias = f"{parent}.nbias" if parent else "nbias"
+    return Core(setup.topology, prefix, rf, rail, setup.extracted, setup.flat, nbias)

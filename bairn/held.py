@@ -42,9 +42,12 @@ SOLVE_KINDS = {"gate_rect_*": "log, rest", "bias_clamp_*": "log, rest", "vbn": "
 # Start guesses: the bias nets against available power in dBm, interpolated,
 # and replica outputs this far below their stage
 POWER_GUESSES = {"vneg": {-16: -0.33, -10: -0.35, 0: -0.6},
-                 "vbn": {-16: 0.11, -10: 0.13, 0: 0.26},
-                 "vbn_neg": {-16: -0.2, -10: -0.2, 0: -0.35}}
+                 "vbn": {-16: 0.55, -10: 0.55, 0: 0.55},
+                 "vbn_neg": {-16: 0.12, -10: 0.1, 0: -0.15}}
 OFFSET_GUESS = 0.35
+
+# Source-gate voltage of the bias blocks' hv PMOS mirror diodes at a few nA
+PMIRROR_DROP = 0.6
 
 # Nets inside the offset generator and calibrator, as fractions of vneg and
 # vbn. Their pumped nodes have no DC path, so without a start value the
@@ -293,9 +296,11 @@ def power_guess(name, dbm):
     return float(np.interp(dbm, powers, volts))
 
 
-def core_start(core, rail, dbm):
+def core_start(core, rail, dbm, offset=OFFSET_GUESS):
     """Stages on an even split of the rail, every slow node at its guess, each
-    clamp gate at its bias and each replica's inner net at its reference."""
+    clamp gate at its bias and each replica's inner net at its reference.
+
+    Every replica output starts offset below its replica's source."""
     conditions = {}
     shares = core.shares(rail)
     clamp_gates = {gate for gate, _ in core.clamp_gates()}
@@ -312,7 +317,7 @@ def core_start(core, rail, dbm):
 
     # Slow nodes and replica outputs at their guesses
     for net in core.matching(SLOW_NODES + FREE_NODES + ("vbn_neg",)):
-        conditions[net] = guess(core, net, conditions, dbm)
+        conditions[net] = guess(core, net, conditions, dbm, offset)
     for gate, bias in core.clamp_gates():
         conditions[gate] = value(conditions, bias, core)
 
@@ -334,7 +339,7 @@ def core_start(core, rail, dbm):
                 reference, share = BIAS_GUESSES[name]
                 conditions[net] = share * power_guess(reference, dbm)
             elif name == "pmirror":
-                conditions[net] = 0.7 * rail
+                conditions[net] = rail - PMIRROR_DROP
             elif name == "nfoot":
                 conditions[net] = power_guess("vneg", dbm)
             else:
@@ -342,7 +347,7 @@ def core_start(core, rail, dbm):
     return conditions
 
 
-def guess(core, net, conditions, dbm):
+def guess(core, net, conditions, dbm, offset=OFFSET_GUESS):
     name = core.short(net)
     if name in POWER_GUESSES:
         return power_guess(name, dbm)
@@ -350,10 +355,10 @@ def guess(core, net, conditions, dbm):
         lower = value(conditions, stage.nets["lower"], core)
         upper = value(conditions, stage.nets["upper"], core)
         if stage.nets["gate_rect"] == net:
-            return upper - OFFSET_GUESS
+            return upper - offset
         if stage.nets["bias_clamp"] == net:
             # The clamp replica's source is the node's mean, which starts at the node
-            return value(conditions, stage.nets["node"], core) - OFFSET_GUESS
+            return value(conditions, stage.nets["node"], core) - offset
     raise BenchError(f"slow node {name} has no start guess: it is no stage's gate_rect "
                      f"or bias_clamp and not in {sorted(POWER_GUESSES)}")
 
@@ -397,12 +402,78 @@ def shift_state(core, state, old_rail, new_rail):
         moved[gate] = moved.get(bias, 0.0)
     for net in core.absolute():
         moved[net] = 0.0
+    # The bias blocks' PMOS mirrors hang from the rail
+    for instance in core.instances:
+        if instance.subcircuit in (coremap.OFFSET_BIAS, coremap.NEGATIVE_BIAS):
+            for net in core.inner(instance):
+                if core.short(net).endswith(".pmirror"):
+                    moved[net] = new_rail - old_rail
 
     shifted = dict(state)
     for net, move in moved.items():
         if net in shifted:
             shifted[net] = state[net] + move
     return shifted
+
+
+# Bias from the reference
+
+# The reference settles from its start-up path within a few ms
+REFERENCE_SETTLE = 10e-3
+# Start every replica output this far over-compensated, since a replica pulls
+# an over-compensated node back exponentially fast and an under-compensated
+# one only at its bias current
+START_OVER = 0.03
+
+
+def nbias_at(setup, rail):
+    """The reference's nbias on a rail held at rail, from a run that starts it.
+
+    A held run holds nbias at this value: with the rail still, the reference
+    only sets a gate voltage, and its slow start-up stays out of every held
+    run's operating point."""
+    cache = setup.__dict__.setdefault("nbias_cache", {})
+    key = round(rail, 6)
+    if key not in cache:
+        deck = setup.preamble(f"reference on a rail held at {rail:.4g} V")
+        deck += (f"Vhold hold 0 pwl(0 0 1m {rail:.6g})\n"
+                 "Rhold hold rail 10\n"
+                 "Xreference rail vref nbias 0 reference\n")
+        waves, _ = run(setup, f"nbias_{len(cache)}", deck, ["v(nbias)", "v(vref)"],
+                       f"tran 10u {REFERENCE_SETTLE:.6g}")
+        tail = waves["time"] >= 0.9 * REFERENCE_SETTLE
+        if tail.sum() < 10:
+            raise BenchError(f"the reference run at {rail:.4g} V holds too few points")
+        nbias = waves["v(nbias)"][tail]
+        if nbias.max() - nbias.min() > 2e-3:
+            raise BenchError(f"the reference's nbias still moves {1e3 * (nbias.max() - nbias.min()):.3g} "
+                             f"mV over the last ms at {rail:.4g} V")
+        cache[key] = float(nbias.mean())
+        say(f"reference at {rail:.4g} V: nbias {cache[key]:.4g} V, "
+            f"vref {float(waves['v(vref)'][tail].mean()):.4g} V")
+    return cache[key]
+
+
+def offset_start(setup, core, rail):
+    """The offset that the replica of the last stage's rectifying device gives
+    at its bias current with no RF, plus START_OVER: every replica output's
+    start, which follows the corner as the replicas do."""
+    gate = core.stages[-1].nets["gate_rect"]
+    if gate in netlist.GLOBAL_NETS:
+        raise BenchError("the last stage's rectifying gate is a global net")
+    deck = setup.preamble(f"replica offsets without RF at {rail:.4g} V")
+    deck += ("Vrf rf 0 0\n"
+             f"Vhold rail 0 {rail:.6g}\n"
+             "Xcore rf rail nbias 0 rectifier_core\n"
+             f"Vnbias nbias 0 {nbias_at(setup, rail):.6g}\n")
+    waves, _ = run(setup, "offset_start", deck, [netlist.vector(gate)], "tran 1u 1m")
+    offset = rail - float(waves[netlist.vector(gate)][-1])
+    if not 0.1 < offset < 0.7:
+        raise BenchError(f"the last stage's replica gives an offset of {offset:.4g} V without RF, "
+                         "outside 0.1 to 0.7 V, so the bias mirror is not working")
+    say(f"replica offset without RF at {rail:.4g} V: {1e3 * offset:.1f} mV; "
+        f"offsets start {1e3 * START_OVER:.0f} mV above it")
+    return offset + START_OVER
 
 
 # Held runs
@@ -429,7 +500,8 @@ def held_run(setup, core, bench, dbm, rail, name, conditions, phase, held=None, 
     deck = setup.preamble(f"{bench} rail held at {rail:.4g} V")
     deck += source(dbm, phase)
     deck += ("Xmatch rf_in rf 0 lmatch\n"
-             "Xcore rf rail 0 rectifier_core\n"
+             "Xcore rf rail nbias 0 rectifier_core\n"
+             f"Vnbias nbias 0 {nbias_at(setup, rail):.6g}\n"
              f"Vhold hold 0 {rail:.6g}\n"
              "Rhold hold rail 10\n")
     deck += "".join(f"{held_source(core, net)} {net} {references.get(net, '0')} {volts:.6g}\n"

@@ -2,7 +2,7 @@
 
 .subckt bairn rf_in rail pgood vss
 Xmatch rf_in rf vss lmatch
-Xcore rf rail vss rectifier_core
+Xcore rf rail nbias vss rectifier_core
 Xlimiter rail vss limiter
 Xreference rail vref nbias vss reference
 Xpgood rail vref nbias pgood vss pgood

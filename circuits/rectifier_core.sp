@@ -28,9 +28,8 @@ Cw3 gate_clamp vss 2f $ wire estimate
 * gates and stage 2's clamp bias): a sink into vss can't pull a node below
 * it, and turns round and pushes once the node is there.
 .subckt rect_replica upper gate vbn return vss
-Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=4u    $ about 80 mV under the main device's threshold at 2 to 15 nA, at every corner
-Xsink gate vbn foot vss sg13_lv_nmos w=1u l=2u         $ mirror output, one to one, L long for matching
-Xdeg foot return vss rhigh w=0.5u l=4400u b=0    $ 12 MOhm, so the sink grows with the log of the mirror current above 2 nA
+Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=10u   $ L for a threshold that follows the main device's over the corners, within 10 mV of the optimum at 2 to 4 nA
+Xsink gate vbn return vss sg13_hv_nmos w=0.4u l=10u   $ mirror output, one to one; hv for 0.5 V of gate drive, so the mirror input is saturated at every corner
 Cw1 gate vss 2f $ wire estimate
 .ends rect_replica
 
@@ -38,11 +37,10 @@ Cw1 gate vss 2f $ wire estimate
 * The replica is fed from the node's RC mean, whose resistor carries only
 * the replica's current.
 .subckt clamp_replica node lower upper bias vbn return vss
-Xrm node mean vss rhigh w=0.5u l=400u b=0        $ about 1 MOhm, 5 mV drop at 5 nA
+Xrm node mean vss rhigh w=0.5u l=400u b=0        $ about 1 MOhm, 3 mV drop at 3 nA
 Xcm mean lower cap_cmim w=8u l=8u                $ 100 fF, 100 ns with the resistor
-Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=4u
-Xsink bias vbn foot vss sg13_lv_nmos w=1u l=2u
-Xdeg foot return vss rhigh w=0.5u l=4400u b=0
+Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=10u    $ as the rectifying replica
+Xsink bias vbn return vss sg13_hv_nmos w=0.4u l=10u
 Cw1 bias vss 2f $ wire estimate
 Cw2 mean vss 2f $ wire estimate
 .ends clamp_replica
@@ -50,27 +48,36 @@ Cw2 mean vss 2f $ wire estimate
 * Mirror copy for the gates below vss
 * Stage 1's replicas and stage 2's clamp replica sink into vneg, so a copy
 * of the mirror current, taken through the rail, sets a mirror input
-* referred to vneg. The copy's PMOS are hv, because they see the whole rail
-* from gate to drain.
+* referred to vneg. The copy is a quarter of the mirror current, because
+* vneg carries it four times from the generator's pumps, which give only a
+* few nA at -16 dBm; stage 1's offsets come out about 45 mV lower, where
+* the gates sit below vss at low rails anyway. The copy's PMOS are hv,
+* because they see the whole rail from gate to drain.
 .subckt negative_bias rail vbn vneg vbn_neg vss
-Xtake pmirror vbn foot vss sg13_lv_nmos w=1u l=2u    $ one more mirror output, as in each replica
-Xdeg foot vss vss rhigh w=0.5u l=4400u b=0
-Xpin pmirror pmirror rail rail sg13_hv_pmos w=1u l=2u
-Xpout vbn_neg pmirror rail rail sg13_hv_pmos w=1u l=2u
-Xnin vbn_neg vbn_neg nfoot vss sg13_lv_nmos w=1u l=2u $ mirror input referred to vneg, degenerated as the sinks are
-Xndeg nfoot vneg vss rhigh w=0.5u l=4400u b=0
+Xtake pmirror vbn vss vss sg13_hv_nmos w=0.4u l=10u   $ one more mirror output, as in each replica
+Xpin pmirror pmirror rail rail sg13_hv_pmos w=2u l=10u    $ four to one, L long for matching
+Xpout vbn_neg pmirror rail rail sg13_hv_pmos w=0.5u l=10u
+Xnin vbn_neg vbn_neg vneg vss sg13_hv_nmos w=0.4u l=10u  $ mirror input referred to vneg, its source and body as the sinks' there
 Cw1 pmirror vss 2f $ wire estimate
 Cw2 vbn_neg vss 5f $ wire estimate, runs to stage 1
 .ends negative_bias
 
-* Offset generator and calibrator
+* Offset generator, calibrator and bias mirror
 * The generator pumps vneg below vss for the gates that must sit there, and
-* step_2 is its midpoint. Its only DC loads are the stage 1 replicas. The
-* calibrator's small pump caps limit its current, which the mirror input
-* carries and every replica's sink copies, so the offsets rise slowly with
-* the power. Every n-well of the generator is on vss, and the calibrator's
-* on vbn, so no junction is forward biased.
-.subckt offset_bias rf vneg vbn vss
+* step_2 is its midpoint. Its only DC loads are the replicas that sink into
+* vneg. The mirror input on vbn carries the bias current that every
+* replica's sink copies. The reference's current, taken from nbias, sets it
+* once the rail runs the reference; it spreads 2.5 to 4.3 nA over the
+* corners, where a current set by an NMOS threshold spread a hundredfold.
+* The calibrator adds a trickle that rises with RF, so the replicas are
+* biased before the reference runs. Every n-well of the generator is on
+* vss, and the calibrator's on vbn, so no junction is forward biased.
+.subckt offset_bias rf rail nbias vneg vbn vss
+
+* copy of the reference's current into the mirror input
+Xref pmirror nbias vss vss sg13_hv_nmos w=0.4u l=10u  $ copies the reference's 1/10 um nbias diode at about 2.3 nA (tt), L as the diode's for matching
+Xpin pmirror pmirror rail rail sg13_hv_pmos w=1u l=10u  $ one to one, hv because it sees the rail, L long for matching
+Xpout vbn pmirror rail rail sg13_hv_pmos w=1u l=10u
 
 * generator, four negative stages
 Xgp1 gen_1 rf cap_cmim w=3.6u l=3.6u             $ 20 fF pumps, for three replica currents at -10 dBm
@@ -89,18 +96,18 @@ Xgp4 gen_4 rf cap_cmim w=3.6u l=3.6u
 Xga4 gen_4 gen_4 vneg vss sg13_lv_pmos w=1u l=0.13u
 Xgb4 step_3 step_3 gen_4 vss sg13_lv_pmos w=1u l=0.13u
 Xgs4 vneg vss cap_cmim w=3.6u l=3.6u             $ 20 fF, 0.2 mV of ripple at 10 nA
-Xdl vneg vneg vss vss sg13_lv_pmos w=0.15u l=2u   $ dummy load, keeps vneg within about one threshold of vss at 0 dBm
+Xdl vneg vneg vss vss sg13_lv_pmos w=0.15u l=10u  $ dummy load, keeps vneg within about one threshold of vss at 0 dBm; L long, so it takes little of the pumps' nA at -16 dBm, fast and hot
 
 * calibrator, two stages into the mirror input
-Xcp1 cal_1 rf cap_cmim w=3.2u l=3.2u             $ 15 fF pumps, about 10 nA at -10 dBm
-Xca1 cal_1 cal_1 vss vbn sg13_lv_pmos w=1u l=0.13u
-Xcb1 step_cal step_cal cal_1 vbn sg13_lv_pmos w=1u l=0.13u
+Xcp1 cal_1 rf cap_cmim w=3.2u l=3.2u             $ 15 fF pumps
+Xca1 cal_1 cal_1 vss vbn sg13_lv_pmos w=0.15u l=1u   $ long diodes: a trickle, about 0.1 nA at -10 dBm (tt), beside the reference's current
+Xcb1 step_cal step_cal cal_1 vbn sg13_lv_pmos w=0.15u l=1u
 Xcs1 step_cal vss cap_cmim w=3.2u l=3.2u
 Xcp2 cal_2 rf cap_cmim w=3.2u l=3.2u
-Xca2 cal_2 cal_2 step_cal vbn sg13_lv_pmos w=1u l=0.13u
-Xcb2 vbn vbn cal_2 vbn sg13_lv_pmos w=1u l=0.13u
+Xca2 cal_2 cal_2 step_cal vbn sg13_lv_pmos w=0.15u l=1u
+Xcb2 vbn vbn cal_2 vbn sg13_lv_pmos w=0.15u l=1u
 Xcs2 vbn vss cap_cmim w=5u l=5u                  $ 38 fF store
-Xmi vbn vbn vss vss sg13_lv_nmos w=1u l=2u       $ mirror input, one to one with each sink
+Xmi vbn vbn vss vss sg13_hv_nmos w=0.4u l=10u   $ mirror input, one to one with each sink; 1.7 / 2.3 / 3.2 nA at ss_cold / tt / ff_hot
 
 Cw1 gen_1 vss 1f $ wire estimate
 Cw2 gen_2 vss 1f $ wire estimate
@@ -110,10 +117,11 @@ Cw5 cal_1 vss 1f $ wire estimate
 Cw6 cal_2 vss 1f $ wire estimate
 Cw7 vneg vss 5f $ wire estimate, runs along the row
 Cw8 vbn vss 5f $ wire estimate, runs along the row
+Cw9 pmirror vss 2f $ wire estimate
 
 .ends offset_bias
 
-.subckt rectifier_core rf rail vss
+.subckt rectifier_core rf rail nbias vss
 Xs1 rf vss b1 node_1 gate_rect_1 bias_clamp_1 vss rectifier_stage
 Xs2 rf b1 b2 node_2 gate_rect_2 bias_clamp_2 vss rectifier_stage
 Xs3 rf b2 b3 node_3 gate_rect_3 bias_clamp_3 vss rectifier_stage
@@ -127,6 +135,6 @@ Xc2 node_2 b1 b2 bias_clamp_2 vbn_neg vneg vss clamp_replica
 Xc3 node_3 b2 b3 bias_clamp_3 vbn vss vss clamp_replica
 Xc4 node_4 b3 rail bias_clamp_4 vbn vss vss clamp_replica
 Xn1 rail vbn vneg vbn_neg vss negative_bias
-Xbias rf vneg vbn vss offset_bias
+Xbias rf rail nbias vneg vbn vss offset_bias
 Cw1 rf vss 20f $ wire estimate, rf trunk
 .ends rectifier_core

@@ -114,7 +114,7 @@ def test_core_starts_on_an_even_split_with_its_guesses():
     expected = {
         "xcore.b1": 0.5, "rail": 1.0, "xcore.node_1": 0.05, "xcore.node_2": 0.55,
         "xcore.gate_rect_2": 1.0 - 0.35, "xcore.bias_clamp_2": 0.55 - 0.35,
-        "xcore.vneg": -0.35, "xcore.vbn": 0.13,
+        "xcore.vneg": -0.35, "xcore.vbn": 0.55,
         "xcore.xs1.gate_clamp": -0.35, "xcore.xs2.gate_clamp": 0.55 - 0.35,
         "xcore.xs1.tap": 0.05, "xcore.xs2.tap": 0.55, "xcore.xc2.mean": 0.55,
         "xcore.xbias.gen": 0.0, "xcore.xbias.cal": 0.0,
@@ -125,9 +125,9 @@ def test_core_starts_on_an_even_split_with_its_guesses():
 def test_bias_guesses_follow_the_power():
     assert held.power_guess("vneg", -10) == pytest.approx(-0.35)
     assert held.power_guess("vneg", -5) == pytest.approx(-0.475)
-    assert held.power_guess("vbn", -13) == pytest.approx(0.12)
-    assert held.power_guess("vbn", 10) == pytest.approx(0.26)
-    assert held.power_guess("vbn", -30) == pytest.approx(0.11)
+    assert held.power_guess("vneg", -13) == pytest.approx(-0.34)
+    assert held.power_guess("vneg", 10) == pytest.approx(-0.6)
+    assert held.power_guess("vbn_neg", -30) == pytest.approx(0.12)
 
 
 def test_every_slow_node_of_the_real_core_has_a_guess():
