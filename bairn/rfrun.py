@@ -54,6 +54,15 @@ def max_step(dbm):
 SHUNTS = ("1e11", "3e10", "1e10", "3e11", "1e12")
 FALLBACK = "Transient op started"
 
+# With the replicas biased from the reference, the operating point of
+# pce_m10's fourth held run at tt (single-bench run of commit c1e84f1) fell
+# back with every shunt, and converged with every initial condition moved by
+# +0.1, -0.1, +0.5, -0.5 or +2 mV (the deck run alone, outside CI). So a held
+# run that falls back with every shunt tries again with its conditions moved
+# by each of NUDGES in volts, far below the 2 mV that the settling
+# judgement allows a node to drift.
+NUDGES = (0.0, 1e-4, -1e-4)
+
 CONTROL_HEAD = (".control\n"
                 "set num_threads=1\n"
                 "set wr_singlescale\n"
@@ -170,21 +179,36 @@ def spice(setup, name, deck):
     held = any(line.startswith(".ic ") for line in deck.splitlines())
     if not held:
         return spice_once(setup, name, deck)[0]
-    head = deck[:deck.index(".control\n")]
-    for shunt in SHUNTS:
-        option = f".option rshunt={shunt}\n"
-        probe = head + option + CONTROL_HEAD + "tran 1p 2p\n.endc\n.end\n"
-        if FALLBACK in spice_once(setup, f"{name}_op", probe)[1]:
-            say(f"{name}: the operating point at the initial conditions falls back "
-                f"with rshunt={shunt}")
-            continue
-        output, everything = spice_once(setup, name, head + option + deck[len(head):])
-        if FALLBACK not in everything:
-            return output
+    for move in NUDGES:
+        moved = nudge(deck, move)
+        head = moved[:moved.index(".control\n")]
+        for shunt in SHUNTS:
+            option = f".option rshunt={shunt}\n"
+            probe = head + option + CONTROL_HEAD + "tran 1p 2p\n.endc\n.end\n"
+            if FALLBACK in spice_once(setup, f"{name}_op", probe)[1]:
+                say(f"{name}: the operating point at the initial conditions moved by "
+                    f"{1e3 * move:+.1f} mV falls back with rshunt={shunt}")
+                continue
+            output, everything = spice_once(setup, name, head + option + moved[len(head):])
+            if FALLBACK not in everything:
+                return output
     log = setup.folder / f"{name}.log"
     raise BenchError(f"the operating point at the initial conditions of {name} did not "
-                     f"converge with any shunt ({', '.join(SHUNTS)} ohm), and ngspice's "
+                     f"converge with any shunt ({', '.join(SHUNTS)} ohm) at any move of them "
+                     f"({', '.join(f'{1e3 * m:+.1f}' for m in NUDGES)} mV), and ngspice's "
                      f"transient fallback starts the run away from them, see {log}")
+
+
+def nudge(deck, move):
+    """The deck with every initial condition moved by move volts."""
+    if move == 0.0:
+        return deck
+
+    def moved(match):
+        return f"v({match.group(1)})={float(match.group(2)) + move:.9g}"
+
+    return "".join(re.sub(r"v\(([^)]+)\)=(\S+)", moved, line) if line.startswith(".ic ")
+                   else line for line in deck.splitlines(keepends=True))
 
 
 def spice_once(setup, name, deck):

@@ -371,11 +371,35 @@ def test_a_run_takes_the_first_shunt_that_reaches_its_conditions(monkeypatch, tm
     assert f"rshunt={rfrun.SHUNTS[2]}" in decks[0]
 
 
-def test_a_run_that_falls_back_with_every_shunt_fails(monkeypatch, tmp_path):
+def test_a_run_that_falls_back_with_every_shunt_and_move_fails(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, {shunt: True for shunt in rfrun.SHUNTS})
     with pytest.raises(BenchError, match="transient fallback"):
         rfrun.spice(Folder(tmp_path), "solve_0_6", HELD_DECK)
     assert decks == []
+
+
+def test_a_run_that_falls_back_with_every_shunt_moves_its_conditions(monkeypatch, tmp_path):
+    decks = []
+
+    def once(setup, name, deck):
+        exact = "v(xcore.vneg)=-0.27 " in deck or "v(xcore.vneg)=-0.27\n" in deck
+        if name.endswith("_op"):
+            return "", FALLBACK_LOG if exact else ""
+        decks.append(deck)
+        return "end_0 = 1\n", "end_0 = 1\n" + (FALLBACK_LOG if exact else "")
+
+    monkeypatch.setattr(rfrun, "spice_once", once)
+    assert rfrun.spice(Folder(tmp_path), "solve_0_4", HELD_DECK) == "end_0 = 1\n"
+    assert len(decks) == 1
+    assert ".ic v(rail)=0.8501 v(xcore.vneg)=-0.2699\n" in decks[0]
+    assert f"rshunt={rfrun.SHUNTS[0]}" in decks[0]
+
+
+def test_a_nudge_moves_only_the_initial_conditions():
+    deck = "* t\nVhold hold 0 0.85\n.ic v(rail)=0.85 v(xcore.b1)=0.2\n.control\n"
+    moved = rfrun.nudge(deck, -1e-4)
+    assert moved == "* t\nVhold hold 0 0.85\n.ic v(rail)=0.8499 v(xcore.b1)=0.1999\n.control\n"
+    assert rfrun.nudge(deck, 0.0) == deck
 
 
 def test_a_run_without_conditions_gets_no_shunt(monkeypatch, tmp_path):
