@@ -95,8 +95,8 @@ def crossing(setup, bench, dbm, load, bracket):
             start = held.shift_state(core_map, states[-1], rails[-1], rail)
             phase = phases[-1]
         else:
-            offset = held.offset_start(setup, core_map, rail)
-            start, phase = held.core_start(core_map, rail, dbm, offset), 0.0
+            bias = held.bias_start(setup, core_map, rail)
+            start, phase = held.core_start(core_map, rail, dbm, bias), 0.0
         current, state, phase, measured = held.settle(setup, bench, dbm, load, rail, len(rails),
                                                       start, phase)
         rails.append(rail)
@@ -162,8 +162,8 @@ def free_run(setup, bench, dbm, load, rail, extra_devices="", extra_conditions=N
     shunt capacitance at rf."""
     core = coremap.find(setup, "xfrontend.xcore", "xfrontend.rf", "rail")
     if start is None:
-        offset = held.offset_start(setup, core, rail)
-        conditions = held.core_start(core, rail, dbm, offset)
+        bias = held.bias_start(setup, core, rail)
+        conditions = held.core_start(core, rail, dbm, bias)
     else:
         conditions = {net if net == "rail" else f"xfrontend.{net}": value
                       for net, value in start.items()}

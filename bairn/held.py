@@ -296,11 +296,14 @@ def power_guess(name, dbm):
     return float(np.interp(dbm, powers, volts))
 
 
-def core_start(core, rail, dbm, offset=OFFSET_GUESS):
+def core_start(core, rail, dbm, no_rf=None):
     """Stages on an even split of the rail, every slow node at its guess, each
     clamp gate at its bias and each replica's inner net at its reference.
 
-    Every replica output starts offset below its replica's source."""
+    With no_rf (from bias_start), every replica output starts its "offset"
+    below its replica's source, and the bias mirror's nets at its "levels";
+    else at OFFSET_GUESS and the power guesses."""
+    offset = no_rf["offset"] if no_rf else OFFSET_GUESS
     conditions = {}
     shares = core.shares(rail)
     clamp_gates = {gate for gate, _ in core.clamp_gates()}
@@ -344,6 +347,14 @@ def core_start(core, rail, dbm, offset=OFFSET_GUESS):
                 conditions[net] = power_guess("vneg", dbm)
             else:
                 conditions[net] = 0.0
+
+    # The bias mirror as it sits without RF: vbn and the PMOS mirrors
+    # absolutely, a copy referred to vneg by its height above vneg
+    if no_rf:
+        for net, level in no_rf["levels"].items():
+            conditions[net] = level
+        for net, (vneg, height) in no_rf["heights"].items():
+            conditions[net] = value(conditions, vneg, core) + height
     return conditions
 
 
@@ -454,26 +465,45 @@ def nbias_at(setup, rail):
     return cache[key]
 
 
-def offset_start(setup, core, rail):
-    """The offset that the replica of the last stage's rectifying device gives
-    at its bias current with no RF, plus START_OVER: every replica output's
-    start, which follows the corner as the replicas do."""
+def bias_start(setup, core, rail):
+    """The core's bias as it sits without RF on a rail held at rail.
+
+    Gives the "offset" that the replica of the last stage's rectifying device
+    gives at its bias current, plus START_OVER, at which every replica output
+    starts, so that the start follows the corner as the replicas do; the
+    "levels" of vbn and of the bias blocks' PMOS mirror diodes, which don't
+    depend on RF but on the reference; and the "heights" of each copy
+    referred to vneg (vbn_neg) above its vneg, as (vneg, height). Their
+    hv PMOS gates charge at a few nA, over microseconds, so a start away from
+    these levels drifts through the solve's runs."""
     gate = core.stages[-1].nets["gate_rect"]
     if gate in netlist.GLOBAL_NETS:
         raise BenchError("the last stage's rectifying gate is a global net")
+    levels = [core.bias_net("vbn")]
+    heights = {}
+    for instance in core.instances:
+        if instance.subcircuit in (coremap.OFFSET_BIAS, coremap.NEGATIVE_BIAS):
+            levels += [n for n in core.inner(instance) if core.short(n).endswith(".pmirror")]
+        if instance.subcircuit == coremap.NEGATIVE_BIAS:
+            heights[instance.nets["vbn_neg"]] = instance.nets["vneg"]
+    nets = [gate] + levels + sorted(heights) + sorted(set(heights.values()))
     deck = setup.preamble(f"replica offsets without RF at {rail:.4g} V")
     deck += ("Vrf rf 0 0\n"
              f"Vhold rail 0 {rail:.6g}\n"
              "Xcore rf rail nbias 0 rectifier_core\n"
              f"Vnbias nbias 0 {nbias_at(setup, rail):.6g}\n")
-    waves, _ = run(setup, "offset_start", deck, [netlist.vector(gate)], "tran 1u 1m")
-    offset = rail - float(waves[netlist.vector(gate)][-1])
+    waves, _ = run(setup, "bias_start", deck, [netlist.vector(n) for n in nets], "tran 1u 1m")
+    end = {net: float(waves[netlist.vector(net)][-1]) for net in nets}
+    offset = rail - end[gate]
     if not 0.1 < offset < 0.7:
         raise BenchError(f"the last stage's replica gives an offset of {offset:.4g} V without RF, "
                          "outside 0.1 to 0.7 V, so the bias mirror is not working")
     say(f"replica offset without RF at {rail:.4g} V: {1e3 * offset:.1f} mV; "
-        f"offsets start {1e3 * START_OVER:.0f} mV above it")
-    return offset + START_OVER
+        f"offsets start {1e3 * START_OVER:.0f} mV above it; "
+        + ", ".join(f"{core.short(n)} {end[n]:.4g} V" for n in levels))
+    return {"offset": offset + START_OVER,
+            "levels": {net: end[net] for net in levels},
+            "heights": {net: (vneg, end[net] - end[vneg]) for net, vneg in heights.items()}}
 
 
 # Held runs

@@ -150,9 +150,9 @@ def frontend(setup):
 
     # Solve the core's slow nodes on the held rail, and start the free run there
     core_map = coremap.find(setup, "xcore", "rf", "rail")
-    offset = held.offset_start(setup, core_map, rail)
+    bias = held.bias_start(setup, core_map, rail)
     solved, phase = held.solve(setup, core_map, "frontend", dbm, rail, 0,
-                               held.core_start(core_map, rail, dbm, offset), 0.0)
+                               held.core_start(core_map, rail, dbm, bias), 0.0)
 
     # Run the whole front end from the precharged rail
     store = ("Vstore rail store 0\n"
@@ -219,9 +219,9 @@ def core_alone(setup):
     say(f"core alone: {dbm} dBm available, rail held at {rail:.4g} V, where "
         f"{load / 1e3:.3g} kohm takes {100 * share:.3g} % of the available power")
     core = coremap.find(setup, "xcore", "rf", "rail")
-    offset = held.offset_start(setup, core, rail)
+    bias = held.bias_start(setup, core, rail)
     current, _, _, _ = held.settle(setup, "core_m10", dbm, load, rail, 0,
-                                   held.core_start(core, rail, dbm, offset), 0.0)
+                                   held.core_start(core, rail, dbm, bias), 0.0)
     figure("core_ua", current * 1e6)
 
 

@@ -122,6 +122,17 @@ def test_core_starts_on_an_even_split_with_its_guesses():
     assert start == pytest.approx(expected)
 
 
+def test_core_starts_from_the_bias_without_rf():
+    walk = core(SMALL)
+    bias = {"offset": 0.4, "levels": {"xcore.vbn": 0.61},
+            "heights": {"xcore.node_1": ("xcore.vneg", 0.45)}}
+    start = held.core_start(walk, 1.0, -10, bias)
+    assert start["xcore.gate_rect_2"] == pytest.approx(1.0 - 0.4)
+    assert start["xcore.bias_clamp_2"] == pytest.approx(0.55 - 0.4)
+    assert start["xcore.vbn"] == pytest.approx(0.61)
+    assert start["xcore.node_1"] == pytest.approx(-0.35 + 0.45)
+
+
 def test_bias_guesses_follow_the_power():
     assert held.power_guess("vneg", -10) == pytest.approx(-0.35)
     assert held.power_guess("vneg", -5) == pytest.approx(-0.475)
