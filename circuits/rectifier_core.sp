@@ -28,7 +28,7 @@ Cw3 gate_clamp vss 2f $ wire estimate
 * gates and stage 2's clamp bias): a sink into vss can't pull a node below
 * it, and turns round and pushes once the node is there.
 .subckt rect_replica upper gate vbn return vss
-Xrep gate gate upper upper sg13_lv_pmos w=0.15u l=10u   $ L for a threshold that follows the main device's over the corners, within 10 mV of the optimum at 2 to 4 nA
+Xrep gate gate upper upper sg13_lv_pmos w=0.6u l=10u    $ L=10 um for a threshold that follows the main device's over the corners; W for an offset about 60 mV under the -10 dBm optimum at 1.7 to 3.2 nA, between the -16 and -10 dBm optima
 Xsink gate vbn return vss sg13_hv_nmos w=0.4u l=10u   $ mirror output, one to one; hv for 0.5 V of gate drive, so the mirror input is saturated at every corner
 Cw1 gate vss 2f $ wire estimate
 .ends rect_replica
@@ -39,7 +39,7 @@ Cw1 gate vss 2f $ wire estimate
 .subckt clamp_replica node lower upper bias vbn return vss
 Xrm node mean vss rhigh w=0.5u l=400u b=0        $ about 1 MOhm, 3 mV drop at 3 nA
 Xcm mean lower cap_cmim w=8u l=8u                $ 100 fF, 100 ns with the resistor
-Xrep bias bias mean upper sg13_lv_pmos w=0.15u l=10u    $ as the rectifying replica
+Xrep bias bias mean upper sg13_lv_pmos w=0.6u l=10u     $ as the rectifying replica
 Xsink bias vbn return vss sg13_hv_nmos w=0.4u l=10u
 Cw1 bias vss 2f $ wire estimate
 Cw2 mean vss 2f $ wire estimate

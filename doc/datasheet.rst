@@ -35,7 +35,7 @@ Block               Ports                            Function
 ==================  ===============================  ================================================
 ``bairn``           ``rf_in rail pgood vss``         Top level, with 20 pF of rail decoupling
 ``lmatch``          ``rf_in rf vss``                 Series coil of Q 20 with the pad capacitance
-``rectifier_core``  ``rf rail vss``                  Four-stage compensated Dickson chain
+``rectifier_core``  ``rf rail nbias vss``            Four-stage compensated Dickson chain
 ``limiter``         ``rail vss``                     Shunt clamp, biased from the rail alone
 ``reference``       ``rail vref nbias vss``          Reference voltage and comparator bias
 ``pgood``           ``rail vref nbias pgood vss``    Hysteretic comparator, ready detector and buffer

@@ -4,10 +4,12 @@ Bairn is a 2.45 GHz RF energy-harvesting front end on IHP SG13G2 for a
 battery-free wearable patch. It turns the signal at a 50 Ω port into a storage
 rail of 1.0 to 2.0 V and a power-good flag that the patch's sensor logic can
 trust. The rectifier is a four-stage PMOS Dickson chain. Each main device's
-gate bias comes from a narrow replica of it, whose bias current two
-auxiliary rectifiers set: a calibrator that drives the replicas' mirror,
-and an offset generator that pumps a rail below vss for stage 1 (the
-self-calibrated threshold compensation). A coil L-match, a shunt limiter, a nanowatt reference and a
+gate bias comes from a narrow replica of it, biased by a copy of the
+reference's current, so that the offset follows the device's threshold over
+the corners. Two auxiliary rectifiers fed from `rf` complete the
+compensation: an offset generator pumps a rail below vss for the gates of
+stage 1, and a calibrator biases the replicas before the rail runs the
+reference (the self-calibrated threshold compensation). A coil L-match, a shunt limiter, a nanowatt reference and a
 hysteretic power-good comparator complete it. The datasheet,
 [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, the application
 circuit, the operating modes, every figure and the curves.
@@ -16,8 +18,9 @@ circuit, the operating modes, every figure and the curves.
  50 Ω port ──pad──┬── coil 11.7 nH, Q 20 ──┬── rf ──┬── rectifier_core ──────────────┬── rail ──┬── limiter
                   │                         │        │  4 lv PMOS stages, each main   │  100 nF  ├── reference ── vref, nbias
                150 fF              20 fF cap_cmim    │  device biased by its own      │ external ├── pgood ── pgood
-              (pad, ESD)           and 30 fF wires   │  replica; offset generator     │          │   (rhigh divider, hysteresis)
-                                                     │  (vneg), calibrator (vbn)      │          └── 20 pF cap_cmim
+              (pad, ESD)           and 30 fF wires   │  replica at the reference's    │          │   (rhigh divider, hysteresis)
+                                                     │  current; offset generator     │          └── 20 pF cap_cmim
+                                                     │  (vneg) and calibrator         │
                                                      └────────────────────────────────┘
 ```
 
@@ -88,7 +91,7 @@ not on the replica core.
 |---|---|---|
 | `bairn` | `rf_in rail pgood vss` | `circuits/bairn.sp`, the top with 20 pF of rail decoupling |
 | `lmatch` | `rf_in rf vss` | `circuits/lmatch.sp`, L-match: series coil of Q 20 and a shunt cap_cmim, with pad and coil estimates |
-| `rectifier_core` | `rf rail vss` | `circuits/rectifier_core.sp` |
+| `rectifier_core` | `rf rail nbias vss` | `circuits/rectifier_core.sp`; `nbias` from the reference sets the replicas' bias |
 | `limiter` | `rail vss` | `circuits/limiter.sp` |
 | `reference` | `rail vref nbias vss` | `circuits/reference.sp` |
 | `pgood` | `rail vref nbias pgood vss` | `circuits/pgood.sp` |
