@@ -293,13 +293,14 @@ Findings
        at every corner, and an offset that doesn't track it fails at
        ff_hot.
      - Each main device's gate comes from its own diode-connected replica
-       (0.15/10 um, the length that an operating-point sweep found within
-       10 mV of the optimum at every corner at 4 nA). The bias current was
+       (0.6/10 um; 10 um is the length that an operating-point sweep found
+       to follow the optimum over the corners, and the width puts the offset
+       between the -16 and -10 dBm optima). The bias current was
        first the calibrator's, whose spread over corners (a hundredfold, set
        by the diodes' threshold) left ss_cold about 80 mV under- and ff_hot
        50 mV over-compensated; it is now a copy of the reference's current
        through ``nbias``, 1.7 / 2.3 / 3.2 nA at ss_cold / tt / ff_hot, which
-       gives 0.431 / 0.359 / 0.265 V from stage 4's replica
+       gives 0.363 / 0.301 / 0.223 V from stage 4's replica
        (``doc/failures/rectifier.rst``, Bias current from the reference).
        The core thereby has a fourth port, ``nbias``.
      - Each RF bench prints every main device's drain-to-gate mean beside
