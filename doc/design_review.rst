@@ -348,7 +348,13 @@ Findings
        abb7f62 spent 347 CPU minutes in the RF and model benches; that of
        commit 7837d79 spent 288 in the sixteen that ended, and two more
        (``pce_0dbm`` and ``clamp_0dbm`` at tt) were stopped at signoff's
-       60 minutes, so the CPU table is not met.
+       60 minutes, so the CPU table is not met. The clean-clone CI of
+       commit e9d669f (the reference's bias) spent 251 CPU minutes in the
+       RF and model benches, every one of which ended: ``pce_m10`` 7.4 /
+       9.4 / 11.2, ``pce_0dbm`` 21.3 / 21.3 / 24.3, ``sens_m16`` 10.8 /
+       9.5 / 6.9, ``clamp_0dbm`` 24.9 / 22.1 / 25.2, ``frontend`` 11.5 /
+       8.1 / 7.1 and ``model`` 7.8 / 10.4 / 11.9 minutes at tt / ss_cold /
+       ff_hot; its ``make test`` took 47 minutes on 8 cores.
      - ``cpu_s`` of every RF bench. Open.
    * - R31
      - serious
@@ -378,13 +384,20 @@ Findings
        from each node to ground, and runs again with the next shunt while
        ngspice's operating point falls back to the transient one, which
        ignores the conditions (it had in 1 to 6 of every 10 held runs of
-       the clean-clone CI of commit abb7f62).
+       the clean-clone CI of commit abb7f62); where every shunt falls back,
+       the conditions move by 0.1 mV and the shunts are tried again (one
+       such deck converged at every move from -0.5 to +2 mV). The held
+       runs hold ``nbias`` at the reference's value on the same rail, and
+       start every replica output 30 mV over the offset that the last
+       stage's replica gives without RF, with the bias mirror at its levels
+       in that run, so the start follows the corner.
      - ``tests/test_held.py`` (a known zero, a small held current that is
        not enough, a clamp bias through a charging transient, coupled
        nodes, a moving store, a sink near its floor, no convergence);
        ``tests/test_rfbench.py`` (the shunt, the first shunt whose
        operating point converges, a run that falls back with every shunt,
-       no shunt without conditions). The start-up run from zero
+       no shunt without conditions, the 0.1 mV move, the start from the
+       bias without RF). The start-up run from zero
        offset at -10 dBm, tt, outside CI, reached the solved core current
        in about 50 us (``doc/failures/rectifier.rst``, Start-up from zero
        offset). Exists.

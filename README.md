@@ -26,22 +26,23 @@ circuit, the operating modes, every figure and the curves.
 
 ## Results
 
-The rectifier core was rebuilt on replica offsets (`circuits/rectifier_core.sp`)
-and the match completed by a shunt cap. Every figure in this table comes
-from `.ci/run` on a clean clone of the sources committed as dcd3eef, schematic; the threshold
-rows run over 20 fixed-seed mismatch samples (mean and 3 sigma). The
-monitor and limiter rows did not change with the core. No row of this table
-runs on an extracted layout; the drawn core is the earlier one (see
-Layout).
+The rectifier core runs on replica offsets biased by a copy of the
+reference's current (`circuits/rectifier_core.sp`), and the match is
+completed by a shunt cap. Every figure in this table comes from `.ci/run`
+on a clean clone of commit e9d669f (empty HOME, green, 56 minutes on 8
+cores), schematic; the threshold rows run over 20 fixed-seed mismatch
+samples (mean and 3 sigma). The monitor and limiter rows did not change
+with the core. No row of this table runs on an extracted layout; the drawn
+core is the earlier one (see Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| `pce_m10` | 15 % or more | no figure, unsettled | no figure, solve open | no figure, second rail's solve open | open |
-| `pce_0dbm` | 20 % or more | no figure, operating point failed on the second rail | no figure, solve open | no figure, stopped at 90 min (crossing near 1.3 V, about 17 %) | open |
-| `vout_m16` | 1.0 V or more | no figure, second rail unsettled | no figure, solve open | missed, below 0.9 V | open |
-| `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, held crossing 1.811 V, free run still moving | no figure, second rail's solve open | no figure, solve open | open |
-| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 10.43 uA, 1.00 | | | met |
-| `function_charge`, `function_flag` | 0 uA, 0.9 | 10.43 uA, 1.00 | 13.20 uA, 1.00 | no figure, solve open | open |
+| `pce_m10` | 15 % or more | no figure, `vneg` still creeping | no figure, solve open | no figure, still creeping | open |
+| `pce_0dbm` | 20 % or more | no figure, still creeping | no figure, still creeping | no figure, solve open (125.4 uA at 1.4 V, a miss) | open |
+| `vout_m16` | 1.0 V or more | no figure, `vneg` still creeping (1.069 uA at 0.9 V, at the load line: a miss) | no figure, solve open | no figure, `vneg` still creeping (0.749 uA at 0.9 V, a miss) | open |
+| `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, still creeping | no figure, still creeping | no figure, solve open | open |
+| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 11.94 uA, 1.00 | | | met |
+| `function_charge`, `function_flag` | 0 uA, 0.9 | 11.94 uA, 1.00 | 11.69 uA, 1.00 | 8.00 uA, 1.00 | met |
 | `iq` | 300 nA or less | 124.1 nA | | | met |
 | `pg_rise` | 1.1 to 1.5 V | 1.276 to 1.367 V | 1.356 to 1.447 V | 1.184 to 1.274 V | met |
 | `pg_hyst` | 40 to 100 mV | 75 to 78 mV | 81 to 84 mV | 68 to 71 mV | met |
@@ -56,31 +57,31 @@ Layout).
 | `model_agreement`, `model_charge` | 15 %, 50 ms | no figure | no figure | no figure | open, the model bench needs `pce_m10` |
 
 In the same CI run, "solve open" means that the slow-node solve of a held
-rail did not end within its ten runs, "unsettled" that the released run
-still crept after four continuations, and "stopped at 90 min" that the
-bench had not finished within its time limit in signoff. Held-run currents,
-which are not row figures: `pce_m10` at 0.85 V settled at 24.9 uA at tt
-(solved, then creeping 0.1 mV a trend step) and 20.54 uA at ff_hot, and
-gave 22.7 uA at ss_cold (unsolved), against the 17.3 uA at which 50 kohm
-takes 15 %; `pce_0dbm` at 1.4 V solved at 148.4 uA at tt and settled at
-120.8 uA at ff_hot, against the 140 uA that 10 kohm takes there, and gave
-162.4 uA at ss_cold (unsolved);
-`sens_m16` at 0.9 V settled at 1.537 uA at tt and gave -0.10 uA at ff_hot
-(solved), so the crossing lies below 0.9 V there. The ss_cold and ff_hot
-misses come from the bias current's spread over corners, which leaves
-ss_cold under- and ff_hot over-compensated
-([`doc/failures/rectifier.rst`](doc/failures/rectifier.rst), Bias
-current over corners, and Compared with ideal offsets). `signoff/pending`
-gives every open row with its reason. At -10 dBm and 1.55 V (`frontend`,
-same run) the power splits into 8.6 % reflected, 22.4 % lost in the coil
-and a core efficiency of 23.8 % at tt (68.8 uW into the core, 16.4 uW
-out), and 12.5 %, 26.2 % and 33.8 % at ss_cold, with the core's input at
-1.45 kohm parallel 270 fF at tt. The eight replicas take 32.8 nA at tt
-(0.31 % of the core's current) and 8.6 nA at ss_cold; `vneg` is -319 and
--338 mV and `vbn` 152 and 156 mV. From zero offset, at -10 dBm and tt
-with the rail held at 0.85 V, the compensation reaches the solved core
+rail did not end within its ten runs, and "still creeping" that the
+released run still moved after four continuations. Held-run currents,
+which are not row figures: `pce_m10` on the held 0.85 V rail gave 23.69 /
+20.58 / 22.68 uA at tt / ss_cold / ff_hot against the 17.3 uA at which
+50 kohm takes 15 %; `pce_0dbm` on the held 1.4 V rail 153.9 / 161.5 /
+125.4 uA against 140 uA; `sens_m16` on the held 0.9 V rail 1.069 / 0.39 /
+0.749 uA against about 1.07 uA of load and monitor. What stops the figures
+is `vneg`: stage 1's clamp bias must sit about 0.25 V below vss, `vneg` is
+only 0.2 to 0.3 V deep at -16 and -10 dBm, slow and cold, and it settles
+over tens of microseconds
+([`doc/failures/rectifier.rst`](doc/failures/rectifier.rst), Attempts on
+the reference's bias). `signoff/pending` gives every open row with its
+reason. At -10 dBm and 1.55 V (`frontend`, same run) the power splits into
+15.6 % reflected, 25.3 % lost in the coil and a core efficiency of 31.8 %
+at tt, 18.9 / 28.6 / 35.0 % at ss_cold and 12.0 / 21.5 / 19.2 % at ff_hot,
+with the core's input at 1.97 kohm parallel 267 fF at tt. The eight
+replicas take 17.6 / 12.4 / 36.2 nA (tt / ss_cold / ff_hot, 0.15 to 0.44 %
+of the load current), and `vneg` is -430 / -242 / -513 mV. The bias itself
+is 1.73 / 2.28 / 3.16 nA at ss_cold / tt / ff_hot, which gives stage 4 an
+offset of 0.363 / 0.301 / 0.223 V without RF (`signoff sim
+signoff/bairn.toml replica_bias --corner CORNER`, outside CI, schematic).
+From zero offset, at -10 dBm and tt with the rail held at 0.85 V, the
+calibrator's bias of the earlier commit abb7f62 reached the solved core
 current in about 50 us (one run outside CI, same failure notes, Start-up
-from zero offset).
+from zero offset); that run has not been repeated on the reference's bias.
 
 Rectifier mismatch (`make mismatch`) was last run on the earlier core and
 not on the replica core.
