@@ -83,19 +83,19 @@ Xpout vbn pmirror rail rail sg13_hv_pmos w=1u l=10u
 Xgp1 gen_1 rf cap_cmim w=3.6u l=3.6u             $ 20 fF pumps, for three replica currents at -10 dBm
 Xga1 gen_1 gen_1 step_1 vss sg13_lv_pmos w=1u l=0.13u
 Xgb1 vss vss gen_1 vss sg13_lv_pmos w=1u l=0.13u
-Xgs1 step_1 vss cap_cmim w=3.6u l=3.6u           $ 20 fF stage stores, small so that vneg settles in a few runs
+Xgs1 step_1 vss cap_cmim w=2.2u l=2.2u           $ 7 fF stage stores: the nA of the pumps settle them within the held runs (20 fF left vneg creeping after four continuations)
 Xgp2 gen_2 rf cap_cmim w=3.6u l=3.6u
 Xga2 gen_2 gen_2 step_2 vss sg13_lv_pmos w=1u l=0.13u
 Xgb2 step_1 step_1 gen_2 vss sg13_lv_pmos w=1u l=0.13u
-Xgs2 step_2 vss cap_cmim w=3.6u l=3.6u
+Xgs2 step_2 vss cap_cmim w=2.2u l=2.2u
 Xgp3 gen_3 rf cap_cmim w=3.6u l=3.6u
 Xga3 gen_3 gen_3 step_3 vss sg13_lv_pmos w=1u l=0.13u
 Xgb3 step_2 step_2 gen_3 vss sg13_lv_pmos w=1u l=0.13u
-Xgs3 step_3 vss cap_cmim w=3.6u l=3.6u
+Xgs3 step_3 vss cap_cmim w=2.2u l=2.2u
 Xgp4 gen_4 rf cap_cmim w=3.6u l=3.6u
 Xga4 gen_4 gen_4 vneg vss sg13_lv_pmos w=1u l=0.13u
 Xgb4 step_3 step_3 gen_4 vss sg13_lv_pmos w=1u l=0.13u
-Xgs4 vneg vss cap_cmim w=3.6u l=3.6u             $ 20 fF, 0.2 mV of ripple at 10 nA
+Xgs4 vneg vss cap_cmim w=2.6u l=2.6u             $ 10 fF with 5 fF of wiring, 0.1 mV of ripple at 3 nA
 Xdl vneg vneg vss vss sg13_lv_pmos w=0.15u l=10u  $ dummy load, keeps vneg within about one threshold of vss at 0 dBm; L long, so it takes little of the pumps' nA at -16 dBm, fast and hot
 
 * calibrator, two stages into the mirror input
