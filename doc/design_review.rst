@@ -354,7 +354,13 @@ Findings
        9.4 / 11.2, ``pce_0dbm`` 21.3 / 21.3 / 24.3, ``sens_m16`` 10.8 /
        9.5 / 6.9, ``clamp_0dbm`` 24.9 / 22.1 / 25.2, ``frontend`` 11.5 /
        8.1 / 7.1 and ``model`` 7.8 / 10.4 / 11.9 minutes at tt / ss_cold /
-       ff_hot; its ``make test`` took 47 minutes on 8 cores.
+       ff_hot; its ``make test`` took 47 minutes on 8 cores. That of
+       commit c48937b (the generator's smaller stores) spent 284 CPU
+       minutes: ``pce_m10`` 21.7 / 10.6 / 12.6, ``pce_0dbm`` 23.4 / 23.6 /
+       27.0, ``sens_m16`` 10.4 / 10.6 / 7.9, ``clamp_0dbm`` 25.4 / 22.9 /
+       25.1, ``frontend`` 10.6 / 7.7 / 6.8 and ``model`` 18.4 / 9.0 / 10.6
+       minutes, more where more held rails settled; its ``make test`` took
+       57 minutes.
      - ``cpu_s`` of every RF bench. Open.
    * - R31
      - serious

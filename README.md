@@ -29,20 +29,20 @@ circuit, the operating modes, every figure and the curves.
 The rectifier core runs on replica offsets biased by a copy of the
 reference's current (`circuits/rectifier_core.sp`), and the match is
 completed by a shunt cap. Every figure in this table comes from `.ci/run`
-on a clean clone of commit e9d669f (empty HOME, green, 56 minutes on 8
-cores), schematic; the threshold rows run over 20 fixed-seed mismatch
+on a clean clone of commit c48937b (empty HOME, green, 60 minutes
+on 8 cores), schematic; the threshold rows run over 20 fixed-seed mismatch
 samples (mean and 3 sigma). The monitor and limiter rows did not change
 with the core. No row of this table runs on an extracted layout; the drawn
 core is the earlier one (see Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| `pce_m10` | 15 % or more | no figure, `vneg` still creeping | no figure, solve open | no figure, still creeping | open |
-| `pce_0dbm` | 20 % or more | no figure, still creeping | no figure, still creeping | no figure, solve open (125.4 uA at 1.4 V, a miss) | open |
-| `vout_m16` | 1.0 V or more | no figure, `vneg` still creeping (1.069 uA at 0.9 V, at the load line: a miss) | no figure, solve open | no figure, `vneg` still creeping (0.749 uA at 0.9 V, a miss) | open |
+| `pce_m10` | 15 % or more | no figure: 0.85 and 1.0 V settled, 1.15 V still creeping (crossing near 1.02 V, about 21 %) | no figure, solve open | no figure, still creeping | open |
+| `pce_0dbm` | 20 % or more | no figure, still creeping | no figure, still creeping | no figure, solve open (125.2 uA at 1.4 V, a miss) | open |
+| `vout_m16` | 1.0 V or more | no figure, solve open (1.11 uA at 0.9 V, near the load line: a miss) | no figure, solve open | no figure, `vneg` still creeping (0.758 uA at 0.9 V, a miss) | open |
 | `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, still creeping | no figure, still creeping | no figure, solve open | open |
 | `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 11.94 uA, 1.00 | | | met |
-| `function_charge`, `function_flag` | 0 uA, 0.9 | 11.94 uA, 1.00 | 11.69 uA, 1.00 | 8.00 uA, 1.00 | met |
+| `function_charge`, `function_flag` | 0 uA, 0.9 | 11.94 uA, 1.00 | 11.39 uA, 1.00 | 8.06 uA, 1.00 | met |
 | `iq` | 300 nA or less | 124.1 nA | | | met |
 | `pg_rise` | 1.1 to 1.5 V | 1.276 to 1.367 V | 1.356 to 1.447 V | 1.184 to 1.274 V | met |
 | `pg_hyst` | 40 to 100 mV | 75 to 78 mV | 81 to 84 mV | 68 to 71 mV | met |
@@ -59,22 +59,26 @@ core is the earlier one (see Layout).
 In the same CI run, "solve open" means that the slow-node solve of a held
 rail did not end within its ten runs, and "still creeping" that the
 released run still moved after four continuations. Held-run currents,
-which are not row figures: `pce_m10` on the held 0.85 V rail gave 23.69 /
-20.58 / 22.68 uA at tt / ss_cold / ff_hot against the 17.3 uA at which
-50 kohm takes 15 %; `pce_0dbm` on the held 1.4 V rail 153.9 / 161.5 /
-125.4 uA against 140 uA; `sens_m16` on the held 0.9 V rail 1.069 / 0.39 /
-0.749 uA against about 1.07 uA of load and monitor. What stops the figures
-is `vneg`: stage 1's clamp bias must sit about 0.25 V below vss, `vneg` is
-only 0.2 to 0.3 V deep at -16 and -10 dBm, slow and cold, and it settles
-over tens of microseconds
+which are not row figures: `pce_m10` at tt settled at 23.42 uA on the held
+0.85 V rail and 20.82 uA on the 1.0 V rail, where 50 kohm and the monitor
+take about 20.2 uA, and gave 18.14 uA at 1.15 V (still creeping), so its
+crossing lies near 1.02 V, about 21 % PCE; at 0.85 V it gave 19.92 uA at
+ss_cold (solve open) and 22.42 uA at ff_hot (still creeping), against
+17.3 uA; `pce_0dbm` on the held 1.4 V rail 154.1 / 161.6 / 125.2 uA at tt
+/ ss_cold / ff_hot against 140 uA; `sens_m16` on the held 0.9 V rail 1.11
+/ 0.41 / 0.758 uA against about 1.07 uA of load and monitor. What stops
+the figures at -16 dBm and at ss_cold is stage 1's clamp bias, which must
+sit about 0.25 V below vss while `vneg` is only 0.2 to 0.3 V deep there;
+elsewhere it is nodes that still move by 0.05 to 0.6 mV a trend step
+after four continuations
 ([`doc/failures/rectifier.rst`](doc/failures/rectifier.rst), Attempts on
 the reference's bias). `signoff/pending` gives every open row with its
 reason. At -10 dBm and 1.55 V (`frontend`, same run) the power splits into
-15.6 % reflected, 25.3 % lost in the coil and a core efficiency of 31.8 %
-at tt, 18.9 / 28.6 / 35.0 % at ss_cold and 12.0 / 21.5 / 19.2 % at ff_hot,
-with the core's input at 1.97 kohm parallel 267 fF at tt. The eight
-replicas take 17.6 / 12.4 / 36.2 nA (tt / ss_cold / ff_hot, 0.15 to 0.44 %
-of the load current), and `vneg` is -430 / -242 / -513 mV. The bias itself
+15.3 % reflected, 25.1 % lost in the coil and a core efficiency of 31.5 %
+at tt, 19.5 / 28.8 / 34.6 % at ss_cold and 12.1 / 21.6 / 19.4 % at ff_hot,
+with the core's input at 1.94 kohm parallel 267 fF at tt. The eight
+replicas take 18.5 / 11.4 / 36.9 nA (tt / ss_cold / ff_hot, 0.10 to 0.45 %
+of the load current), and `vneg` is -386 / -216 / -480 mV. The bias itself
 is 1.73 / 2.28 / 3.16 nA at ss_cold / tt / ff_hot, which gives stage 4 an
 offset of 0.363 / 0.301 / 0.223 V without RF (`signoff sim
 signoff/bairn.toml replica_bias --corner CORNER`, outside CI, schematic).
