@@ -9,10 +9,16 @@ beside it. Its temperature range is 0 to 70 C.
 
 The rectifier is a four-stage Dickson chain of thin-oxide PMOS (sg13_lv).
 Each main device gets a gate bias below its own drain that lowers its
-effective threshold. The bias comes from an offset generator and an offset
-calibrator beside the device, small auxiliary rectifiers fed from ``rf``, and
-follows the RF amplitude (self-calibrated threshold compensation). A
-series-coil L-match sits in front of the chain. A shunt limiter, a nanowatt
+effective threshold. The bias is the source-gate voltage of a narrow replica
+of the device at a copy of the reference's current, so it follows the
+device's threshold over the corners. Two small auxiliary rectifiers fed from
+``rf`` complete it: an offset generator pumps a rail below vss for the gates
+of stage 1, and a calibrator biases the replicas before the rail runs the
+reference (self-calibrated threshold compensation). An L-match, a coil and
+a shunt cap, sits in front of the chain. Parts of this datasheet (the
+block diagram's match and core, the figures and the curves) still describe
+the earlier core with per-device offset units, and are rewritten with the
+model of the product core; the README gives the product core's results. A shunt limiter, a nanowatt
 MOS-only reference and a hysteretic power-good comparator with an rhigh
 divider sit on the rail, and all three are built from sg13_hv devices.
 
@@ -127,12 +133,13 @@ the whole front end runs at -10 dBm from a rail precharged to 1.55 V.
 Start-up from an empty rail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When RF arrives on an empty rail, the rectifier starts at once, because it
-needs no bias from the rail. Its offset generators and calibrators are
-pumped by ``rf`` itself and referenced to the mean of each main device's own
-drain. At first every offset is zero and each gate simply follows its own
-drain, and the offsets then build up with the RF amplitude within
-microseconds. The limiter is biased from the rail alone, so it can clamp
+When RF arrives on an empty rail, the rectifier starts at once, with every
+offset near zero, so each main device works as a plain diode. The
+calibrator, pumped by ``rf`` itself, gives the replicas a small bias at
+once, and the reference's current takes over as the rail rises and the
+reference starts. A start-up run from an empty rail on the reference's bias
+has not been made; the one recorded (held rail, zero offsets, -10 dBm, tt)
+was made on the earlier calibrator bias. The limiter is biased from the rail alone, so it can clamp
 while the reference is still starting.
 
 The reference starts by itself as the rail rises. Its start-up path
