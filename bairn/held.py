@@ -414,11 +414,8 @@ def shift_state(core, state, old_rail, new_rail):
     for net in core.absolute():
         moved[net] = 0.0
     # The bias blocks' PMOS mirrors hang from the rail
-    for instance in core.instances:
-        if instance.subcircuit in (coremap.OFFSET_BIAS, coremap.NEGATIVE_BIAS):
-            for net in core.inner(instance):
-                if core.short(net).endswith(".pmirror"):
-                    moved[net] = new_rail - old_rail
+    for net in mirror_gates(core):
+        moved[net] = new_rail - old_rail
 
     shifted = dict(state)
     for net, move in moved.items():
@@ -437,13 +434,20 @@ REFERENCE_SETTLE = 10e-3
 START_OVER = 0.03
 
 
+def mirror_gates(core):
+    """The gates of the bias blocks' hv PMOS mirror diodes, which hang from the rail."""
+    return [net for instance in core.instances
+            if instance.subcircuit in (coremap.OFFSET_BIAS, coremap.NEGATIVE_BIAS)
+            for net in core.inner(instance) if core.short(net).endswith(".pmirror")]
+
+
 def nbias_at(setup, rail):
     """The reference's nbias on a rail held at rail, from a run that starts it.
 
     A held run holds nbias at this value: with the rail still, the reference
     only sets a gate voltage, and its slow start-up stays out of every held
     run's operating point."""
-    cache = setup.__dict__.setdefault("nbias_cache", {})
+    cache = setup.nbias
     key = round(rail, 6)
     if key not in cache:
         deck = setup.preamble(f"reference on a rail held at {rail:.4g} V")
@@ -479,13 +483,9 @@ def bias_start(setup, core, rail):
     gate = core.stages[-1].nets["gate_rect"]
     if gate in netlist.GLOBAL_NETS:
         raise BenchError("the last stage's rectifying gate is a global net")
-    levels = [core.bias_net("vbn")]
-    heights = {}
-    for instance in core.instances:
-        if instance.subcircuit in (coremap.OFFSET_BIAS, coremap.NEGATIVE_BIAS):
-            levels += [n for n in core.inner(instance) if core.short(n).endswith(".pmirror")]
-        if instance.subcircuit == coremap.NEGATIVE_BIAS:
-            heights[instance.nets["vbn_neg"]] = instance.nets["vneg"]
+    levels = [core.bias_net("vbn")] + mirror_gates(core)
+    heights = {instance.nets["vbn_neg"]: instance.nets["vneg"] for instance in core.instances
+               if instance.subcircuit == coremap.NEGATIVE_BIAS}
     nets = [gate] + levels + sorted(heights) + sorted(set(heights.values()))
     deck = setup.preamble(f"replica offsets without RF at {rail:.4g} V")
     deck += ("Vrf rf 0 0\n"

@@ -96,6 +96,8 @@ class Setup:
 
     def __init__(self, alone=False, schematic="circuits/rectifier_core.sp"):
         self.header, self.cells, self.folder = netlist.signoff_paths(BenchError)
+        # The reference's nbias on each held rail, run once a rail (held.nbias_at)
+        self.nbias = {}
         self.top = Path.cwd() / "circuits" / ("lmatch.sp" if alone else "bairn.sp")
         if not self.top.is_file():
             raise BenchError(f"{self.top} is missing")
