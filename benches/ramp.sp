@@ -3,9 +3,12 @@
 * Rail source, 10 kOhm
 * The slow ramp climbs at 50 V/s, so that comparator delay moves a threshold by under 5 mV.
 * It falls at the same rate to 0.8 V only, because nothing below that is measured.
-.param tup=36m thold=1m tdown=20m vtop=1.8 vend=0.8
+.param tup=36m thold=1m tdown=20m vtop=1.8 vend=0.8 store=100n
 Vsrc src 0 PWL(0 0 {tup} {vtop} {tup+thold} {vtop} {tup+thold+tdown} {vend})
 Rsrc src rail 10k
+* Hold the slow ramp on the storage capacitor, because without it the flag's own switching current
+* dipped the rail by 3 mV through Rsrc at the edge, and the edge stopped some mismatch samples.
+Cstore rail 0 {store} $ external storage capacitor
 
 * Rail neighbours
 Xref rail vref nbias 0 reference
@@ -43,11 +46,12 @@ set vrise = $&vrise
 set vfall = $&vfall
 set early_slow = $&early_slow
 
-* Run the 2 V/ms ramp from an empty rail
+* Run the 2 V/ms ramp from an empty rail, without the storage capacitor, which would slow it
 echo "ramp: 2 V/ms charge from an empty rail"
 alterparam tup=0.9m
 alterparam thold=0.2m
 alterparam tdown=0.1m
+alterparam store=0
 reset
 tran 1u 1m
 let t2 = -1
