@@ -32,8 +32,8 @@ let core = iref * 1e9
 echo "iq: reference current"
 print core vrefend
 
-* Print the total only for a live reference, 27 nA by design
-if core < 13.5 or vrefend < 0.6 or vrefend > 0.9
+* Print the total only for a live reference, 39 nA at tt by design
+if core < 19.5 or vrefend < 0.6 or vrefend > 0.9
   echo "iq: reference not alive, so no total is printed"
 else
   let total_na = total

@@ -34,7 +34,7 @@ while k < 8
   let vrefs[k] = vnow
   let inow_na = inow * 1e9
   echo "refdrift: $&celsius C, vref $&vnow V, core $&inow_na nA"
-  if inow_na < 13.5 or vnow < 0.6 or vnow > 0.9
+  if inow_na < 19.5 or vnow < 0.6 or vnow > 0.9
     echo "refdrift: reference not alive at $&celsius C"
     let alive = 0
   end

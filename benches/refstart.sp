@@ -45,8 +45,8 @@ let ramp_na = iramp * 1e9
 let live_na = ilive * 1e9
 echo "refstart: ramped vref $&vramp V at $&ramp_na nA, live vref $&vlive V at $&live_na nA"
 
-* Judge only against a live copy, 27 nA by design
-if live_na < 13.5 or vlive < 0.6 or vlive > 0.9
+* Judge only against a live copy, 39 nA at tt by design
+if live_na < 19.5 or vlive < 0.6 or vlive > 0.9
   echo "refstart: error, the copy started live is not alive, so there is no figure"
   quit 1
 end

@@ -32,13 +32,34 @@ XC4 c3 vgate x vss sg13_hv_nmos w=2u l=10u ng=1
 XO1 vref vref o1 vss sg13_hv_nmos w=1.2u l=20u ng=1 $ two in series, W/L of 0.03 for 0.65 V of VGS at 7 nA
 XO2 o1 vref x vss sg13_hv_nmos w=1.2u l=20u ng=1 $ and 48 um2 for matching
 
-* Start-up, on only while the mirror carries no current
-* sense is held low by the leakage of XSL alone, so any live mirror current lifts it to the rail.
-XPS sense pgate rail rail sg13_hv_pmos w=4u l=10u ng=1 $ one unit, nanoamps against picoamps of leakage
-XSL sense vss vss vss sg13_hv_nmos w=4u l=0.5u ng=1 $ off device, its leakage beats that of an off XPS
+* Start-up, on while the mirror carries less than about a fifth of its settled current
+* A fast fall to near 0 V can leave the core at picoamps, which grows only over tens of milliseconds, so
+* sense is pulled down by rhigh rather than by leakage. Settled, 8 units into 125 MOhm would need 3.4 V,
+* so XPS sits in triode at the rail, XIP is off and the path draws rail/125 MOhm.
+XPS sense pgate rail rail sg13_hv_pmos w=32u l=10u ng=8 $ eight units, past the inverter above 0.36 to 1.2 nA a unit
+XRS1 sense s1 vss rhigh w=0.5u l=240u b=7 $ 20 segments of 6.2 MOhm, 125 MOhm (tt)
+XRS2 s1 s2 vss rhigh w=0.5u l=240u b=7
+XRS3 s2 s3 vss rhigh w=0.5u l=240u b=7
+XRS4 s3 s4 vss rhigh w=0.5u l=240u b=7
+XRS5 s4 s5 vss rhigh w=0.5u l=240u b=7
+XRS6 s5 s6 vss rhigh w=0.5u l=240u b=7
+XRS7 s6 s7 vss rhigh w=0.5u l=240u b=7
+XRS8 s7 s8 vss rhigh w=0.5u l=240u b=7
+XRS9 s8 s9 vss rhigh w=0.5u l=240u b=7
+XRS10 s9 s10 vss rhigh w=0.5u l=240u b=7
+XRS11 s10 s11 vss rhigh w=0.5u l=240u b=7
+XRS12 s11 s12 vss rhigh w=0.5u l=240u b=7
+XRS13 s12 s13 vss rhigh w=0.5u l=240u b=7
+XRS14 s13 s14 vss rhigh w=0.5u l=240u b=7
+XRS15 s14 s15 vss rhigh w=0.5u l=240u b=7
+XRS16 s15 s16 vss rhigh w=0.5u l=240u b=7
+XRS17 s16 s17 vss rhigh w=0.5u l=240u b=7
+XRS18 s17 s18 vss rhigh w=0.5u l=240u b=7
+XRS19 s18 s19 vss rhigh w=0.5u l=240u b=7
+XRS20 s19 vss vss rhigh w=0.5u l=240u b=7
 XIP start sense rail rail sg13_hv_pmos w=0.3u l=2u ng=1
 XIN start sense vss vss sg13_hv_nmos w=0.3u l=2u ng=1
-XSA pgate start vss vss sg13_hv_nmos w=1u l=2u ng=1 $ pulls the mirror on while the core is dead
+XSA pgate start vss vss sg13_hv_nmos w=1u l=2u ng=1 $ pulls the mirror on while the core current is low
 
 * Wire estimates
 CWVREF vref vss 10f $ wire estimate, vref runs to the comparator
