@@ -143,9 +143,10 @@ was made on the earlier calibrator bias. The limiter is biased from the rail alo
 while the reference is still starting.
 
 The reference starts by itself as the rail rises. Its start-up path
-conducts only while the reference's current mirror carries no current, and
-then pulls the mirror on, which turns on every branch at once. As soon as
-the mirror carries current the start-up path turns off and draws nothing.
+conducts while the reference's current mirror carries less than about a
+fifth of its settled current, and then pulls the mirror on, which turns on
+every branch at once. Once the reference has settled, the path is off and
+draws only the current of its 125 MOhm sense resistor (12 nA at tt).
 The specification requires the reference to start from a 100 ms rail ramp
 at every corner, including the 1.0 V rail of the slow and cold corner, and
 to settle within 1 % of its live value.
@@ -184,7 +185,25 @@ Below the falling threshold the flag stays low. If the rail falls so far
 that the reference loses its bias, the ready detector's pull-up and the
 gain stage's bias-limited pull-up still hold the flag low. When RF returns,
 the rail charges again and the flag rises at the rising threshold, after
-the reference has settled as in start-up.
+the reference has settled as in start-up. This holds after a fall to 0 V
+as well. A fast fall can leave the reference carrying picoamps, and the
+start-up path fires on such a small current as it does on none, so the
+reference settles before the rail reaches the rising threshold.
+
+============================================  ===========  ===========  ===========
+After a fall to 0 V                           tt           ss_cold      ff_hot
+============================================  ===========  ===========  ===========
+Flag rise, 0.1 V/ms down, 0.05 V/ms back      1.322 V      1.401 V      1.230 V
+``vref`` 100 ms after the return, deviation   0.0 %        0.0 %        0.0 %
+Flag rise, 20 kohm drain, 2.0 V via 300 kohm  1.320 V      not run      not run
+============================================  ===========  ===========  ===========
+
+In the first two rows the rail falls to 0 V at 0.1 V/ms, stays there for
+2 ms and returns at 0.05 V/ms, driven through 1 kohm (``brownout``). In the
+last, a 20 kohm load drains the 100 nF storage capacitor from 1.6 V to near
+0 V in 20 ms, and weak RF, 2.0 V behind 300 kohm, then charges it
+(``brownout_drain``). The figures come from ``signoff sim`` of each bench
+at each corner on commit b7df247, on the schematic.
 
 Flag summary
 ~~~~~~~~~~~~
@@ -216,6 +235,9 @@ Performance
 Every figure below comes from one ``signoff run signoff/bairn.toml`` in
 ``.ci/run`` on a clean clone of commit 141a483, at the three corners: tt
 (27 C), ss_cold (0 C, resistors and capacitors wcs) and ff_hot (70 C, bcs).
+The monitor rows from ``iq`` to ``brownout_drain_rise`` come instead from
+``signoff sim`` of each bench on commit b7df247, after the reference's
+start-up path changed.
 The transistor figures are from the schematic, since the product's rows do
 not run on an extracted core yet. The threshold rows hold over 20
 fixed-seed mismatch samples (mean ± 3 sigma). "No figure" means that the
@@ -232,12 +254,15 @@ Row                      Limit              tt                ss_cold           
 ``oxide_0dbm``           1.65 V or less     1.406 V           1.489 V           1.322 V           schematic
 ``function_charge``      0 uA or more       10.10 uA          no figure         2.68 uA           schematic
 ``function_flag``        0.9 or more        1.00              no figure         1.00              schematic
-``iq``                   300 nA or less     124.1 nA                                              schematic
-``pg_rise``              1.1 to 1.5 V       1.276 to 1.367 V  1.356 to 1.447 V  1.184 to 1.274 V  schematic
-``pg_hyst``              40 to 100 mV       75 to 78 mV       81 to 84 mV       68 to 71 mV       schematic
-``pg_low_start``         0.2 V or less      2.1 mV            2.7 mV            5.3 mV            schematic
+``iq``                   300 nA or less     136.0 nA                                              schematic
+``pg_rise``              1.1 to 1.5 V       1.277 to 1.370 V  1.356 to 1.449 V  1.186 to 1.278 V  schematic
+``pg_hyst``              40 to 100 mV       78 to 81 mV       83 to 86 mV       71 to 75 mV       schematic
+``pg_low_start``         0.2 V or less      2.1 mV            2.7 mV            5.8 mV            schematic
 ``pg_ripple``            0.9 or more        0.973             0.974             0.970             schematic
 ``ref_startup``          1 % or less        0.0 %             0.0 %             0.0 %             schematic
+``brownout_rise``        1.1 to 1.5 V       1.322 V           1.401 V           1.230 V           schematic
+``brownout_vref``        1 % or less        0.0 %             0.0 %             0.0 %             schematic
+``brownout_drain_rise``  1.1 to 1.5 V       1.320 V                                               schematic
 ``limiter_stability``    45 deg or more     77.5 deg          66.3 deg          84.5 deg          schematic
 ``limiter_clamp``        1.97 V or less     1.847 V           1.868 V           1.892 V           schematic
 ``limiter_leak``         10 uA or less      0.008 uA          0.003 uA          0.021 uA          schematic
@@ -247,9 +272,9 @@ Row                      Limit              tt                ss_cold           
 =======================  =================  ================  ================  ================  ==========
 
 ``limiter_stability`` gives the lowest phase margin over shunt currents of
-1, 10, 100 and 500 uA. ``oxide_0dbm``, ``limiter_clamp``, ``limiter_leak``
-and ``limiter_idle`` (6.08 nA at tt, 20 nA or less) are the design's own
-rows. At -10 dBm into 50 kohm (tt), 2.7 % of the available power is
+1, 10, 100 and 500 uA. ``oxide_0dbm``, ``limiter_clamp``, ``limiter_leak``,
+``limiter_idle`` (6.08 nA at tt, 20 nA or less) and the three brown-out
+rows (Operation, Brown-out) are the design's own rows. At -10 dBm into 50 kohm (tt), 2.7 % of the available power is
 reflected at the port, 29.3 % is lost in the coil, and the core turns 23.2 %
 of what reaches it into DC.
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of the Bairn front end was reviewed against the specification
 before design work started, by working concrete cases through it by hand.
-A second reading of the plan added three cases (C1 to C3). The review of the first cut added R14 to R23, design work found C4 to C6,
+A second reading of the plan added three cases (C1 to C3). The review of the first cut added R14 to R23, design work found C4 to C7,
 and the review of the replica core's plan added R24 to R33. The table keeps
 each finding with its fix and the test or run that covers it. "Exists" in
 the last column means that the bench or test is in the repository and runs
@@ -276,6 +276,13 @@ Findings
        MOhm.
      - A crossing run of ``ramp`` outside CI, recorded in
        ``doc/failures/monitor.rst``.
+   * - C7
+     - serious
+     - After the rail fell to 0 V and returned, the reference restarted at
+       picoamps, so the flag rose at 1.60 V (tt), or not within 100 ms
+       (ss_cold).
+     - Start-up senses the mirror current against rhigh.
+     - ``brownout``, ``brownout_drain``. Exists.
    * - R24
      - serious
      - With offsets near the optimum a series coil alone can't match the

@@ -14,11 +14,15 @@ the mobility falls, and the core current is PTAT. ``vref`` is the step plus
 the gate-source voltage of a long NMOS pair (``XO1``, ``XO2``). Every branch
 is a copy of one PMOS mirror unit.
 
-The start-up path conducts only while the mirror carries no current. One
-mirror unit (``XPS``) lifts ``sense`` against the leakage of an off NMOS
-(``XSL``). While the core is dead ``sense`` stays low, the inverter lifts
-``start``, and ``XSA`` pulls the mirror gate down. Any live current puts
-``sense`` at the rail, and the inverter then draws no current.
+The start-up path conducts while the mirror carries less than about a fifth
+of its settled current. Eight mirror units (``XPS``) drive ``sense`` into
+125 MOhm of rhigh (``XRS1`` to ``XRS20``, ``tt``). While the core current is
+low, ``sense`` stays under the inverter's threshold, the inverter lifts
+``start``, and ``XSA`` pulls the mirror gate down, which turns on every
+branch at once. Settled, the eight units would need 3.4 V across the
+resistor, so ``XPS`` sits in triode at the rail, the inverter draws no
+current, and the path takes the rail voltage over 125 MOhm (12 nA at
+``tt``).
 
 The power-good block (``pgood rail vref nbias pgood vss``) compares the tap
 of a 24-unit rhigh divider with ``vref``. The flag switches two units at the
@@ -39,29 +43,33 @@ Figures at the locked corners
 -----------------------------
 
 All figures come from the schematic, with ``signoff sim signoff/bairn.toml
-BENCH --corner CORNER``. The threshold rows are taken over the 20 fixed-seed
-mismatch samples, as mean and 3 sigma.
+BENCH --corner CORNER`` on commit b7df247. The threshold rows are taken over
+the 20 fixed-seed mismatch samples, as mean and 3 sigma.
 
 ===================  ==============  ================  ================  ================
 Figure               Limit           ``tt``            ``ss_cold``       ``ff_hot``
 ===================  ==============  ================  ================  ================
-``rise_v``, 3 sigma  1.1 to 1.5 V    1.276 to 1.367 V  1.356 to 1.447 V  1.184 to 1.274 V
-``hyst_v``, 3 sigma  0.04 to 0.10 V  75.1 to 77.9 mV   81.1 to 83.6 mV   68.1 to 71.3 mV
-``early_max_v``      0.2 V or less   2.1 mV            2.7 mV            5.3 mV
+``rise_v``, 3 sigma  1.1 to 1.5 V    1.277 to 1.370 V  1.356 to 1.449 V  1.186 to 1.278 V
+``hyst_v``, 3 sigma  0.04 to 0.10 V  77.8 to 80.8 mV   83.5 to 86.2 mV   71.3 to 74.7 mV
+``early_max_v``      0.2 V or less   2.1 mV            2.7 mV            5.8 mV
 ``pg_min_frac``      0.9 or more     0.9725            0.9741            0.9703
 ``vref_error_pct``   1.0 % or less   0.0 %             0.0 %             0.0 %
-``total_na``         300 nA or less  124.1 nA          not judged        not judged
+``total_na``         300 nA or less  136.0 nA          not judged        not judged
 ``ppm_per_c``        150 (stretch)   206.1             205.9             206.8
+brownout rise        1.1 to 1.5 V    1.322 V           1.401 V           1.230 V
+brownout vref        1.0 % or less   0.0 %             0.0 %             0.0 %
+brownout_drain rise  1.1 to 1.5 V    1.320 V           not judged        not judged
 ===================  ==============  ================  ================  ================
 
 The 20 samples of ``ramp`` finished at every corner. Over them ``rise_v``
-has a mean of 1.3214 V at ``tt``, 1.4013 V at ``ss_cold`` and 1.2291 V at
+has a mean of 1.3232 V at ``tt``, 1.4027 V at ``ss_cold`` and 1.2316 V at
 ``ff_hot``, each with a sigma of 15 mV (7.3 mV with the first cut's reference), and
 ``hyst_v`` a sigma of 0.5 mV.
-``early_max_v`` was 6.4 mV at most over the ``ff_hot`` samples.
+``early_max_v`` was 7.1 mV at most over the ``ff_hot`` samples.
 ``pg_low_start`` is judged on the nominal run. ``vref`` settles at 0.7792 V
 (``tt``), 0.8252 V (``ss_cold``, 1.0 V rail) and 0.7260 V (``ff_hot``), with
-core currents of 27.0, 22.1 and 33.9 nA (``refstart``). The ramped and live
+currents of 38.9, 28.1 and 57.2 nA (``refstart``), of which about 12, 6 and
+23 nA flow in the start-up path's sense resistor. The ramped and live
 copies of ``refstart`` agree to the six digits printed at every corner.
 The whole front end (``frontend``, ``tt``) started the new monitor live at
 1.55 V with ``vref`` at 0.7792 V, and gave 10.10 uA into the storage
@@ -120,6 +128,69 @@ then settles within a millisecond. Held at 1.0 V at ``ss_cold`` (or at
 0.8 V at ``tt``) it settles within 18 ms. The ready detector keeps the flag
 low through this lag.
 
+Restart after a fall to 0 V (C7)
+--------------------------------
+
+``brownout`` brings the rail of the whole front end up to 1.6 V at
+0.05 V/ms through 1 kOhm, with no RF, holds it, lets it fall to 0 V at
+0.1 V/ms, holds it there for 2 ms and brings it back at 0.05 V/ms.
+``brownout_drain`` drains the storage capacitor through 20 kOhm for 20 ms
+instead, then feeds it from 2.0 V behind 300 kOhm, as weak RF would. With
+the earlier start-up path, whose ``sense`` was held low only by the leakage
+of an off NMOS (``XSL``, 4/0.5 um), the flag came back late (``signoff sim``
+of each bench at each corner, schematic, commit 3d58b44):
+
+===================  =======================================  ===========  ===========
+Figure               ``tt``                                   ``ss_cold``  ``ff_hot``
+===================  =======================================  ===========  ===========
+``brownout`` rise    1.600 V, 82 ms after the rail was back   no rise      1.230 V
+``brownout`` vref    0.0 %                                    57.4 % low   0.0 %
+``brownout_drain``   1.706 V, 71 ms after the RF returned     1.399 V      1.228 V
+===================  =======================================  ===========  ===========
+
+Cause: at the bottom of the fall every device is off, and ``x`` and
+``pgate`` are left 0.16 to 0.24 V below vss with ``nbias`` near 0.1 V, so
+``XM2`` sees about 0.25 V between gate and source and conducts a little as
+soon as the rail returns. The mirror copies those picoamps into ``XPS``,
+which beat the leakage of ``XSL``, so the start-up never fired. The core then grew only as its own picoamps charged ``vgate``,
+over tens to hundreds of milliseconds, while the ready detector rightly held
+the flag low. Hand runs of the reference, comparator and limiter alone gave
+the same figures, and at ``tt`` a fall to 0.15 V already put the rise at
+1.524 V.
+
+A first version of ``brownout`` started the monitor live by initial
+conditions at 1.6 V instead of on a ramp. The whole front end then came
+back at its normal threshold at ``tt`` and ``ss_cold``, so the state that
+the fall leaves is marginal, and the bench now ramps the rail up first.
+
+Fix: ``sense`` is pulled down by rhigh, so the path detects too little
+current rather than none. The inverter's threshold is 0.68, 0.48 and 0.84 V
+at rails of 1.5, 1.0 and 2.0 V (``tt``, ``ss_cold``, ``ff_hot``), and a
+segment of rhigh is 6.2, 8.3 and 4.2 MOhm there (hand DC runs). Both
+attempts below were first run by hand on the monitor alone at 1.6 V, falling
+to 0 V at every corner and to 0.15 V at ``tt``.
+
+======================  ===========================================  ======================================
+Attempt                 Threshold and settled ``sense``              Outcome
+======================  ===========================================  ======================================
+4 units, 125 MOhm       1.36 / 0.72 / 2.47 nA a unit (40, 26 and     mended at every corner, but ``sense``
+                        58 % of 3.4 / 2.8 / 4.2 nA)                  settled at 1.64 V on a 2.0 V rail at
+                                                                     ``ff_hot``, 1.9 times the threshold
+8 units, 125 MOhm       0.68 / 0.36 / 1.24 nA a unit (20, 13 and     kept, ``sense`` at the rail at every
+                        29 %)                                        corner
+======================  ===========================================  ======================================
+
+With the kept path (``signoff sim`` at each corner, schematic), the flag
+rises at 1.322, 1.401 and 1.230 V after the fall in ``brownout``, as on the
+first ramp, and ``vref`` 100 ms after the return is within 0.0 % of its
+value before. ``brownout_drain`` rises at 1.320 V at ``tt``. The
+reference's total current rises from 27.0 to 38.9 nA at ``tt`` (28.1 nA at
+``ss_cold``, 57.2 nA at ``ff_hot``, ``refstart``), and ``iq`` from 124.1 to
+136.0 nA. ``vref``, ``ppm_per_c``, ``pg_min_frac`` and ``vref_error_pct``
+did not move, and ``function_charge`` fell by 0.01 to 0.02 uA (11.93,
+11.38 and 8.04 uA, ``frontend``). The thresholds moved by the bench change
+described under the timestep stops below.
+
 Flag released on a half-started reference (R17)
 -----------------------------------------------
 
@@ -149,7 +220,9 @@ passives, and ``XRN`` could not sink the pull-up current. ``XRN`` is now
 
 On the 2 V/ms charge from an empty rail the reference and the ready detector
 settle later than the rail. The flag stays low until then, so it rose at a
-rail of 1.72 V at ``tt`` (0.87 ms) and did not rise within the 1.1 ms of that
+rail of 1.371 V at ``tt`` (0.69 ms), 1.443 V at ``ss_cold`` and 1.258 V at
+``ff_hot`` (nominal runs of ``ramp``, commit b7df247). Before the start-up
+path of C7 it rose at 1.72 V at ``tt`` and not within the 1.1 ms of that
 run at ``ss_cold``. This delays the flag and never raises it early.
 
 Transient runs stopped with a timestep too small
@@ -229,6 +302,20 @@ still a hazard in any new monitor deck.
 
 A ``ramp`` sample now takes 26 to 32 CPU seconds.
 
+The start-up path of C7 added devices ahead of the comparator in the
+netlist, which moved every mismatch draw of ``pgood``. With the 2 us cap
+3 of 20 ``ramp`` samples at ``ss_cold`` and 1 of 20 at ``ff_hot`` then
+stopped at a flag edge (trouble with node rail). At the rising edge the
+flag's own switching current dipped the rail by about 3 mV through the
+10 kOhm source within a few microseconds, and the threshold was read in that
+dip. Hand copies of the stopped samples finished with a 1 us cap (at twice
+the CPU) and with the 100 nF storage capacitor on the rail. The slow ramp
+now carries the storage capacitor, as the application does, and all 60
+samples finish at the 2 us cap. ``rise_v`` moved up by about 3 mV at every
+corner (1.3218 V at ``tt``, as ``ripple`` and ``brownout`` read it), and
+the falling threshold by 0.2 mV or less. The fast charge runs without it, because
+100 nF would slow it.
+
 Note that a small cap_cmim makes a femtosecond node for the same reason, so
 the comparator uses MOS capacitors instead.
 
@@ -286,19 +373,22 @@ rose on the slow ramp there, as described above.
 CPU time
 --------
 
-CPU seconds of one run, measured with ``time`` around ``signoff sim`` (the
-``ramp`` figure is the whole 20-sample run plus the nominal run, divided by
-21).
+CPU seconds of one run, measured with ``time`` around ``signoff sim``. The
+``ramp``, ``brownout``, ``brownout_drain`` and ``iq`` rows were measured on
+commit b7df247 (``ramp``: its nominal run), the others before the start-up
+path of C7.
 
-===============  ======  ===========  ==========
-Bench            ``tt``  ``ss_cold``  ``ff_hot``
-===============  ======  ===========  ==========
-``ramp``         27      32           26
-``refstart``     71      81           80
-``ripple``       40      43           35
-``refdrift``     23      27           27
-``iq``           10      not run      not run
-===============  ======  ===========  ==========
+==================  ======  ===========  ==========
+Bench               ``tt``  ``ss_cold``  ``ff_hot``
+==================  ======  ===========  ==========
+``ramp``            33      36           32
+``brownout``        155     166          155
+``brownout_drain``  131     not run      not run
+``refstart``        71      81           80
+``ripple``          40      43           35
+``refdrift``        23      27           27
+``iq``              9       not run      not run
+==================  ======  ===========  ==========
 
-The 21 ``ramp`` runs took 566, 665 and 552 CPU seconds at ``tt``,
-``ss_cold`` and ``ff_hot``.
+Before the start-up path of C7, the 21 ``ramp`` runs took 566, 665 and
+552 CPU seconds at ``tt``, ``ss_cold`` and ``ff_hot``.
