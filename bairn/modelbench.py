@@ -18,7 +18,7 @@ AGREEMENT = {"bench": "pce_m10", "dbm": -10, "load": 50e3}
 CHARGE = {"dbm": -10, "store": "100n", "stop": 60e-3, "step": "20u"}
 
 # Monitor threshold on a slow rail ramp, as the ramp bench makes it
-THRESHOLD = {"rate": 50.0, "top": 1.8, "source_ohms": "10k", "step": "2u"}
+THRESHOLD = {"rate": 50.0, "top": 1.8, "source_ohms": "10k", "store": "100n", "step": "2u"}
 FLAG_LEVEL = 0.6
 
 MODEL_NAME = "rectifier"
@@ -50,6 +50,7 @@ def rising_threshold(setup):
     deck = setup.preamble("monitor threshold on a slow rail ramp")
     deck += (f"Vsrc src 0 pwl(0 0 {stop:.6g} {top:.6g})\n"
              f"Rsrc src rail {THRESHOLD['source_ohms']}\n"
+             f"Cstore rail 0 {THRESHOLD['store']}\n"
              + RAIL_NEIGHBOURS
              + ".control\nset num_threads=1\n"
              f"tran {THRESHOLD['step']} {stop:.6g}\n"
