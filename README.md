@@ -29,10 +29,10 @@ circuit, the operating modes, every figure and the curves.
 The rectifier core runs on replica offsets biased by a copy of the
 reference's current (`circuits/rectifier_core.sp`), and the match is
 completed by a shunt cap. Every figure in this table comes from `.ci/run`
-on a clean clone of commit c48937b (empty HOME, green, 60 minutes
+on a clean clone of commit 38bbc2e (empty HOME, green, 54 minutes
 on 8 cores), schematic; the threshold rows run over 20 fixed-seed mismatch
-samples (mean and 3 sigma). The monitor and limiter rows did not change
-with the core. No row of this table runs on an extracted layout; the drawn
+samples (mean and 3 sigma). The RF rows' held-run currents are those of
+the earlier clean-clone CI of c48937b to every digit printed. No row of this table runs on an extracted layout; the drawn
 core is the earlier one (see Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -41,18 +41,21 @@ core is the earlier one (see Layout).
 | `pce_0dbm` | 20 % or more | no figure, still creeping | no figure, still creeping | no figure, solve open (125.2 uA at 1.4 V, a miss) | open |
 | `vout_m16` | 1.0 V or more | no figure, solve open (1.11 uA at 0.9 V, near the load line: a miss) | no figure, solve open | no figure, `vneg` still creeping (0.758 uA at 0.9 V, a miss) | open |
 | `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, still creeping | no figure, still creeping | no figure, solve open | open |
-| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 11.94 uA, 1.00 | | | met |
-| `function_charge`, `function_flag` | 0 uA, 0.9 | 11.94 uA, 1.00 | 11.39 uA, 1.00 | 8.06 uA, 1.00 | met |
-| `iq` | 300 nA or less | 124.1 nA | | | met |
-| `pg_rise` | 1.1 to 1.5 V | 1.276 to 1.367 V | 1.356 to 1.447 V | 1.184 to 1.274 V | met |
-| `pg_hyst` | 40 to 100 mV | 75 to 78 mV | 81 to 84 mV | 68 to 71 mV | met |
-| `pg_low_start` | 0.2 V or less | 2.1 mV | 2.7 mV | 5.3 mV | met |
+| `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 11.93 uA, 1.00 | | | met |
+| `function_charge`, `function_flag` | 0 uA, 0.9 | 11.93 uA, 1.00 | 11.38 uA, 1.00 | 8.04 uA, 1.00 | met |
+| `iq` | 300 nA or less | 136.0 nA | | | met |
+| `pg_rise` | 1.1 to 1.5 V | 1.277 to 1.370 V | 1.356 to 1.449 V | 1.186 to 1.278 V | met |
+| `pg_hyst` | 40 to 100 mV | 78 to 81 mV | 83 to 86 mV | 71 to 75 mV | met |
+| `pg_low_start` | 0.2 V or less | 2.1 mV | 2.7 mV | 5.8 mV | met |
 | `pg_ripple` | 0.9 or more | 0.973 | 0.974 | 0.970 | met |
 | `ref_startup` | 1 % or less | 0.0 % | 0.0 % | 0.0 % | met |
 | `limiter_stability` | 45 deg or more | 77.5 deg | 66.3 deg | 84.5 deg | met (lowest of 1 to 500 uA) |
 | `limiter_idle` (own row) | 20 nA or less | 6.08 nA | | | met |
 | `limiter_leak` (own row) | 10 uA or less | 0.008 uA | 0.003 uA | 0.021 uA | met |
 | `limiter_clamp` (own row) | 1.97 V or less | 1.847 V | 1.868 V | 1.892 V | met |
+| `brownout_rise` (own row) | 1.1 to 1.5 V | 1.322 V | 1.401 V | 1.230 V | met |
+| `brownout_vref` (own row) | 1 % or less | 0.0 % | 0.0 % | 0.0 % | met |
+| `brownout_drain_rise` (own row) | 1.1 to 1.5 V | 1.320 V | | | met |
 | `ref_drift` | 150 ppm/C or less | 206 ppm/C | 206 ppm/C | 207 ppm/C | stretch, missed |
 | `model_agreement`, `model_charge` | 15 %, 50 ms | no figure | no figure | no figure | open, the model bench needs `pce_m10` |
 
