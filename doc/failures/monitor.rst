@@ -370,6 +370,15 @@ The ``ss`` with bcs crossing found a failure, which is mended. With the
 earlier ready detector (``XRN`` at 2/2 um, 88 MOhm on ``ready``) the flag never
 rose on the slow ramp there, as described above.
 
+The table above was made before the start-up path of C7. With that path
+(commit 9c35041), ``refstart`` gave 0.0 % at ``ff_hot`` with a 1.0 V rail
+and at ``ss_cold`` with a 2.0 V rail (``signoff sim --at vdd=...``). Hand
+runs of the monitor alone on the brown-out of ``brownout`` (1.6 V, falling
+to 0 V) gave a rise at 1.380, 1.248, 1.400 and 1.230 V and ``vref`` within
+0.0 % at ``ss`` 70 C wcs, ``ff`` 0 C bcs, ``ss`` 0 C bcs and ``ff`` 70 C
+wcs, and the same rises after a fall to 0.15 V at the first two. ``ramp``
+was not run again at the crossings.
+
 CPU time
 --------
 
