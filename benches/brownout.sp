@@ -2,7 +2,7 @@
 
 * Rail source through 1 kOhm
 * Up at 0.05 V/ms and held, down at 0.1 V/ms, 2 ms at 0 V, back up at 0.05 V/ms and held 100 ms.
-.param vtop=1.6 tup=32m thold=20m tfall=16m tzero=2m trise=32m tafter=100m
+.param vtop=1.6 tup=32m thold=20m tfall=16m tzero=2m trise=32m
 .param tdown={tup+thold} tback={tup+thold+tfall+tzero+trise}
 Vsrc src 0 PWL(0 0 {tup} {vtop} {tdown} {vtop} {tdown+tfall} 0 {tdown+tfall+tzero} 0 {tback} {vtop})
 Rsrc src rail 1k
