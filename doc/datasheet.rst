@@ -173,10 +173,13 @@ threshold. The flag is then late, but it is never raised early.
 Brown-out
 ~~~~~~~~~
 
-When the RF falls away, your load and the monitor drain the storage
-capacitor, and the rail falls. The limiter carries almost nothing below its
-trip. While the flag is high, two more divider units at the bottom of the
-divider are switched in, which raises the comparator's input. The flag
+When the RF falls away, your load, the monitor and the rectifier core drain
+the storage capacitor, and the rail falls. The core's bias mirrors run from
+the rail, and its compensated main devices conduct in reverse without RF, so
+size the hold-up time on the current of the whole front end, not on the
+monitor's. The limiter carries almost nothing below its trip. While the
+flag is high, two more divider units at the bottom of the divider are
+switched in, which raises the comparator's input. The flag
 therefore falls only when the rail drops below the rising threshold by the
 hysteresis (the falling threshold). The hysteresis lies between 40 and
 100 mV at every corner, including 3 sigma of mismatch. The hysteresis is set by a resistor ratio.
@@ -366,7 +369,8 @@ free-running transistor run at -10 dBm into 50 kohm, the model's PCE is
 ff_hot (3.3 % apart). Budget about ±6 % on the current within the fitted
 rails and powers, and more outside them: the model has not been checked
 against transistors below -13 dBm or above 0 dBm, nor at rails outside
-0.7 to 1.1 V.
+0.7 to 1.1 V. Its current is never negative, so it leaves out the core's
+reverse current without RF (Brown-out).
 
 Absolute maximum ratings
 ------------------------
