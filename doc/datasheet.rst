@@ -179,9 +179,9 @@ the rail, and its compensated main devices conduct in reverse without RF, so
 size the hold-up time on the current of the whole front end, not on the
 monitor's. The limiter carries almost nothing below its trip. While the
 flag is high, two more divider units at the bottom of the divider are
-switched in, which raises the comparator's input. The flag
-therefore falls only when the rail drops below the rising threshold by the
-hysteresis (the falling threshold). The hysteresis lies between 40 and
+switched in, which raises the comparator's input. The flag therefore falls
+only when the rail drops below the rising threshold by the hysteresis (the
+falling threshold). The hysteresis lies between 40 and
 100 mV at every corner, including 3 sigma of mismatch. The hysteresis is set by a resistor ratio.
 
 Below the falling threshold the flag stays low. If the rail falls so far
@@ -277,8 +277,9 @@ Row                      Limit              tt                ss_cold           
 ``limiter_stability`` gives the lowest phase margin over shunt currents of
 1, 10, 100 and 500 uA. ``oxide_0dbm``, ``limiter_clamp``, ``limiter_leak``,
 ``limiter_idle`` (6.08 nA at tt, 20 nA or less) and the three brown-out
-rows (Operation, Brown-out) are the design's own rows. At -10 dBm into 50 kohm (tt), 2.7 % of the available power is
-reflected at the port, 29.3 % is lost in the coil, and the core turns 23.2 %
+rows (Operation, Brown-out) are the design's own rows. At -10 dBm into
+50 kohm (tt), 2.7 % of the available power is reflected at the port,
+29.3 % is lost in the coil, and the core turns 23.2 %
 of what reaches it into DC.
 
 The open rows, each with its cause, are listed in ``signoff/pending``. The

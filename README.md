@@ -32,8 +32,9 @@ completed by a shunt cap. Every figure in this table comes from `.ci/run`
 on a clean clone of commit 38bbc2e (empty HOME, green, 54 minutes
 on 8 cores), schematic; the threshold rows run over 20 fixed-seed mismatch
 samples (mean and 3 sigma). The RF rows' held-run currents are those of
-the earlier clean-clone CI of c48937b to every digit printed. No row of this table runs on an extracted layout; the drawn
-core is the earlier one (see Layout).
+the earlier clean-clone CI of c48937b to every digit printed. No row of
+this table runs on an extracted layout; the drawn core is the earlier one
+(see Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
