@@ -3,7 +3,7 @@
 
 .subckt reference rail vref nbias vss
 
-* PMOS mirror, unit W=4 L=10 at about 3.4 nA (tt, 27 C)
+* PMOS mirror, unit W=4 L=10 at about 3.9 nA (tt, 27 C)
 XP2 pgate pgate rail rail sg13_hv_pmos w=4u l=10u ng=1 $ diode, one unit into M2
 XP1 nbias pgate rail rail sg13_hv_pmos w=8u l=10u ng=2 $ two units, I1 = 2 x I2
 XPC vgate pgate rail rail sg13_hv_pmos w=8u l=10u ng=2 $ two units for the resistor gate branch
@@ -32,31 +32,26 @@ XC4 c3 vgate x vss sg13_hv_nmos w=2u l=10u ng=1
 XO1 vref vref o1 vss sg13_hv_nmos w=1.2u l=20u ng=1 $ two in series, W/L of 0.03 for 0.65 V of VGS at 7 nA
 XO2 o1 vref x vss sg13_hv_nmos w=1.2u l=20u ng=1 $ and 48 um2 for matching
 
-* Start-up, on while the mirror carries less than about a fifth of its settled current
+* Start-up, on while the mirror carries less than a fraction of its settled current
 * A fast fall to near 0 V can leave the core at picoamps, which grows only over tens of milliseconds, so
-* sense is pulled down by rhigh rather than by leakage. Settled, 8 units into 125 MOhm would need 3.4 V,
-* so XPS sits in triode at the rail, XIP is off and the path draws rail/125 MOhm.
-XPS sense pgate rail rail sg13_hv_pmos w=32u l=10u ng=8 $ eight units, past the inverter above 0.36 to 1.2 nA a unit
-XRS1 sense s1 vss rhigh w=0.5u l=240u b=7 $ 20 segments of 6.2 MOhm, 125 MOhm (tt)
-XRS2 s1 s2 vss rhigh w=0.5u l=240u b=7
-XRS3 s2 s3 vss rhigh w=0.5u l=240u b=7
-XRS4 s3 s4 vss rhigh w=0.5u l=240u b=7
-XRS5 s4 s5 vss rhigh w=0.5u l=240u b=7
-XRS6 s5 s6 vss rhigh w=0.5u l=240u b=7
-XRS7 s6 s7 vss rhigh w=0.5u l=240u b=7
-XRS8 s7 s8 vss rhigh w=0.5u l=240u b=7
-XRS9 s8 s9 vss rhigh w=0.5u l=240u b=7
-XRS10 s9 s10 vss rhigh w=0.5u l=240u b=7
-XRS11 s10 s11 vss rhigh w=0.5u l=240u b=7
-XRS12 s11 s12 vss rhigh w=0.5u l=240u b=7
-XRS13 s12 s13 vss rhigh w=0.5u l=240u b=7
-XRS14 s13 s14 vss rhigh w=0.5u l=240u b=7
-XRS15 s14 s15 vss rhigh w=0.5u l=240u b=7
-XRS16 s15 s16 vss rhigh w=0.5u l=240u b=7
-XRS17 s16 s17 vss rhigh w=0.5u l=240u b=7
-XRS18 s17 s18 vss rhigh w=0.5u l=240u b=7
-XRS19 s18 s19 vss rhigh w=0.5u l=240u b=7
-XRS20 s19 vss vss rhigh w=0.5u l=240u b=7
+* sense is pulled down by a long NMOS chain with its gate on the rail rather than by leakage. The chain
+* saturates near its threshold current, so settled XPS sits in triode at the rail, XIP is off and the
+* path draws the chain's saturation current. The chain follows the rail's overdrive, so the path fires
+* below about 3 % (ss_cold), 19 % (tt) and 38 % (ff_hot) of the settled current.
+XPS sense pgate rail rail sg13_hv_pmos w=32u l=10u ng=8 $ eight units, past the inverter above 0.09 to 1.8 nA a unit
+XSK1 sense rail s1 vss sg13_hv_nmos w=0.3u l=150u ng=1 $ 12 segments, W/L of 1/6000 for 0.71, 5.9 and 15 nA at the inverter threshold
+XSK2 s1 rail s2 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK3 s2 rail s3 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK4 s3 rail s4 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK5 s4 rail s5 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK6 s5 rail s6 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK7 s6 rail s7 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK8 s7 rail s8 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK9 s8 rail s9 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK10 s9 rail s10 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK11 s10 rail s11 vss sg13_hv_nmos w=0.3u l=150u ng=1
+XSK12 s11 rail vss vss sg13_hv_nmos w=0.3u l=150u ng=1
+XCS vss sense vss vss sg13_hv_nmos w=10u l=10u ng=1 $ holds sense under the inverter threshold while the rail is below the chain's VT, against XPS's coupling to the rail
 XIP start sense rail rail sg13_hv_pmos w=0.3u l=2u ng=1
 XIN start sense vss vss sg13_hv_nmos w=0.3u l=2u ng=1
 XSA pgate start vss vss sg13_hv_nmos w=1u l=2u ng=1 $ pulls the mirror on while the core current is low
