@@ -143,10 +143,12 @@ was made on the earlier calibrator bias. The limiter is biased from the rail alo
 while the reference is still starting.
 
 The reference starts by itself as the rail rises. Its start-up path
-conducts while the reference's current mirror carries less than about a
-fifth of its settled current, and then pulls the mirror on, which turns on
-every branch at once. Once the reference has settled, the path is off and
-draws only the current of its 125 MOhm sense resistor (12 nA at tt).
+conducts while the reference's current mirror carries less than a fraction
+of its settled current (about 3, 19 and 38 % at ss_cold, tt and ff_hot),
+and then pulls the mirror on, which turns on every branch at once. Once the
+reference has settled, the path is off and draws only the saturation
+current of its sense chain of long sg13_hv NMOS (0.7, 5.9 and 15.9 nA
+there).
 The specification requires the reference to start from a 100 ms rail ramp
 at every corner, including the 1.0 V rail of the slow and cold corner, and
 to settle within 1 % of its live value.
@@ -168,7 +170,9 @@ through the rhigh divider, with no trim. It lies between 1.1 and 1.5 V at
 every corner, including 3 sigma of mismatch. On a fast charge from an empty
 rail (2 V/ms, about what 0 dBm gives) the reference and the ready detector
 settle later than the rail, so the flag can rise at a higher rail than the
-threshold. The flag is then late, but it is never raised early.
+threshold (1.50, 1.77 and 1.26 V at tt, ss_cold and ff_hot, nominal
+runs of ``ramp`` on commit 27d17f3, schematic). The flag is then late, but
+it is never raised early.
 
 Brown-out
 ~~~~~~~~~
@@ -206,7 +210,7 @@ In the first two rows the rail falls to 0 V at 0.1 V/ms, stays there for
 last, a 20 kohm load drains the 100 nF storage capacitor from 1.6 V to near
 0 V in 20 ms, and weak RF, 2.0 V behind 300 kohm, then charges it
 (``brownout_drain``). The figures come from ``signoff sim`` of each bench
-at each corner on commit b7df247, on the schematic.
+at each corner on commit 27d17f3, on the schematic.
 
 Flag summary
 ~~~~~~~~~~~~
@@ -239,7 +243,7 @@ Every figure below comes from one ``signoff run signoff/bairn.toml`` in
 ``.ci/run`` on a clean clone of commit 141a483, at the three corners: tt
 (27 C), ss_cold (0 C, resistors and capacitors wcs) and ff_hot (70 C, bcs).
 The monitor rows from ``iq`` to ``brownout_drain_rise`` come instead from
-``signoff sim`` of each bench on commit b7df247, after the reference's
+``signoff sim`` of each bench on commit 27d17f3, after the reference's
 start-up path changed.
 The transistor figures are from the schematic, since the product's rows do
 not run on an extracted core yet. The threshold rows hold over 20
@@ -257,9 +261,9 @@ Row                      Limit              tt                ss_cold           
 ``oxide_0dbm``           1.65 V or less     1.406 V           1.489 V           1.322 V           schematic
 ``function_charge``      0 uA or more       10.10 uA          no figure         2.68 uA           schematic
 ``function_flag``        0.9 or more        1.00              no figure         1.00              schematic
-``iq``                   300 nA or less     136.0 nA                                              schematic
-``pg_rise``              1.1 to 1.5 V       1.277 to 1.370 V  1.356 to 1.449 V  1.186 to 1.278 V  schematic
-``pg_hyst``              40 to 100 mV       78 to 81 mV       83 to 86 mV       71 to 75 mV       schematic
+``iq``                   300 nA or less     130.0 nA                                              schematic
+``pg_rise``              1.1 to 1.5 V       1.282 to 1.367 V  1.361 to 1.447 V  1.191 to 1.275 V  schematic
+``pg_hyst``              40 to 100 mV       78 to 81 mV       83 to 87 mV       71 to 75 mV       schematic
 ``pg_low_start``         0.2 V or less      2.1 mV            2.7 mV            5.8 mV            schematic
 ``pg_ripple``            0.9 or more        0.973             0.974             0.970             schematic
 ``ref_startup``          1 % or less        0.0 %             0.0 %             0.0 %             schematic

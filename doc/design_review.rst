@@ -281,7 +281,9 @@ Findings
      - After the rail fell to 0 V and returned, the reference restarted at
        picoamps, so the flag rose at 1.60 V (tt), or not within 100 ms
        (ss_cold).
-     - Start-up senses the mirror current against rhigh.
+     - Start-up senses the mirror current against a chain of long sg13_hv
+       NMOS gated by the rail, which keeps the reference MOS-only
+       (``tests/test_reference_devices.py``).
      - ``brownout``, ``brownout_drain``. Exists.
    * - R24
      - serious

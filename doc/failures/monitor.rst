@@ -14,15 +14,22 @@ the mobility falls, and the core current is PTAT. ``vref`` is the step plus
 the gate-source voltage of a long NMOS pair (``XO1``, ``XO2``). Every branch
 is a copy of one PMOS mirror unit.
 
-The start-up path conducts while the mirror carries less than about a fifth
-of its settled current. Eight mirror units (``XPS``) drive ``sense`` into
-125 MOhm of rhigh (``XRS1`` to ``XRS20``, ``tt``). While the core current is
-low, ``sense`` stays under the inverter's threshold, the inverter lifts
-``start``, and ``XSA`` pulls the mirror gate down, which turns on every
-branch at once. Settled, the eight units would need 3.4 V across the
-resistor, so ``XPS`` sits in triode at the rail, the inverter draws no
-current, and the path takes the rail voltage over 125 MOhm (12 nA at
-``tt``).
+The start-up path conducts while the mirror carries less than a fraction of
+its settled current. Eight mirror units (``XPS``) drive ``sense`` into a
+chain of twelve long sg13_hv NMOS with their gates on the rail (``XSK1`` to
+``XSK12``, 0.3/1800 um in all). While the core current is low, ``sense``
+stays under the inverter's threshold, the inverter lifts ``start``, and
+``XSA`` pulls the mirror gate down, which turns on every branch at once. At
+the inverter's threshold the chain carries 0.71, 5.9 and 14.7 nA
+(``ss_cold``, ``tt``, ``ff_hot``, hand DC runs at each corner's rail), and
+it saturates at 0.71, 5.9 and 15.9 nA. Settled, ``XPS`` therefore sits in
+triode at the rail, the inverter draws no current, and the path takes the
+chain's saturation current. As the chain follows the rail's overdrive, the
+path fires below about 3, 19 and 38 % of the settled mirror current of 3.17,
+3.86 and 4.84 nA a unit there. An NMOS capacitor (``XCS``) holds ``sense``
+low while the rail is still below the chain's threshold voltage. The
+reference is built from sg13_hv MOS alone, wire estimates aside, which
+``tests/test_reference_devices.py`` checks.
 
 The power-good block (``pgood rail vref nbias pgood vss``) compares the tap
 of a 24-unit rhigh divider with ``vref``. The flag switches two units at the
@@ -43,18 +50,18 @@ Figures at the locked corners
 -----------------------------
 
 All figures come from the schematic, with ``signoff sim signoff/bairn.toml
-BENCH --corner CORNER`` on commit b7df247. The threshold rows are taken over
+BENCH --corner CORNER`` on commit 27d17f3. The threshold rows are taken over
 the 20 fixed-seed mismatch samples, as mean and 3 sigma.
 
 ===================  ==============  ================  ================  ================
 Figure               Limit           ``tt``            ``ss_cold``       ``ff_hot``
 ===================  ==============  ================  ================  ================
-``rise_v``, 3 sigma  1.1 to 1.5 V    1.277 to 1.370 V  1.356 to 1.449 V  1.186 to 1.278 V
-``hyst_v``, 3 sigma  0.04 to 0.10 V  77.8 to 80.8 mV   83.5 to 86.2 mV   71.3 to 74.7 mV
+``rise_v``, 3 sigma  1.1 to 1.5 V    1.282 to 1.367 V  1.361 to 1.447 V  1.191 to 1.275 V
+``hyst_v``, 3 sigma  0.04 to 0.10 V  77.8 to 81.1 mV   83.4 to 86.5 mV   71.3 to 75.0 mV
 ``early_max_v``      0.2 V or less   2.1 mV            2.7 mV            5.8 mV
 ``pg_min_frac``      0.9 or more     0.9725            0.9741            0.9703
 ``vref_error_pct``   1.0 % or less   0.0 %             0.0 %             0.0 %
-``total_na``         300 nA or less  136.0 nA          not judged        not judged
+``total_na``         300 nA or less  130.0 nA          not judged        not judged
 ``ppm_per_c``        150 (stretch)   206.1             205.9             206.8
 brownout rise        1.1 to 1.5 V    1.322 V           1.401 V           1.230 V
 brownout vref        1.0 % or less   0.0 %             0.0 %             0.0 %
@@ -62,18 +69,18 @@ brownout_drain rise  1.1 to 1.5 V    1.320 V           not judged        not jud
 ===================  ==============  ================  ================  ================
 
 The 20 samples of ``ramp`` finished at every corner. Over them ``rise_v``
-has a mean of 1.3232 V at ``tt``, 1.4027 V at ``ss_cold`` and 1.2316 V at
-``ff_hot``, each with a sigma of 15 mV (7.3 mV with the first cut's reference), and
-``hyst_v`` a sigma of 0.5 mV.
-``early_max_v`` was 7.1 mV at most over the ``ff_hot`` samples.
+has a mean of 1.3242 V at ``tt``, 1.4037 V at ``ss_cold`` and 1.2326 V at
+``ff_hot``, each with a sigma of 14 mV (7.3 mV with the first cut's
+reference), and ``hyst_v`` a sigma of 0.5 to 0.6 mV. ``early_max_v`` was
+6.7 mV at most over the ``ff_hot`` samples.
 ``pg_low_start`` is judged on the nominal run. ``vref`` settles at 0.7792 V
 (``tt``), 0.8252 V (``ss_cold``, 1.0 V rail) and 0.7260 V (``ff_hot``), with
-currents of 38.9, 28.1 and 57.2 nA (``refstart``), of which about 12, 6 and
-23 nA flow in the start-up path's sense resistor. The ramped and live
+currents of 32.9, 22.8 and 49.7 nA (``refstart``), of which 5.9, 0.7 and
+15.9 nA flow in the start-up path's sense chain. The ramped and live
 copies of ``refstart`` agree to the six digits printed at every corner.
-The whole front end (``frontend``, ``tt``) started the new monitor live at
-1.55 V with ``vref`` at 0.7792 V, and gave 10.10 uA into the storage
-capacitor with ``pg_min_frac`` of 1.0. It was not run at the other corners.
+The whole front end (``frontend``) gave 11.93, 11.38 and 8.05 uA into the
+storage capacitor with ``pg_min_frac`` of 1.0 at ``tt``, ``ss_cold`` and
+``ff_hot``.
 
 Reference current and drift (R16)
 ---------------------------------
@@ -163,10 +170,10 @@ conditions at 1.6 V instead of on a ramp. The whole front end then came
 back at its normal threshold at ``tt`` and ``ss_cold``, so the state that
 the fall leaves is marginal, and the bench now ramps the rail up first.
 
-Fix: ``sense`` is pulled down by rhigh, so the path detects too little
-current rather than none. The inverter's threshold is 0.68, 0.48 and 0.84 V
-at rails of 1.5, 1.0 and 2.0 V (``tt``, ``ss_cold``, ``ff_hot``), and a
-segment of rhigh is 6.2, 8.3 and 4.2 MOhm there (hand DC runs). Both
+First fix: ``sense`` was pulled down by rhigh, so the path detected too
+little current rather than none. The inverter's threshold is 0.68, 0.48 and
+0.84 V at rails of 1.5, 1.0 and 2.0 V (``tt``, ``ss_cold``, ``ff_hot``), and
+a segment of rhigh is 6.2, 8.3 and 4.2 MOhm there (hand DC runs). Both
 attempts below were first run by hand on the monitor alone at 1.6 V, falling
 to 0 V at every corner and to 0.15 V at ``tt``.
 
@@ -176,20 +183,82 @@ Attempt                 Threshold and settled ``sense``              Outcome
 4 units, 125 MOhm       1.36 / 0.72 / 2.47 nA a unit (40, 26 and     mended at every corner, but ``sense``
                         58 % of 3.4 / 2.8 / 4.2 nA)                  settled at 1.64 V on a 2.0 V rail at
                                                                      ``ff_hot``, 1.9 times the threshold
-8 units, 125 MOhm       0.68 / 0.36 / 1.24 nA a unit (20, 13 and     kept, ``sense`` at the rail at every
-                        29 %)                                        corner
+8 units, 125 MOhm       0.68 / 0.36 / 1.24 nA a unit (20, 13 and     kept until the MOS sense chain below,
+                        29 %)                                        ``sense`` at the rail at every corner
 ======================  ===========================================  ======================================
 
-With the kept path (``signoff sim`` at each corner, schematic), the flag
-rises at 1.322, 1.401 and 1.230 V after the fall in ``brownout``, as on the
-first ramp, and ``vref`` 100 ms after the return is within 0.0 % of its
-value before. ``brownout_drain`` rises at 1.320 V at ``tt``. The
-reference's total current rises from 27.0 to 38.9 nA at ``tt`` (28.1 nA at
-``ss_cold``, 57.2 nA at ``ff_hot``, ``refstart``), and ``iq`` from 124.1 to
-136.0 nA. ``vref``, ``ppm_per_c``, ``pg_min_frac`` and ``vref_error_pct``
-did not move, and ``function_charge`` fell by 0.01 to 0.02 uA (11.93,
-11.38 and 8.04 uA, ``frontend``). The thresholds moved by the bench change
-described under the timestep stops below.
+With the kept rhigh path (``signoff sim`` at each corner, schematic, commit
+b7df247), the flag rose at 1.322, 1.401 and 1.230 V after the fall in
+``brownout``, as on the first ramp, and ``vref`` 100 ms after the return
+was within 0.0 % of its value before. ``brownout_drain`` rose at 1.320 V at
+``tt``. The reference's total current rose from 27.0 to 38.9 nA at ``tt``
+(28.1 nA at ``ss_cold``, 57.2 nA at ``ff_hot``, ``refstart``), and ``iq``
+from 124.1 to 136.0 nA. ``vref``, ``ppm_per_c``, ``pg_min_frac`` and
+``vref_error_pct`` did not move, and ``function_charge`` fell by 0.01 to
+0.02 uA (11.93, 11.38 and 8.04 uA, ``frontend``). The thresholds moved by
+the bench change described under the timestep stops below.
+
+Start-up sense of MOS devices alone
+-----------------------------------
+
+The rhigh sense resistor broke the structure that the specification names
+for the reference, a MOS-only design in sg13_hv, and no bench checked which
+devices a block is built from. ``tests/test_reference_devices.py`` now fails
+on any element of the reference that is not an sg13_hv MOS, wire estimates
+aside; it failed on the rhigh netlist (commit 40aaaf9).
+
+Fix: the sense resistor is a chain of long sg13_hv NMOS with their gates on
+the rail, which conducts like a resistor while ``sense`` is low and
+saturates near the path's threshold current. Each attempt was run with
+``signoff sim`` (schematic).
+
+=========================  =====================================  ==========================================
+Attempt                    Runs                                   Outcome
+=========================  =====================================  ==========================================
+20 by 0.5/150 um, gates    ``refstart`` and ``brownout`` at the   ``refstart`` and the ``tt`` and ``ff_hot``
+on the rail, no capacitor  three corners, ``iq`` (``tt``)         brown-outs held, but ``iq`` stopped at
+                                                                  0.94 ms and ``brownout`` at ``ss_cold``
+                                                                  at 14.4 ms, timestep too small on the
+                                                                  rail
+12 by 0.3/150 um (same     the same, then every monitor row at    kept, every row held (commit 27d17f3)
+W/L) and a 10/10 um NMOS   each corner
+capacitor on ``sense``
+=========================  =====================================  ==========================================
+
+Cause of the first attempt's stops: below its threshold voltage the chain is
+off, and ``sense`` followed the rail at 0.7 to 0.83 of it through the drain
+junction and overlap of ``XPS``, whose bulk and gate ride with the rail
+while the core is dead. ``start`` therefore stayed low until the chain
+conducted, at a rail of 0.71 V on the slow ramp at ``ss_cold``, and on
+``iq``'s 1.5 V/ms ramp, where the charge of the chain's 1500 um2 of gate
+also lifted ``sense``, not until 1.4 V. The late kick then moved the rail
+faster than the run could follow (hand copies of both runs with the inner
+nodes saved). The kept chain has 540 um2 of gate, and the capacitor holds
+``sense`` low until the chain conducts: on ``iq``'s ramp ``start`` now rises
+at a rail of about 0.44 V.
+
+With the kept chain the flag rises at 1.322, 1.401 and 1.230 V after the
+fall in ``brownout``, ``vref`` returns within 0.0 %, and ``brownout_drain``
+rises at 1.320 V (``tt``), as with rhigh. The reference takes 32.9, 22.8 and
+49.7 nA (``refstart``) and ``iq`` is 130.0 nA. ``ppm_per_c``, ``pg_ripple``
+and ``vref`` did not move, nor did the nominal rising threshold (1.3218 V
+at ``tt``). The 20-sample threshold ranges moved by up to 5 mV, as the
+mismatch draws of ``pgood`` shift with the devices ahead of it in the
+netlist (see the timestep stops below). ``function_charge`` is 11.93, 11.38
+and 8.05 uA.
+
+The chain's current follows the rail's overdrive, so at ``ss_cold`` the path
+fires only below about 3 % of the settled current, against 13 % with rhigh.
+On the 2 V/ms charge of ``ramp`` at ``ss_cold`` the kick, from a rail of
+about 0.5 V, ends at 0.7 V while the core is only partly up, and the core
+then grows by itself, so the flag rises later: at 1.771 V (1.00 ms) at
+``ss_cold`` and 1.498 V (0.75 ms) at ``tt``, against 1.443 and 1.371 V with
+rhigh, and at 1.258 V at ``ff_hot`` as before (nominal runs of ``ramp``,
+commit 27d17f3, and a hand copy of the ``ss_cold`` charge with the inner
+nodes saved). The flag is late there, never early. At ``ff``, 0 C and 2.0 V
+the path already fires below 63 % of the settled current (17.8 nA in the
+chain at the inverter's threshold against 3.52 nA a unit, hand DC runs), so
+the chain was not made stronger.
 
 Flag released on a half-started reference (R17)
 -----------------------------------------------
@@ -220,10 +289,11 @@ passives, and ``XRN`` could not sink the pull-up current. ``XRN`` is now
 
 On the 2 V/ms charge from an empty rail the reference and the ready detector
 settle later than the rail. The flag stays low until then, so it rose at a
-rail of 1.371 V at ``tt`` (0.69 ms), 1.443 V at ``ss_cold`` and 1.258 V at
-``ff_hot`` (nominal runs of ``ramp``, commit b7df247). Before the start-up
-path of C7 it rose at 1.72 V at ``tt`` and not within the 1.1 ms of that
-run at ``ss_cold``. This delays the flag and never raises it early.
+rail of 1.498 V at ``tt`` (0.75 ms), 1.771 V at ``ss_cold`` (1.00 ms) and
+1.258 V at ``ff_hot`` (nominal runs of ``ramp``, commit 27d17f3; see Start-up
+sense of MOS devices alone). Before the start-up path of C7 it rose at
+1.72 V at ``tt`` and not within the 1.1 ms of that run at ``ss_cold``. This
+delays the flag and never raises it early.
 
 Transient runs stopped with a timestep too small
 ------------------------------------------------
@@ -370,33 +440,43 @@ The ``ss`` with bcs crossing found a failure, which is mended. With the
 earlier ready detector (``XRN`` at 2/2 um, 88 MOhm on ``ready``) the flag never
 rose on the slow ramp there, as described above.
 
-The table above was made before the start-up path of C7. With that path
-(commit 9c35041), ``refstart`` gave 0.0 % at ``ff_hot`` with a 1.0 V rail
-and at ``ss_cold`` with a 2.0 V rail (``signoff sim --at vdd=...``). Hand
-runs of the monitor alone on the brown-out of ``brownout`` (1.6 V, falling
-to 0 V) gave a rise at 1.380, 1.248, 1.400 and 1.230 V and ``vref`` within
-0.0 % at ``ss`` 70 C wcs, ``ff`` 0 C bcs, ``ss`` 0 C bcs and ``ff`` 70 C
-wcs, and the same rises after a fall to 0.15 V at the first two. ``ramp``
-was not run again at the crossings.
+The table above was made before the start-up path of C7. With the rhigh
+sense of that path (commit 9c35041), ``refstart`` gave 0.0 % at ``ff_hot``
+with a 1.0 V rail and at ``ss_cold`` with a 2.0 V rail, and hand runs of the
+monitor alone on the brown-out of ``brownout`` gave a rise at 1.380, 1.248,
+1.400 and 1.230 V at the four crossings below, and the same rises after a
+fall to 0.15 V at the first two.
+
+With the MOS sense chain (commit 27d17f3), ``refstart`` again gave 0.0 % at
+``ff_hot`` with a 1.0 V rail and at ``ss_cold`` with a 2.0 V rail (``signoff
+sim --at vdd=...``). ``brownout`` on the whole front end gave a rise at
+1.381 V at ``ss``, 70 C, wcs and at 1.249 V at ``ff``, 0 C, bcs (``signoff
+sim --at temp=...``), and at 1.401 V at ``ss``, 0 C, bcs and 1.230 V at
+``ff``, 70 C, wcs (hand copies of the signoff decks with the resistor,
+capacitor and HBT libraries swapped), with ``vref`` within 0.0 % at all
+four. The fall to 0.15 V was not run again, and ``ramp`` was not run again
+at the crossings.
 
 CPU time
 --------
 
 CPU seconds of one run, measured with ``time`` around ``signoff sim``. The
-``ramp``, ``brownout``, ``brownout_drain`` and ``iq`` rows were measured on
-commit b7df247 (``ramp``: its nominal run), the others before the start-up
-path of C7.
+``tt`` column of ``ramp`` (its nominal run), ``brownout``,
+``brownout_drain``, ``refstart`` and ``iq`` was measured on commit 27d17f3,
+with five runs sharing the machine; the ``ss_cold`` and ``ff_hot`` columns
+of ``ramp`` and ``brownout`` on commit b7df247, and the rest before the
+start-up path of C7.
 
 ==================  ======  ===========  ==========
 Bench               ``tt``  ``ss_cold``  ``ff_hot``
 ==================  ======  ===========  ==========
-``ramp``            33      36           32
-``brownout``        155     166          155
-``brownout_drain``  131     not run      not run
-``refstart``        71      81           80
+``ramp``            38      36           32
+``brownout``        178     166          155
+``brownout_drain``  159     not run      not run
+``refstart``        97      81           80
 ``ripple``          40      43           35
 ``refdrift``        23      27           27
-``iq``              9       not run      not run
+``iq``              12      not run      not run
 ==================  ======  ===========  ==========
 
 Before the start-up path of C7, the 21 ``ramp`` runs took 566, 665 and

@@ -30,7 +30,10 @@ The rectifier core runs on replica offsets biased by a copy of the
 reference's current (`circuits/rectifier_core.sp`), and the match is
 completed by a shunt cap. Every figure in this table comes from `.ci/run`
 on a clean clone of commit 38bbc2e (empty HOME, green, 54 minutes
-on 8 cores), schematic; the threshold rows run over 20 fixed-seed mismatch
+on 8 cores), schematic, but for the function, `iq`, `pg_*`,
+`ref_startup`, brown-out and `ref_drift` rows, which come from `signoff
+sim` of each bench at each corner on commit 27d17f3, after the reference's
+start-up sense changed; the threshold rows run over 20 fixed-seed mismatch
 samples (mean and 3 sigma). The RF rows' held-run currents are those of
 the earlier clean-clone CI of c48937b to every digit printed. No row of
 this table runs on an extracted layout; the drawn core is the earlier one
@@ -43,10 +46,10 @@ this table runs on an extracted layout; the drawn core is the earlier one
 | `vout_m16` | 1.0 V or more | no figure, solve open (1.11 uA at 0.9 V, near the load line: a miss) | no figure, solve open | no figure, `vneg` still creeping (0.758 uA at 0.9 V, a miss) | open |
 | `rail_0dbm`, `oxide_0dbm` (own row) | 2.0 V, 1.65 V or less | no figure, still creeping | no figure, still creeping | no figure, solve open | open |
 | `function_tt_charge`, `function_tt_flag` | 0 uA, 0.9 | 11.93 uA, 1.00 | | | met |
-| `function_charge`, `function_flag` | 0 uA, 0.9 | 11.93 uA, 1.00 | 11.38 uA, 1.00 | 8.04 uA, 1.00 | met |
-| `iq` | 300 nA or less | 136.0 nA | | | met |
-| `pg_rise` | 1.1 to 1.5 V | 1.277 to 1.370 V | 1.356 to 1.449 V | 1.186 to 1.278 V | met |
-| `pg_hyst` | 40 to 100 mV | 78 to 81 mV | 83 to 86 mV | 71 to 75 mV | met |
+| `function_charge`, `function_flag` | 0 uA, 0.9 | 11.93 uA, 1.00 | 11.38 uA, 1.00 | 8.05 uA, 1.00 | met |
+| `iq` | 300 nA or less | 130.0 nA | | | met |
+| `pg_rise` | 1.1 to 1.5 V | 1.282 to 1.367 V | 1.361 to 1.447 V | 1.191 to 1.275 V | met |
+| `pg_hyst` | 40 to 100 mV | 78 to 81 mV | 83 to 87 mV | 71 to 75 mV | met |
 | `pg_low_start` | 0.2 V or less | 2.1 mV | 2.7 mV | 5.8 mV | met |
 | `pg_ripple` | 0.9 or more | 0.973 | 0.974 | 0.970 | met |
 | `ref_startup` | 1 % or less | 0.0 % | 0.0 % | 0.0 % | met |
