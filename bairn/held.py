@@ -451,9 +451,15 @@ def nbias_at(setup, rail):
     key = round(rail, 6)
     if key not in cache:
         deck = setup.preamble(f"reference on a rail held at {rail:.4g} V")
+        # The rail carries the chip's decoupling through its route, as in the
+        # monitor benches, because with only the reference's femtofarads on it
+        # the start-up kick can stop the run with a timestep too small
         deck += (f"Vhold hold 0 pwl(0 0 1m {rail:.6g})\n"
                  "Rhold hold rail 10\n"
-                 "Xreference rail vref nbias 0 reference\n")
+                 "Xreference rail vref nbias 0 reference\n"
+                 "Xdecouple decap 0 cap_cmim w=115u l=115u\n"
+                 "Rdecouple rail decap 1\n"
+                 "Cwrail rail 0 50f\n")
         waves, _ = run(setup, f"nbias_{len(cache)}", deck, ["v(nbias)", "v(vref)"],
                        f"tran 10u {REFERENCE_SETTLE:.6g}")
         tail = waves["time"] >= 0.9 * REFERENCE_SETTLE
