@@ -343,3 +343,23 @@ report: the sinks' drain currents (``@n.<path>.xsink.nsg13_lv_nmos[ids]``,
 saved in the transient) summed to 7.7 nA, ``vneg`` -152 mV, ``vbn`` 95 mV,
 and the core's input 0.92 kohm parallel 237 fF at 0.35 V peak, from the
 coil current less the match's 175.6 fF at ``rf``.
+
+Reference run stopped at its start-up kick
+------------------------------------------
+
+The held runs hold ``nbias`` at the value that a run of the reference alone
+gives on the held rail (``held.nbias_at``), a 1 ms ramp through 10 ohm. With
+the reference's MOS sense chain (commit 27d17f3) that run stopped at
+0.316 ms, at the start-up kick, with a timestep too small on the rail, in
+``clamp_0dbm`` at ``tt`` (1.72 V) in the clean-clone CI of commit 6b2c0ff,
+so ``rail_0dbm`` and ``oxide_0dbm`` failed on the error before any held run.
+The rail had only the reference's own femtofarads on it. Hand copies of the
+run at 0.85, 0.9, 1.0, 1.15, 1.4, 1.55 and 1.72 V at each corner stopped in
+2 of 21 cases (``tt`` 1.72 V, ``ss_cold`` 1.15 V).
+
+Fix: the run carries the chip's 20 pF decoupling behind its 1 ohm route and
+the 50 fF rail trunk, as the monitor benches do. The same 21 hand copies
+then all finished, and every ``nbias`` and ``vref`` that both versions gave
+agrees to the seven digits printed. The monitor's load run and live-state
+run in the RF benches still ramp the rail through 10 ohm with no
+decoupling; both finished at every corner in that CI.
